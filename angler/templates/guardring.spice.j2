@@ -1,0 +1,3 @@
+* {{ cell.name }}: {{ cell.kind }} guard ring
+.subckt {{ cell.name }} {{ cell.net }}
+.ends

@@ -1,0 +1,99 @@
+# Angler
+
+Angler is a layout-primitive library for sky130A and, built from it, the oscillator and coarse-control DAC of a SAW gas-sensor readout. Each primitive is a Python class that draws one cell through a Magic 8.3 Tcl script with the kit's own device generators, renders the cell's SPICE netlist from a Jinja2 template and reports the cell's bounding-box area. One parameter set gives one cell name, so a block that uses a primitive twice places the same cell.
+
+This release holds the current mirror with dummies and the two guard rings. The pseudo-differential pair, the varactor pair, the resistor string, the MIM array, the VCO and the DAC are not built yet, and each stands on the pending list (`signoff/pending`).
+
+## Setting up
+
+You need these on the machine:
+
+| tool | used for |
+|---|---|
+| Magic 8.3 | drawing the cells in batch |
+| `signoff` | the project's sign-off (kit DRC, netgen LVS, extraction, benches on extracted netlists) |
+| ngspice | the benches and one unit test |
+| sky130A under `$PDK_ROOT` | device generators, models, rule decks |
+| Python 3.11 | the package, with numpy, scipy, jinja2, pytest and the `klayout` module from PyPI |
+
+Install the package into a virtual environment with `pip install -e ".[test]"`, then run the two commands:
+
+```
+make          # draw every cell, write its netlist, print the area report
+make check    # sign-off, the enclosure check, the unit tests, then signoff/pending
+```
+
+`make check` runs `signoff run signoff/primitives.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`, which `make check` prints at the end. `.ci/run` does the same from a clean clone, installing what it needs first.
+
+Other targets are `make bench` (rewrite the generated bench decks after a change to `designs/`), `make check-enclosure` and `make clean`.
+
+## Cells
+
+Every cell that is signed off is listed in `designs/primitives.toml` with its parameters and its declared guard ring. The cell name is made of the prefix and the parameters, with `p` for a decimal point.
+
+### Current mirror
+
+A mirror cell holds a diode-connected reference and an output of `ratio` times its width, interdigitated in one row of fingers under a common gate, with `dummies` dummy fingers at each end and a guard ring around it. `w` is the total width of the reference, split into `fingers` fingers of `w / fingers`.
+
+| port | nfet_01v8 | pfet_01v8 |
+|---|---|---|
+| `ref` | reference drain and common gate | reference drain and common gate |
+| `out` | output drain | output drain |
+| rail | `vss` (sources, body, p-tap ring) | `vdd` (sources, n-well, n-tap ring) |
+
+The row runs drain, source, drain, with an output drain at each end. Every source is then shared by exactly two active fingers, so the diffusion contacts under each source carry the same current for reference and output fingers. With sources at the row ends, the end fingers saw half the contact drop of the inner ones, which gave a 1 % ratio error at 0.5 um fingers after extraction (the pfet contact is about 585 ohm). The dummy gates are tied to the rail, and the dummy next to each end drain is an off device on `out`. Fingers must be even, and L must be 0.5 um or more, where the kit generator keeps every gate pad on top.
+
+| cell | device | W/L of the reference | fingers | ratio | reference current |
+|---|---|---|---|---|---|
+| `mirror_n_w2_l0p5_f2_r1_d1` | nfet_01v8 | 2/0.5 | 2 | 1 | 20 uA |
+| `mirror_p_w2_l0p5_f2_r1_d1` | pfet_01v8 | 2/0.5 | 2 | 1 | 20 uA |
+| `mirror_n_w2_l0p5_f4_r4_d1` | nfet_01v8 | 2/0.5 | 4 | 4 | 5 uA |
+| `mirror_p_w2_l0p5_f4_r4_d1` | pfet_01v8 | 2/0.5 | 4 | 4 | 5 uA |
+
+The 2/0.5 cells at 1:1 are the ones that the VCO bias chain uses.
+
+### Guard ring
+
+A guard ring is a closed band of tap, contacted through local interconnect to metal 1 all round, around an inner box. The p-tap ring has port `vss`. The n-well ring has port `vdd` and sits in an n-well that covers the ring and everything inside it, so a ring of this kind also gives PMOS devices their well. `angler.primitives.guardring.around(kind, box)` sizes a ring to any inner box, and the mirrors use it for their own rings. The standalone cells are `guardring_ptap_4x4_w0p6`, `guardring_ptap_12x6_w0p6`, `guardring_nwell_4x4_w0p6` and `guardring_nwell_12x6_w0p6`.
+
+## Building
+
+`python -m angler build` writes, for each cell and each cell that it places, `build/tcl/CELL.tcl`, runs Magic on it in batch, and leaves `build/mag/`, `build/gds/CELL.gds` and `build/spice/CELL.spice`. `python -m angler layout CELL` builds one cell. Magic's log of each cell is `build/tcl/CELL.magic.txt`, and a build that does not write its GDS or that prints an error stops with the cell's name.
+
+`python -m angler area` prints each built cell with its area, read from its GDS, and the limit of any specification row that bounds it. A cell that is not built fails the report.
+
+## Enclosure check
+
+Extraction cannot see a missing guard ring, so the library checks rings itself:
+
+```
+python -m angler check-enclosure build/gds/CELL.gds CELL [--ring ptap|nwell] [--designs PATH]
+```
+
+It exits 0 when a ring of that kind is present, closed and around every device of the cell (MOS gates, varactors, poly resistors and MIM capacitors). Otherwise it exits 1 with a one-line reason. Without `--ring` it takes the ring that the cell's design file declares, and a cell that declares none fails. `make check-enclosure` runs it on every cell of `designs/`. The cases that it still gets wrong are listed in `tests/MISSES.rst`.
+
+## Sign-off
+
+`signoff/primitives.toml` includes the locked limits `signoff/primitives.limits.toml`, which are copied from the shared lock with `rsync -rl --exclude pending ../shared/lock/ .`. The mirrors are extracted with resistance and capacitance, and the rings with capacitance only.
+
+The `ratio` bench (`benches/ratio.sp`, written by `make bench` from the design files) feeds each mirror its reference current, holds the output drain at the reference drain voltage and prints the output current. `python -m angler.measure.ratio` then prints `error_pct`, the worst over the mirrors of |I_out / (ratio x I_ref) - 1| in percent, and `gain`, I_out / (ratio x I_ref) of the first mirror in the design file (the 2/0.5 nfet at 1:1). A unit test compares the 1:4 nfet against the hand figure of 4 x 5 uA = 20 uA on the schematic at tt, within 1 %.
+
+Results of `make check` on this change (extracted R+C netlists):
+
+| corner | worst ratio error | worst cell |
+|---|---|---|
+| tt | 0.011 % | `mirror_p_w2_l0p5_f2_r1_d1` |
+| ss, 1.62 V, high passives | 0.0095 % | `mirror_p_w2_l0p5_f2_r1_d1` |
+| ff, 1.98 V, low passives | 0.0125 % | `mirror_p_w2_l0p5_f2_r1_d1` |
+
+The specification's bound is 2 %. The stretch row `mirror_spread` (sigma/mean of the gain over 30 fixed-seed mismatch samples at tt) read 6.1 % in the same run and has no bound.
+
+Signoff's LVS refuses a cell whose schematic holds no device, and a standalone guard ring has none, so the rings stand on the pending list with a `tool:` row. Their DRC and extraction pass, and a unit test checks that each ring's extracted netlist is one net on its one port, with no device. The enclosure check runs on them as well.
+
+## Tests
+
+`make test` runs pytest. Some tests read what sign-off leaves under `build/signoff/`, so `make check` runs sign-off first. The enclosure check's cases are built by `tests/cases/enclosure_cases.py` into a temporary folder at test time. A case that the check gets wrong stays in as an expected failure and is listed in `tests/MISSES.rst`.
+
+## Design review
+
+`doc/design_review.rst` holds the findings of the reviews of the plan, their fixes and the test or run that covers each.

@@ -1,36 +1,48 @@
 # Angler build and sign-off
 
-PYTHON ?= python3
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+INSTALLED := $(VENV)/installed
 JOBS ?= 2
 CONFIGS := primitives
+
+# sign-off's post scripts call python3, which must be the environment's
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
 .PHONY: all layouts area bench check test signoff pending check-enclosure clean
 
 all: layouts area
 
-layouts:
-	@echo "== drawing every cell and writing its netlist"
+$(INSTALLED): pyproject.toml
+	@echo "== python environment in $(VENV)"
+	test -x $(PYTHON) || python3.11 -m venv $(VENV)
+	$(PYTHON) -m pip install -q -e ".[test]"
+	touch $@
+
+layouts: $(INSTALLED)
+	@echo "== drawing every changed cell and writing its netlist"
 	$(PYTHON) -m angler build --jobs $(JOBS)
 
-area:
+area: layouts
 	@echo "== area of every built cell"
 	$(PYTHON) -m angler area
 
 # rewrite the generated bench decks after a change to designs/
-bench:
+bench: $(INSTALLED)
 	$(PYTHON) -m angler bench
 
-check-enclosure:
+check-enclosure: $(INSTALLED)
 	@echo "== guard-ring enclosure of every cell that declares a ring"
 	$(PYTHON) -m angler check-enclosure --all
 
-signoff:
+signoff: $(INSTALLED)
 	@for config in $(CONFIGS); do \
 		echo "== signoff run signoff/$$config.toml"; \
 		signoff run signoff/$$config.toml || exit 1; \
 	done
 
-test:
+test: $(INSTALLED)
 	@echo "== unit tests"
 	$(PYTHON) -m pytest
 

@@ -2,18 +2,26 @@
 
 from pathlib import Path
 
-from angler.primitives import Mirror
+from angler.primitives import DiffPair, Mirror
 from angler.primitives.base import TEMPLATES
 
 
+def deck(template, kind, cells):
+    chosen = [cell for cell in cells if isinstance(cell, kind)]
+    if not chosen:
+        raise ValueError(f"no {kind.prefix} cell in the design files")
+    return TEMPLATES.get_template(template).render(cells=chosen)
+
+
 def ratio_deck(cells):
-    mirrors = [cell for cell in cells if isinstance(cell, Mirror)]
-    if not mirrors:
-        raise ValueError("no mirror in the design files")
-    return TEMPLATES.get_template("ratio.sp.j2").render(cells=mirrors)
+    return deck("ratio.sp.j2", Mirror, cells)
 
 
-DECKS = {"benches/ratio.sp": ratio_deck}
+def match_deck(cells):
+    return deck("match.sp.j2", DiffPair, cells)
+
+
+DECKS = {"benches/ratio.sp": ratio_deck, "benches/match.sp": match_deck}
 
 
 def write(cells, root="."):

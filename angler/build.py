@@ -39,29 +39,46 @@ def write_spice(cell, build="build"):
     return path
 
 
-def layout(cell, build="build"):
-    """Write the cell's Tcl script and run Magic on it in batch."""
+def current(cell, script, tcl, gds, mag):
+    """True where the last build ran this exact script and left its views."""
+    return (tcl.is_file() and tcl.read_text() == script and gds.is_file()
+            and (mag / f"{cell.name}.mag").is_file())
+
+
+def layout(cell, build="build", force=False):
+    """Write the cell's Tcl script and run Magic on it in batch.
+
+    Returns True where Magic ran, False where the views were already current.
+    """
     build = Path(build).resolve()
     tcl = build / "tcl" / f"{cell.name}.tcl"
     mag = build / "mag"
     gds = build / "gds" / f"{cell.name}.gds"
     for folder in (tcl.parent, mag, gds.parent):
         folder.mkdir(parents=True, exist_ok=True)
-    tcl.write_text(cell.script(str(mag), str(gds)))
+    script = cell.script(str(mag), str(gds))
+    if not force and current(cell, script, tcl, gds, mag):
+        return False
+    tcl.write_text(script)
     gds.unlink(missing_ok=True)
 
+    # drop the GDS of a failed run, so that the next build does not take it as current
     log = build / "tcl" / f"{cell.name}.magic.txt"
     command = ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(tcl)]
-    with open(log, "w") as output:
-        result = subprocess.run(command, cwd=mag, stdin=subprocess.DEVNULL, stdout=output,
-                                stderr=subprocess.STDOUT, timeout=MAGIC_MINUTES * 60)
-    text = log.read_text()
-    if result.returncode != 0 or "BBOX" not in text or not gds.is_file():
-        raise RuntimeError(f"Magic failed on {cell.name}; see {log}")
-    for line in text.splitlines():
-        if line.startswith("Error") or "Invalid" in line:
-            raise RuntimeError(f"Magic reported '{line.strip()}' on {cell.name}; see {log}")
-    return gds
+    try:
+        with open(log, "w") as output:
+            result = subprocess.run(command, cwd=mag, stdin=subprocess.DEVNULL, stdout=output,
+                                    stderr=subprocess.STDOUT, timeout=MAGIC_MINUTES * 60)
+        text = log.read_text()
+        if result.returncode != 0 or "BBOX" not in text or not gds.is_file():
+            raise RuntimeError(f"Magic failed on {cell.name}; see {log}")
+        for line in text.splitlines():
+            if line.startswith("Error") or "Invalid" in line:
+                raise RuntimeError(f"Magic reported '{line.strip()}' on {cell.name}; see {log}")
+    except BaseException:
+        gds.unlink(missing_ok=True)
+        raise
+    return True
 
 
 def build_all(cells, build="build", jobs=2):
@@ -76,11 +93,18 @@ def build_all(cells, build="build", jobs=2):
             levels.append([])
         levels[depth].append(cell)
 
+    # redraw a cell whose script changed or whose subcells were redrawn
+    redrawn = set()
     for level in levels:
         with ThreadPoolExecutor(max_workers=jobs) as pool:
-            futures = {pool.submit(layout, cell, build): cell for cell in level}
+            futures = {}
+            for cell in level:
+                force = any(sub.name in redrawn for sub in cell.subcells())
+                futures[pool.submit(layout, cell, build, force)] = cell
             for future, cell in futures.items():
-                future.result()
+                ran = future.result()
                 write_spice(cell, build)
-                print(f"built {cell.name}", flush=True)
+                if ran:
+                    redrawn.add(cell.name)
+                print(f"{'built' if ran else 'up to date'} {cell.name}", flush=True)
     return cells

@@ -3,9 +3,9 @@
 import tomllib
 from pathlib import Path
 
-from angler.primitives import GuardRing, Mirror
+from angler.primitives import DiffPair, GuardRing, Mirror
 
-KINDS = {"mirror": Mirror, "guardring": GuardRing}
+KINDS = {"mirror": Mirror, "diffpair": DiffPair, "guardring": GuardRing}
 RINGS = ("ptap", "nwell")
 
 

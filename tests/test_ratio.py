@@ -8,6 +8,7 @@ import pytest
 
 from angler.benches import ratio_deck
 from angler.measure import ratio
+from angler.measure.bench import BenchError
 from angler.primitives import Mirror
 
 
@@ -37,14 +38,14 @@ def test_worst_in_both_orders(first, second):
     line("a", 1.0) + "\n" + line("a", 1.0),
 ])
 def test_missing_or_garbled_input_fails(text):
-    with pytest.raises(ratio.RatioError):
+    with pytest.raises(BenchError):
         ratio.figures(ratio.parse(text), ["a"], "a")
 
 
 def test_missing_and_extra_cells_fail():
-    with pytest.raises(ratio.RatioError):
+    with pytest.raises(BenchError):
         ratio.figures(ratio.parse(line("a", 1.0)), ["a", "b"], "a")
-    with pytest.raises(ratio.RatioError):
+    with pytest.raises(BenchError):
         ratio.figures(ratio.parse(line("a", 1.0) + "\n" + line("c", 1.0)), ["a"], "a")
 
 

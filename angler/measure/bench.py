@@ -1,0 +1,59 @@
+# Bench log reading
+
+import math
+import os
+from pathlib import Path
+
+
+class BenchError(Exception):
+    pass
+
+
+def rows(text, tag, count):
+    """Each cell's numbers from the lines 'TAG CELL V1 .. Vcount' of a bench log."""
+    results = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or fields[0] != tag:
+            continue
+        if len(fields) != count + 2:
+            raise BenchError(f"unparsed bench line: {line.strip()!r}")
+        name = fields[1]
+        try:
+            values = tuple(float(value) for value in fields[2:])
+        except ValueError:
+            raise BenchError(f"unparsed number in bench line: {line.strip()!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise BenchError(f"{name}: the bench printed a value that is not finite")
+        if name in results:
+            raise BenchError(f"{name} is reported twice")
+        results[name] = values
+    return results
+
+
+def complete(results, expected):
+    """Fail unless the log holds exactly the expected cells."""
+    missing = [name for name in expected if name not in results]
+    if missing:
+        raise BenchError(f"no result for {', '.join(missing)}")
+    extra = [name for name in results if name not in expected]
+    if extra:
+        raise BenchError(f"result for a cell not in the design file: {', '.join(extra)}")
+    if not results:
+        raise BenchError("no result in the bench log")
+
+
+def log_text(argv):
+    """The run log in the folder given, or in $SIGNOFF_DIR."""
+    folder = Path(argv[0] if argv else os.environ.get("SIGNOFF_DIR", ""))
+    log = folder / "run.log"
+    if not folder.name or not log.is_file():
+        raise BenchError(f"no bench log at {log}")
+    return log.read_text()
+
+
+def expected_cells(kind, design_dir="designs"):
+    """Names of the design files' cells of one primitive class, in file order."""
+    from angler.designs import cells
+
+    return [cell.name for cell in cells(design_dir) if isinstance(cell, kind)]

@@ -1,0 +1,228 @@
+# Pseudo-differential pair
+
+from dataclasses import dataclass
+
+from angler.primitives import guardring
+from angler.primitives.base import TEMPLATES, Primitive, tag
+from angler.primitives.mirror import (DEVICES, DEVICE_REACH_BOTTOM, DEVICE_REACH_TOP, RAIL_GAP,
+                                      RAIL_HEIGHT, RAIL_PITCH, RING_MARGIN, STRIPE_HALF, VIA,
+                                      VIA_EXTRA)
+from angler.tcl import Script, units
+
+ARRANGEMENTS = {"ab": "interdigitated", "abba": "common-centroid"}
+
+# Geometry of a one-finger kit device (internal units): the diffusion reaches
+# L/2 + 58 from the gate centre, and each source or drain stripe sits L/2 + 29 out.
+DIFF_REACH = 58
+STRIPE_OFFSET = 29
+DIFF_SPACING = 56       # 0.27 um rule, rounded up to the 0.01 um grid
+WELL_REACH_X = 40       # generator's n-well past a pfet's diffusion
+
+
+@dataclass(frozen=True)
+class DiffPair(Primitive):
+    """Two matched devices with their own gates and drains and no tail device.
+
+    w is the total width of one side, split into fingers of w / fingers, and each
+    finger is a diffusion island of its own. With joined sources the two sides
+    share port s, otherwise each has its own source port.
+    """
+
+    device: str
+    w: float
+    l: float
+    fingers: int
+    arrangement: str = "ab"
+    joined: bool = False
+    dummies: int = 1
+    current_ua: float = 20.0
+
+    prefix = "diffpair"
+
+    def __post_init__(self):
+        if self.device not in DEVICES:
+            raise ValueError(f"diffpair device must be one of {sorted(DEVICES)}, not {self.device!r}")
+        if self.arrangement not in ARRANGEMENTS:
+            raise ValueError(f"diffpair arrangement must be one of {sorted(ARRANGEMENTS)}, "
+                             f"not {self.arrangement!r}")
+        if self.fingers < 1 or int(self.fingers) != self.fingers:
+            raise ValueError("diffpair fingers must be a positive integer")
+        if self.arrangement == "abba" and self.fingers % 2:
+            raise ValueError("a common-centroid diffpair needs an even number of fingers a side")
+        if self.l < 0.15:
+            raise ValueError("diffpair L must be 0.15 um or more")
+        if units(self.l) % 2:
+            raise ValueError("diffpair L must be on the 0.01 um grid")
+        if self.finger_w < 0.42:
+            raise ValueError("diffpair fingers must be 0.42 um wide or more")
+        units(self.finger_w)
+        if self.dummies < 0:
+            raise ValueError("diffpair dummies must not be negative")
+        if self.current_ua <= 0:
+            raise ValueError("diffpair design current must be positive")
+
+    @property
+    def finger_w(self):
+        return round(self.w / self.fingers, 3)
+
+    @property
+    def ring(self):
+        return DEVICES[self.device]["ring"]
+
+    @property
+    def rail(self):
+        return DEVICES[self.device]["rail"]
+
+    @property
+    def polarity(self):
+        return self.device[0]
+
+    @property
+    def name(self):
+        sources = "_cs" if self.joined else ""
+        return (f"diffpair_{self.polarity}_w{tag(self.w)}_l{tag(self.l)}_f{self.fingers}"
+                f"_{self.arrangement}{sources}_d{self.dummies}")
+
+    @property
+    def ports(self):
+        sources = ["s"] if self.joined else ["sa", "sb"]
+        return ["ga", "gb", "da", "db", *sources, self.rail]
+
+    def source(self, side):
+        return "s" if self.joined else f"s{side}"
+
+    def order(self):
+        """Side of each island along the row, dummies as None."""
+        if self.arrangement == "ab":
+            active = ["a", "b"] * self.fingers
+        else:
+            active = ["a", "b", "b", "a"] * (self.fingers // 2)
+        return [None] * self.dummies + active + [None] * self.dummies
+
+    def fets(self):
+        """Every island as (kind, drain, gate, source), left to right."""
+        fets = []
+        for side in self.order():
+            if side is None:
+                fets.append(("dummy", self.rail, self.rail, self.rail))
+            else:
+                fets.append(("active", f"d{side}", f"g{side}", self.source(side)))
+        return fets
+
+    def layout(self):
+        """Geometry of the row, rails and ring in internal units."""
+        spec = DEVICES[self.device]
+        gate_half = units(self.l) // 2
+        pitch = 2 * (gate_half + DIFF_REACH) + DIFF_SPACING
+        count = len(self.order())
+        centres = [(2 * index - count + 1) * pitch // 2 for index in range(count)]
+        half_w = units(self.finger_w) // 2
+        diff_bottom = -half_w + spec["offset"]
+        diff_top = units(self.finger_w) - half_w + spec["offset"]
+        pad = (diff_top + spec["pad"][0], diff_top + spec["pad"][1])
+
+        # sources nearest the row, then drains, then the body rail that meets the ring
+        below = (["s"] if self.joined else ["sa", "sb"]) + ["da", "db", self.rail]
+        above = ["ga", "gb"]
+        rails = {}
+        for index, net in enumerate(below):
+            top = diff_bottom - RAIL_GAP - index * RAIL_PITCH
+            rails[net] = (top - RAIL_HEIGHT, top)
+        for index, net in enumerate(above):
+            bottom = pad[1] + RAIL_GAP + index * RAIL_PITCH
+            rails[net] = (bottom, bottom + RAIL_HEIGHT)
+
+        reach_x = gate_half + DIFF_REACH + WELL_REACH_X
+        inner = (centres[0] - reach_x - RING_MARGIN,
+                 rails[self.rail][0] - RING_MARGIN,
+                 centres[-1] + reach_x + RING_MARGIN,
+                 max(rails["gb"][1], diff_top + DEVICE_REACH_TOP) + RING_MARGIN)
+        return {"centres": centres, "diff": (diff_bottom, diff_top), "pad": pad,
+                "stripe": gate_half + STRIPE_OFFSET, "rails": rails, "inner": inner,
+                "reach_bottom": diff_bottom - DEVICE_REACH_BOTTOM}
+
+    def guard(self):
+        return guardring.around(self.ring, *self.layout()["inner"])
+
+    def subcells(self):
+        return [self.guard()[0]]
+
+    def script(self, mag_dir, gds_path):
+        geometry = self.layout()
+        spec = DEVICES[self.device]
+        centres = geometry["centres"]
+        diff_bottom, diff_top = geometry["diff"]
+        pad_low, pad_high = geometry["pad"]
+        offset = geometry["stripe"]
+        rails = geometry["rails"]
+        ring, ring_origin = self.guard()
+        script = Script(self.name, subcell_paths=[mag_dir])
+        spans = {}
+
+        def drop(net, x, top):
+            """A metal1 stripe from top down to its rail, with a via onto it."""
+            centre = sum(rails[net]) // 2
+            script.paint("metal1", x - STRIPE_HALF, centre - VIA - VIA_EXTRA, x + STRIPE_HALF, top)
+            via(net, x, centre)
+
+        def rise(net, x, bottom):
+            """A metal1 stripe from bottom up to its rail, with a via onto it."""
+            centre = sum(rails[net]) // 2
+            script.paint("metal1", x - STRIPE_HALF, bottom, x + STRIPE_HALF, centre + VIA + VIA_EXTRA)
+            via(net, x, centre)
+
+        def via(net, x, centre):
+            script.paint("metal1", x - VIA, centre - VIA - VIA_EXTRA, x + VIA, centre + VIA + VIA_EXTRA)
+            script.paint("via1", x - VIA, centre - VIA, x + VIA, centre + VIA)
+            low, high = spans.get(net, (x, x))
+            spans[net] = (min(low, x), max(high, x))
+
+        # islands, mirrored about the centre line so that the halves route alike
+        for (kind, drain, gate, source), x in zip(self.fets(), centres):
+            script.gencell(spec["kit"], {
+                "w": self.finger_w, "l": self.l, "nf": 1, "guard": 0,
+                "topc": 1, "botc": 0, "full_metal": 1,
+            }, x, 0)
+            if kind == "dummy":
+                # tie gate, source and drain together and down to the body rail
+                script.paint("metal1", x - offset - STRIPE_HALF, diff_top,
+                             x + offset + STRIPE_HALF, pad_high)
+                drop(self.rail, x - offset, diff_bottom)
+                drop(self.rail, x + offset, diff_bottom)
+                continue
+            left, right = (source, drain) if x < 0 else (drain, source)
+            drop(left, x - offset, diff_bottom)
+            drop(right, x + offset, diff_bottom)
+            rise(gate, x, pad_low)
+
+        # rails; the body rail runs out to the ring on both sides
+        ring_x1 = ring_origin[0]
+        ring_x2 = ring_origin[0] + ring.outer[2]
+        band = units(ring.width)
+        for net, (bottom, top) in rails.items():
+            if net == self.rail:
+                centre = (bottom + top) // 2
+                for x in (ring_x1 + band // 2, ring_x2 - band // 2):
+                    script.paint("via1", x - VIA, centre - VIA, x + VIA, centre + VIA)
+                script.paint("metal2", ring_x1, bottom, ring_x2, top)
+                spans.setdefault(net, (ring_x1 + band, ring_x1 + band))
+            else:
+                low, high = spans[net]
+                script.paint("metal2", low - VIA, bottom, high + VIA, top)
+
+        # guard ring
+        script.place(ring.name, *ring_origin)
+
+        # ports on the rails
+        for net in self.ports:
+            bottom, top = rails[net]
+            low, _ = spans[net]
+            use = {"vss": "ground", "vdd": "power"}.get(net, "signal")
+            script.port(net, "metal2", low - VIA, bottom, low + VIA, top, use=use)
+
+        script.finish(mag_dir, gds_path)
+        return script.text()
+
+    def spice(self):
+        kit = DEVICES[self.device]["kit"]
+        return TEMPLATES.get_template("diffpair.spice.j2").render(cell=self, kit=kit)

@@ -1,0 +1,60 @@
+* Pseudo-differential pair match at equal gate and drain voltages
+* Written by "python -m angler bench" from the design files; edit those, not this deck.
+* A one-finger kit device at its share of the design current sets the common gate
+* voltage, and both drains are held at vdd/2 through 0 V sources that read the currents.
+
+vsupply vdd 0 {vdd}
+vmid mid 0 {vdd/2}
+
+* diffpair_n_w1_l0p15_f1_ab_d1, 20 uA a side
+iref1 vdd gate1 20u
+xref1 gate1 gate1 0 0 sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+x1 gate1 gate1 da1 db1 0 0 0 diffpair_n_w1_l0p15_f1_ab_d1
+vda1 mid da1 0
+vdb1 mid db1 0
+
+* diffpair_p_w2_l0p15_f1_ab_d1, 20 uA a side
+iref2 gate2 0 20u
+xref2 gate2 gate2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15
+x2 gate2 gate2 da2 db2 vdd vdd vdd diffpair_p_w2_l0p15_f1_ab_d1
+vda2 mid da2 0
+vdb2 mid db2 0
+
+* diffpair_n_w4_l0p15_f4_abba_cs_d1, 40 uA a side
+iref3 vdd gate3 10u
+xref3 gate3 gate3 0 0 sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+x3 gate3 gate3 da3 db3 0 0 diffpair_n_w4_l0p15_f4_abba_cs_d1
+vda3 mid da3 0
+vdb3 mid db3 0
+
+* diffpair_p_w8_l0p15_f4_abba_d1, 40 uA a side
+iref4 gate4 0 10u
+xref4 gate4 gate4 vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15
+x4 gate4 gate4 da4 db4 vdd vdd vdd diffpair_p_w8_l0p15_f4_abba_d1
+vda4 mid da4 0
+vdb4 mid db4 0
+
+.control
+op
+let ida1 = i(vda1)
+let idb1 = i(vdb1)
+let vg1 = v(gate1)
+let vd1 = v(mid)
+echo match_result diffpair_n_w1_l0p15_f1_ab_d1 $&ida1 $&idb1 $&vg1 $&vd1
+let ida2 = -i(vda2)
+let idb2 = -i(vdb2)
+let vg2 = v(gate2)
+let vd2 = v(mid)
+echo match_result diffpair_p_w2_l0p15_f1_ab_d1 $&ida2 $&idb2 $&vg2 $&vd2
+let ida3 = i(vda3)
+let idb3 = i(vdb3)
+let vg3 = v(gate3)
+let vd3 = v(mid)
+echo match_result diffpair_n_w4_l0p15_f4_abba_cs_d1 $&ida3 $&idb3 $&vg3 $&vd3
+let ida4 = -i(vda4)
+let idb4 = -i(vdb4)
+let vg4 = v(gate4)
+let vd4 = v(mid)
+echo match_result diffpair_p_w8_l0p15_f4_abba_d1 $&ida4 $&idb4 $&vg4 $&vd4
+.endc
+.end

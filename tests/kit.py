@@ -1,0 +1,30 @@
+# Kit model runs for the tests
+
+import os
+import subprocess
+from pathlib import Path
+
+SIGNOFF = Path("build/signoff/primitives")
+
+
+def library():
+    return Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
+
+
+def ngspice(deck, folder, corner="tt"):
+    """Run a deck after the kit's models at one corner and return what it printed."""
+    text = deck.replace(".control", f".lib {library()} {corner}\n.control", 1)
+    (Path(folder) / "deck.sp").write_text(text)
+    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
+                         text=True, timeout=300)
+    print(run.stdout[-400:])
+    assert run.returncode == 0, run.stderr[-400:]
+    assert "error" not in run.stdout.lower() + run.stderr.lower()
+    return run.stdout
+
+
+def signoff_log(bench, corner="tt"):
+    """The run log of a bench at one corner of the last sign-off of the primitives."""
+    path = SIGNOFF / "spec" / bench / corner / "run.log"
+    assert path.is_file(), "run signoff on the primitives first (make check does)"
+    return path.read_text()

@@ -2,7 +2,7 @@
 
 Angler is a layout-primitive library for sky130A and, built from it, the oscillator and coarse-control DAC of a SAW gas-sensor readout. Each primitive is a Python class that draws one cell through a Magic 8.3 Tcl script with the kit's own device generators, renders the cell's SPICE netlist from a Jinja2 template and reports the cell's bounding-box area. One parameter set gives one cell name, so a block that uses a primitive twice places the same cell.
 
-This release holds the current mirror with dummies and the two guard rings. The pseudo-differential pair, the varactor pair, the resistor string, the MIM array, the VCO and the DAC are not built yet, and each stands on the pending list (`signoff/pending`).
+This release holds the current mirror with dummies, the pseudo-differential pair and the two guard rings. The varactor pair, the resistor string, the MIM array, the VCO and the DAC are not built yet, and each stands on the pending list (`signoff/pending`).
 
 ## Setting up
 
@@ -12,18 +12,18 @@ You need these on the machine:
 |---|---|
 | Magic 8.3 | drawing the cells in batch |
 | `signoff` | the project's sign-off (kit DRC, netgen LVS, extraction, benches on extracted netlists) |
-| ngspice | the benches and one unit test |
+| ngspice | the benches and the unit tests that simulate |
 | sky130A under `$PDK_ROOT` | device generators, models, rule decks |
-| Python 3.11 | the package, with numpy, scipy, jinja2, pytest and the `klayout` module from PyPI |
+| Python 3.11 (`python3.11`) | the package, with numpy, scipy, jinja2, pytest and the `klayout` module from PyPI |
 
-Install the package into a virtual environment with `pip install -e ".[test]"`, then run the two commands:
+Then run two commands:
 
 ```
-make          # draw every cell, write its netlist, print the area report
+make          # set up .venv where it is missing, draw every changed cell, print the area report
 make check    # sign-off, the enclosure check, the unit tests, then signoff/pending
 ```
 
-`make check` runs `signoff run signoff/primitives.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`, which `make check` prints at the end. `.ci/run` does the same from a clean clone, installing what it needs first.
+`make` creates `.venv` and installs the package into it the first time, and again after a change to `pyproject.toml`. A cell is drawn again only when its Magic script or one of its subcells changed, so `make check` after `make` draws nothing. `make check` runs `signoff run signoff/primitives.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`, which `make check` prints at the end. `.ci/run` runs the same two commands from a clean clone, after installing the system packages it needs.
 
 Other targets are `make bench` (rewrite the generated bench decks after a change to `designs/`), `make check-enclosure` and `make clean`.
 
@@ -52,13 +52,43 @@ The row runs drain, source, drain, with an output drain at each end. Every sourc
 
 The 2/0.5 cells at 1:1 are the ones that the VCO bias chain uses.
 
+### Pseudo-differential pair
+
+A pair cell holds two matched devices with their own gates and drains and no tail device, because each side of a VCO stage is fed by its own current source. Every finger is a diffusion island of its own, so the sides can keep separate sources at any arrangement. `w` is the total width of one side, split into `fingers` fingers. The arrangement is `ab` (interdigitated, a b a b) or `abba` (common centroid, which needs an even finger count). The row is drawn mirror-symmetric about its centre, so in an `ab` row the two halves are each other's mirror image. `dummies` off islands (gate, source and drain on the rail) sit at each end. L may go down to 0.15 um, and each finger must be at least 0.42 um wide.
+
+| port | meaning |
+|---|---|
+| `ga`, `gb` | gates of side a and side b |
+| `da`, `db` | drains |
+| `sa`, `sb` | sources, or one port `s` where `joined = true` |
+| rail | `vss` for nfet_01v8 (body and p-tap ring), `vdd` for pfet_01v8 (n-well and n-tap ring) |
+
+The gates are brought to two metal2 rails above the row, and the sources, drains and body to metal2 rails below it. `_cs` in a cell name marks joined sources.
+
+| cell | device | W/L a side | fingers a side | arrangement | design current a side |
+|---|---|---|---|---|---|
+| `diffpair_n_w1_l0p15_f1_ab_d1` | nfet_01v8 | 1/0.15 | 1 | interdigitated | 20 uA |
+| `diffpair_p_w2_l0p15_f1_ab_d1` | pfet_01v8 | 2/0.15 | 1 | interdigitated | 20 uA |
+| `diffpair_n_w4_l0p15_f4_abba_cs_d1` | nfet_01v8 | 4/0.15 | 4 | common centroid, joined sources | 40 uA |
+| `diffpair_p_w8_l0p15_f4_abba_d1` | pfet_01v8 | 8/0.15 | 4 | common centroid | 40 uA |
+
+The 1/0.15 nfet and 2/0.15 pfet cells are the switch sizes of the VCO stage.
+
 ### Guard ring
 
 A guard ring is a closed band of tap, contacted through local interconnect to metal 1 all round, around an inner box. The p-tap ring has port `vss`. The n-well ring has port `vdd` and sits in an n-well that covers the ring and everything inside it, so a ring of this kind also gives PMOS devices their well. `angler.primitives.guardring.around(kind, box)` sizes a ring to any inner box, and the mirrors use it for their own rings. The standalone cells are `guardring_ptap_4x4_w0p6`, `guardring_ptap_12x6_w0p6`, `guardring_nwell_4x4_w0p6` and `guardring_nwell_12x6_w0p6`.
 
+## VCO
+
+The VCO is not built yet. Its rows stand on the pending list, and it will be built to these rules, which came out of the second review of the plan (`doc/design_review.rst`, R9 to R11).
+
+- The ring has a stable common-mode state (stages alternately both high and both low), which the weak cross-coupled pair cannot break. Two adjacent stages therefore each carry a start-up device, a series NMOS pair from one output to `vss` gated by both outputs of the stage, with an off dummy pair on the other output for equal loading. Start-up from the all-zero supply ramp and from both phases of the latch state must meet 200 ns at code 0 and at the code nearest 120 MHz.
+- Every frequency is counted from `out` edges in a fixed window, and fewer than four edges read 0 MHz. band_low must lie between 1 and 120 MHz, so a stopped ring at code 63 fails. band_overlap takes every adjacent pair of codes whose joint span, f(k+1, 1.3 V) to f(k, 0.5 V), meets 120 to 160 MHz, so a stopped code inside the band gives a negative overlap, and a sweep that finds no such pair fails.
+- The current floor and the DAC span are chosen at ff, 1.98 V, 85 C and low passives (long-form corner `ff_1v98_85`), where code 63 runs fastest. Note that ngspice does not apply the kit's temperature coefficients to res_xhigh_po (listed in `tests/MISSES.rst`), so the sizing applies the model card's tc1 and tc2 to the floor and degeneration resistors itself.
+
 ## Building
 
-`python -m angler build` writes, for each cell and each cell that it places, `build/tcl/CELL.tcl`, runs Magic on it in batch, and leaves `build/mag/`, `build/gds/CELL.gds` and `build/spice/CELL.spice`. `python -m angler layout CELL` builds one cell. Magic's log of each cell is `build/tcl/CELL.magic.txt`, and a build that does not write its GDS or that prints an error stops with the cell's name.
+`python -m angler build` writes, for each cell and each cell that it places, `build/tcl/CELL.tcl`, runs Magic on it in batch, and leaves `build/mag/`, `build/gds/CELL.gds` and `build/spice/CELL.spice`. A cell whose script equals the one of its last good build, and whose subcells were not drawn again, is reported as up to date and is not drawn. `python -m angler layout CELL` builds one cell. Magic's log of each cell is `build/tcl/CELL.magic.txt`, and a build that does not write its GDS or that prints an error stops with the cell's name.
 
 `python -m angler area` prints each built cell with its area, read from its GDS, and the limit of any specification row that bounds it. A cell that is not built fails the report.
 
@@ -74,9 +104,11 @@ It exits 0 when a ring of that kind is present, closed and around every device o
 
 ## Sign-off
 
-`signoff/primitives.toml` includes the locked limits `signoff/primitives.limits.toml`, which are copied from the shared lock with `rsync -rl --exclude pending ../shared/lock/ .`. The mirrors are extracted with resistance and capacitance, and the rings with capacitance only.
+`signoff/primitives.toml` includes the locked limits `signoff/primitives.limits.toml`, which are copied from the shared lock with `rsync -rl --exclude pending ../shared/lock/ .`. The mirrors and pairs are extracted with resistance and capacitance, and the rings with capacitance only.
 
 The `ratio` bench (`benches/ratio.sp`, written by `make bench` from the design files) feeds each mirror its reference current, holds the output drain at the reference drain voltage and prints the output current. `python -m angler.measure.ratio` then prints `error_pct`, the worst over the mirrors of |I_out / (ratio x I_ref) - 1| in percent, and `gain`, I_out / (ratio x I_ref) of the first mirror in the design file (the 2/0.5 nfet at 1:1). A unit test compares the 1:4 nfet against the hand figure of 4 x 5 uA = 20 uA on the schematic at tt, within 1 %.
+
+The `match` bench (`benches/match.sp`, also written by `make bench`) sets the common gate voltage of each pair from a one-finger kit device carrying its share of the design current, and holds both drains at vdd/2 through 0 V sources. The sources and body sit on the rail. `python -m angler.measure.match` prints `error_pct`, the worst over the pairs of |I_a / I_b - 1| in percent, and `id_ua`, the side a current of the first pair in the design file (the 1/0.15 nfet). Sign-off notes the bias devices as kit devices that are in no layout. A unit test runs the kit device alone, at the gate and drain voltages of sign-off's tt run, and requires its current within 5 % of `id_ua` (20.59 uA alone against 20.09 uA extracted in the run below, where half the width gives 9.76 uA and gate and drain swapped give 32.08 uA).
 
 Results of `make check` on this change (extracted R+C netlists):
 

@@ -2,6 +2,7 @@
 
 import math
 import os
+import sys
 from pathlib import Path
 
 
@@ -57,3 +58,23 @@ def expected_cells(kind, design_dir="designs"):
     from angler.designs import cells
 
     return [cell.name for cell in cells(design_dir) if isinstance(cell, kind)]
+
+
+def post(argv, label, kind, parse, figures, report):
+    """Run a bench's post script: figures of the first cell of kind, printed by report.
+
+    Returns the exit status, 1 on any log or design file that cannot be read.
+    """
+    argv = sys.argv[1:] if argv is None else argv
+    try:
+        text = log_text(argv)
+        expected = expected_cells(kind)
+        if not expected:
+            raise BenchError(f"no {kind.prefix} cell in the design files")
+        result = figures(parse(text), expected, expected[0])
+    except (BenchError, OSError, ValueError, KeyError) as error:
+        print(f"{label}: {error}", file=sys.stderr)
+        return 1
+    for line in report(result):
+        print(line)
+    return 0

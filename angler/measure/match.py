@@ -2,7 +2,7 @@
 
 import sys
 
-from angler.measure.bench import BenchError, complete, expected_cells, log_text, rows
+from angler.measure.bench import BenchError, complete, post, rows
 
 
 def parse(text):
@@ -27,21 +27,16 @@ def figures(results, expected, named):
             "worst": worst}
 
 
+def report(result):
+    return [f"worst pair: {result['worst']}",
+            f"error_pct = {result['match.error_pct']:.4f}",
+            f"id_ua = {result['match.id_ua']:.4f}"]
+
+
 def main(argv=None):
     from angler.primitives import DiffPair
 
-    argv = sys.argv[1:] if argv is None else argv
-    try:
-        text = log_text(argv)
-        expected = expected_cells(DiffPair)
-        result = figures(parse(text), expected, expected[0])
-    except (BenchError, OSError, ValueError, KeyError, IndexError) as error:
-        print(f"match: {error}", file=sys.stderr)
-        return 1
-    print(f"worst pair: {result['worst']}")
-    print(f"error_pct = {result['match.error_pct']:.4f}")
-    print(f"id_ua = {result['match.id_ua']:.4f}")
-    return 0
+    return post(argv, "match", DiffPair, parse, figures, report)
 
 
 if __name__ == "__main__":

@@ -2,7 +2,7 @@
 
 import sys
 
-from angler.measure.bench import BenchError, complete, expected_cells, log_text, rows
+from angler.measure.bench import BenchError, complete, post, rows
 
 
 def parse(text):
@@ -28,21 +28,16 @@ def figures(results, expected, gain_cell):
             "worst": worst}
 
 
+def report(result):
+    return [f"worst mirror: {result['worst']}",
+            f"error_pct = {result['ratio.error_pct']:.4f}",
+            f"gain = {result['ratio.gain']:.6f}"]
+
+
 def main(argv=None):
     from angler.primitives import Mirror
 
-    argv = sys.argv[1:] if argv is None else argv
-    try:
-        text = log_text(argv)
-        expected = expected_cells(Mirror)
-        result = figures(parse(text), expected, expected[0])
-    except (BenchError, OSError, ValueError, KeyError, IndexError) as error:
-        print(f"ratio: {error}", file=sys.stderr)
-        return 1
-    print(f"worst mirror: {result['worst']}")
-    print(f"error_pct = {result['ratio.error_pct']:.4f}")
-    print(f"gain = {result['ratio.gain']:.6f}")
-    return 0
+    return post(argv, "ratio", Mirror, parse, figures, report)
 
 
 if __name__ == "__main__":

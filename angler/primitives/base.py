@@ -55,5 +55,40 @@ class Primitive:
         return box.width() * box.height()
 
 
+# Geometry of the kit generator's device with gate contacts on top (internal
+# units, read off its output): the diffusion centre sits below the origin, and
+# the gate pads lie above the diffusion.
+DEVICES = {
+    "nfet_01v8": {"kit": "sky130_fd_pr__nfet_01v8", "rail": "vss", "ring": "ptap",
+                  "offset": -31, "pad": (32, 78)},
+    "pfet_01v8": {"kit": "sky130_fd_pr__pfet_01v8", "rail": "vdd", "ring": "nwell",
+                  "offset": -36, "pad": (41, 87)},
+}
+
+
+class FetCell(Primitive):
+    """A cell of fingers of one kit MOS device, w split over fingers, body on the rail."""
+
+    @property
+    def finger_w(self):
+        return round(self.w / self.fingers, 3)
+
+    @property
+    def ring(self):
+        return DEVICES[self.device]["ring"]
+
+    @property
+    def rail(self):
+        return DEVICES[self.device]["rail"]
+
+    @property
+    def polarity(self):
+        return self.device[0]
+
+    def spice(self):
+        kit = DEVICES[self.device]["kit"]
+        return TEMPLATES.get_template(f"{self.prefix}.spice.j2").render(cell=self, kit=kit)
+
+
 def to_um(value_units):
     return value_units * GRID_UM

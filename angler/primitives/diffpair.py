@@ -3,8 +3,8 @@
 from dataclasses import dataclass
 
 from angler.primitives import guardring
-from angler.primitives.base import TEMPLATES, Primitive, tag
-from angler.primitives.mirror import (DEVICES, DEVICE_REACH_BOTTOM, DEVICE_REACH_TOP, RAIL_GAP,
+from angler.primitives.base import DEVICES, FetCell, tag
+from angler.primitives.mirror import (DEVICE_REACH_BOTTOM, DEVICE_REACH_TOP, RAIL_GAP,
                                       RAIL_HEIGHT, RAIL_PITCH, RING_MARGIN, STRIPE_HALF, VIA,
                                       VIA_EXTRA)
 from angler.tcl import Script, units
@@ -20,7 +20,7 @@ WELL_REACH_X = 40       # generator's n-well past a pfet's diffusion
 
 
 @dataclass(frozen=True)
-class DiffPair(Primitive):
+class DiffPair(FetCell):
     """Two matched devices with their own gates and drains and no tail device.
 
     w is the total width of one side, split into fingers of w / fingers, and each
@@ -60,22 +60,6 @@ class DiffPair(Primitive):
             raise ValueError("diffpair dummies must not be negative")
         if self.current_ua <= 0:
             raise ValueError("diffpair design current must be positive")
-
-    @property
-    def finger_w(self):
-        return round(self.w / self.fingers, 3)
-
-    @property
-    def ring(self):
-        return DEVICES[self.device]["ring"]
-
-    @property
-    def rail(self):
-        return DEVICES[self.device]["rail"]
-
-    @property
-    def polarity(self):
-        return self.device[0]
 
     @property
     def name(self):
@@ -222,7 +206,3 @@ class DiffPair(Primitive):
 
         script.finish(mag_dir, gds_path)
         return script.text()
-
-    def spice(self):
-        kit = DEVICES[self.device]["kit"]
-        return TEMPLATES.get_template("diffpair.spice.j2").render(cell=self, kit=kit)

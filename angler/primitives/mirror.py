@@ -3,18 +3,9 @@
 from dataclasses import dataclass
 
 from angler.primitives import guardring
-from angler.primitives.base import TEMPLATES, Primitive, tag
+from angler.primitives.base import DEVICES, FetCell, tag
 from angler.tcl import Script, units
 
-# Geometry of the kit generator's multi-finger device with gate contacts on top
-# (internal units, read off its output for L of 0.5 um and more): the diffusion
-# centre sits below the origin, and the gate pads lie above the diffusion.
-DEVICES = {
-    "nfet_01v8": {"kit": "sky130_fd_pr__nfet_01v8", "rail": "vss", "ring": "ptap",
-                  "offset": -31, "pad": (32, 78)},
-    "pfet_01v8": {"kit": "sky130_fd_pr__pfet_01v8", "rail": "vdd", "ring": "nwell",
-                  "offset": -36, "pad": (41, 87)},
-}
 CONTACT_PITCH = 58      # added to L for the finger pitch
 STRIPE_HALF = 23        # metal 1 over each source and drain
 DEVICE_REACH_X = 91     # well and implant past the outer stripes
@@ -53,7 +44,7 @@ def spread(reference, output):
 
 
 @dataclass(frozen=True)
-class Mirror(Primitive):
+class Mirror(FetCell):
     """A diode-connected reference and a 1:ratio output in one row under a common gate.
 
     w is the total width of the reference device, split into fingers of w / fingers.
@@ -84,22 +75,6 @@ class Mirror(Primitive):
         units(self.finger_w)
         if self.dummies < 0:
             raise ValueError("mirror dummies must not be negative")
-
-    @property
-    def finger_w(self):
-        return round(self.w / self.fingers, 3)
-
-    @property
-    def ring(self):
-        return DEVICES[self.device]["ring"]
-
-    @property
-    def rail(self):
-        return DEVICES[self.device]["rail"]
-
-    @property
-    def polarity(self):
-        return self.device[0]
 
     @property
     def name(self):
@@ -244,7 +219,3 @@ class Mirror(Primitive):
 
         script.finish(mag_dir, gds_path)
         return script.text()
-
-    def spice(self):
-        kit = DEVICES[self.device]["kit"]
-        return TEMPLATES.get_template("mirror.spice.j2").render(cell=self, kit=kit)

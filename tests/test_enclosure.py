@@ -21,6 +21,7 @@ PASSING = [
     ("nwell_thinned", "nwell"),
     ("res_rpm_inside", "ptap"),
     ("capm_to_edge", "ptap"),
+    ("ptap_varactor", "ptap"),
 ]
 
 FAILING = [
@@ -35,6 +36,7 @@ FAILING = [
     ("res_urpm_outside", "ptap", "outside the ptap ring"),
     ("capm_past_edge", "ptap", "outside the ptap ring"),
     ("cap2m_outside", "ptap", "outside the ptap ring"),
+    ("varactor_outside", "ptap", "outside the ptap ring"),
 ]
 
 
@@ -107,6 +109,10 @@ def test_fails(cases, capsys, cell, ring, fragment):
 
 def test_standalone_ring_reports_no_devices(cases):
     assert "no devices" in check(cases["cells"], "ring_alone", "ptap")
+
+
+def test_varactor_gate_counts_as_a_device(cases):
+    assert check(cases["cells"], "ptap_varactor", "ptap").endswith("around 1 device")
 
 
 # read declarations

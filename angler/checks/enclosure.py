@@ -111,6 +111,7 @@ def check(gds_path, cell, ring=None, design_dir="designs"):
 
     # collect gates, varactors, poly resistors and MIM capacitors
     devices = (shapes(DIFF) & shapes(POLY)) - tap
+    devices += shapes(POLY) & tap & shapes(NWELL)
     devices += shapes(POLY) & shapes(RPM, URPM)
     devices += shapes(CAPM, CAP2M)
     devices.merge()

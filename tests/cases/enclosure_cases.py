@@ -69,6 +69,14 @@ def fet(cell, kind, x, y):
     paint(cell, POLY, x + 0.35, y - 0.15, x + 0.65, y + 0.75)
 
 
+def varactor(cell, x, y):
+    """A 0.5 um gate across a 1 um by 2 um n+ tap in its own n-well, lower left at (x, y)."""
+    paint(cell, NWELL, x - 0.4, y - 0.4, x + 1.4, y + 2.4)
+    paint(cell, TAP, x, y, x + 1.0, y + 2.0)
+    paint(cell, NSDM, x - 0.125, y - 0.125, x + 1.125, y + 2.125)
+    paint(cell, POLY, x + 0.25, y - 0.2, x + 0.75, y + 2.2)
+
+
 def ringed_nfet(cell):
     ring(cell, "ptap", 0, 0, 4, 4)
     fet(cell, "n", 1.5, 1.5)
@@ -147,6 +155,14 @@ def build(folder):
     cell = new("cap2m_outside")
     ring(cell, "ptap", 0, 0, 4, 4)
     paint(cell, CAP2M, 6, 1, 8, 3)
+
+    # put a varactor inside and outside a p-tap ring
+    cell = new("ptap_varactor")
+    ring(cell, "ptap", 0, 0, 4, 4)
+    varactor(cell, 1.5, 1.0)
+    cell = new("varactor_outside")
+    ringed_nfet(cell)
+    varactor(cell, 6, 1.0)
 
     # ring nfets in p-tap and pfets in n-well side by side
     cell = new("mixed_rings")

@@ -3,9 +3,9 @@
 import tomllib
 from pathlib import Path
 
-from angler.primitives import GuardRing, Mirror
+from angler.primitives import GuardRing, Mirror, Varactor
 
-KINDS = {"mirror": Mirror, "guardring": GuardRing}
+KINDS = {"mirror": Mirror, "guardring": GuardRing, "varactor": Varactor}
 RINGS = ("ptap", "nwell")
 
 

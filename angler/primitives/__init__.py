@@ -1,4 +1,5 @@
 from angler.primitives.guardring import GuardRing
 from angler.primitives.mirror import Mirror
+from angler.primitives.varactor import Varactor
 
-__all__ = ["GuardRing", "Mirror"]
+__all__ = ["GuardRing", "Mirror", "Varactor"]

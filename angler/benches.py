@@ -2,8 +2,11 @@
 
 from pathlib import Path
 
-from angler.primitives import Mirror
+from angler.primitives import Mirror, Varactor
 from angler.primitives.base import TEMPLATES
+
+# Low enough that the series resistance of the well leaves the reading unchanged
+CV_FREQUENCY = "1e6"
 
 
 def ratio_deck(cells):
@@ -13,7 +16,13 @@ def ratio_deck(cells):
     return TEMPLATES.get_template("ratio.sp.j2").render(cells=mirrors)
 
 
-DECKS = {"benches/ratio.sp": ratio_deck}
+def cv_deck(cells):
+    varactors = [cell for cell in cells if isinstance(cell, Varactor)]
+    if not varactors:
+        raise ValueError("no varactor in the design files")
+    return TEMPLATES.get_template("cv.sp.j2").render(cells=varactors, frequency=CV_FREQUENCY)
+
+DECKS = {"benches/ratio.sp": ratio_deck, "benches/cv.sp": cv_deck}
 
 
 def write(cells, root="."):

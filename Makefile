@@ -49,3 +49,8 @@ check: all
 
 clean:
 	rm -rf build
+
+# rewrite the committed C-V table of one 2/0.5 varactor half
+.PHONY: cv-table
+cv-table:
+	$(PYTHON) -m angler.sizing.varactor doc/varactor_cv.csv

@@ -102,7 +102,7 @@ class Varactor(Primitive):
                  rails["b"][0] - RING_MARGIN,
                  centres[-1] + well[2] + RING_MARGIN,
                  well[3] + RING_MARGIN)
-        return {"pitch": pitch, "centres": centres, "well": well, "contact": contact,
+        return {"centres": centres, "well": well, "contact": contact,
                 "pad": pad, "rails": rails, "inner": inner}
 
     def guard(self):

@@ -2,7 +2,7 @@
 
 Angler is a layout-primitive library for sky130A and, built from it, the oscillator and coarse-control DAC of a SAW gas-sensor readout. Each primitive is a Python class that draws one cell through a Magic 8.3 Tcl script with the kit's own device generators, renders the cell's SPICE netlist from a Jinja2 template and reports the cell's bounding-box area. One parameter set gives one cell name, so a block that uses a primitive twice places the same cell.
 
-This release holds the current mirror with dummies and the two guard rings. The pseudo-differential pair, the varactor pair, the resistor string, the MIM array, the VCO and the DAC are not built yet, and each stands on the pending list (`signoff/pending`).
+This release holds the current mirror with dummies, the varactor pair and the two guard rings. The pseudo-differential pair, the resistor string, the MIM array, the VCO and the DAC are not built yet, and each stands on the pending list (`signoff/pending`).
 
 ## Setting up
 
@@ -25,7 +25,7 @@ make check    # sign-off, the enclosure check, the unit tests, then signoff/pend
 
 `make check` runs `signoff run signoff/primitives.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`, which `make check` prints at the end. `.ci/run` does the same from a clean clone, installing what it needs first.
 
-Other targets are `make bench` (rewrite the generated bench decks after a change to `designs/`), `make check-enclosure` and `make clean`.
+Other targets are `make bench` (rewrite the generated bench decks after a change to `designs/`), `make cv-table` (rewrite the varactor C-V table), `make check-enclosure` and `make clean`.
 
 ## Cells
 
@@ -52,6 +52,42 @@ The row runs drain, source, drain, with an output drain at each end. Every sourc
 
 The 2/0.5 cells at 1:1 are the ones that the VCO bias chain uses.
 
+### Varactor pair
+
+A varactor cell holds two halves of sky130_fd_pr__cap_var_lvt devices under a common gate. The devices of the two halves alternate along one row (a b a b ...), with dummy devices at both ends and a p-tap guard ring around the row. Each device sits in its own n-well, because the wells of the two halves are different nets and must be 1.27 um apart. In the VCO the gate goes on `vf` and the well on the stage output.
+
+| port | layer | connects |
+|---|---|---|
+| `vf` | metal 1 | the gate pads of every active device, joined by one bar |
+| `a` | metal 2 | the wells of half a, through a rail below the row |
+| `b` | metal 2 | the wells of half b, through a rail below the `a` rail |
+| `vss` | metal 1 | the p-tap ring, and gate and well of every dummy |
+
+| parameter | effect |
+|---|---|
+| `w` | width of each device in um (along y, as the kit draws it), 2 um or more so that halving it is a real change |
+| `l` | length of each device in um, 0.36 um or more, where the generator keeps the gate pad on the gate |
+| `devices` | devices in each half |
+| `dummies` | dummy devices at each end |
+
+W and L must lie on the 0.01 um grid. The row read from right to left is the same row with a and b exchanged, and the well stripes, gate bar and ports follow that symmetry, so the two halves see the same wiring except that the `b` rail lies one rail pitch lower. The generator's well covers the gate pad poly by only 15 nm, so the primitive draws each well again up to 0.15 um past the poly (varac.5).
+
+Magic's extraction puts the third pin of each varactor on the substrate, not on the well, so the schematic does the same (`XC2 vf a vss sky130_fd_pr__cap_var_lvt w=2.0 l=0.5`). The model places only 0.15 fF on that pin. A dummy has all three pins on `vss` and is dropped by LVS on both sides.
+
+| cell | W/L | devices per half | dummies per end | area | one half at tt, extracted |
+|---|---|---|---|---|---|
+| `varactor_w2_l0p5_n1_d1` | 2/0.5 | 1 | 1 | 91.87 um2 | 9.65 fF |
+| `varactor_w2_l0p5_n2_d1` | 2/0.5 | 2 | 1 | 133.78 um2 | 19.36 fF |
+
+The one-device cell is the VCO stage load.
+
+`doc/varactor_cv.csv` holds the capacitance of one 2/0.5 half against `vf` - node from -1.8 V to +1.8 V in 0.1 V steps at tt, ss and ff, from an AC run at 1 MHz on the schematic with the kit model. `make cv-table` rewrites it in a few seconds, and `angler.sizing.varactor.load()` reads it for the VCO sizing. A unit test checks that the committed table equals a fresh run.
+
+| `vf` - node | tt | ss | ff |
+|---|---|---|---|
+| -0.9 V | 2.12 fF | 1.93 fF | 2.32 fF |
+| +0.9 V | 9.33 fF | 8.37 fF | 10.29 fF |
+
 ### Guard ring
 
 A guard ring is a closed band of tap, contacted through local interconnect to metal 1 all round, around an inner box. The p-tap ring has port `vss`. The n-well ring has port `vdd` and sits in an n-well that covers the ring and everything inside it, so a ring of this kind also gives PMOS devices their well. `angler.primitives.guardring.around(kind, box)` sizes a ring to any inner box, and the mirrors use it for their own rings. The standalone cells are `guardring_ptap_4x4_w0p6`, `guardring_ptap_12x6_w0p6`, `guardring_nwell_4x4_w0p6` and `guardring_nwell_12x6_w0p6`.
@@ -70,11 +106,11 @@ Extraction cannot see a missing guard ring, so the library checks rings itself:
 python -m angler check-enclosure build/gds/CELL.gds CELL [--ring ptap|nwell] [--designs PATH]
 ```
 
-It exits 0 when a ring of that kind is present, closed and around every device of the cell (MOS gates, varactors, poly resistors and MIM capacitors). Otherwise it exits 1 with a one-line reason. Without `--ring` it takes the ring that the cell's design file declares, and a cell that declares none fails. `make check-enclosure` runs it on every cell of `designs/`. The cases that it still gets wrong are listed in `tests/MISSES.rst`.
+It exits 0 when a ring of that kind is present, closed and around every device of the cell (MOS gates, varactor gates, poly resistors and MIM capacitors). A varactor gate is poly over n+ tap inside an n-well, since the varactor has no diffusion layer of its own. Otherwise it exits 1 with a one-line reason. Without `--ring` it takes the ring that the cell's design file declares, and a cell that declares none fails. `make check-enclosure` runs it on every cell of `designs/`. The cases that it still gets wrong are listed in `tests/MISSES.rst`.
 
 ## Sign-off
 
-`signoff/primitives.toml` includes the locked limits `signoff/primitives.limits.toml`, which are copied from the shared lock with `rsync -rl --exclude pending ../shared/lock/ .`. The mirrors are extracted with resistance and capacitance, and the rings with capacitance only.
+`signoff/primitives.toml` includes the locked limits `signoff/primitives.limits.toml`, which are copied from the shared lock with `rsync -rl --exclude pending ../shared/lock/ .`. The mirrors are extracted with resistance and capacitance, and the rings and varactors with capacitance only.
 
 The `ratio` bench (`benches/ratio.sp`, written by `make bench` from the design files) feeds each mirror its reference current, holds the output drain at the reference drain voltage and prints the output current. `python -m angler.measure.ratio` then prints `error_pct`, the worst over the mirrors of |I_out / (ratio x I_ref) - 1| in percent, and `gain`, I_out / (ratio x I_ref) of the first mirror in the design file (the 2/0.5 nfet at 1:1). A unit test compares the 1:4 nfet against the hand figure of 4 x 5 uA = 20 uA on the schematic at tt, within 1 %.
 
@@ -89,6 +125,23 @@ Results of `make check` on this change (extracted R+C netlists):
 The specification's bound is 2 %. The stretch row `mirror_spread` (sigma/mean of the gain over 30 fixed-seed mismatch samples at tt) read 6.1 % in the same run and has no bound.
 
 Signoff's LVS refuses a cell whose schematic holds no device, and a standalone guard ring has none, so the rings stand on the pending list with a `tool:` row. Their DRC and extraction pass, and a unit test checks that each ring's extracted netlist is one net on its one port, with no device. The enclosure check runs on them as well.
+
+The `cv` bench (`benches/cv.sp`, also written by `make bench`) holds the wells of each varactor at vdd/2, puts `vf` 0.9 V above them with an AC signal, and prints the capacitance of each half as Im(I)/(2 pi f) of the current into its well at 1 MHz. `python -m angler.measure.cv` then prints `error_pct`, the worst over the varactors of |C_a / C_b - 1| in percent, and `c_half_ff`, half a of the first varactor in the design file in fF. A unit test measures both halves of each extracted cell again from the charge of a slow 20 mV gate ramp at tt and must agree with the bench within 5 %. The same ramp with gate and well swapped reads about a quarter of the value, so a swapped or halved device fails it.
+
+Results of `make check` on the varactor change, the run that this section was written from (extracted C netlists):
+
+| corner | worst match error | worst cell | one half of `varactor_w2_l0p5_n1_d1` |
+|---|---|---|---|
+| tt | 0.0186 % | `varactor_w2_l0p5_n2_d1` | 9.648 fF |
+| ss, 1.62 V, high passives | 0.0206 % | `varactor_w2_l0p5_n2_d1` | 8.687 fF |
+| ff, 1.98 V, low passives | 0.0169 % | `varactor_w2_l0p5_n2_d1` | 10.604 fF |
+
+The specification's bound is 1 %.
+
+Two checks of sign-off cannot serve the varactors, and each stands on the pending list with a `tool:` row and an own check in its place:
+
+- Magic's full DRC rules flag the gate of every cap_var_lvt as a tap without a contact (licon.16). The kit generator's own device gets the same mark, with or without its guard ring, and the kit's KLayout deck passes the cells. `tests/test_varactor.py` checks that every well contact strip holds a licon and that each licon.16 mark lies on a varactor gate.
+- With `parasitics = "rc"`, Magic 8.3.629 dies with a segmentation fault (exit -11) in `extresist all`. The fault lies in the `vss` net, which carries the substrate pin of every varactor: when `vss` is left out of the resistance extraction (`extresist ignore vss`), Magic extracts R and C on `vf`, `a` and `b` without complaint (about 285 ohm of gate contact per device). `tests/test_varactor_rc.py` makes that extraction, runs the `cv` bench on it at tt and requires both halves, and each half against the C-only figure, to agree within 1 %. It also checks that the full extraction still crashes, so that the row is dropped once Magic is mended. A block that contains varactors and a substrate tap, such as the VCO, is expected to meet the same crash.
 
 ## Tests
 

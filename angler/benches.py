@@ -2,15 +2,18 @@
 
 from pathlib import Path
 
-from angler.primitives import DiffPair, Mirror
+from angler.primitives import DiffPair, Mirror, Varactor
 from angler.primitives.base import TEMPLATES
 
+# Low enough that the series resistance of the well leaves the reading unchanged
+CV_FREQUENCY = "1e6"
 
-def deck(template, kind, cells):
+
+def deck(template, kind, cells, **values):
     chosen = [cell for cell in cells if isinstance(cell, kind)]
     if not chosen:
         raise ValueError(f"no {kind.prefix} cell in the design files")
-    return TEMPLATES.get_template(template).render(cells=chosen)
+    return TEMPLATES.get_template(template).render(cells=chosen, **values)
 
 
 def ratio_deck(cells):
@@ -21,7 +24,11 @@ def match_deck(cells):
     return deck("match.sp.j2", DiffPair, cells)
 
 
-DECKS = {"benches/ratio.sp": ratio_deck, "benches/match.sp": match_deck}
+def cv_deck(cells):
+    return deck("cv.sp.j2", Varactor, cells, frequency=CV_FREQUENCY)
+
+
+DECKS = {"benches/ratio.sp": ratio_deck, "benches/match.sp": match_deck, "benches/cv.sp": cv_deck}
 
 
 def write(cells, root="."):

@@ -3,9 +3,9 @@
 import tomllib
 from pathlib import Path
 
-from angler.primitives import DiffPair, GuardRing, Mirror
+from angler.primitives import DiffPair, GuardRing, Mirror, Varactor
 
-KINDS = {"mirror": Mirror, "diffpair": DiffPair, "guardring": GuardRing}
+KINDS = {"mirror": Mirror, "diffpair": DiffPair, "guardring": GuardRing, "varactor": Varactor}
 RINGS = ("ptap", "nwell")
 
 

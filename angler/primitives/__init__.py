@@ -1,5 +1,6 @@
 from angler.primitives.diffpair import DiffPair
 from angler.primitives.guardring import GuardRing
 from angler.primitives.mirror import Mirror
+from angler.primitives.varactor import Varactor
 
-__all__ = ["DiffPair", "GuardRing", "Mirror"]
+__all__ = ["DiffPair", "GuardRing", "Mirror", "Varactor"]

@@ -10,7 +10,7 @@ CONFIGS := primitives
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all layouts area bench check test signoff pending check-enclosure clean
+.PHONY: all layouts area bench cv-table check test signoff pending check-enclosure clean
 
 all: layouts area
 
@@ -31,6 +31,10 @@ area: layouts
 # rewrite the generated bench decks after a change to designs/
 bench: $(INSTALLED)
 	$(PYTHON) -m angler bench
+
+# rewrite the committed C-V table of one 2/0.5 varactor half
+cv-table: $(INSTALLED)
+	$(PYTHON) -m angler.sizing.varactor doc/varactor_cv.csv
 
 check-enclosure: $(INSTALLED)
 	@echo "== guard-ring enclosure of every cell that declares a ring"
@@ -61,8 +65,3 @@ check: all
 
 clean:
 	rm -rf build
-
-# rewrite the committed C-V table of one 2/0.5 varactor half
-.PHONY: cv-table
-cv-table:
-	$(PYTHON) -m angler.sizing.varactor doc/varactor_cv.csv

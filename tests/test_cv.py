@@ -9,7 +9,9 @@ import pytest
 from angler import designs
 from angler.benches import cv_deck
 from angler.measure import cv
+from angler.measure.bench import BenchError
 from angler.primitives import Varactor
+from kit import library as kit_library
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLISTS = ROOT / "build/signoff/primitives/netlists"
@@ -71,14 +73,14 @@ def test_worst_in_both_orders(first, second):
     line("a", 9e-15, 9e-15) + "\n" + line("a", 9e-15, 9e-15),
 ])
 def test_missing_or_garbled_input_fails(text):
-    with pytest.raises(cv.CvError):
+    with pytest.raises(BenchError):
         cv.figures(cv.parse(text), ["a"], "a")
 
 
 def test_missing_and_extra_cells_fail():
-    with pytest.raises(cv.CvError):
+    with pytest.raises(BenchError):
         cv.figures(cv.parse(line("a", 9e-15, 9e-15)), ["a", "b"], "a")
-    with pytest.raises(cv.CvError):
+    with pytest.raises(BenchError):
         cv.figures(cv.parse(line("a", 9e-15, 9e-15) + "\n" + line("c", 9e-15, 9e-15)), ["a"], "a")
 
 
@@ -110,7 +112,7 @@ def slow_ramp(cell, tmp_path, difference):
     """Charge into each well over a gate ramp centred on vf - node = difference, in farads per volt."""
     netlist = NETLISTS / f"{cell.name}.spice"
     assert netlist.is_file(), "run signoff on the primitives first (make check does)"
-    library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    library = kit_library()
     node = 0.9
     deck = SLOW_RAMP.format(library=library, netlist=netlist, cell=cell.name, node=node,
                             start=node + difference - RAMP_V / 2, stop=node + difference + RAMP_V / 2,

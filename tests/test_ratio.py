@@ -1,6 +1,5 @@
 # Mirror ratio figures
 
-import os
 import subprocess
 from pathlib import Path
 
@@ -10,6 +9,7 @@ from angler.benches import ratio_deck
 from angler.measure import ratio
 from angler.measure.bench import BenchError
 from angler.primitives import Mirror
+from kit import library as kit_library
 
 
 def line(name, gain, multiple=4, reference=5e-6):
@@ -62,7 +62,7 @@ def test_ratio_against_hand_calculation(tmp_path):
     """Four output fingers for each reference finger at equal drain voltage give four
     times the reference current, so 5 uA in gives 20 uA out; a swapped pair gives 1.25 uA."""
     cell = Mirror("nfet_01v8", 2.0, 0.5, 4, 4, current_ua=5)
-    library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    library = kit_library()
     deck = ratio_deck([cell]).replace(".control", f".lib {library} tt\n.param vdd=1.8\n"
                                       f".include {cell.name}.spice\n.control", 1)
     (tmp_path / f"{cell.name}.spice").write_text(cell.spice())

@@ -13,6 +13,7 @@ from angler.benches import cv_deck
 from angler.build import magicrc
 from angler.measure import cv
 from angler.primitives import Varactor
+from kit import library as kit_library
 
 ROOT = Path(__file__).resolve().parents[1]
 SIGNED_LOG = ROOT / "build/signoff/primitives/spec/cv/tt/run.log"
@@ -99,7 +100,7 @@ def test_match_on_rc_netlist_without_vss_network(cell, tmp_path):
 
     # run the cv deck on it at tt
     (tmp_path / "cell.spice").write_text(netlist)
-    library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    library = kit_library()
     deck = cv_deck([cell]).replace(".control", f".lib {library} tt\n.param vdd=1.8\n"
                                    ".include cell.spice\n.control", 1)
     (tmp_path / "deck.sp").write_text(deck)

@@ -66,7 +66,20 @@ DEVICES = {
 }
 
 
-class FetCell(Primitive):
+class Ringed(Primitive):
+    """A cell whose layout() names the inner box of its own guard ring."""
+
+    def guard(self):
+        """The ring placed around the cell, and its origin."""
+        from angler.primitives import guardring
+
+        return guardring.around(self.ring, *self.layout()["inner"])
+
+    def subcells(self):
+        return [self.guard()[0]]
+
+
+class FetCell(Ringed):
     """A cell of fingers of one kit MOS device, w split over fingers, body on the rail."""
 
     @property

@@ -2,9 +2,8 @@
 
 from dataclasses import dataclass
 
-from angler.primitives import guardring
 from angler.primitives.base import DEVICES, FetCell, tag
-from angler.primitives.mirror import (DEVICE_REACH_BOTTOM, DEVICE_REACH_TOP, RAIL_GAP,
+from angler.primitives.mirror import (DEVICE_REACH_TOP, RAIL_GAP,
                                       RAIL_HEIGHT, RAIL_PITCH, RING_MARGIN, STRIPE_HALF, VIA,
                                       VIA_EXTRA)
 from angler.tcl import Script, units
@@ -122,14 +121,7 @@ class DiffPair(FetCell):
                  centres[-1] + reach_x + RING_MARGIN,
                  max(rails["gb"][1], diff_top + DEVICE_REACH_TOP) + RING_MARGIN)
         return {"centres": centres, "diff": (diff_bottom, diff_top), "pad": pad,
-                "stripe": gate_half + STRIPE_OFFSET, "rails": rails, "inner": inner,
-                "reach_bottom": diff_bottom - DEVICE_REACH_BOTTOM}
-
-    def guard(self):
-        return guardring.around(self.ring, *self.layout()["inner"])
-
-    def subcells(self):
-        return [self.guard()[0]]
+                "stripe": gate_half + STRIPE_OFFSET, "rails": rails, "inner": inner}
 
     def script(self, mag_dir, gds_path):
         geometry = self.layout()

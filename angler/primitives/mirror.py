@@ -2,7 +2,6 @@
 
 from dataclasses import dataclass
 
-from angler.primitives import guardring
 from angler.primitives.base import DEVICES, FetCell, tag
 from angler.tcl import Script, units
 
@@ -136,13 +135,6 @@ class Mirror(FetCell):
                  diff_top + DEVICE_REACH_TOP + RING_MARGIN)
         return {"pitch": pitch, "diff": (diff_bottom, diff_top), "terminals": terminals,
                 "gates": gates, "rails": rails, "inner": inner, "pad": spec["pad"]}
-
-    def guard(self):
-        geometry = self.layout()
-        return guardring.around(self.ring, *geometry["inner"])
-
-    def subcells(self):
-        return [self.guard()[0]]
 
     def script(self, mag_dir, gds_path):
         geometry = self.layout()

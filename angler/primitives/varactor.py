@@ -2,8 +2,7 @@
 
 from dataclasses import dataclass
 
-from angler.primitives import guardring
-from angler.primitives.base import TEMPLATES, Primitive, tag
+from angler.primitives.base import TEMPLATES, Ringed, tag
 from angler.primitives.mirror import (RAIL_GAP, RAIL_HEIGHT, RAIL_PITCH, RING_MARGIN,
                                       STRIPE_HALF, VIA, VIA_EXTRA)
 from angler.tcl import Script, units
@@ -31,7 +30,7 @@ WELL_SPACE = 254
 
 
 @dataclass(frozen=True)
-class Varactor(Primitive):
+class Varactor(Ringed):
     """Two cap_var_lvt halves with a common gate, each half on its own well net.
 
     The devices of the two halves alternate along one row, with dummies at both ends.
@@ -104,12 +103,6 @@ class Varactor(Primitive):
                  well[3] + RING_MARGIN)
         return {"centres": centres, "well": well, "contact": contact,
                 "pad": pad, "rails": rails, "inner": inner}
-
-    def guard(self):
-        return guardring.around(self.ring, *self.layout()["inner"])
-
-    def subcells(self):
-        return [self.guard()[0]]
 
     def script(self, mag_dir, gds_path):
         geometry = self.layout()

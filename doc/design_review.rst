@@ -34,7 +34,7 @@ First review
      - Halving the varactor width removes only about 10 % of the node load, so K_F falls to about 0.55 of its value, and a design with a least K_F of 15.5 MHz/V ends at 8.5 MHz/V. A 1.5 um varactor cannot be halved, because the generator raises 0.75 um to 1 um.
      - blocks the faults check
      - Varactors at least 2 um wide, and a least K_F of 14 MHz/V or less at some CI corner, which a K_F centred near 15 MHz/V gives.
-     - Not built yet. The varactor_half_width fault, which must fail spec:kf_low.
+     - Partly built. The varactor primitive refuses W under 2 um (``tests/test_varactor.py``). The varactor_half_width fault, which must fail spec:kf_low, comes with the VCO layout.
    * - R5
      - The code-0 frequency spreads by a factor near 3 between ss at -40 C and ff at 1.98 V (res_xhigh_po 1.61, MIM 1.35, coarse overdrive up to 1.58), which makes the coarse step at ff near 5.8 MHz against a budget of 3.84 MHz.
      - costs margin on band_overlap at ff
@@ -46,10 +46,10 @@ First review
      - A short pass locates the band and only the codes that meet it are measured, the mismatch rows share one set of runs, and band_high and band_low sit in a two-point reach bench. The budget is 15 us of extracted transient per CI run.
      - Not built yet. The CPU time of each bench in the VCO datasheet, and CI's own time. The primitives alone take 37 s of CI on two cores (`.ci/run` on a clean clone of this change).
    * - R7
-     - `make` wrote Magic's LEF over the committed one, so the rebuilt check compared a file with itself, and rewrote the committed VCO design with the sizing script's proposal.
+     - ``make`` wrote Magic's LEF over the committed one, so the rebuilt check compared a file with itself, and rewrote the committed VCO design with the sizing script's proposal.
      - blocks vco:rebuilt and dac:rebuilt
-     - Magic writes `build/lef/`, `make lef` copies into `lef/` for a commit, and the sizing script writes under `build/` with a `--check` mode.
-     - Partly built. `make` writes only under `build/`, and the generated bench deck is rewritten only by `make bench`, with a test that the committed deck is current. The rebuilt checks of the VCO and DAC come with their LEF.
+     - Magic writes ``build/lef/``, ``make lef`` copies into ``lef/`` for a commit, and the sizing script writes under ``build/`` with a ``--check`` mode.
+     - Partly built. ``make`` writes only under ``build/``, and the generated bench decks and the C-V table are rewritten only by ``make bench`` and ``make cv-table``, with tests that the committed files are current. The rebuilt checks of the VCO and DAC come with their LEF.
    * - R8
      - A 2/0.36 varactor on each node gives about 8 % sigma/mean of K_F after averaging over eight nodes, and 5 % needs about 11 fF of swing per node, which puts the ring near 240 to 490 uA against the 400 uA row.
      - costs margin on the kf_spread stretch row

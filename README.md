@@ -144,31 +144,21 @@ It exits 0 when a ring of that kind is present, closed and around every device o
 
 The `ratio` bench (`benches/ratio.sp`, written by `make bench` from the design files) feeds each mirror its reference current, holds the output drain at the reference drain voltage and prints the output current. `python -m angler.measure.ratio` then prints `error_pct`, the worst over the mirrors of |I_out / (ratio x I_ref) - 1| in percent, and `gain`, I_out / (ratio x I_ref) of the first mirror in the design file (the 2/0.5 nfet at 1:1). A unit test compares the 1:4 nfet against the hand figure of 4 x 5 uA = 20 uA on the schematic at tt, within 1 %.
 
-The `match` bench (`benches/match.sp`, also written by `make bench`) sets the common gate voltage of each pair from a one-finger kit device carrying its share of the design current, and holds both drains at vdd/2 through 0 V sources. The sources and body sit on the rail. `python -m angler.measure.match` prints `error_pct`, the worst over the pairs of |I_a / I_b - 1| in percent, and `id_ua`, the side a current of the first pair in the design file (the 1/0.15 nfet). Sign-off notes the bias devices as kit devices that are in no layout. A unit test runs the kit device alone, at the gate and drain voltages of sign-off's tt run, and requires its current within 5 % of `id_ua` (20.59 uA alone against 20.09 uA extracted in the run below, where half the width gives 9.76 uA and gate and drain swapped give 32.08 uA).
-
-Results of `make check` on this change (extracted R+C netlists):
-
-| corner | worst ratio error | worst cell |
-|---|---|---|
-| tt | 0.011 % | `mirror_p_w2_l0p5_f2_r1_d1` |
-| ss, 1.62 V, high passives | 0.0095 % | `mirror_p_w2_l0p5_f2_r1_d1` |
-| ff, 1.98 V, low passives | 0.0125 % | `mirror_p_w2_l0p5_f2_r1_d1` |
-
-The specification's bound is 2 %. The stretch row `mirror_spread` (sigma/mean of the gain over 30 fixed-seed mismatch samples at tt) read 6.1 % in the same run and has no bound.
-
-Signoff's LVS refuses a cell whose schematic holds no device, and a standalone guard ring has none, so the rings stand on the pending list with a `tool:` row. Their DRC and extraction pass, and a unit test checks that each ring's extracted netlist is one net on its one port, with no device. The enclosure check runs on them as well.
+The `match` bench (`benches/match.sp`, also written by `make bench`) sets the common gate voltage of each pair from a one-finger kit device carrying its share of the design current, and holds both drains at vdd/2 through 0 V sources. The sources and body sit on the rail. `python -m angler.measure.match` prints `error_pct`, the worst over the pairs of |I_a / I_b - 1| in percent, and `id_ua`, the side a current of the first pair in the design file (the 1/0.15 nfet). Sign-off notes the bias devices as kit devices that are in no layout. A unit test runs the kit device alone, at the gate and drain voltages of sign-off's tt run, and requires its current within 5 % of `id_ua` (20.59 uA alone against 20.09 uA extracted in the last `make check` below, where half the width gives 9.76 uA and gate and drain swapped give 32.08 uA).
 
 The `cv` bench (`benches/cv.sp`, also written by `make bench`) holds the wells of each varactor at vdd/2, puts `vf` 0.9 V above them with an AC signal, and prints the capacitance of each half as Im(I)/(2 pi f) of the current into its well at 1 MHz. `python -m angler.measure.cv` then prints `error_pct`, the worst over the varactors of |C_a / C_b - 1| in percent, and `c_half_ff`, half a of the first varactor in the design file in fF. A unit test measures both halves of each extracted cell again from the charge of a slow 20 mV gate ramp at tt and must agree with the bench within 5 %. The same ramp with gate and well swapped reads about a quarter of the value, so a swapped or halved device fails it.
 
-Results of `make check` on the varactor change, the run that this section was written from (extracted C netlists):
+Results of the last `make check` of this change (mirrors and pairs extracted with R and C, varactors with C only):
 
-| corner | worst match error | worst cell | one half of `varactor_w2_l0p5_n1_d1` |
-|---|---|---|---|
-| tt | 0.0186 % | `varactor_w2_l0p5_n2_d1` | 9.648 fF |
-| ss, 1.62 V, high passives | 0.0206 % | `varactor_w2_l0p5_n2_d1` | 8.687 fF |
-| ff, 1.98 V, low passives | 0.0169 % | `varactor_w2_l0p5_n2_d1` | 10.604 fF |
+| corner | worst mirror ratio error | worst pair match error | worst varactor match error | `id_ua` | `c_half_ff` |
+|---|---|---|---|---|---|
+| tt | 0.011 % | 0.010 % | 0.0186 % | 20.09 | 9.648 |
+| ss, 1.62 V, high passives | 0.0095 % | 0.0091 % | 0.0206 % | 18.79 | 8.687 |
+| ff, 1.98 V, low passives | 0.0125 % | 0.011 % | 0.0169 % | 21.89 | 10.604 |
 
-The specification's bound is 1 %.
+The worst cells were `mirror_p_w2_l0p5_f2_r1_d1`, `diffpair_n_w1_l0p15_f1_ab_d1` and `varactor_w2_l0p5_n2_d1` at every corner. The specification's bounds are 2 % for the mirrors and 1 % for the pairs and varactors. The stretch row `mirror_spread` (sigma/mean of the gain over 30 fixed-seed mismatch samples at tt) read 6.1 % in the same run and has no bound.
+
+Signoff's LVS refuses a cell whose schematic holds no device, and a standalone guard ring has none, so the rings stand on the pending list with a `tool:` row. Their DRC and extraction pass, and a unit test checks that each ring's extracted netlist is one net on its one port, with no device. The enclosure check runs on them as well.
 
 Two checks of sign-off cannot serve the varactors, and each stands on the pending list with a `tool:` row and an own check in its place:
 

@@ -44,7 +44,7 @@ First review
      - Full 64-code sweeps at two vf values and three corners, K_F, start-up, 30 samples and two spec faults add up to 39 us of transient, 72 CPU minutes on a schematic and several times that on an RC netlist.
      - blocks the 60 min CI limit
      - A short pass locates the band and only the codes that meet it are measured, the mismatch rows share one set of runs, and band_high and band_low sit in a two-point reach bench. The budget is 15 us of extracted transient per CI run.
-     - Not built yet. The CPU time of each bench in the VCO datasheet, and CI's own time. The primitives alone take 37 s of CI on two cores (`.ci/run` on a clean clone of this change).
+     - Not built yet. The CPU time of each bench in the VCO datasheet, and CI's own time. The primitives alone take 66 s of CI (``.ci/run`` on a clean clone of the change that added the pair and the varactor, with an empty HOME, held to two cores with taskset).
    * - R7
      - ``make`` wrote Magic's LEF over the committed one, so the rebuilt check compared a file with itself, and rewrote the committed VCO design with the sizing script's proposal.
      - blocks vco:rebuilt and dac:rebuilt

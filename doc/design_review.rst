@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the VCO and DAC was reviewed before any design work by reviewers who had only the specification and the plan. Each finding below is a case that the reviewers could show to fail, with its fix. No limit of the specification was changed by any of them.
+Before any design work, the architecture of the VCO and DAC was worked through by reviewers who were given only the specification and the architecture, as the Design review of the plan records in its introduction. Each finding below is a case that they could show to fail, with its fix. No limit of the specification was changed by any of them.
 
 First review
 ------------
@@ -59,7 +59,7 @@ First review
 Second review
 -------------
 
-A second reading of the plan and the specification, without simulation, found three more faults. The plan and the locked limits were changed for each. The VCO is not built yet, so each rule stands in the VCO section of the README and each case stays on the pending list under the locked rows that now carry it.
+A second reading of the architecture and the specification, without simulation, found three more faults (Design review of the plan, Second review). The architecture and the locked limits were changed for each. Of the three cases, only the resistor temperature behaviour behind R11 was simulated here, and that run found the simulator fault noted in its row. The VCO is not built yet, so each rule stands in the VCO section of the README and each case stays on the pending list under the locked rows that now carry it.
 
 .. list-table::
    :header-rows: 1

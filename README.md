@@ -116,7 +116,7 @@ A guard ring is a closed band of tap, contacted through local interconnect to me
 
 ## VCO
 
-The VCO is not built yet. Its rows stand on the pending list, and it will be built to these rules, which came out of the second review of the plan (`doc/design_review.rst`, R9 to R11).
+The VCO is not built yet. Its rows stand on the pending list, and it will be built to these rules, which came out of the second review of the architecture (`doc/design_review.rst`, R9 to R11).
 
 - The ring has a stable common-mode state (stages alternately both high and both low), which the weak cross-coupled pair cannot break. Two adjacent stages therefore each carry a start-up device, a series NMOS pair from one output to `vss` gated by both outputs of the stage, with an off dummy pair on the other output for equal loading. Start-up from the all-zero supply ramp and from both phases of the latch state must meet 200 ns at code 0 and at the code nearest 120 MHz.
 - Every frequency is counted from `out` edges in a fixed window, and fewer than four edges read 0 MHz. band_low must lie between 1 and 120 MHz, so a stopped ring at code 63 fails. band_overlap takes every adjacent pair of codes whose joint span, f(k+1, 1.3 V) to f(k, 0.5 V), meets 120 to 160 MHz, so a stopped code inside the band gives a negative overlap, and a sweep that finds no such pair fails.
@@ -171,4 +171,4 @@ Two checks of sign-off cannot serve the varactors, and each stands on the pendin
 
 ## Design review
 
-`doc/design_review.rst` holds the findings of the reviews of the plan, their fixes and the test or run that covers each.
+`doc/design_review.rst` holds the findings of the reviews of the architecture, their fixes and the test or run that covers each.

@@ -3,9 +3,9 @@
 from dataclasses import dataclass
 
 from angler.primitives.base import DEVICES, FetCell, tag
-from angler.primitives.mirror import (DEVICE_REACH_TOP, RAIL_GAP,
-                                      RAIL_HEIGHT, RAIL_PITCH, RING_MARGIN, STRIPE_HALF, VIA,
-                                      VIA_EXTRA)
+from angler.primitives.mirror import DEVICE_REACH_TOP
+from angler.primitives.wiring import (RAIL_GAP, RAIL_HEIGHT, RAIL_PITCH, RING_MARGIN, STRIPE_HALF,
+                                      VIA, stripe)
 from angler.tcl import Script, units
 
 ARRANGEMENTS = {"ab": "interdigitated", "abba": "common-centroid"}
@@ -135,24 +135,6 @@ class DiffPair(FetCell):
         script = Script(self.name, subcell_paths=[mag_dir])
         spans = {}
 
-        def drop(net, x, top):
-            """A metal1 stripe from top down to its rail, with a via onto it."""
-            centre = sum(rails[net]) // 2
-            script.paint("metal1", x - STRIPE_HALF, centre - VIA - VIA_EXTRA, x + STRIPE_HALF, top)
-            via(net, x, centre)
-
-        def rise(net, x, bottom):
-            """A metal1 stripe from bottom up to its rail, with a via onto it."""
-            centre = sum(rails[net]) // 2
-            script.paint("metal1", x - STRIPE_HALF, bottom, x + STRIPE_HALF, centre + VIA + VIA_EXTRA)
-            via(net, x, centre)
-
-        def via(net, x, centre):
-            script.paint("metal1", x - VIA, centre - VIA - VIA_EXTRA, x + VIA, centre + VIA + VIA_EXTRA)
-            script.paint("via1", x - VIA, centre - VIA, x + VIA, centre + VIA)
-            low, high = spans.get(net, (x, x))
-            spans[net] = (min(low, x), max(high, x))
-
         # islands, mirrored about the centre line so that the halves route alike
         for (kind, drain, gate, source), x in zip(self.fets(), centres):
             script.gencell(spec["kit"], {
@@ -163,13 +145,13 @@ class DiffPair(FetCell):
                 # tie gate, source and drain together and down to the body rail
                 script.paint("metal1", x - offset - STRIPE_HALF, diff_top,
                              x + offset + STRIPE_HALF, pad_high)
-                drop(self.rail, x - offset, diff_bottom)
-                drop(self.rail, x + offset, diff_bottom)
+                stripe(script, x - offset, diff_bottom, rails[self.rail], spans, self.rail)
+                stripe(script, x + offset, diff_bottom, rails[self.rail], spans, self.rail)
                 continue
             left, right = (source, drain) if x < 0 else (drain, source)
-            drop(left, x - offset, diff_bottom)
-            drop(right, x + offset, diff_bottom)
-            rise(gate, x, pad_low)
+            stripe(script, x - offset, diff_bottom, rails[left], spans, left)
+            stripe(script, x + offset, diff_bottom, rails[right], spans, right)
+            stripe(script, x, pad_low, rails[gate], spans, gate)
 
         # rails; the body rail runs out to the ring on both sides
         ring_x1 = ring_origin[0]

@@ -3,20 +3,14 @@
 from dataclasses import dataclass
 
 from angler.primitives.base import DEVICES, FetCell, tag
+from angler.primitives.wiring import (RAIL_GAP, RAIL_HEIGHT, RAIL_PITCH, RING_MARGIN, STRIPE_HALF,
+                                      VIA, stripe)
 from angler.tcl import Script, units
 
 CONTACT_PITCH = 58      # added to L for the finger pitch
-STRIPE_HALF = 23        # metal 1 over each source and drain
 DEVICE_REACH_X = 91     # well and implant past the outer stripes
 DEVICE_REACH_TOP = 100
 DEVICE_REACH_BOTTOM = 62
-
-RAIL_HEIGHT = 80        # metal 2 rails below the row
-RAIL_PITCH = 140
-RAIL_GAP = 60
-VIA = 26                # half of a via1 tile
-VIA_EXTRA = 6           # metal 1 past the tile along the stripe
-RING_MARGIN = 100
 
 
 def interleave(reference, output):
@@ -176,13 +170,7 @@ class Mirror(FetCell):
         spans = {}
         for index, net in enumerate(nets):
             x = terminals[index]
-            rail_bottom, rail_top = geometry["rails"][net]
-            centre = (rail_bottom + rail_top) // 2
-            script.paint("metal1", x - STRIPE_HALF, centre - VIA - VIA_EXTRA, x + STRIPE_HALF, diff_bottom)
-            script.paint("metal1", x - VIA, centre - VIA - VIA_EXTRA, x + VIA, centre + VIA + VIA_EXTRA)
-            script.paint("via1", x - VIA, centre - VIA, x + VIA, centre + VIA)
-            low, high = spans.get(net, (x, x))
-            spans[net] = (min(low, x), max(high, x))
+            stripe(script, x, diff_bottom, geometry["rails"][net], spans, net)
 
         # rails; the source rail runs out to the ring on both sides
         ring_x1 = ring_origin[0]

@@ -3,8 +3,8 @@
 from dataclasses import dataclass
 
 from angler.primitives.base import TEMPLATES, Ringed, tag
-from angler.primitives.mirror import (RAIL_GAP, RAIL_HEIGHT, RAIL_PITCH, RING_MARGIN,
-                                      STRIPE_HALF, VIA, VIA_EXTRA)
+from angler.primitives.wiring import (RAIL_GAP, RAIL_HEIGHT, RAIL_PITCH, RING_MARGIN, VIA,
+                                      stripe)
 from angler.tcl import Script, units
 
 KIT = "sky130_fd_pr__cap_var_lvt"
@@ -146,13 +146,7 @@ class Varactor(Ringed):
         for x, half in zip(centres, order):
             if half == "dummy":
                 continue
-            rail_bottom, rail_top = geometry["rails"][half]
-            centre = (rail_bottom + rail_top) // 2
-            script.paint("metal1", x - STRIPE_HALF, centre - VIA - VIA_EXTRA, x + STRIPE_HALF, 0)
-            script.paint("metal1", x - VIA, centre - VIA - VIA_EXTRA, x + VIA, centre + VIA + VIA_EXTRA)
-            script.paint("via1", x - VIA, centre - VIA, x + VIA, centre + VIA)
-            low, high = spans.get(half, (x, x))
-            spans[half] = (min(low, x), max(high, x))
+            stripe(script, x, 0, geometry["rails"][half], spans, half)
 
         # well rails
         for half, (bottom, top) in geometry["rails"].items():

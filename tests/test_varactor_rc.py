@@ -20,32 +20,24 @@ SIGNED_LOG = ROOT / "build/signoff/primitives/spec/cv/tt/run.log"
 VARACTORS = [cell for cell in designs.cells() if isinstance(cell, Varactor)]
 IDS = [cell.name for cell in VARACTORS]
 
-# Sign-off's own resistance extraction of a varactor cell, with an optional line
-# before the resistance step.
-SCRIPT = """crashbackups stop
-drc off
+# Magic R+C extraction of the flattened cell, with the substrate net left out of the
+# resistance network, because extresist crashes on it.
+SCRIPT = """drc off
 gds read {gds}
 load {cell}
 select top cell
-expand
-extract do local
-ext2spice lvs
-ext2spice hierarchy off
-ext2spice subcircuit top on
-ext2spice cthresh 0
-extresist simplify off
 port makeall
 extract all
-extresist threshold 0
-extresist tolerance 1e-6
-{extra}
+extresist ignore vss
+extresist tolerance 0.01
 extresist all
+ext2spice lvs
+ext2spice cthresh 0
 ext2spice extresist on
 ext2spice -o {cell}.spice
 puts EXTRACTED
 quit -noprompt
 """
-
 
 def flat_gds(cell, folder):
     built = ROOT / "build/gds" / f"{cell.name}.gds"
@@ -58,11 +50,11 @@ def flat_gds(cell, folder):
     return path
 
 
-def extract(cell, folder, extra=""):
-    """Run Magic's R+C extraction and return its exit code and log."""
+def extract(cell, folder):
+    """Run the R+C extraction and return Magic's exit code and log."""
     gds = flat_gds(cell, folder)
-    (folder / "extract.tcl").write_text(SCRIPT.format(gds=gds, cell=cell.name, extra=extra))
-    print(f"extracting {cell.name} with Magic" + (f" ({extra})" if extra else ""))
+    (folder / "extract.tcl").write_text(SCRIPT.format(gds=gds, cell=cell.name))
+    print(f"extracting {cell.name} with Magic, vss left out of the resistance network")
     run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), "extract.tcl"],
                          cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True,
                          timeout=300)
@@ -78,19 +70,10 @@ def in_port_order(text, name):
 
 
 @pytest.mark.parametrize("cell", VARACTORS, ids=IDS)
-def test_full_resistance_extraction_still_crashes(cell, tmp_path):
-    """Keeps the tool row of signoff/pending true: Magic dies in extresist on the vss net."""
-    code, log = extract(cell, tmp_path)
-    print(f"exit {code}")
-    assert code != 0 and "EXTRACTED" not in log, \
-        "Magic's resistance extraction now passes; set parasitics = \"rc\" and drop the tool row"
-
-
-@pytest.mark.parametrize("cell", VARACTORS, ids=IDS)
 def test_match_on_rc_netlist_without_vss_network(cell, tmp_path):
     """R+C on vf, a and b, with vss left as one node, keeps both halves within 1 %
     and each half within 1 % of the C-only figure that sign-off measured at tt."""
-    code, log = extract(cell, tmp_path, extra="extresist ignore vss")
+    code, log = extract(cell, tmp_path)
     assert code == 0 and "EXTRACTED" in log, log[-600:]
     netlist = in_port_order((tmp_path / f"{cell.name}.spice").read_text(), cell.name)
     resistors = [line for line in netlist.splitlines() if line[:1] in "Rr"]

@@ -163,7 +163,7 @@ Signoff's LVS refuses a cell whose schematic holds no device, and a standalone g
 Two checks of sign-off cannot serve the varactors, and each stands on the pending list with a `tool:` row and an own check in its place:
 
 - Magic's full DRC rules flag the gate of every cap_var_lvt as a tap without a contact (licon.16). The kit generator's own device gets the same mark, with or without its guard ring, and the kit's KLayout deck passes the cells. `tests/test_varactor.py` checks that every well contact strip holds a licon and that each licon.16 mark lies on a varactor gate.
-- With `parasitics = "rc"`, Magic 8.3.629 dies with a segmentation fault (exit -11) in `extresist all`. The fault lies in the `vss` net, which carries the substrate pin of every varactor: when `vss` is left out of the resistance extraction (`extresist ignore vss`), Magic extracts R and C on `vf`, `a` and `b` without complaint (about 285 ohm of gate contact per device). `tests/test_varactor_rc.py` makes that extraction, runs the `cv` bench on it at tt and requires both halves, and each half against the C-only figure, to agree within 1 %. It also checks that the full extraction still crashes, so that the row is dropped once Magic is mended. A block that contains varactors and a substrate tap, such as the VCO, is expected to meet the same crash.
+- With `parasitics = "rc"`, Magic 8.3.629 dies with a segmentation fault (exit -11) in `extresist all`. The fault lies in the `vss` net, which carries the substrate pin of every varactor: when `vss` is left out of the resistance extraction (`extresist ignore vss`), Magic extracts R and C on `vf`, `a` and `b` without complaint (about 285 ohm of gate contact per device). `tests/test_varactor_rc.py` makes that extraction, runs the `cv` bench on it at tt and requires both halves, and each half against the C-only figure, to agree within 1 %. To try again after a Magic update, set `parasitics = "rc"` on the varactor cells, and sign-off shows whether the row is still needed. A block that contains varactors and a substrate tap, such as the VCO, is expected to meet the same crash.
 
 ## Tests
 

@@ -10,14 +10,17 @@ class BenchError(Exception):
     pass
 
 
-def rows(text, tag, count):
-    """Each cell's numbers from the lines 'TAG CELL V1 .. Vcount' of a bench log."""
+def rows(text, tag, count=None):
+    """Each cell's numbers from the lines 'TAG CELL V1 .. Vcount' of a bench log.
+
+    With count None a line may hold any number of values, but at least one.
+    """
     results = {}
     for line in text.splitlines():
         fields = line.split()
         if not fields or fields[0] != tag:
             continue
-        if len(fields) != count + 2:
+        if len(fields) < 3 or (count is not None and len(fields) != count + 2):
             raise BenchError(f"unparsed bench line: {line.strip()!r}")
         name = fields[1]
         try:
@@ -53,14 +56,21 @@ def log_text(argv):
     return log.read_text()
 
 
-def expected_cells(kind, design_dir="designs"):
-    """Names of the design files' cells of one primitive class, in file order."""
+def expected_cells(kind, design_dir="designs", sizes=None):
+    """Names of the design files' cells of one primitive class, in file order.
+
+    With sizes, a mapping of each name to sizes(cell), the count of values that
+    its bench line must hold.
+    """
     from angler.designs import cells
 
-    return [cell.name for cell in cells(design_dir) if isinstance(cell, kind)]
+    chosen = [cell for cell in cells(design_dir) if isinstance(cell, kind)]
+    if sizes is None:
+        return [cell.name for cell in chosen]
+    return {cell.name: sizes(cell) for cell in chosen}
 
 
-def post(argv, label, kind, parse, figures, report):
+def post(argv, label, kind, parse, figures, report, sizes=None):
     """Run a bench's post script: figures of the first cell of kind, printed by report.
 
     Returns the exit status, 1 on any log or design file that cannot be read.
@@ -68,10 +78,10 @@ def post(argv, label, kind, parse, figures, report):
     argv = sys.argv[1:] if argv is None else argv
     try:
         text = log_text(argv)
-        expected = expected_cells(kind)
+        expected = expected_cells(kind, sizes=sizes)
         if not expected:
             raise BenchError(f"no {kind.prefix} cell in the design files")
-        result = figures(parse(text), expected, expected[0])
+        result = figures(parse(text), expected, next(iter(expected)))
     except (BenchError, OSError, ValueError, KeyError) as error:
         print(f"{label}: {error}", file=sys.stderr)
         return 1

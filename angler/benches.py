@@ -2,7 +2,7 @@
 
 from pathlib import Path
 
-from angler.primitives import DiffPair, Mirror, Varactor
+from angler.primitives import DiffPair, Mirror, ResString, Varactor
 from angler.primitives.base import TEMPLATES
 
 # Low enough that the series resistance of the well leaves the reading unchanged
@@ -28,7 +28,12 @@ def cv_deck(cells):
     return deck("cv.sp.j2", Varactor, cells, frequency=CV_FREQUENCY)
 
 
-DECKS = {"benches/ratio.sp": ratio_deck, "benches/match.sp": match_deck, "benches/cv.sp": cv_deck}
+def units_deck(cells):
+    return deck("units.sp.j2", ResString, cells)
+
+
+DECKS = {"benches/ratio.sp": ratio_deck, "benches/match.sp": match_deck, "benches/cv.sp": cv_deck,
+         "benches/units.sp": units_deck}
 
 
 def write(cells, root="."):

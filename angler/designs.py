@@ -3,9 +3,10 @@
 import tomllib
 from pathlib import Path
 
-from angler.primitives import DiffPair, GuardRing, Mirror, Varactor
+from angler.primitives import DiffPair, GuardRing, Mirror, ResString, Varactor
 
-KINDS = {"mirror": Mirror, "diffpair": DiffPair, "guardring": GuardRing, "varactor": Varactor}
+KINDS = {"mirror": Mirror, "diffpair": DiffPair, "guardring": GuardRing, "varactor": Varactor,
+         "resstring": ResString}
 RINGS = ("ptap", "nwell")
 
 

@@ -1,6 +1,7 @@
 # Incremental build
 
 from angler.build import build_all, layout
+from angler.designs import cells as records_cells
 from angler.primitives import GuardRing, Mirror
 
 
@@ -32,3 +33,18 @@ def test_redrawn_subcell_redraws_its_parent(tmp_path, capsys):
     print(printed)
     assert f"built {ring.name}" in printed
     assert f"built {mirror.name}" in printed
+
+
+def test_equal_entries_give_one_cell(tmp_path, capsys):
+    designs = tmp_path / "designs"
+    designs.mkdir()
+    entry = "[[resstring]]\nw = 0.35\nl = 1.0\nunits = 2\ndummies = 1\npitch = 0.84\n"
+    (designs / "twice.toml").write_text(entry + "\n" + entry)
+    cells = records_cells(designs)
+    assert len(cells) == 2 and cells[0].name == cells[1].name
+    capsys.readouterr()
+    built = build_all(cells, tmp_path / "build", jobs=2)
+    printed = capsys.readouterr().out
+    print(printed)
+    assert [cell.name for cell in built].count(cells[0].name) == 1
+    assert printed.count(f"built {cells[0].name}") == 1

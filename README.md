@@ -110,6 +110,36 @@ The one-device cell is the VCO stage load.
 | -0.9 V | 2.12 fF | 1.93 fF | 2.32 fF |
 | +0.9 V | 9.33 fF | 8.37 fF | 10.29 fF |
 
+### Resistor string
+
+A resistor string cell holds res_xhigh_po units of one width and length as parallel vertical strips at one pitch, joined in series by metal 1 bridges that alternate between the top and bottom ends of the strips. Every joint is a port, so the DAC's tap tree can reach each level. Dummy units at both ends have both heads on the p-tap guard ring around the row.
+
+| port | layer | connects |
+|---|---|---|
+| `t0` | metal 1 | the bottom head of the first active unit |
+| `t1` ... `tN-1` | metal 1 | the bridge between unit k-1 and unit k, at the top for odd k and at the bottom for even k |
+| `tN` | metal 1 | the free head of the last active unit |
+| `vss` | metal 1 | the p-tap ring, both heads of every dummy, and the substrate pin of every unit |
+
+| parameter | effect |
+|---|---|
+| `w` | unit width in um, one of the kit's widths 0.35, 0.69, 1.41, 2.85 and 5.73 |
+| `l` | unit length in um as the kit generator takes it (the body is drawn 0.16 um shorter, and each head adds a 2.16 um poly contact), 0.5 um or more |
+| `units` | active units, so the cell has `units` + 1 ports `t0` to `tN` |
+| `dummies` | dummy units at each end |
+| `pitch` | distance between the centres of neighbouring strips, in um |
+
+The kit's rules keep precision resistors 0.21 um apart (poly.2). The signed-off strings use a pitch of 0.84 um, which leaves 0.49 um between the 0.35 um strips, the kit generator's own spacing in its resistor arrays. The cell name ends in `_p` and the pitch.
+
+The kit model of a 0.35/2 unit is about 14.5 kOhm at tt, not the 11.4 kOhm that 2000 ohm/sq and the drawn size give, because the model takes 56 nm off the width and another 23 nm for current crowding below 0.69 um. The body also depends slightly on its voltage to the substrate, so the units near the top of a string read a few hundredths of a percent lower than those near the bottom.
+
+| cell | unit W/L | units | dummies per end | area | mean unit at tt, extracted (sign-off run of this change) |
+|---|---|---|---|---|---|
+| `resstring_w0p35_l2_n64_d1_p0p84` | 0.35/2 | 64 | 1 | 494.3 um2 | 14.565 kOhm |
+| `resstring_w0p35_l2_n8_d1_p0p84` | 0.35/2 | 8 | 1 | 89.29 um2 | 14.562 kOhm |
+
+The 64-unit string is in the DAC's unit, 0.35 um wide and 2 um long as the DAC area budget of the architecture assumes. The DAC's own string adds its bottom and top sections to these 64 units.
+
 ### Guard ring
 
 A guard ring is a closed band of tap, contacted through local interconnect to metal 1 all round, around an inner box. The p-tap ring has port `vss`. The n-well ring has port `vdd` and sits in an n-well that covers the ring and everything inside it, so a ring of this kind also gives PMOS devices their well. `angler.primitives.guardring.around(kind, box)` sizes a ring to any inner box, and the mirrors use it for their own rings. The standalone cells are `guardring_ptap_4x4_w0p6`, `guardring_ptap_12x6_w0p6`, `guardring_nwell_4x4_w0p6` and `guardring_nwell_12x6_w0p6`.
@@ -148,6 +178,8 @@ The `match` bench (`benches/match.sp`, also written by `make bench`) sets the co
 
 The `cv` bench (`benches/cv.sp`, also written by `make bench`) holds the wells of each varactor at vdd/2, puts `vf` 0.9 V above them with an AC signal, and prints the capacitance of each half as Im(I)/(2 pi f) of the current into its well at 1 MHz. `python -m angler.measure.cv` then prints `error_pct`, the worst over the varactors of |C_a / C_b - 1| in percent, and `c_half_ff`, half a of the first varactor in the design file in fF. A unit test measures both halves of each extracted cell again from the charge of a slow 20 mV gate ramp at tt and must agree with the bench within 5 %. The same ramp with gate and well swapped reads about a quarter of the value, so a swapped or halved device fails it.
 
+The `units` bench (`benches/units.sp`, also written by `make bench`) puts vdd across each resistor string from `tN` to `t0` and reads the string current in a 0 V source at the bottom. Each unit's resistance is the drop between its two ports over that current. `python -m angler.measure.units` prints `error_pct`, the worst over the strings of |R_unit / mean of its string - 1| in percent, `r_unit_kohm`, the mean unit of the first string in the design file (the 64-unit string), and `spread_pct`, the standard deviation of that string's units as a percent of their mean. Note that LVS does not compare resistor bodies, so this bench is what shows a unit that extracts differently. A unit test compares `r_unit_kohm` at tt with a hand calculation from the kit model's sheet resistance, head resistance and effective width at the drawn size, within 10 % (14.565 kOhm in sign-off against 14.539 kOhm by hand, where a 0.69 um unit would give 6.31 kOhm).
+
 Results of the last `make check` of this change (mirrors and pairs extracted with R and C, varactors with C only):
 
 | corner | worst mirror ratio error | worst pair match error | worst varactor match error | `id_ua` | `c_half_ff` |
@@ -164,6 +196,16 @@ Two checks of sign-off cannot serve the varactors, and each stands on the pendin
 
 - Magic's full DRC rules flag the gate of every cap_var_lvt as a tap without a contact (licon.16). The kit generator's own device gets the same mark, with or without its guard ring, and the kit's KLayout deck passes the cells. `tests/test_varactor.py` checks that every well contact strip holds a licon and that each licon.16 mark lies on a varactor gate.
 - With `parasitics = "rc"`, Magic 8.3.629 dies with a segmentation fault (exit -11) in `extresist all`. The fault lies in the `vss` net, which carries the substrate pin of every varactor: when `vss` is left out of the resistance extraction (`extresist ignore vss`), Magic extracts R and C on `vf`, `a` and `b` without complaint (about 285 ohm of gate contact per device). `tests/test_varactor_rc.py` makes that extraction, runs the `cv` bench on it at tt and requires both halves, and each half against the C-only figure, to agree within 1 %. To try again after a Magic update, set `parasitics = "rc"` on the varactor cells, and sign-off shows whether the row is still needed. A block that contains varactors and a substrate tap, such as the VCO, is expected to meet the same crash.
+
+## Planted faults
+
+Each fault that the specification names is a patch under `tests/faults/` and a `[[fault]]` entry of the sign-off configuration of the part it tests. Sign-off applies the patch to a copy of the project, runs the entry's build there and requires the named check to fail, and every `signoff run` does this.
+
+| fault | patch | must fail | caught in the last run by |
+|---|---|---|---|
+| `poly_res_spacing` | the 8-unit string's pitch cut from 0.84 to 0.54 um in `designs/primitives.toml`, which leaves 0.19 um between units, with the new cell name carried into the sign-off configuration and the `units` bench | `drc` | the kit's KLayout deck, poly.2 (0.21 um), at 9 places |
+
+The other faults are added with the VCO and stand on the pending list.
 
 ## Tests
 

@@ -3,9 +3,10 @@
 import tomllib
 from pathlib import Path
 
-from angler.primitives import DiffPair, GuardRing, Mirror, Varactor
+from angler.primitives import DiffPair, GuardRing, MimArray, Mirror, Varactor
 
-KINDS = {"mirror": Mirror, "diffpair": DiffPair, "guardring": GuardRing, "varactor": Varactor}
+KINDS = {"mirror": Mirror, "diffpair": DiffPair, "guardring": GuardRing, "varactor": Varactor,
+         "mimarray": MimArray}
 RINGS = ("ptap", "nwell")
 
 

@@ -1,6 +1,7 @@
 from angler.primitives.diffpair import DiffPair
 from angler.primitives.guardring import GuardRing
+from angler.primitives.mimarray import MimArray
 from angler.primitives.mirror import Mirror
 from angler.primitives.varactor import Varactor
 
-__all__ = ["DiffPair", "GuardRing", "Mirror", "Varactor"]
+__all__ = ["DiffPair", "GuardRing", "MimArray", "Mirror", "Varactor"]

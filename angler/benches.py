@@ -2,11 +2,12 @@
 
 from pathlib import Path
 
-from angler.primitives import DiffPair, Mirror, Varactor
+from angler.primitives import DiffPair, MimArray, Mirror, Varactor
 from angler.primitives.base import TEMPLATES
 
 # Low enough that the series resistance of the well leaves the reading unchanged
 CV_FREQUENCY = "1e6"
+CAPS_FREQUENCY = "1e6"
 
 
 def deck(template, kind, cells, **values):
@@ -28,7 +29,16 @@ def cv_deck(cells):
     return deck("cv.sp.j2", Varactor, cells, frequency=CV_FREQUENCY)
 
 
-DECKS = {"benches/ratio.sp": ratio_deck, "benches/match.sp": match_deck, "benches/cv.sp": cv_deck}
+def caps_deck(cells):
+    # refuse a single group here, because it has no mismatch to read
+    for cell in cells:
+        if isinstance(cell, MimArray) and len(cell.tops()) < 2:
+            raise ValueError(f"{cell.name} has one top-plate group, so the caps bench cannot compare groups")
+    return deck("caps.sp.j2", MimArray, cells, frequency=CAPS_FREQUENCY)
+
+
+DECKS = {"benches/ratio.sp": ratio_deck, "benches/match.sp": match_deck, "benches/cv.sp": cv_deck,
+         "benches/caps.sp": caps_deck}
 
 
 def write(cells, root="."):

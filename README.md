@@ -2,7 +2,7 @@
 
 Angler is a layout-primitive library for sky130A and, built from it, the oscillator and coarse-control DAC of a SAW gas-sensor readout. Each primitive is a Python class that draws one cell through a Magic 8.3 Tcl script with the kit's own device generators, renders the cell's SPICE netlist from a Jinja2 template and reports the cell's bounding-box area. One parameter set gives one cell name, so a block that uses a primitive twice places the same cell.
 
-This release holds the current mirror with dummies, the pseudo-differential pair, the varactor pair and the two guard rings. The resistor string, the MIM array, the VCO and the DAC are not built yet, and each stands on the pending list (`signoff/pending`).
+This release holds the current mirror with dummies, the pseudo-differential pair, the varactor pair, the MIM array and the two guard rings. The resistor string, the VCO and the DAC are not built yet, and each stands on the pending list (`signoff/pending`).
 
 ## Setting up
 
@@ -110,6 +110,35 @@ The one-device cell is the VCO stage load.
 | -0.9 V | 2.12 fF | 1.93 fF | 2.32 fF |
 | +0.9 V | 9.33 fF | 8.37 fF | 10.29 fF |
 
+### MIM array
+
+A MIM array cell holds `rows` by `columns` equal sky130_fd_pr__cap_mim_m3_1 units, each drawn by the kit generator as a single unit, and with `dummies` one ring of dummy units around them. The bottom plates of every unit lie on one metal 3 sheet, which is the `b` port. The top plates of the active units go to one port or to one port per column, as `grouping` selects. A dummy has its top plate tied to its own bottom-plate contact, so both of its plates are on `b`. The cell needs no guard ring, because the capacitor sits on metal 3 over field, and its design entry declares none.
+
+| port | layer | connects |
+|---|---|---|
+| `t` | metal 5 | the top plates of every active unit (grouping `one`) |
+| `t0` .. `tN` | metal 5 | the top plates of active column 0 to N from the left, one port each (grouping `columns`) |
+| `b` | metal 3 | the bottom-plate sheet, and both plates of every dummy |
+
+| parameter | effect |
+|---|---|
+| `w` | width of each unit in um, along x |
+| `l` | length of each unit in um, along y |
+| `rows`, `columns` | active units in each column and in each row |
+| `dummies` | a ring of dummy units around the active ones (`d1` in the name) or none (`d0`) |
+| `grouping` | `one` for a single top port, `columns` for a port per column (`col` in the name) |
+
+W and L must lie from 2 um to 30 um, the range of the kit generator, and on the 0.01 um grid. The units abut along x, where each top plate lies 0.415 um from the bottom-plate contact of its left neighbour, which meets the 0.4 um spacing to wide metal 4 (met4.5b). The rows are 1.2 um apart. The top plates of each active column are joined by a 0.52 um metal 4 spine, which ends in a via4 in the gap above the column's top active unit. A 1.6 um metal 5 strap runs from there across the dummy row to 2.5 um past the sheet, where the top port sits. With grouping `one`, a metal 5 bar joins the straps. Every active column therefore sees the same wiring and the same neighbours, as long as the dummy ring is present.
+
+The schematic lists every unit with the top plate first (`XC6 t0 b sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0`), and a dummy as `XD1 b b ...`. LVS drops the shorted dummies on both sides, and a schematic without them also passes.
+
+| cell | W/L | active units | groups | area | one unit at tt, extracted |
+|---|---|---|---|---|---|
+| `mimarray_w3_l3_r2_c2_d1_col` | 3/3 | 2 by 2 | 2 columns of 2 | 382.97 um2 | 22.25 fF |
+| `mimarray_w3_l3_r4_c4_d1_col` | 3/3 | 4 by 4 | 4 columns of 4 | 842.72 um2 | 21.94 fF |
+
+The unit figures are the mean group capacitance of the `caps` bench at tt, divided by the units in a group, from the last `make check` of this change. The kit model in the library that sign-off loads gives 19.85 fF for a 3 by 3 um unit at tt. The rest is wiring, most of it the top plate's metal 4 over the metal 3 sheet. The 3 by 3 um unit is the one that the VCO sketch uses for its fixed load of about 15 fF per ring node.
+
 ### Guard ring
 
 A guard ring is a closed band of tap, contacted through local interconnect to metal 1 all round, around an inner box. The p-tap ring has port `vss`. The n-well ring has port `vdd` and sits in an n-well that covers the ring and everything inside it, so a ring of this kind also gives PMOS devices their well. `angler.primitives.guardring.around(kind, box)` sizes a ring to any inner box, and the mirrors use it for their own rings. The standalone cells are `guardring_ptap_4x4_w0p6`, `guardring_ptap_12x6_w0p6`, `guardring_nwell_4x4_w0p6` and `guardring_nwell_12x6_w0p6`.
@@ -140,7 +169,7 @@ It exits 0 when a ring of that kind is present, closed and around every device o
 
 ## Sign-off
 
-`signoff/primitives.toml` includes the locked limits `signoff/primitives.limits.toml`, which are copied from the shared lock with `rsync -rl --exclude pending ../shared/lock/ .`. The mirrors and pairs are extracted with resistance and capacitance, and the rings and varactors with capacitance only, for the reason below.
+`signoff/primitives.toml` includes the locked limits `signoff/primitives.limits.toml`, which are copied from the shared lock with `rsync -rl --exclude pending ../shared/lock/ .`. The mirrors, pairs and MIM arrays are extracted with resistance and capacitance, and the rings and varactors with capacitance only, for the reason below.
 
 The `ratio` bench (`benches/ratio.sp`, written by `make bench` from the design files) feeds each mirror its reference current, holds the output drain at the reference drain voltage and prints the output current. `python -m angler.measure.ratio` then prints `error_pct`, the worst over the mirrors of |I_out / (ratio x I_ref) - 1| in percent, and `gain`, I_out / (ratio x I_ref) of the first mirror in the design file (the 2/0.5 nfet at 1:1). A unit test compares the 1:4 nfet against the hand figure of 4 x 5 uA = 20 uA on the schematic at tt, within 1 %.
 
@@ -157,6 +186,18 @@ Results of the last `make check` of this change (mirrors and pairs extracted wit
 | ff, 1.98 V, low passives | 0.0125 % | 0.011 % | 0.0169 % | 21.89 | 10.604 |
 
 The worst cells were `mirror_p_w2_l0p5_f2_r1_d1`, `diffpair_n_w1_l0p15_f1_ab_d1` and `varactor_w2_l0p5_n2_d1` at every corner. The specification's bounds are 2 % for the mirrors and 1 % for the pairs and varactors. The stretch row `mirror_spread` (sigma/mean of the gain over 30 fixed-seed mismatch samples at tt) read 6.1 % in the same run and has no bound.
+
+The `caps` bench (`benches/caps.sp`, also written by `make bench`) drives the bottom plate `b` of each MIM array with an AC signal and holds each top-plate group at vdd/2 through its own source. Every group is then at AC ground, so the current into its source reads only the capacitance between that group and `b`, as Im(I)/(2 pi f) at 1 MHz. `python -m angler.measure.caps` prints `error_pct`, the worst over the arrays and their groups of |C_group / mean of the array's groups - 1| in percent, and `c_unit_ff`, the mean group of the first array in the design file divided by its units per group, in fF. An array with one group has no mismatch to measure, so the deck generator and the post script both refuse it. A unit test compares `c_unit_ff` of sign-off's tt run with a hand figure for the unit size read from the built GDS, and requires 10 %. The area and perimeter terms of the kit's cap_mim_m3_1 model card at tt (2.00 fF/um2 and 0.19 fF/um) give 20.28 fF for the 3 by 3 um unit. Magic's extraction rules have no shield for the MIM layer, so they add the 2.61 um top plate's metal 4 area and fringe over metal 3 (84.03 aF/um2 and 70.52 aF/um, 1.31 fF) to every unit, and the hand figure includes that term. It comes to 21.59 fF, against 22.25 fF from the bench, so a doubled unit or a 2 um unit fails the test.
+
+Results of the `caps` bench in the last `make check` of the MIM array change (extracted with R and C):
+
+| corner | worst group error | worst array | `c_unit_ff` |
+|---|---|---|---|
+| tt | 0.0377 % | `mimarray_w3_l3_r4_c4_d1_col` | 22.255 |
+| ss, 1.62 V, high passives | 0.0320 % | `mimarray_w3_l3_r4_c4_d1_col` | 25.892 |
+| ff, 1.98 V, low passives | 0.0442 % | `mimarray_w3_l3_r4_c4_d1_col` | 19.023 |
+
+The bound of `mimarray_match` is 1 %. In the 4 by 4 array the two outer columns read about 0.05 fF more than the two inner ones, and the 2 by 2 array's two columns differ by 0.03 %.
 
 Signoff's LVS refuses a cell whose schematic holds no device, and a standalone guard ring has none, so the rings stand on the pending list with a `tool:` row. Their DRC and extraction pass, and a unit test checks that each ring's extracted netlist is one net on its one port, with no device. The enclosure check runs on them as well.
 

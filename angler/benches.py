@@ -2,11 +2,12 @@
 
 from pathlib import Path
 
-from angler.primitives import DiffPair, Mirror, ResString, Varactor
+from angler.primitives import DiffPair, MimArray, Mirror, ResString, Varactor
 from angler.primitives.base import TEMPLATES
 
 # Low enough that the series resistance of the well leaves the reading unchanged
 CV_FREQUENCY = "1e6"
+CAPS_FREQUENCY = "1e6"
 
 
 def deck(template, kind, cells, **values):
@@ -32,8 +33,16 @@ def units_deck(cells):
     return deck("units.sp.j2", ResString, cells)
 
 
+def caps_deck(cells):
+    # refuse a single group here, because it has no mismatch to read
+    for cell in cells:
+        if isinstance(cell, MimArray) and len(cell.tops()) < 2:
+            raise ValueError(f"{cell.name} has one top-plate group, so the caps bench cannot compare groups")
+    return deck("caps.sp.j2", MimArray, cells, frequency=CAPS_FREQUENCY)
+
+
 DECKS = {"benches/ratio.sp": ratio_deck, "benches/match.sp": match_deck, "benches/cv.sp": cv_deck,
-         "benches/units.sp": units_deck}
+         "benches/units.sp": units_deck, "benches/caps.sp": caps_deck}
 
 
 def write(cells, root="."):

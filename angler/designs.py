@@ -3,10 +3,10 @@
 import tomllib
 from pathlib import Path
 
-from angler.primitives import DiffPair, GuardRing, Mirror, ResString, Varactor
+from angler.primitives import DiffPair, GuardRing, MimArray, Mirror, ResString, Varactor
 
 KINDS = {"mirror": Mirror, "diffpair": DiffPair, "guardring": GuardRing, "varactor": Varactor,
-         "resstring": ResString}
+         "resstring": ResString, "mimarray": MimArray}
 RINGS = ("ptap", "nwell")
 
 

@@ -167,7 +167,7 @@ The schematic lists every unit with the top plate first (`XC6 t0 b sky130_fd_pr_
 | `mimarray_w3_l3_r2_c2_d1_col` | 3/3 | 2 by 2 | 2 columns of 2 | 382.97 um2 | 22.25 fF |
 | `mimarray_w3_l3_r4_c4_d1_col` | 3/3 | 4 by 4 | 4 columns of 4 | 842.72 um2 | 21.94 fF |
 
-The unit figures are the mean group capacitance of the `caps` bench at tt, divided by the units in a group, from the last `make check` of this change. The kit model in the library that sign-off loads gives 19.85 fF for a 3 by 3 um unit at tt. The rest is wiring, most of it the top plate's metal 4 over the metal 3 sheet. The 3 by 3 um unit is the one that the VCO sketch uses for its fixed load of about 15 fF per ring node.
+The unit figures are the mean group capacitance of the `caps` bench at tt, divided by the units in a group, from the last `make check` of this change. The kit model in the library that sign-off loads gives 19.85 fF for a 3 by 3 um unit at tt. The rest is wiring, most of it the top plate's metal 4 over the metal 3 sheet. The 3 by 3 um unit was chosen near the fixed load of 15 fF per ring node that the third feasibility sketch of the architecture assumed as an ideal capacitor.
 
 ### Guard ring
 

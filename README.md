@@ -227,7 +227,7 @@ The bounds are 2 % for the mirrors, 1 % for the pairs, varactors and MIM arrays,
 | ss, 1.62 V, high passives | 18.79 | 8.687 | 16.740 | 25.892 |
 | ff, 1.98 V, low passives | 21.89 | 10.604 | 12.390 | 19.023 |
 
-Two stretch rows are measured over 30 fixed-seed mismatch samples at tt and have no bound. `mirror_spread`, the sigma/mean of the mirror gain, read 6.1 %. `resstring_spread`, the standard deviation of the 64 units of one string as a percent of their mean, read 4.3 % to 6.4 % over the samples, which is what the kit's mismatch term for a 0.35/2 unit (4.6 %um over the square root of its area, 5.5 %) predicts.
+Two stretch rows are measured over 30 fixed-seed mismatch samples at tt and have no bound. `mirror_spread`, the sigma/mean of the mirror gain, read 6.1 %. `resstring_spread`, the standard deviation of the 64 units of one string as a percent of their mean, read 4.3 % to 6.4 % over the samples, close to the 5.5 % that the kit's body mismatch term for a 0.35/2 unit gives (4.64 %um over the square root of its area).
 
 Signoff's LVS refuses a cell whose schematic holds no device, and a standalone guard ring has none, so the rings stand on the pending list with a `tool:` row. Their DRC and extraction pass, and a unit test checks that each ring's extracted netlist is one net on its one port, with no device. The enclosure check runs on them as well.
 

@@ -28,3 +28,16 @@ def signoff_log(bench, corner="tt"):
     path = SIGNOFF / "spec" / bench / corner / "run.log"
     assert path.is_file(), "run signoff on the primitives first (make check does)"
     return path.read_text()
+
+
+def built_layers(name, layers, folder="build/gds"):
+    """The layout of a built cell and the merged region of each named (layer, datatype)."""
+    import klayout.db as kdb
+
+    path = Path(folder) / f"{name}.gds"
+    assert path.is_file(), "run make first (make check does)"
+    layout = kdb.Layout()
+    layout.read(str(path))
+    top = layout.cell(name)
+    return layout, {key: kdb.Region(top.begin_shapes_rec(layout.layer(*layer))).merged()
+                    for key, layer in layers.items()}

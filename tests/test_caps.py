@@ -4,7 +4,6 @@ import os
 import re
 from pathlib import Path
 
-import klayout.db as kdb
 import pytest
 
 from angler import designs
@@ -12,7 +11,7 @@ from angler.benches import caps_deck
 from angler.measure import caps
 from angler.measure.bench import BenchError
 from angler.primitives import MimArray
-from kit import signoff_log
+from kit import built_layers, signoff_log
 
 ARRAYS = [cell for cell in designs.cells() if isinstance(cell, MimArray)]
 CAPM = (89, 44)
@@ -145,12 +144,8 @@ def test_kit_terms_match_the_corner_file():
 
 def drawn_unit(cell):
     """Width and length of the MIM units in the built GDS, in um."""
-    path = Path("build/gds") / f"{cell.name}.gds"
-    assert path.is_file(), "run make first (make check does)"
-    layout = kdb.Layout()
-    layout.read(str(path))
-    top = layout.cell(cell.name)
-    found = kdb.Region(top.begin_shapes_rec(layout.layer(*CAPM))).merged()
+    layout, layers = built_layers(cell.name, {"capm": CAPM})
+    found = layers["capm"]
     assert found.count() == len(cell.units())
     sizes = {(box.width(), box.height()) for box in (shape.bbox() for shape in found.each())}
     assert len(sizes) == 1, f"units of unequal size: {sizes}"

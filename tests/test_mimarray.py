@@ -1,14 +1,13 @@
 # MIM array structure
 
 import itertools
-from pathlib import Path
 
-import klayout.db as kdb
 import pytest
 
 from angler import designs
 from angler.build import layout
 from angler.primitives import MimArray
+from kit import built_layers
 
 ARRAYS = [cell for cell in designs.cells() if isinstance(cell, MimArray)]
 IDS = [cell.name for cell in ARRAYS]
@@ -20,12 +19,11 @@ def devices(cell):
     return [line.split() for line in cell.spice().splitlines() if line.startswith("X")]
 
 
-def drawn(path, name):
+def drawn(name, folder="build/gds"):
     """The capm shapes and the port labels with their layers of a built cell."""
-    layout_db = kdb.Layout()
-    layout_db.read(str(path))
+    layout_db, found = built_layers(name, {"capm": CAPM}, folder)
     top = layout_db.cell(name)
-    caps = kdb.Region(top.begin_shapes_rec(layout_db.layer(*CAPM))).merged()
+    caps = found["capm"]
     labels = {}
     for (layer, datatype), metal in LABELS.items():
         for shape in top.shapes(layout_db.layer(layer, datatype)).each():
@@ -119,9 +117,7 @@ def test_columns_group_by_column():
 
 @pytest.mark.parametrize("cell", ARRAYS, ids=IDS)
 def test_built_cell_units_and_ports(cell):
-    path = Path("build/gds") / f"{cell.name}.gds"
-    assert path.is_file(), "run make first (make check does)"
-    caps, labels = drawn(path, cell.name)
+    caps, labels = drawn(cell.name)
     print(f"{cell.name}: {caps.count()} units, ports {labels}")
     assert caps.count() == len(cell.units())
     assert labels == {**{top: "metal5" for top in cell.tops()}, "b": "metal3"}
@@ -132,7 +128,7 @@ def test_one_group_without_dummies_draws(tmp_path):
     cell = MimArray(2.0, 2.0, 1, 3, False, "one")
     print(f"drawing {cell.name}")
     assert layout(cell, tmp_path) is True
-    caps, labels = drawn(tmp_path / "gds" / f"{cell.name}.gds", cell.name)
+    caps, labels = drawn(cell.name, tmp_path / "gds")
     print(f"{cell.name}: {caps.count()} units, ports {labels}")
     assert caps.count() == 3
     assert labels == {"t": "metal5", "b": "metal3"}

@@ -1,13 +1,10 @@
 # Resistor string structure
 
-import re
-from pathlib import Path
-
-import klayout.db as kdb
 import pytest
 
 from angler import designs
 from angler.primitives import ResString
+from kit import built_layers
 
 STRINGS = [cell for cell in designs.cells() if isinstance(cell, ResString)]
 IDS = [cell.name for cell in STRINGS]
@@ -64,12 +61,8 @@ def test_netlist_ports_and_dummies():
 
 @pytest.mark.parametrize("cell", STRINGS, ids=IDS)
 def test_drawn_spacing_is_the_pitch_less_the_width(cell):
-    path = Path("build/gds") / f"{cell.name}.gds"
-    assert path.is_file(), "run make first (make check does)"
-    layout = kdb.Layout()
-    layout.read(str(path))
-    top = layout.cell(cell.name)
-    strips = kdb.Region(top.begin_shapes_rec(layout.layer(*POLY))).merged()
+    layout, found = built_layers(cell.name, {"poly": POLY})
+    strips = found["poly"]
     boxes = sorted((box.left, box.right) for box in (polygon.bbox() for polygon in strips.each()))
     print(f"{cell.name}: {len(boxes)} poly strips")
     assert len(boxes) == cell.units + 2 * cell.dummies

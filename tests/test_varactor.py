@@ -9,6 +9,7 @@ import pytest
 
 from angler import designs
 from angler.primitives import Varactor
+from kit import built_layers
 
 REPORT = Path("build/signoff/primitives/report.json")
 VARACTORS = [cell for cell in designs.cells() if isinstance(cell, Varactor)]
@@ -22,17 +23,7 @@ PLACE = re.compile(r"\((-?[\d.]+), (-?[\d.]+)\)")
 
 
 def layers(cell):
-    path = Path("build/gds") / f"{cell.name}.gds"
-    assert path.is_file(), "run make first (make check does)"
-    layout = kdb.Layout()
-    layout.read(str(path))
-    top = layout.cell(cell.name)
-
-    def region(layer):
-        return kdb.Region(top.begin_shapes_rec(layout.layer(*layer))).merged()
-
-    return layout, {name: region(layer) for name, layer in
-                    (("nwell", NWELL), ("tap", TAP), ("poly", POLY), ("licon", LICON))}
+    return built_layers(cell.name, {"nwell": NWELL, "tap": TAP, "poly": POLY, "licon": LICON})
 
 
 # check the order of the row

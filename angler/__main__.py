@@ -7,11 +7,12 @@ import sys
 def check_all(check, designs):
     """Run the enclosure check on every built cell whose design file declares a ring."""
     status, checked = 0, 0
-    for cell, ring, _ in designs.records():
-        if ring is None:
+    for record in designs.records():
+        if record.ring is None:
             continue
         checked += 1
-        status = check.main([f"build/gds/{cell.name}.gds", cell.name]) or status
+        name = record.cell.name
+        status = check.main([f"build/gds/{name}.gds", name]) or status
     if not checked:
         print("check-enclosure: no design file declares a ring", file=sys.stderr)
         return 1
@@ -42,16 +43,22 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     cells = designs.cells()
-    if arguments.command == "build":
+    if arguments.command in ("build", "layout"):
         from angler.build import build_all
-        build_all(cells, jobs=arguments.jobs)
-    elif arguments.command == "layout":
-        from angler.build import build_all
-        chosen = [cell for cell in cells if cell.name == arguments.cell]
-        if not chosen:
-            print(f"no design file describes {arguments.cell}", file=sys.stderr)
-            return 1
-        build_all(chosen, jobs=1)
+        from angler.rc import extract_all
+
+        chosen = cells
+        if arguments.command == "layout":
+            chosen = [cell for cell in cells if cell.name == arguments.cell]
+            if not chosen:
+                print(f"no design file describes {arguments.cell}", file=sys.stderr)
+                return 1
+        build_all(chosen, jobs=arguments.jobs if arguments.command == "build" else 1)
+
+        # a failed R+C extraction leaves no netlist, so sign-off's pex fails on that cell,
+        # but it must not stop the build, because lvs still has to judge the layout
+        names = {cell.name for cell in chosen}
+        extract_all([request for request in designs.rc_requests() if request[0].name in names])
     elif arguments.command == "bench":
         from angler import benches
         benches.write(cells)

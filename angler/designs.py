@@ -2,6 +2,7 @@
 
 import tomllib
 from pathlib import Path
+from typing import NamedTuple
 
 from angler.primitives import DiffPair, GuardRing, MimArray, Mirror, ResString, Varactor
 
@@ -10,8 +11,19 @@ KINDS = {"mirror": Mirror, "diffpair": DiffPair, "guardring": GuardRing, "varact
 RINGS = ("ptap", "nwell")
 
 
+class Record(NamedTuple):
+    cell: object
+    ring: str | None
+    rc_ignore: tuple | None
+    path: Path
+
+
 def records(design_dir="designs"):
-    """Every cell of every design file as (primitive, declared ring or None, file)."""
+    """Every cell of every design file with its declared ring, its own R+C request and its file.
+
+    rc_ignore is None for a cell that sign-off extracts itself, and otherwise the nets
+    that the project's R+C extraction leaves out of the resistance network.
+    """
     folder = Path(design_dir)
     files = sorted(folder.glob("*.toml")) if folder.is_dir() else [folder]
     if not files or not all(path.is_file() for path in files):
@@ -28,17 +40,31 @@ def records(design_dir="designs"):
                 ring = params.pop("ring", None)
                 if ring is not None and ring not in RINGS:
                     raise ValueError(f"{path}: ring must be one of {RINGS}, not {ring!r}")
-                found.append((KINDS[kind](**params), ring, path))
+                rc_ignore = params.pop("rc_ignore", None)
+                if rc_ignore is not None:
+                    if not isinstance(rc_ignore, list) or not all(isinstance(net, str) for net in rc_ignore):
+                        raise ValueError(f"{path}: rc_ignore must be a list of net names")
+                    rc_ignore = tuple(rc_ignore)
+                found.append(Record(KINDS[kind](**params), ring, rc_ignore, path))
     return found
 
 
 def cells(design_dir="designs"):
-    return [cell for cell, _, _ in records(design_dir)]
+    return [record.cell for record in records(design_dir)]
 
 
 def declared_ring(name, design_dir="designs"):
     """The ring kind that a cell's design file declares, or None where it declares none."""
-    for cell, ring, _ in records(design_dir):
-        if cell.name == name:
-            return ring
+    for record in records(design_dir):
+        if record.cell.name == name:
+            return record.ring
     raise KeyError(f"no design file in {design_dir} describes {name}")
+
+
+def rc_requests(design_dir="designs"):
+    """Each cell that asks for the project's own R+C extraction, once, with its ignored nets."""
+    found = {}
+    for record in records(design_dir):
+        if record.rc_ignore is not None:
+            found.setdefault(record.cell.name, (record.cell, record.rc_ignore))
+    return list(found.values())

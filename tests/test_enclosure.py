@@ -50,8 +50,8 @@ def cases(tmp_path_factory):
 @pytest.fixture(scope="module")
 def real(tmp_path_factory):
     """A built mirror, its name and its declared ring."""
-    declared = [(cell, ring) for cell, ring, _ in records(ROOT / "designs")
-                if cell.prefix == "mirror" and ring]
+    declared = [(record.cell, record.ring) for record in records(ROOT / "designs")
+                if record.cell.prefix == "mirror" and record.ring]
     assert declared, "the design files declare no mirror with a ring"
 
     # prefer the usual mirror, but follow the design files when they no longer hold it

@@ -79,5 +79,5 @@ def test_guard_ring_refuses_bad_kind_and_width():
 
 
 def test_mirror_ring_matches_declaration():
-    for cell, ring, _ in designs.records():
-        assert ring == cell.ring, cell.name
+    for record in designs.records():
+        assert record.ring == record.cell.ring, record.cell.name

@@ -2,7 +2,7 @@
 
 Angler is a layout-primitive library for sky130A and, built from it, the oscillator and coarse-control DAC of a SAW gas-sensor readout. Each primitive is a Python class that draws one cell through a Magic 8.3 Tcl script with the kit's own device generators, renders the cell's SPICE netlist from a Jinja2 template and reports the cell's bounding-box area. One parameter set gives one cell name, so a block that uses a primitive twice places the same cell.
 
-This release holds the current mirror with dummies, the pseudo-differential pair, the varactor pair, the MIM array and the two guard rings. The resistor string, the VCO and the DAC are not built yet, and each stands on the pending list (`signoff/pending`).
+This release holds the current mirror with dummies, the pseudo-differential pair, the varactor pair, the resistor string, the MIM array and the two guard rings. The VCO and the DAC are not built yet, and each stands on the pending list (`signoff/pending`).
 
 ## Setting up
 
@@ -179,11 +179,13 @@ The VCO is not built yet. Its rows stand on the pending list, and it will be bui
 
 - The ring has a stable common-mode state (stages alternately both high and both low), which the weak cross-coupled pair cannot break. Two adjacent stages therefore each carry a start-up device, a series NMOS pair from one output to `vss` gated by both outputs of the stage, with an off dummy pair on the other output for equal loading. Start-up from the all-zero supply ramp and from both phases of the latch state must meet 200 ns at code 0 and at the code nearest 120 MHz.
 - Every frequency is counted from `out` edges in a fixed window, and fewer than four edges read 0 MHz. band_low must lie between 1 and 120 MHz, so a stopped ring at code 63 fails. band_overlap takes every adjacent pair of codes whose joint span, f(k+1, 1.3 V) to f(k, 0.5 V), meets 120 to 160 MHz, so a stopped code inside the band gives a negative overlap, and a sweep that finds no such pair fails.
-- The current floor and the DAC span are chosen at ff, 1.98 V, 85 C and low passives (long-form corner `ff_1v98_85`), where code 63 runs fastest. Note that ngspice does not apply the kit's temperature coefficients to res_xhigh_po (listed in `tests/MISSES.rst`), so the sizing applies the model card's tc1 and tc2 to the floor and degeneration resistors itself.
+- The current floor and the DAC span are chosen at ff, 1.98 V, 85 C and low passives (long-form corner `ff_1v98_85`), where code 63 runs fastest. Note that ngspice does not apply the temperature coefficients of res_xhigh_po in the combined model library that sign-off loads (listed in `tests/MISSES.rst`), so the sizing applies the model card's tc1 and tc2 to the floor and degeneration resistors itself.
 
 ## Building
 
 `python -m angler build` writes, for each cell and each cell that it places, `build/tcl/CELL.tcl`, runs Magic on it in batch, and leaves `build/mag/`, `build/gds/CELL.gds` and `build/spice/CELL.spice`. A cell whose script equals the one of its last good build, and whose subcells were not drawn again, is reported as up to date and is not drawn. `python -m angler layout CELL` builds one cell. Magic's log of each cell is `build/tcl/CELL.magic.txt`, and a build that does not write its GDS or that prints an error stops with the cell's name.
+
+A cell whose design entry sets `rc_ignore` is then extracted with resistance and capacitance by the project's own Magic script, which is described under Sign-off.
 
 `python -m angler area` prints each built cell with its area, read from its GDS, and the limit of any specification row that bounds it. A cell that is not built fails the report.
 
@@ -199,7 +201,7 @@ It exits 0 when a ring of that kind is present, closed and around every device o
 
 ## Sign-off
 
-`signoff/primitives.toml` includes the locked limits `signoff/primitives.limits.toml`, which are copied from the shared lock with `rsync -rl --exclude pending ../shared/lock/ .`. The mirrors, pairs, resistor strings and MIM arrays are extracted with resistance and capacitance, and the rings and varactors with capacitance only, for the reasons below.
+`signoff/primitives.toml` includes the locked limits `signoff/primitives.limits.toml`, which are copied from the shared lock with `rsync -rl --exclude pending ../shared/lock/ .`. The mirrors, pairs, resistor strings and MIM arrays are extracted by sign-off with resistance and capacitance, and the rings with capacitance only. The varactors are signed off on the project's own R+C netlist, as described at the end of this section.
 
 The `ratio` bench (`benches/ratio.sp`, written by `make bench` from the design files) feeds each mirror its reference current, holds the output drain at the reference drain voltage and prints the output current. `python -m angler.measure.ratio` then prints `error_pct`, the worst over the mirrors of |I_out / (ratio x I_ref) - 1| in percent, and `gain`, I_out / (ratio x I_ref) of the first mirror in the design file (the 2/0.5 nfet at 1:1). A unit test compares the 1:4 nfet against the hand figure of 4 x 5 uA = 20 uA on the schematic at tt, within 1 %.
 
@@ -211,7 +213,7 @@ The `units` bench (`benches/units.sp`, also written by `make bench`) puts vdd ac
 
 The `caps` bench (`benches/caps.sp`, also written by `make bench`) drives the bottom plate `b` of each MIM array with an AC signal and holds each top-plate group at vdd/2 through its own source. Every group is then at AC ground, so the current into its source reads only the capacitance between that group and `b`, as Im(I)/(2 pi f) at 1 MHz. `python -m angler.measure.caps` prints `error_pct`, the worst over the arrays and their groups of |C_group / mean of the array's groups - 1| in percent, and `c_unit_ff`, the mean group of the first array in the design file divided by its units per group, in fF. An array with one group has no mismatch to measure, so the deck generator and the post script both refuse it. A unit test compares `c_unit_ff` of sign-off's tt run with a hand figure for the unit size read from the built GDS, and requires agreement within 10 %. The area and perimeter terms of the kit's cap_mim_m3_1 model card at tt (2.00 fF/um2 and 0.19 fF/um) give 20.28 fF for the 3 by 3 um unit. Magic's extraction rules have no shield for the MIM layer, so they add the 2.61 um top plate's metal 4 area and fringe over metal 3 (84.03 aF/um2 and 70.52 aF/um, 1.31 fF) to every unit, and the hand figure includes that term. It comes to 21.59 fF, against 22.25 fF from the bench, so a doubled unit or a 2 um unit fails the test.
 
-Results of the last `make check` of this change (mirrors, pairs, strings and MIM arrays extracted with R and C, varactors with C only), as the worst cell of each bench in percent:
+Results of the last `make check` of this change (every cell but the rings extracted with R and C, the varactors by the project's own extraction), as the worst cell of each bench in percent:
 
 | corner | mirror ratio | pair match | varactor match | string units | MIM groups |
 |---|---|---|---|---|---|
@@ -231,10 +233,34 @@ Two stretch rows are measured over 30 fixed-seed mismatch samples at tt and have
 
 Signoff's LVS refuses a cell whose schematic holds no device, and a standalone guard ring has none, so the rings stand on the pending list with a `tool:` row. Their DRC and extraction pass, and a unit test checks that each ring's extracted netlist is one net on its one port, with no device. The enclosure check runs on them as well.
 
-Two checks of sign-off cannot serve the varactors, and each stands on the pending list with a `tool:` row and an own check in its place:
+Magic's full DRC rules flag the gate of every cap_var_lvt as a tap without a contact (licon.16). The kit generator's own device gets the same mark, with or without its guard ring, and the kit's KLayout deck passes the cells. This check of sign-off therefore cannot serve the varactors, and it stands on the pending list with a `tool:` row. `tests/test_varactor.py` stands in and checks that every well contact strip holds a licon and that each licon.16 mark lies on a varactor gate.
 
-- Magic's full DRC rules flag the gate of every cap_var_lvt as a tap without a contact (licon.16). The kit generator's own device gets the same mark, with or without its guard ring, and the kit's KLayout deck passes the cells. `tests/test_varactor.py` checks that every well contact strip holds a licon and that each licon.16 mark lies on a varactor gate.
-- With `parasitics = "rc"`, Magic 8.3.629 dies with a segmentation fault (exit -11) in `extresist all`. The fault lies in the `vss` net, which carries the substrate pin of every varactor: when `vss` is left out of the resistance extraction (`extresist ignore vss`), Magic extracts R and C on `vf`, `a` and `b` without complaint (about 285 ohm of gate contact per device). `tests/test_varactor_rc.py` makes that extraction, runs the `cv` bench on it at tt and requires both halves, and each half against the C-only figure, to agree within 1 %. To try again after a Magic update, set `parasitics = "rc"` on the varactor cells, and sign-off shows whether the row is still needed. A block that contains varactors and a substrate tap, such as the VCO, is expected to meet the same crash.
+### R+C extraction of the varactors
+
+With `parasitics = "rc"`, Magic 8.3.629 dies with a segmentation fault (exit -11) in `extresist all` on the varactor cells. The fault lies in the `vss` net, which carries the substrate pin of every varactor. The varactors are therefore signed off on a netlist that the project extracts itself with `vss` left out of the resistance network, so `vss` carries no wiring resistance in these cells. Each varactor cell in `signoff/primitives.toml` names that netlist in its `extracted` key, and sign-off matches it against the schematic and requires at least half of the capacitance that its own Magic run finds.
+
+A cell takes this route when its design entry names the nets to leave out:
+
+```
+rc_ignore = ["vss"]
+```
+
+After the layouts, `python -m angler build` (and so `make`) extracts every such cell whose layout changed and writes `build/rc/CELL.spice` with the schematic's port order. The Magic script, `build/rc/CELL/extract.tcl`, reads the cell's GDS and flattens it with the labels of placed cells kept under their plain names. It then runs `extract all`, `extresist all` without the ignored nets, and `ext2spice` with the resistance network. Magic's log is `build/rc/CELL/magic.txt`.
+
+extresist also copies every coupling capacitor onto the substrate of both of its nets, while ext2spice keeps the coupling capacitor itself, so each coupling would count three times. The script sets these copies to zero before it writes the netlist, and the capacitors then equal those of a C-only extraction of the same cell, which a unit test checks. The capacitance of each net stays on its port node, and the resistance network runs from there to the device terminals.
+
+When Magic exits non-zero or writes no netlist, when the ports differ from the schematic's, or when a port outside `rc_ignore` has no resistor, the build prints the cell's name and the reason, removes any older netlist of that cell and goes on. Sign-off's pex then fails on that cell, while lvs still judges its layout. A planted fault that shorts `vf` to `vss` must reach lvs even where it stops this extraction.
+
+Sign-off's pex read these netlists as follows in the last `make check` of this change:
+
+| cell | resistors | wiring capacitance |
+|---|---|---|
+| `varactor_w2_l0p5_n1_d1` | 78 | 3.276 fF |
+| `varactor_w2_l0p5_n2_d1` | 158 | 7.778 fF |
+
+Each device has about 285 ohm of gate contact on `vf`. At the 1 MHz of the `cv` bench this resistance changes nothing that the bench prints, so varactor_match and `c_half_ff` read the same on the R+C netlist as on the C-only one, to the last printed digit.
+
+To try Magic's own R+C extraction again, for example after a Magic update, replace `extracted` by `parasitics = "rc"` on the two varactor cells in `signoff/primitives.toml` and run `signoff run signoff/primitives.toml --only pex`. A crash shows as a failed pex item of the cell.
 
 ## Planted faults
 

@@ -83,5 +83,5 @@ A second reading of the architecture and the specification, without simulation, 
    * - R11
      - The current floor is a res_xhigh_po from vdd, so code 63 runs fastest at ff, 1.98 V, low passives and 85 C, a corner that the long form did not hold. A design at 110 MHz there at 27 C moves near 129 MHz at 85 C.
      - blocks band_low over the specified range
-     - The long form has the crossing ``ff_1v98_85``, and the floor resistor and the DAC span are chosen there. Note that ngspice 45 leaves the kit's res_xhigh_po unchanged from 27 to 85 C (125 204 and 125 190 ohm for 0.35 x 20 um), because it drops tc1 and tc2 on a voltage-dependent resistance, while the model card gives a 12.5 % fall at low passives. The sizing must therefore apply the card's coefficients at that corner, since the simulated corner alone would pass a design that fails.
+     - The long form has the crossing ``ff_1v98_85``, and the floor resistor and the DAC span are chosen there. Note that ngspice 45 leaves res_xhigh_po of the combined model library, which sign-off loads, unchanged from 27 to 85 C (125 204 and 125 190 ohm for 0.35 x 20 um), because it drops the tc1 and tc2 that the library gives on a ``.model`` card, while the card gives a 12.5 % fall at low passives. The kit's ngspice library, which gives them on the instance, reads 105 802 and 97 760 ohm (7.6 % down). The sizing must therefore apply the card's coefficients at that corner, since the simulated corner alone would pass a design that fails.
      - Not built yet. The long-form band_low row at ``ff_1v98_85`` (``vco_pvt:spec:band_low*``) and the sizing table at that corner. The simulator's behaviour is the listed miss ``res_xhigh_po_follows_temperature`` (``tests/test_kit_models.py``).

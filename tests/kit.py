@@ -7,13 +7,14 @@ from pathlib import Path
 SIGNOFF = Path("build/signoff/primitives")
 
 
-def library():
-    return Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
+def library(kind="combined"):
+    """The combined library that sign-off loads, or the kit's ngspice library."""
+    return Path(os.environ["PDK_ROOT"]) / f"sky130A/libs.tech/{kind}/sky130.lib.spice"
 
 
-def ngspice(deck, folder, corner="tt"):
+def ngspice(deck, folder, corner="tt", kind="combined"):
     """Run a deck after the kit's models at one corner and return what it printed."""
-    text = deck.replace(".control", f".lib {library()} {corner}\n.control", 1)
+    text = deck.replace(".control", f".lib {library(kind)} {corner}\n.control", 1)
     (Path(folder) / "deck.sp").write_text(text)
     run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
                          text=True, timeout=300)

@@ -136,6 +136,10 @@ def extract(cell, ignore=("vss",), build="build", force=False):
     tcl = folder / "extract.tcl"
     netlist = build / "rc" / f"{cell.name}.spice"
     try:
+        _, ports = subckt_ports(cell.spice(), cell.name)
+        unknown = [net for net in ignore if net not in ports]
+        if unknown:
+            raise ExtractionError(f"rc_ignore names {', '.join(unknown)}, which is no port of the schematic")
         if not gds.is_file():
             raise ExtractionError(f"no layout {gds}")
         text = script(cell.name, gds, ignore)
@@ -166,7 +170,6 @@ def extract(cell, ignore=("vss",), build="build", force=False):
         if DONE not in printed or not raw.is_file():
             raise ExtractionError(f"Magic wrote no netlist; see {log}")
 
-        _, ports = subckt_ports(cell.spice(), cell.name)
         text, resistors = finish(raw.read_text(), cell.name, ports, ignore)
         netlist.write_text(text)
         return resistors
@@ -176,13 +179,11 @@ def extract(cell, ignore=("vss",), build="build", force=False):
 
 
 def extract_all(requests, build="build"):
-    """Extract each (cell, ignore) in turn; print each outcome and return the failures."""
-    failed = {}
+    """Extract each (cell, ignore) in turn and print each outcome."""
     for cell, ignore in requests:
         try:
             resistors = extract(cell, ignore, build)
         except ExtractionError as error:
-            failed[cell.name] = str(error)
             print(f"R+C extraction failed on {cell.name}, which has no R+C netlist now: {error}",
                   file=sys.stderr, flush=True)
             continue
@@ -190,4 +191,3 @@ def extract_all(requests, build="build"):
             print(f"R+C up to date {cell.name}", flush=True)
         else:
             print(f"R+C extracted {cell.name} ({resistors} resistors)", flush=True)
-    return failed

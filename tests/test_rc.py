@@ -9,6 +9,7 @@ from pathlib import Path
 import pytest
 
 from angler.build import build_all
+from angler.designs import records
 from angler.primitives import Varactor
 from angler.rc import ZERO_NODE_CAPS, ExtractionError, extract, finish
 
@@ -95,6 +96,18 @@ def test_missing_layout_fails_and_drops_the_old_netlist(tmp_path):
     with pytest.raises(ExtractionError, match="no layout"):
         extract(VARACTOR, ("vss",), tmp_path)
     assert not old.exists()
+
+
+def test_ignored_net_must_be_a_port(tmp_path):
+    with pytest.raises(ExtractionError, match="vsss"):
+        extract(VARACTOR, ("vsss",), tmp_path)
+
+
+@pytest.mark.parametrize("value", ['"vss"', '[1]'])
+def test_garbled_request_fails(tmp_path, value):
+    (tmp_path / "cells.toml").write_text(f'[[varactor]]\nw = 2.0\nl = 0.5\nrc_ignore = {value}\n')
+    with pytest.raises(ValueError, match="rc_ignore"):
+        records(tmp_path)
 
 
 def test_good_run(tmp_path, capsys):

@@ -237,7 +237,7 @@ Magic's full DRC rules flag the gate of every cap_var_lvt as a tap without a con
 
 ### R+C extraction of the varactors
 
-With `parasitics = "rc"`, Magic 8.3.629 dies with a segmentation fault (exit -11) in `extresist all` on the varactor cells. The fault lies in the `vss` net, which carries the substrate pin of every varactor. The varactors are therefore signed off on a netlist that the project extracts itself with `vss` left out of the resistance network, so `vss` carries no wiring resistance in these cells. Each varactor cell in `signoff/primitives.toml` names that netlist in its `extracted` key, and sign-off matches it against the schematic and requires at least half of the capacitance that its own Magic run finds.
+With `parasitics = "rc"`, Magic 8.3.629 dies with a segmentation fault (exit -11) in `extresist all` on the varactor cells. The fault lies in the `vss` net, which carries the substrate pin of every varactor. The varactors are therefore signed off on a netlist that the project extracts itself with `vss` left out of the resistance network, so `vss` carries no wiring resistance in these cells. Each varactor cell in `signoff/primitives.toml` names that netlist in its `extracted` key, and sign-off matches it against the schematic and requires at least half of the capacitance that its own Magic run finds. The VCO, which holds varactors and a substrate tap, is expected to need the same route.
 
 A cell takes this route when its design entry names the nets to leave out:
 

@@ -48,7 +48,17 @@ def test_limits_come_from_the_specification():
     assert bounds["dac"] == 6000
 
 
-@pytest.mark.parametrize("area, verdict", [(12000.01, "OVER"), (11999.99, "met")])
+@pytest.mark.parametrize("first, second", [(12000, 9000), (9000, 12000)])
+def test_lesser_bound_in_both_file_orders(tmp_path, first, second):
+    for name, bound in (("a", first), ("b", second)):
+        (tmp_path / f"{name}.limits.toml").write_text(
+            f'[[spec]]\nname = "area"\nfigure = "vco.area_um2"\nmax = {bound}\n')
+    bounds = limits(tmp_path)
+    print(bounds)
+    assert bounds == {"vco": 9000}
+
+
+@pytest.mark.parametrize("area, verdict", [(12000.01, "OVER"), (12000, "met"), (11999.99, "met")])
 def test_report_just_past_limit(area, verdict):
     lines = report([Block("vco", area)])
     print("\n".join(lines))

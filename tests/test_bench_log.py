@@ -2,7 +2,7 @@
 
 import pytest
 
-from angler.measure.bench import BenchError, rows
+from angler.measure.bench import BenchError, log_text, rows
 
 
 def test_fixed_count():
@@ -21,3 +21,13 @@ def test_any_count():
 def test_garbled_line_fails(text):
     with pytest.raises(BenchError):
         rows(text, "tag")
+
+
+def test_folder_without_log_fails(tmp_path):
+    with pytest.raises(BenchError, match="no bench log at .*run.log"):
+        log_text([str(tmp_path)])
+
+
+def test_log_in_folder_reads(tmp_path):
+    (tmp_path / "run.log").write_text("tag a 1\n")
+    assert log_text([str(tmp_path)]) == "tag a 1\n"

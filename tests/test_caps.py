@@ -125,6 +125,41 @@ def test_post_script_prints_femtofarads(tmp_path, capsys):
     assert "error_pct = 0.0000" in out
 
 
+# arrays of two and of four units a column
+UNEQUAL_GROUPS = {
+    "short": ("[[mimarray]]\nw = 3.0\nl = 3.0\nrows = 2\ncolumns = 2\n", 2),
+    "tall": ("[[mimarray]]\nw = 3.0\nl = 3.0\nrows = 4\ncolumns = 2\n", 4),
+}
+
+
+@pytest.mark.parametrize("order", [("short", "tall"), ("tall", "short")])
+def test_each_array_takes_its_own_group_size(tmp_path, monkeypatch, capsys, order):
+    """Both arrays of a design file, in either order, read their own units per group,
+    and the post script divides the first array's groups by its own."""
+    folder = tmp_path / "designs"
+    folder.mkdir()
+    (folder / "cells.toml").write_text("\n".join(UNEQUAL_GROUPS[key][0] for key in order))
+    arrays = designs.cells(folder)
+    found = [caps.units_per_group(cell.name, folder) for cell in arrays]
+    print(f"{[cell.name for cell in arrays]}: {found} units per group")
+    assert found == [UNEQUAL_GROUPS[key][1] for key in order]
+
+    # give every unit 20 fF
+    text = "\n".join(line(cell.name, *[cell.units_per_group * 20e-15] * len(cell.tops()))
+                     for cell in arrays)
+    (tmp_path / "run.log").write_text(text + "\n")
+    monkeypatch.chdir(tmp_path)
+    assert caps.main([str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    print(out)
+    assert "c_unit_ff = 20.0000" in out
+
+
+def test_unknown_array_fails():
+    with pytest.raises(BenchError, match="no MIM array"):
+        caps.units_per_group("mimarray_absent")
+
+
 def test_deck_refuses_a_single_group():
     with pytest.raises(ValueError, match="one top-plate group"):
         caps_deck([MimArray(3.0, 3.0, 2, 2, True, "one")])

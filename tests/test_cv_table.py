@@ -1,12 +1,26 @@
 # Varactor C-V table
 
+import os
+
 import pytest
 
 from angler.sizing import varactor
 from cases.cv_tables import build
 
 DAMAGED = ["empty", "comments_only", "renamed_column", "word_in_row", "short_row",
-           "missing_row", "negative", "unsorted", "nan"]
+           "missing_row", "negative", "zero", "unsorted", "repeated_difference", "nan"]
+
+
+# stand-in ngspice that prints a full sweep of fixed points, then the given text and exit status
+FAKE_NGSPICE = """#!/bin/sh
+step=0
+while [ $step -lt {steps} ]; do
+    echo "cv_point $step 1e-15"
+    step=$((step + 1))
+done
+{text}
+exit {status}
+"""
 
 
 @pytest.fixture(scope="module")
@@ -59,3 +73,22 @@ def test_committed_table_equals_fresh_run():
         old_values = [float(value) for value in old.split(",")]
         new_values = [float(value) for value in new.split(",")]
         assert new_values == pytest.approx(old_values, abs=2e-4), old
+
+
+@pytest.mark.parametrize("text, status", [
+    ("", 0),
+    ('echo "Error: no such vector capacitance"', 0),
+    ('echo "Error: unknown model sky130_fd_pr__cap_var_lvt" >&2', 0),
+    ("", 1),
+])
+def test_sweep_fails_on_error_text_or_exit_status(tmp_path, monkeypatch, text, status):
+    fake = tmp_path / "ngspice"
+    fake.write_text(FAKE_NGSPICE.format(steps=varactor.STEPS, text=text, status=status))
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tmp_path}:{os.environ['PATH']}")
+    if not text and status == 0:
+        assert varactor.sweep("tt") == [1e-15] * varactor.STEPS
+        return
+    with pytest.raises(varactor.TableError, match="ngspice failed at tt") as error:
+        varactor.sweep("tt")
+    print(error.value)

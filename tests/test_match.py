@@ -38,6 +38,7 @@ def test_worst_in_both_orders(first, second):
     "match_result a 2e-5 twenty 0.85 0.9",
     "match_result a 2e-5 nan 0.85 0.9",
     "match_result a 0 2e-5 0.85 0.9",
+    "match_result a 2e-5 0 0.85 0.9",
     line("a", 2e-5, 2e-5) + "\n" + line("a", 2e-5, 2e-5),
 ])
 def test_missing_or_garbled_input_fails(text):

@@ -11,7 +11,7 @@ import pytest
 from angler.build import build_all
 from angler.designs import records
 from angler.primitives import Varactor
-from angler.rc import ZERO_NODE_CAPS, ExtractionError, extract, finish
+from angler.rc import ZERO_NODE_CAPS, ExtractionError, extract, extract_all, finish
 
 ROOT = Path(__file__).resolve().parents[1]
 RAW = (ROOT / "tests/cases/rc_varactor.spice").read_text()
@@ -27,6 +27,13 @@ case "$*" in
     */rc/*) kill -SEGV $$ ;;
 esac
 exec {magic} "$@"
+"""
+
+# Magic that prints the done line and writes no netlist, noting the folder of each run
+SILENT_MAGIC = """#!/bin/sh
+# deliberate test fault: a Magic that reports an R+C extraction done and writes nothing
+pwd >> {runs}
+echo "RC EXTRACTION DONE"
 """
 
 
@@ -108,6 +115,38 @@ def test_garbled_request_fails(tmp_path, value):
     (tmp_path / "cells.toml").write_text(f'[[varactor]]\nw = 2.0\nl = 0.5\nrc_ignore = {value}\n')
     with pytest.raises(ValueError, match="rc_ignore"):
         records(tmp_path)
+
+
+def test_done_without_netlist_fails_and_the_next_cell_runs(tmp_path, monkeypatch, capsys):
+    second = Varactor(2.0, 0.5, 2, 1)
+    for cell in (VARACTOR, second):
+        layout = tmp_path / "gds" / f"{cell.name}.gds"
+        layout.parent.mkdir(exist_ok=True)
+        layout.write_text("stand-in layout, never read\n")
+    old = tmp_path / "rc" / f"{CELL}.spice"
+    old.parent.mkdir()
+    old.write_text("* from an earlier layout\n")
+
+    # put the silent Magic first on PATH
+    runs = tmp_path / "runs.txt"
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    (bin_dir / "magic").write_text(SILENT_MAGIC.format(runs=runs))
+    (bin_dir / "magic").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_dir}:{os.environ['PATH']}")
+
+    with pytest.raises(ExtractionError, match="wrote no netlist"):
+        extract(VARACTOR, ("vss",), tmp_path)
+    assert not old.exists()
+
+    # try both cells and name each failure
+    capsys.readouterr()
+    extract_all([(VARACTOR, ("vss",)), (second, ("vss",))], tmp_path)
+    error = capsys.readouterr().err
+    print(error)
+    for cell in (VARACTOR, second):
+        assert f"R+C extraction failed on {cell.name}" in error
+    assert [Path(line).name for line in runs.read_text().splitlines()] == [CELL, CELL, second.name]
 
 
 def test_good_run(tmp_path, capsys):

@@ -42,13 +42,19 @@ def report(result):
             f"c_unit_ff = {result['caps.c_unit_ff']:.4f}"]
 
 
-def main(argv=None):
+def units_per_group(name, design_dir="designs"):
+    """Units in each top-plate group of the named MIM array of the design files."""
     from angler import designs
     from angler.primitives import MimArray
 
-    def units_per_group(name):
-        return next(cell.units_per_group for cell in designs.cells()
-                    if isinstance(cell, MimArray) and cell.name == name)
+    for cell in designs.cells(design_dir):
+        if isinstance(cell, MimArray) and cell.name == name:
+            return cell.units_per_group
+    raise BenchError(f"no MIM array {name} in the design files")
+
+
+def main(argv=None):
+    from angler.primitives import MimArray
 
     def named_figures(results, expected, unit_cell):
         return figures(results, expected, unit_cell, units_per_group(unit_cell))

@@ -10,6 +10,8 @@ def build(committed, folder):
     lines = Path(committed).read_text().splitlines()
     header = next(index for index, line in enumerate(lines) if not line.startswith("#"))
     rows = lines[header + 1:]
+    first = rows[0].split(",")
+    second = rows[1].split(",")
 
     # break one thing in each copy
     cases = {
@@ -21,6 +23,8 @@ def build(committed, folder):
         "missing_row": lines[:header + 1] + rows[:-1],
         "negative": lines[:header + 1] + [rows[0].replace(",", ",-", 1)] + rows[1:],
         "unsorted": lines[:header + 1] + [rows[1], rows[0]] + rows[2:],
+        "zero": lines[:header + 1] + [",".join(first[:-1] + ["0"])] + rows[1:],
+        "repeated_difference": lines[:header + 1] + [rows[0], ",".join(first[:1] + second[1:])] + rows[2:],
         "nan": lines[:header + 1] + [rows[0].split(",")[0] + ",nan,1,1"] + rows[1:],
     }
     paths = {}

@@ -42,3 +42,13 @@ def built_layers(name, layers, folder="build/gds"):
     top = layout.cell(name)
     return layout, {key: kdb.Region(top.begin_shapes_rec(layout.layer(*layer))).merged()
                     for key, layer in layers.items()}
+
+
+def stand_in(folder, name, script):
+    """Write an executable stand-in for a tool into folder/bin and return PATH with it first."""
+    bin_dir = Path(folder) / "bin"
+    bin_dir.mkdir(exist_ok=True)
+    tool = bin_dir / name
+    tool.write_text(script)
+    tool.chmod(0o755)
+    return f"{bin_dir}:{os.environ['PATH']}"

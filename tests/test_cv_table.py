@@ -1,11 +1,10 @@
 # Varactor C-V table
 
-import os
-
 import pytest
 
 from angler.sizing import varactor
 from cases.cv_tables import build
+from kit import stand_in
 
 DAMAGED = ["empty", "comments_only", "renamed_column", "word_in_row", "short_row",
            "missing_row", "negative", "zero", "unsorted", "repeated_difference", "nan"]
@@ -82,10 +81,8 @@ def test_committed_table_equals_fresh_run():
     ("", 1),
 ])
 def test_sweep_fails_on_error_text_or_exit_status(tmp_path, monkeypatch, text, status):
-    fake = tmp_path / "ngspice"
-    fake.write_text(FAKE_NGSPICE.format(steps=varactor.STEPS, text=text, status=status))
-    fake.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{tmp_path}:{os.environ['PATH']}")
+    script = FAKE_NGSPICE.format(steps=varactor.STEPS, text=text, status=status)
+    monkeypatch.setenv("PATH", stand_in(tmp_path, "ngspice", script))
     if not text and status == 0:
         assert varactor.sweep("tt") == [1e-15] * varactor.STEPS
         return

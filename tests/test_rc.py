@@ -12,6 +12,7 @@ from angler.build import build_all
 from angler.designs import records
 from angler.primitives import Varactor
 from angler.rc import ZERO_NODE_CAPS, ExtractionError, extract, extract_all, finish
+from kit import stand_in
 
 ROOT = Path(__file__).resolve().parents[1]
 RAW = (ROOT / "tests/cases/rc_varactor.spice").read_text()
@@ -129,11 +130,7 @@ def test_done_without_netlist_fails_and_the_next_cell_runs(tmp_path, monkeypatch
 
     # put the silent Magic first on PATH
     runs = tmp_path / "runs.txt"
-    bin_dir = tmp_path / "bin"
-    bin_dir.mkdir()
-    (bin_dir / "magic").write_text(SILENT_MAGIC.format(runs=runs))
-    (bin_dir / "magic").chmod(0o755)
-    monkeypatch.setenv("PATH", f"{bin_dir}:{os.environ['PATH']}")
+    monkeypatch.setenv("PATH", stand_in(tmp_path, "magic", SILENT_MAGIC.format(runs=runs)))
 
     with pytest.raises(ExtractionError, match="wrote no netlist"):
         extract(VARACTOR, ("vss",), tmp_path)
@@ -200,13 +197,8 @@ def test_crashing_magic_leaves_the_layout_build_whole(tmp_path):
     old.parent.mkdir(parents=True)
     old.write_text("* from an earlier layout\n")
 
-    bin_dir = tmp_path / "bin"
-    bin_dir.mkdir()
-    wrapper = bin_dir / "magic"
-    wrapper.write_text(CRASHING_MAGIC.format(magic=shutil.which("magic")))
-    wrapper.chmod(0o755)
-    environment = dict(os.environ, PATH=f"{bin_dir}:{os.environ['PATH']}",
-                       PYTHONPATH=str(ROOT))
+    path = stand_in(tmp_path, "magic", CRASHING_MAGIC.format(magic=shutil.which("magic")))
+    environment = dict(os.environ, PATH=path, PYTHONPATH=str(ROOT))
     print("building two cells with a Magic that crashes in extraction")
     run = subprocess.run([sys.executable, "-m", "angler", "build", "--jobs", "1"], cwd=project,
                          env=environment, capture_output=True, text=True, timeout=600)

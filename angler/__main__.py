@@ -29,6 +29,7 @@ def main(argv=None):
     commands.add_parser("bench", help="write the bench decks from the design files")
     commands.add_parser("area", help="print the area of every built cell")
     commands.add_parser("check-enclosure", help="GDS CELL [--ring ptap|nwell] [--designs PATH], or --all")
+    commands.add_parser("size", help="vco [--check] [--jobs N]: size the VCO by C.V/I at every corner")
     argv = sys.argv[1:] if argv is None else argv
 
     from angler import designs
@@ -39,6 +40,11 @@ def main(argv=None):
         if argv[1:] == ["--all"]:
             return check_all(check, designs)
         return check.main(argv[1:])
+
+    # the sizing script parses its own arguments
+    if argv[:2] == ["size", "vco"]:
+        from angler.sizing import vco as sizing
+        return sizing.main(argv[2:])
 
     arguments = parser.parse_args(argv)
 
@@ -59,6 +65,11 @@ def main(argv=None):
         # but it must not stop the build, because lvs still has to judge the layout
         names = {cell.name for cell in chosen}
         extract_all([request for request in designs.rc_requests() if request[0].name in names])
+
+        # the VCO has no layout yet, only its schematic
+        if arguments.command == "build":
+            from angler.blocks import vco
+            print(f"wrote {vco.write()}", flush=True)
     elif arguments.command == "bench":
         from angler import benches
         benches.write(cells)

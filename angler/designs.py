@@ -32,6 +32,10 @@ def records(design_dir="designs"):
     for path in files:
         with open(path, "rb") as handle:
             data = tomllib.load(handle)
+
+        # a block's design file describes no primitive of its own
+        if "block" in data:
+            continue
         for kind, entries in data.items():
             if kind not in KINDS:
                 raise ValueError(f"{path}: unknown primitive kind [[{kind}]]")

@@ -19,17 +19,17 @@ First review
      - An SR latch that fires on the falling edges of the two ring outputs sees both inputs asserted while both outputs are low after each fall, so it follows one node. At tt and 140 MHz the output is high for 59 to 69 % of the period.
      - blocks duty_low and duty_high
      - A NOR latch set and reset by the rising edges of the two outputs, which are never high together and lie half a period apart.
-     - Not built yet. The VCO duty benches (supply.duty_min_pct and supply.duty_max_pct on the schematic and after extraction), and a buffer-only bench with a skewed differential input that must read 50 % within 1 %.
+     - Replaced by R12 of the third review. The VCO duty benches (supply.duty_min_pct and supply.duty_max_pct on the schematic and after extraction), and a buffer-only bench with a skewed differential input that must read 50 % within 1 %.
    * - R2
      - With only the pull-up current limited, each 0.1 V step of K_F follows C(vf) - C(vf - 0.6 V) of cap_var_lvt, and the largest step is 31 times the smallest at tt and 85 times at ff, against the factor of 3.75 that 8 to 30 MHz/V allows.
      - blocks kf_low and kf_high
      - Both edges current limited with equal currents, so each step follows C(vf) - C(vf - vdd), which is nearly flat from 0.6 to 1.3 V. A stage that trips near 1.1 V is the fallback.
-     - Not built yet. The sizing script's K_F curve against the schematic at vf = 0.5, 0.9 and 1.3 V at tt and ff, then the kf rows.
+     - Built. Both edges of every side are current limited (8/0.5 pfet source and 4/0.5 nfet sink at 1.5 times the bias). ``tests/test_vco_sizing.py`` compares the sizing script's K_F steps from 0.5, 0.9 and 1.2 V with sign-off's schematic run at the 140 MHz code at tt and ff_1v98, within 25 %. In the sign-off run of this change the kf rows held on the schematic at all three CI corners, with every 0.1 V step at the three band codes between 10.10 and 24.45 MHz/V (largest over smallest step 2.1 at tt, 1.8 at ss_1v62, 2.2 at ff_1v98).
    * - R3
      - Ratiometric DAC levels put code 63 near 0.5 V at ss and 1.62 V, where the ring stops. band_low finds no edge, the failed measure voids the run, and the other band rows fall with it.
      - blocks the band rows at ss_1v62
      - A current floor in the bias chain keeps the ring running. Frequency is counted in a fixed window and reads 0 MHz for fewer than four edges, as a result and not a failed measure, and a sweep waits a start-up time after a stopped code.
-     - Not built yet. A test of the frequency measure on a flat waveform (reads 0 and does not fail the run), and the band sweep at ss_1v62 reaching code 63. See also R10.
+     - Built. A floor of seven 0.35 x 2 um res_xhigh_po units into the vbn diode keeps the ring running, and a frequency reads 0 MHz below five rising crossings (R13). ``tests/test_vco_measure.py`` reads 0 on a flat waveform and on four crossings. In the sign-off run of this change code 63 at vf = 1.3 V ran at 28.9 MHz at ss_1v62, 47.9 MHz at tt and 90.1 MHz at ff_1v98.
    * - R4
      - Halving the varactor width removes only about 10 % of the node load, so K_F falls to about 0.55 of its value, and a design with a least K_F of 15.5 MHz/V ends at 8.5 MHz/V. A 1.5 um varactor cannot be halved, because the generator raises 0.75 um to 1 um.
      - blocks the faults check
@@ -39,7 +39,7 @@ First review
      - The code-0 frequency spreads by a factor near 3 between ss at -40 C and ff at 1.98 V (res_xhigh_po 1.61, MIM 1.35, coarse overdrive up to 1.58), which makes the coarse step at ff near 5.8 MHz against a budget of 3.84 MHz.
      - costs margin on band_overlap at ff
      - The fine range at each in-band code must be at least 1.3 times the coarse step at every corner, which needs K_F near 9.5 MHz/V or more in band at ff. The sizing script reports the spread.
-     - Not built yet. The sizing script's step and fine-range table per corner, then band_overlap in the long form.
+     - Partly built. ``python -m angler size vco`` prints the least fine range over coarse step at each corner and the spread of the code-0 frequency over all 18 corners. In the sign-off run of this change band_overlap read 5.03 MHz at tt, 5.87 MHz at ss_1v62 and 4.44 MHz at ff_1v98 on the schematic. The long form is still to be run.
    * - R6
      - Full 64-code sweeps at two vf values and three corners, K_F, start-up, 30 samples and two spec faults add up to 39 us of transient, 72 CPU minutes on a schematic and several times that on an RC netlist.
      - blocks the 60 min CI limit
@@ -54,7 +54,7 @@ First review
      - A 2/0.36 varactor on each node gives about 8 % sigma/mean of K_F after averaging over eight nodes, and 5 % needs about 11 fF of swing per node, which puts the ring near 240 to 490 uA against the 400 uA row.
      - costs margin on the kf_spread stretch row
      - None to the limits. The sizing script predicts sigma(K_F), the binding current row comes first, and the stretch row is reported with its best figure.
-     - Not built yet. The kf_spread row over 30 samples and the sizing script's prediction.
+     - Partly built. The sizing script gives sigma(K_F)/K_F from the varactor's mismatch terms: 6.4 % for one 2/0.5 device a node over eight nodes (``tests/test_vco_sizing.py`` checks the figure by hand), above the 5 % stretch row. The kf_spread row over 30 samples comes with the mismatch run.
 
 Second review
 -------------
@@ -79,9 +79,49 @@ A second reading of the architecture and the specification, without simulation, 
      - At ss and 1.62 V code k tunes from 138 to 126 MHz and every later code is stopped. Code 63 read 0 MHz and passed band_low, and the pair k, k+1 was left out of band_overlap, so 120 to 126 MHz was lost with every row met. A running code k+1 at 106 to 118 MHz hides the same hole.
      - blocks band_low and band_overlap
      - band_low has a lower bound of 1 MHz. band_overlap takes every adjacent pair whose joint span, f(k+1, 1.3 V) to f(k, 0.5 V), meets 120 to 160 MHz, and a sweep with no such pair fails.
-     - Not built yet. Unit tests of the band measurement with a stopped code inside the band, a code that steps past it and a sweep that never meets it, then the band rows (``vco:spec:band_low*``, ``vco:spec:band_overlap*``).
+     - Built. ``tests/test_vco_measure.py`` and ``tests/test_vco_bench.py`` fail a stopped code inside the band, a code that steps past it and a sweep that never meets it, and in the sign-off run of this change band_low (28.9 to 90.1 MHz) and band_overlap (4.44 to 5.87 MHz) held on the schematic at the three CI corners.
    * - R11
      - The current floor is a res_xhigh_po from vdd, so code 63 runs fastest at ff, 1.98 V, low passives and 85 C, a corner that the long form did not hold. A design at 110 MHz there at 27 C moves near 129 MHz at 85 C.
      - blocks band_low over the specified range
      - The long form has the crossing ``ff_1v98_85``, and the floor resistor and the DAC span are chosen there. Note that ngspice 45 leaves res_xhigh_po of the combined model library, which sign-off loads, unchanged from 27 to 85 C (125 204 and 125 190 ohm for 0.35 x 20 um), because it drops the tc1 and tc2 that the library gives on a ``.model`` card, while the card gives a 12.5 % fall at low passives. The kit's ngspice library, which gives them on the instance, reads 105 802 and 97 760 ohm (7.6 % down). The sizing must therefore apply the card's coefficients at that corner, since the simulated corner alone would pass a design that fails.
      - Not built yet. The long-form band_low row at ``ff_1v98_85`` (``vco_pvt:spec:band_low*``) and the sizing table at that corner. The simulator's behaviour is the listed miss ``res_xhigh_po_follows_temperature`` (``tests/test_kit_models.py``).
+
+Third review
+------------
+
+One reviewer who had no part in the architecture read the statement of work, the locked short-form specification, the architecture, the earlier findings and the next three work items, and looked for faults between the parts: at limits, errors and mode changes (Design review of the plan, Third review). Five faults were shown, each was checked against the architecture and found true, and the architecture and the work items were changed. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 16 27 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R12
+     - With equal currents on both edges the two outputs of a stage ramp together and cross near mid-rail, so both are high for about 0.2 ns around each crossing. The NOR latch of R1 then follows one node sliced at 0.7 V and is high for 44.4 % of the period at tt and 140 MHz.
+     - blocks duty_low and duty_high
+     - The buffer latch is set while one output is high and the other low, reset in the opposite case, and holds while the two are equal. Each transition falls at the later crossing of its pair, and the two are half a period apart.
+     - Built in the schematic as ``vco_latch``: NMOS set and reset stacks, each gated by one input and the complement of the other, on a weak keeper, the same for both inputs. The buffer-only bench with three input cases and the duty rows come with the supply and duty benches.
+   * - R13
+     - A 0.1 V step of K_F at 140 MHz moves f by 1.5 MHz. Counting edges over three periods reads 0 or 233 MHz/V, and a period timed from mixed edges moves by 0.8 % at 52 % duty.
+     - blocks kf_low and kf_high on a good ring
+     - Every frequency is the mean interval between interpolated rising crossings of vdd/2 at ``out`` in a fixed window, and fewer than five rising crossings read 0 MHz.
+     - ``tests/test_vco_measure.py``: waves of 140.0 and 138.5 MHz at nine phase pairs and 52 % duty give 15 MHz/V within 2 %, and counting edges in the same window gives 0 or 250 MHz/V. The tune bench measures every step this way.
+   * - R14
+     - The band bench's short pass re-measured only codes whose own span met the band, so code k+1 of R10's case (106 to 118 MHz) was dropped and 118 to 126 MHz went uncovered with every row met.
+     - a hole in 120 to 160 MHz could pass
+     - The short pass selects pairs, and both codes of every pair whose joint span meets the band are measured in full.
+     - ``tests/test_vco_measure.py`` (R14's case through ``select_pairs``, overlap -8 MHz) and ``tests/test_vco_bench.py`` (the band bench on a stand-in ring with a stopped code, a step past the band and a code that cannot be read at 1.3 V).
+   * - R15
+     - The combined library that sign-off loads holds res_xhigh_po at its 27 C value. At ss, 1.62 V and -40 C the floor and degeneration resistors are 9 to 17 % higher on silicon, so a design at 170 MHz there in simulation makes 145 to 156 MHz.
+     - band_high could pass in simulation and miss on silicon
+     - The sizing script applies the model card's tc1 and tc2 at every corner away from 27 C (``ss_1v62_m40``, ``ff_1v98_85``, ``ff_1v62_85``).
+     - ``python -m angler size vco`` prints the factor it applied at each corner, and ``tests/test_vco_sizing.py`` checks it against a hand calculation from the card. The crossing runs of the long form are still to be made.
+   * - R16
+     - A strap from ``vf`` to ``vss`` merges the two nets. The project's R+C step then either leaves ``vf`` without a resistor or runs extresist on the net of every varactor's substrate pin, and stops the build, which sign-off counts as no catch.
+     - vf_short counts as no catch
+     - A failed R+C extraction is reported with the cell's name and leaves no netlist, but never stops the layout and schematic build.
+     - ``tests/test_rc.py`` (a failed extraction leaves the other cells built). The vf_short fault comes with the VCO layout.

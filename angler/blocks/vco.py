@@ -1,0 +1,168 @@
+# VCO schematic
+
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from angler.primitives import DiffPair, MimArray, Mirror, ResString, Varactor
+from angler.primitives.base import DEVICES, TEMPLATES
+
+DESIGN = Path("designs/vco.toml")
+PORTS = ("vdd", "vss", "vc", "vf", "out")
+STAGES = 4
+STARTUP_STAGES = (1, 2)
+BUFFER_STAGE = 4
+RESISTOR_WIDTH = 0.35
+SECTIONS = {"dac": ("n_bottom", "n_total"),
+            "stage": ("source", "sink", "switch_p", "switch_n", "cross_p", "cross_n", "startup",
+                      "varactor", "load", "wiring_ff"),
+            "bias": ("coarse", "degeneration", "floor", "mirror_n", "mirror_p"),
+            "buffer": ("latch", "latch_inverter", "keeper", "inverters")}
+
+
+class DesignError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Design:
+    """The committed parameters of the VCO, as read from its design file."""
+
+    data: dict
+
+    @classmethod
+    def load(cls, path=DESIGN):
+        path = Path(path)
+        if not path.is_file():
+            raise DesignError(f"no VCO design file at {path}")
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+        if data.get("block") != "vco":
+            raise DesignError(f"{path} does not describe the VCO (block = \"vco\")")
+        for section, keys in SECTIONS.items():
+            found = data.get(section)
+            if not isinstance(found, dict):
+                raise DesignError(f"{path} has no [{section}] table")
+            missing = [key for key in keys if key not in found]
+            extra = [key for key in found if key not in keys]
+            if missing or extra:
+                raise DesignError(f"{path} [{section}]: missing {missing}, unknown {extra}")
+        design = cls(data)
+        design.check()
+        return design
+
+    def check(self):
+        dac = self.data["dac"]
+        if not (0 <= dac["n_bottom"] and dac["n_bottom"] + 63 < dac["n_total"]):
+            raise DesignError("the DAC span must hold 64 levels below vdd: n_bottom + 63 < n_total")
+
+    def __getitem__(self, section):
+        return self.data[section]
+
+    # library cells
+    @property
+    def source_pair(self):
+        device = self["stage"]["source"]
+        return DiffPair("pfet_01v8", device["w"], device["l"], 1, "ab", joined=True)
+
+    @property
+    def sink_pair(self):
+        device = self["stage"]["sink"]
+        return DiffPair("nfet_01v8", device["w"], device["l"], 1, "ab", joined=True)
+
+    @property
+    def switch_p(self):
+        device = self["stage"]["switch_p"]
+        return DiffPair("pfet_01v8", device["w"], device["l"], 1, "ab")
+
+    @property
+    def switch_n(self):
+        device = self["stage"]["switch_n"]
+        return DiffPair("nfet_01v8", device["w"], device["l"], 1, "ab")
+
+    @property
+    def varactor(self):
+        device = self["stage"]["varactor"]
+        return Varactor(device["w"], device["l"], devices=device["devices"], dummies=1)
+
+    @property
+    def mim(self):
+        load = self["stage"]["load"]
+        return MimArray(load["w"], load["l"], rows=load["units"], columns=2, dummies=True,
+                        grouping="columns")
+
+    @property
+    def degeneration(self):
+        resistor = self["bias"]["degeneration"]
+        return ResString(RESISTOR_WIDTH, resistor["l"], resistor["units"], dummies=1)
+
+    @property
+    def floor(self):
+        resistor = self["bias"]["floor"]
+        return ResString(RESISTOR_WIDTH, resistor["l"], resistor["units"], dummies=1)
+
+    @property
+    def mirror_n(self):
+        mirror = self["bias"]["mirror_n"]
+        return Mirror("nfet_01v8", mirror["w"], mirror["l"], mirror["fingers"], 1, dummies=1)
+
+    @property
+    def mirror_p(self):
+        mirror = self["bias"]["mirror_p"]
+        return Mirror("pfet_01v8", mirror["w"], mirror["l"], mirror["fingers"], 1, dummies=1)
+
+    def primitives(self):
+        """Every library cell that the schematic places, each once."""
+        return [self.source_pair, self.switch_p, self.switch_n, self.sink_pair, self.varactor,
+                self.mim, self.degeneration, self.floor, self.mirror_n, self.mirror_p]
+
+    def level(self, code, vdd):
+        """The vc level of a DAC code."""
+        dac = self["dac"]
+        if not 0 <= code <= 63:
+            raise ValueError(f"DAC code {code} is outside 0 to 63")
+        return vdd * (dac["n_bottom"] + code) / dac["n_total"]
+
+
+KIT = {polarity: spec["kit"] for polarity, spec in (("n", DEVICES["nfet_01v8"]), ("p", DEVICES["pfet_01v8"]))}
+
+
+def render(template, design, **values):
+    return TEMPLATES.get_template(template).render(design=design, kit=KIT, **values)
+
+
+def stage(design, startup=False, loads=True):
+    """One stage: with loads False, the varactor and MIM load are left out (sizing runs only)."""
+    name = "vco_stage" + ("_startup" if startup else "") + ("" if loads else "_bare")
+    return name, render("vco_stage.spice.j2", design, name=name, startup=startup, loads=loads)
+
+
+def netlist(design, loads=True):
+    """The whole VCO schematic: library cells, then the VCO's own cells, then the top cell."""
+    parts = [f"* VCO schematic, written by python -m angler build from {DESIGN}"]
+    if loads:
+        parts += [cell.spice() for cell in design.primitives()]
+    else:
+        parts += [cell.spice() for cell in design.primitives()
+                  if cell not in (design.varactor, design.mim)]
+    names = {}
+    for startup in (False, True):
+        name, text = stage(design, startup, loads)
+        names[startup] = name
+        parts.append(text)
+    parts.append(render("vco_bias.spice.j2", design))
+    parts.append(render("vco_latch.spice.j2", design))
+    parts.append(render("vco_buffer.spice.j2", design))
+    if loads:
+        stages = [(index, names[index in STARTUP_STAGES]) for index in range(1, STAGES + 1)]
+        parts.append(render("vco.spice.j2", design, stages=stages, buffer_stage=BUFFER_STAGE,
+                            ports=PORTS))
+    return "\n".join(parts)
+
+
+def write(design=None, build="build"):
+    design = design or Design.load()
+    path = Path(build) / "spice" / "vco.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(netlist(design))
+    return path

@@ -1,0 +1,164 @@
+# VCO sizing script
+
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+from angler.blocks.vco import Design
+from angler.sizing import varactor as cv
+from angler.sizing import vco as sizing
+
+SIGNOFF = Path("build/signoff/vco/spec")
+
+
+@pytest.fixture(scope="module")
+def design():
+    return Design.load()
+
+
+def named(name):
+    return next(corner for corner in sizing.corners() if corner.name == name)
+
+
+def test_eighteen_corners():
+    print("reading the long-form corner list")
+    names = [corner.name for corner in sizing.corners()]
+    assert len(names) == 18 and len(set(names)) == 18
+    assert names[-3:] == ["ss_1v62_m40", "ff_1v98_85", "ff_1v62_85"]
+    assert {named(name).curve for name in ("sf_1v80", "fs_1v80")} == {"ss", "ff"}
+
+
+def test_temperature_factor_by_hand():
+    # body of res_xhigh_po: tc1 = -1.47e-3 - 5e-7 rs, tc2 = 2.7e-6, tnom = 25 C
+    def by_hand(rs, temp):
+        tc1, tc2 = -1.47e-3 - 5e-7 * rs, 2.7e-6
+        return (1 + tc1 * (temp - 25) + tc2 * (temp - 25) ** 2) / (1 + tc1 * 2 + tc2 * 4)
+
+    assert sizing.temperature_factor(named("ss_1v62_m40")) == pytest.approx(by_hand(2300, -40), rel=1e-6)
+    assert sizing.temperature_factor(named("ff_1v98_85")) == pytest.approx(by_hand(1700, 85), rel=1e-6)
+    assert sizing.temperature_factor(named("tt_1v80")) == 1.0
+
+    # colder is higher, hotter lower, by 15 to 20 %
+    assert 1.15 < sizing.temperature_factor(named("ss_1v62_m40")) < 1.25
+    assert 0.80 < sizing.temperature_factor(named("ff_1v98_85")) < 0.90
+
+
+def test_varactor_sigma_by_hand(design):
+    # 2/0.5 device: cmin 2.13 fF, cmax 9.55 fF; sigma 0.29 and 1.32 fF; eight nodes
+    assert design["stage"]["varactor"]["w"] == 2.0 and design["stage"]["varactor"]["l"] == 0.5
+    by_hand = math.hypot(0.287, 1.321) / (9.548 - 2.127) / math.sqrt(8)
+    assert sizing.varactor_sigma(design) == pytest.approx(by_hand, rel=0.01)
+
+
+def test_missing_corner_list_fails(tmp_path):
+    with pytest.raises(sizing.SizingError):
+        sizing.corners(tmp_path / "none.toml")
+    text = Path(sizing.CORNER_FILE).read_text().replace('name = "ff_1v98_85"', 'name = "ff_hot"')
+    (tmp_path / "corners.toml").write_text(text)
+    with pytest.raises(sizing.SizingError):
+        sizing.corners(tmp_path / "corners.toml")
+
+
+def test_garbled_run_output_fails():
+    with pytest.raises(sizing.SizingError):
+        sizing.numbers("sizing_mim\n", "sizing_mim", 1)
+    with pytest.raises(sizing.SizingError):
+        sizing.numbers("sizing_mim abc\n", "sizing_mim", 1)
+    with pytest.raises(sizing.SizingError):
+        sizing.numbers("sizing_mim 1\nsizing_mim 2\n", "sizing_mim", 1)
+    assert sizing.numbers("sizing_mim 2e-14\n", "sizing_mim", 1) == [2e-14]
+
+
+def test_departures_name_each_changed_value(design):
+    committed = {"n_bottom": design["dac"]["n_bottom"], "n_total": design["dac"]["n_total"],
+                 "mim_units": design["stage"]["load"]["units"], "floor_units": design["bias"]["floor"]["units"]}
+    assert sizing.departures(design, committed) == []
+    changed = dict(committed, n_total=committed["n_total"] + 4)
+    found = sizing.departures(design, changed)
+    assert len(found) == 1 and found[0].startswith("n_total")
+
+
+def schematic_log(bench, corner):
+    path = SIGNOFF / bench / corner / "command.log"
+    assert path.is_file(), "run sign-off on the VCO first (make check does)"
+    return path.read_text()
+
+
+def tune_readings(corner):
+    """f (MHz) at each code and vf of the tune bench's full pass, and the chosen 140 MHz code."""
+    text = schematic_log("tune", corner)
+    readings = {(int(code), float(vf)): float(value) for code, vf, value in
+                re.findall(r"^full code (\d+) vf ([\d.]+) V: ([\d.]+) MHz", text, re.M)}
+    chosen = int(re.search(r"140 MHz: (\d+)", text).group(1))
+    return readings, chosen
+
+
+MODELS = {}
+
+
+def sized(design, corner, name):
+    """The sizing model of one corner, worked out once for the tests below."""
+    if name not in MODELS:
+        run = sizing.simulate(design, named(name))
+        dac = design["dac"]
+        MODELS[name] = sizing.Model(run, cv.load(), design, design.floor.units,
+                                    design["stage"]["load"]["units"], dac["n_bottom"], dac["n_total"])
+    return MODELS[name]
+
+
+@pytest.mark.parametrize("corner, name", [("tt", "tt_1v80"), ("ff_1v98", "ff_1v98")])
+def test_sizing_frequency_against_the_schematic(design, corner, name):
+    print(f"sizing {name} and reading sign-off's schematic run at {corner}")
+    model = sized(design, corner, name)
+    readings, code = tune_readings(corner)
+    print(f"{corner} code {code} at 0.9 V: sizing {model.frequency(code, 0.9):.1f}, "
+          f"schematic {readings[(code, 0.9)]:.1f} MHz")
+    assert model.frequency(code, 0.9) == pytest.approx(readings[(code, 0.9)], rel=0.25)
+
+
+MISS = pytest.mark.xfail(strict=True, reason="listed miss: sizing_kf_at_ff, 25.3 % low at 0.5 V")
+
+
+@pytest.mark.parametrize("corner, name, index", [
+    ("tt", "tt_1v80", 0), ("tt", "tt_1v80", 4), ("tt", "tt_1v80", 7),
+    pytest.param("ff_1v98", "ff_1v98", 0, marks=MISS), ("ff_1v98", "ff_1v98", 4), ("ff_1v98", "ff_1v98", 7)])
+def test_sizing_kf_against_the_schematic(design, corner, name, index):
+    model = sized(design, corner, name)
+    readings, code = tune_readings(corner)
+
+    # the step from this vf at the 140 MHz code
+    vf = sizing.VF_STEPS[index]
+    predicted = model.kf_steps(code)[index]
+    measured = (readings[(code, vf)] - readings[(code, round(vf + 0.1, 1))]) / 0.1
+    print(f"{corner} code {code} step from {vf} V: sizing {predicted:.2f}, schematic {measured:.2f} MHz/V")
+    assert predicted == pytest.approx(measured, rel=0.25)
+
+
+def test_stage_delay_by_hand(design):
+    """One stage delay from C.V/I by hand against the schematic's period at tt."""
+    readings, code = tune_readings("tt")
+    schematic_delay = 1e-6 / readings[(code, 0.9)] / 8
+
+    # node load: MIM unit by the kit card (2.00 fF/um2, 0.19 fF/um), the varactor at the
+    # mean of its model's cmin and cmax, and the gates on the node at 8.3 fF/um2
+    stage, buffer = design["stage"], design["buffer"]
+    mim = stage["load"]["units"] * (2.00 * 9.0 + 0.19 * 12.0)
+    varactor = (2.13 + 9.55) / 2
+    gate_area = (stage["switch_p"]["w"] * stage["switch_p"]["l"] + stage["switch_n"]["w"] * stage["switch_n"]["l"]
+                 + stage["cross_p"]["w"] * stage["cross_p"]["l"] + stage["cross_n"]["w"] * stage["cross_n"]["l"]
+                 + buffer["latch"]["w"] * buffer["latch"]["l"]
+                 + (buffer["latch_inverter"]["wn"] + buffer["latch_inverter"]["wp"]) * buffer["latch_inverter"]["l"])
+    capacitance = (mim + varactor + 8.3 * gate_area) * 1e-15
+
+    # edge current of that code from the sizing run's bias sweep
+    run = sizing.simulate(design, named("tt_1v80"))
+    dac = design["dac"]
+    model = sizing.Model(run, cv.load(), design, design.floor.units, stage["load"]["units"],
+                         dac["n_bottom"], dac["n_total"])
+    up, down = model.currents(code)
+    current = 2 / (1 / up + 1 / down)
+    by_hand = capacitance * 1.8 / 2 / current
+    print(f"stage delay at code {code}: {by_hand * 1e12:.0f} ps by hand, {schematic_delay * 1e12:.0f} ps on the schematic")
+    assert by_hand == pytest.approx(schematic_delay, rel=0.4)

@@ -2,7 +2,7 @@
 
 Angler is a layout-primitive library for sky130A and, built from it, the oscillator and coarse-control DAC of a SAW gas-sensor readout. Each primitive is a Python class that draws one cell through a Magic 8.3 Tcl script with the kit's own device generators, renders the cell's SPICE netlist from a Jinja2 template and reports the cell's bounding-box area. One parameter set gives one cell name, so a block that uses a primitive twice places the same cell.
 
-This release holds the current mirror with dummies, the pseudo-differential pair, the varactor pair, the resistor string, the MIM array and the two guard rings. The VCO and the DAC are not built yet, and each stands on the pending list (`signoff/pending`).
+This release holds the current mirror with dummies, the pseudo-differential pair, the varactor pair, the resistor string, the MIM array, the two guard rings, and the schematic of the VCO with its sizing script and frequency benches. The VCO layout and the DAC are not built yet, and each stands on the pending list (`signoff/pending`).
 
 ## Setting up
 
@@ -175,11 +175,121 @@ A guard ring is a closed band of tap, contacted through local interconnect to me
 
 ## VCO
 
-The VCO is not built yet. Its rows stand on the pending list, and it will be built to these rules, which came out of the second review of the architecture (`doc/design_review.rst`, R9 to R11).
+The VCO is a four-stage pseudo-differential ring. Each stage has two current-starved sides, one per output, and the last stage is cross-wired to the first. Its schematic is built from the library's cells, so it is the one that the layout will match. `designs/vco.toml` holds every parameter, and `make` writes the whole schematic to `build/spice/vco.spice`. The VCO is not laid out yet, so sign-off holds the schematic to its rows (`ROW/schematic` items) and the extracted rows stand on the pending list.
 
-- The ring has a stable common-mode state (stages alternately both high and both low), which the weak cross-coupled pair cannot break. Two adjacent stages therefore each carry a start-up device, a series NMOS pair from one output to `vss` gated by both outputs of the stage, with an off dummy pair on the other output for equal loading. Start-up from the all-zero supply ramp and from both phases of the latch state must meet 200 ns at code 0 and at the code nearest 120 MHz.
-- Every frequency is counted from `out` edges in a fixed window, and fewer than four edges read 0 MHz. band_low must lie between 1 and 120 MHz, so a stopped ring at code 63 fails. band_overlap takes every adjacent pair of codes whose joint span, f(k+1, 1.3 V) to f(k, 0.5 V), meets 120 to 160 MHz, so a stopped code inside the band gives a negative overlap, and a sweep that finds no such pair fails.
-- The current floor and the DAC span are chosen at ff, 1.98 V, 85 C and low passives (long-form corner `ff_1v98_85`), where code 63 runs fastest. Note that ngspice does not apply the temperature coefficients of res_xhigh_po in the combined model library that sign-off loads (listed in `tests/MISSES.rst`), so the sizing applies the model card's tc1 and tc2 to the floor and degeneration resistors itself.
+| port | direction | function |
+|---|---|---|
+| `vdd` | supply | 1.62 to 1.98 V |
+| `vss` | supply | ground and substrate |
+| `vc` | input | coarse control from the DAC, vdd (n_bottom + code) / n_total; frequency falls as `vc` rises |
+| `vf` | input | fine control, 0.5 to 1.3 V; frequency falls as `vf` rises |
+| `out` | output | rail-to-rail square wave, specified into 100 fF |
+
+### Schematic
+
+| cell | contents |
+|---|---|
+| `vco_stage` | per side a pfet source on `vbp` and an nfet sink on `vbn` (each pair one `diffpair` cell with joined sources), the switching pairs (`diffpair_p_w2_l0p15_f1_ab_d1`, `diffpair_n_w1_l0p15_f1_ab_d1`), a `varactor` cell with its gate on `vf` and a well on each output, a `mimarray` cell with one group on each output, and a weak cross-coupled inverter pair |
+| `vco_stage_startup` | the same, with a series nfet pair from `outa` to `vss` gated by both outputs, on only while both are high, and an off dummy pair on `outb` |
+| `vco_bias` | a pfet on `vc` with a res_xhigh_po source degeneration, a res_xhigh_po floor from `vdd` into the `vbn` diode, the nfet mirror that turns the current into the `vbp` diode, and the pfet mirror cell with both halves as diodes |
+| `vco_latch` | nfet set and reset stacks, each gated by one input and the complement of the other, on a weak keeper: set while `a` is high and `b` low, reset in the opposite case, and held while the two are equal |
+| `vco_buffer` | the latch and two inverters to `out` |
+| `vco` | the bias, stages 1 to 4 (start-up pairs on stages 1 and 2), the buffer on stage 4, and a latch on each other stage as a dummy load |
+
+The committed sizes (W/L in um, a side):
+
+| device | size | device | size |
+|---|---|---|---|
+| source | 8/0.5 pfet | switch | 2/0.15 pfet, 1/0.15 nfet |
+| sink | 4/0.5 nfet | cross-coupled pair | 0.42/1 pfet and nfet |
+| varactor | 2/0.5 cap_var_lvt, one a side | fixed load | one 2.6 x 2.6 um cap_mim_m3_1 unit |
+| start-up pair | 0.42/1 nfet | coarse device | 8/0.5 pfet, body on its source |
+| degeneration | one 0.35 x 0.8 um res_xhigh_po unit | floor | seven 0.35 x 2 um units |
+| bias mirrors | 2/0.5 at 1:1, nfet and pfet | DAC span | n_bottom = 0, n_total = 144 |
+
+The stage devices are twice the bias diodes, so each side carries 1.5 times the bias current on both edges. Both edges are current limited, so the period follows the charge that a node takes over its whole swing and K_F stays close to constant over `vf` (R2).
+
+### Sizing
+
+`python -m angler size vco` sizes the VCO by C·V/I at the 15 process and supply corners and at the crossings `ss_1v62_m40`, `ff_1v98_85` and `ff_1v62_85`. At each corner one ngspice run (single-threaded) sweeps the bias chain over `vc` with a replica source and sink held at mid-rail, sweeps each switch alone, measures the charge that each output of both stage variants takes from each rail to mid-rail and over the whole swing with its bias off and its real loads in place, and reads one MIM unit. The varactor's charge over the swing comes from the committed C-V table (`doc/varactor_cv.csv`), which holds tt, ss and ff: sf takes the ss curve and fs the ff curve, as the table's `curve` column says. Each output delay is then the time that the net current of its side takes to bring the charge from the rail to mid-rail while the input ramps, where each side carries the lesser of its starved current and what its switch passes at the input's level. Eight delays make a period.
+
+The resistors are ideal elements in the sizing run, set from the kit's units. Away from 27 C the script scales them by the model card's tc1 and tc2 for the res_xhigh_po body, because the library that sign-off loads holds them at their 27 C value (R15), and the table gives the factor it applied.
+
+The table gives f at code 0 (`vf` = 0.5 V) and code 63 (`vf` = 1.3 V), the codes nearest 120, 140 and 160 MHz at `vf` = 0.9 V, the least and greatest K_F over every 0.1 V step at those codes, the least ratio of fine range to coarse step over the in-band codes (which must be at least 1.3), the supply current at the 140 MHz code, and the least side current at code 63 over the current of one cross-coupled device at full drive. Below it come the spread of the code-0 frequency over the corners and sigma(K_F)/K_F from the varactor's mismatch terms, averaged over the eight nodes. The script writes its proposal to `build/sizing/vco.toml`, never to `designs/`: the floor, the MIM units and the DAC span that centre K_F nearest 15 MHz/V at tt and give the band rows their greatest least margin over all 18 corners. `--check` lists where `designs/vco.toml` departs from it.
+
+`python -m angler size vco --check` on the committed design gave (f in MHz, K_F in MHz/V, I140 in uA):
+
+```
+corner       curve      R  f0 0.5V f63 1.3V codes 120/140/160  K_F min..max fine/step  I140 uA  latch
+tt_1v62      tt     1.000    310.6     40.1          36/32/28    9.4..21.7       2.28    169.7   0.21
+tt_1v80      tt     1.000    396.0     53.0          47/43/40    9.0..18.1       1.89    195.1   0.25
+tt_1v98      tt     1.000    464.0     76.5          55/51/48    9.0..15.7       1.62    226.2   0.35
+ss_1v62      ss     1.000    268.3     35.1          32/28/23    9.6..18.5       2.25    167.2   0.21
+ss_1v80      ss     1.000    346.3     46.6          44/40/36    9.3..15.7       1.85    188.6   0.25
+ss_1v98      ss     1.000    410.1     67.9          52/49/45    9.3..13.8       1.49    212.9   0.36
+ff_1v62      ff     1.000    355.6     45.8          40/36/32    9.5..24.9       2.22    173.4   0.21
+ff_1v80      ff     1.000    448.2     60.5          49/46/43    9.3..20.5       1.88    204.0   0.26
+ff_1v98      ff     1.000    520.3     86.3          57/54/51    9.0..17.3       1.73    236.8   0.36
+sf_1v62      ss     1.000    297.2     45.7          34/30/26   10.0..18.7       2.16    162.8   0.21
+sf_1v80      ss     1.000    389.4     53.6          45/41/38    9.7..15.7       1.72    190.4   0.24
+sf_1v98      ss     1.000    464.6     70.9          53/50/46    9.0..13.8       1.43    214.0   0.31
+fs_1v62      ff     1.000    313.8     36.3          38/34/30    9.0..24.6       2.40    176.9   0.21
+fs_1v80      ff     1.000    391.3     55.0          49/45/41    8.3..21.1       1.97    201.1   0.29
+fs_1v98      ff     1.000    453.3     83.1          56/53/50    8.6..17.6       1.75    230.6   0.42
+ss_1v62_m40  ss     1.188    200.8     22.0           17/13/8    9.7..18.5       2.39    169.3   0.10
+ff_1v98_85   ff     0.875    558.3    131.5          63/62/59   10.6..17.8       1.92    256.8   0.70
+ff_1v62_85   ff     0.875    402.8     68.5          50/47/43   10.2..24.1       2.28    178.6   0.41
+code-0 frequency spread over the corners: 2.78 (200.8 to 558.3 MHz)
+sigma(K_F)/K_F from the varactor mismatch terms: 6.4 %
+R: resistor factor applied for temperature; curve: C-V table column used; latch: least side current at code 63 over the cross-coupled device current
+tt_1v80 K_F steps at code 47 (120 MHz):  13.5  13.8  13.7  13.4  12.9  12.0  10.5   9.0
+tt_1v80 K_F steps at code 43 (140 MHz):  15.9  16.2  16.1  15.8  15.2  14.2  12.5  10.8
+tt_1v80 K_F steps at code 40 (160 MHz):  17.7  18.1  18.0  17.6  17.0  15.8  14.1  12.3
+ss_1v62 K_F steps at code 32 (120 MHz):  12.6  13.7  14.0  13.9  13.5  12.7  11.2   9.6
+ss_1v62 K_F steps at code 28 (140 MHz):  14.3  15.6  16.0  15.9  15.5  14.5  12.9  11.1
+ss_1v62 K_F steps at code 23 (160 MHz):  16.5  18.0  18.5  18.4  17.9  16.8  15.1  13.1
+ff_1v98 K_F steps at code 57 (120 MHz):  13.4  13.4  13.1  12.8  12.3  11.4  10.1   9.0
+ff_1v98 K_F steps at code 54 (140 MHz):  15.3  15.2  15.0  14.6  14.0  13.0  11.6  10.4
+ff_1v98 K_F steps at code 51 (160 MHz):  17.3  17.2  17.0  16.5  15.9  14.8  13.3  11.9
+n_total: designs/vco.toml holds 144, the sizing proposes 64
+floor_units: designs/vco.toml holds 7, the sizing proposes 5
+```
+
+The script predicts that the committed design misses band_low at `ff_1v98_85`, where code 63 runs at 131.5 MHz with the floor 12.5 % stronger, and meets the other band rows at every corner. Its proposal moves the DAC span to n_total = 64 and the floor to five units, so that code 63 runs on the floor alone. That proposal has not been simulated, and `designs/vco.toml` keeps the span and floor that the schematic was run with. The long-form run at the crossings is still to be made (`vco_pvt` rows on the pending list).
+
+### Benches
+
+The three benches are sign-off commands (`python -m angler.measure.vco_bench reach|band|tune`), because `band` and `tune` choose their second pass from their first. Each pass is one transient in which `vc` and `vf` step (1 ns edges) through a list of codes and levels, starting from a set differential state, with 100 fF on `out`. `vc` is set to the level that the DAC will give at each code. Every frequency is the mean interval between interpolated rising crossings of vdd/2 at `out` in a fixed window, and a window with fewer than five rising crossings reads 0 MHz (R13), which is a measured result, not a failed measure. The window of each step of a full pass holds five periods and a half of margin at the slowest frequency that the step can take, so a ring slower than that reads 0 and fails its row rather than passing it. Any ngspice error fails the pass. The decks use gear integration, allow 100 Newton iterations a time point (`itl4`) and put 10 GOhm from every node to ground (`rshunt`, under 0.2 nA a node), because at ff, near code 0, the default settings drove the cap_var_lvt model's cosh out of range and the inner node of the degeneration resistor to a timestep too small under sign-off's ngspice settings.
+
+| bench | passes | figures |
+|---|---|---|
+| `reach` | code 0 at `vf` = 0.5 V, then code 63 at 1.3 V in a 275 ns window (five crossings down to 20 MHz) | `f_high_mhz`, `f_low_mhz` |
+| `band` | a short pass of every code at 0.5 V with windows of two crossings at 100 MHz, 1.3 V on the codes that read between 160 and 220 MHz, then both codes of every adjacent pair whose joint span meets 120 to 160 MHz in full (R14) | `overlap_mhz`, the least f(k+1, 0.5 V) - f(k, 1.3 V) over those pairs |
+| `tune` | every fourth code at 0.9 V, then the codes around each target, then 0.5 to 1.3 V in 0.1 V steps at the codes nearest 120, 140 and 160 MHz | `kf_min_mhz_per_v`, `kf_max_mhz_per_v`, `monotonic`, the three codes |
+
+Note that the band bench reads f(1.3 V) from f(0.5 V) at codes outside 160 to 220 MHz at 0.5 V, which holds where tuning falls with `vf`, so a code whose fine range exceeds 60 MHz outside that window could be left out of the pairs. A code that runs at 0.5 V and reads 0 at 1.3 V in the full pass fails the bench, since it would raise the overlap.
+
+### Results on the schematic
+
+`signoff run signoff/vco.toml` of this change held the schematic to the five frequency rows at the three CI corners. Sign-off's ngspice settings (its `.spiceinit`) were in force.
+
+| corner | band_high (MHz, at least 160) | band_low (MHz, 1 to 120) | band_overlap (MHz, at least 0) | kf_low (MHz/V, at least 8) | kf_high (MHz/V, at most 30) | codes nearest 120, 140, 160 MHz |
+|---|---|---|---|---|---|---|
+| tt | 391.9 | 47.9 | 5.03 | 10.10 | 21.19 | 46, 43, 40 |
+| ss, 1.62 V, high passives | 240.0 | 28.9 | 5.87 | 10.99 | 19.25 | 30, 25, 21 |
+| ff, 1.98 V, low passives | 580.0 | 90.1 | 4.44 | 11.02 | 24.45 | 59, 56, 53 |
+
+The least margins were 4.44 MHz of overlap at ff_1v98 (pair 59, 60), 26 % on kf_low at tt and 19 % on kf_high at ff_1v98, where the step from 0.5 to 0.6 V at the 160 MHz code is the largest. K_F falls towards the top of the `vf` range at every corner (from about 17 to 10 MHz/V over 0.5 to 1.3 V at tt, code 46), because the cap_var_lvt curve flattens there. The least K_F at tt, 10.1 MHz/V, lies below the 14 MHz/V at which the varactor_half_width fault is caught.
+
+The ngspice CPU time and the simulated time of each bench at each corner, printed by the benches as `cpu_s` and `simulated_ns` in the same run (one thread a run, with the sizing script running beside it on the second core):
+
+| bench | tt | ss, 1.62 V | ff, 1.98 V |
+|---|---|---|---|
+| `reach` | 13.5 s, 347 ns | 11.1 s, 347 ns | 20.1 s, 347 ns |
+| `band` | 167.3 s, 2931 ns | 146.2 s, 3304 ns | 203.1 s, 2657 ns |
+| `tune` | 111.0 s, 2117 ns | 94.1 s, 2131 ns | 132.1 s, 2100 ns |
+
+That is 898 s of CPU for 16.3 us of schematic transient, 55 ms per simulated ns, which already exceeds the 15 us that the CI budget allows for the extracted VCO. The band bench's short pass is the largest part.
 
 ## Building
 
@@ -201,7 +311,7 @@ It exits 0 when a ring of that kind is present, closed and around every device o
 
 ## Sign-off
 
-`signoff/primitives.toml` includes the locked limits `signoff/primitives.limits.toml`, which are copied from the shared lock with `rsync -rl --exclude pending ../shared/lock/ .`. The mirrors, pairs, resistor strings and MIM arrays are extracted by sign-off with resistance and capacitance, and the rings with capacitance only. The varactors are signed off on the project's own R+C netlist, as described at the end of this section.
+`signoff/primitives.toml` and `signoff/vco.toml` include the locked limits of their names, which are copied from the shared lock with `rsync -rl --exclude pending ../shared/lock/ .`. The mirrors, pairs, resistor strings and MIM arrays are extracted by sign-off with resistance and capacitance, and the rings with capacitance only. The varactors are signed off on the project's own R+C netlist, as described at the end of this section.
 
 The `ratio` bench (`benches/ratio.sp`, written by `make bench` from the design files) feeds each mirror its reference current, holds the output drain at the reference drain voltage and prints the output current. `python -m angler.measure.ratio` then prints `error_pct`, the worst over the mirrors of |I_out / (ratio x I_ref) - 1| in percent, and `gain`, I_out / (ratio x I_ref) of the first mirror in the design file (the 2/0.5 nfet at 1:1). A unit test compares the 1:4 nfet against the hand figure of 4 x 5 uA = 20 uA on the schematic at tt, within 1 %.
 

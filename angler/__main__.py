@@ -66,10 +66,13 @@ def main(argv=None):
         names = {cell.name for cell in chosen}
         extract_all([request for request in designs.rc_requests() if request[0].name in names])
 
-        # the VCO has no layout yet, only its schematic
+        # the VCO has no layout yet, only its schematic; a project without its design file has no VCO
         if arguments.command == "build":
             from angler.blocks import vco
-            print(f"wrote {vco.write()}", flush=True)
+            if vco.DESIGN.is_file():
+                print(f"wrote {vco.write()}", flush=True)
+            else:
+                print(f"no {vco.DESIGN}, so no VCO schematic is written", flush=True)
     elif arguments.command == "bench":
         from angler import benches
         benches.write(cells)

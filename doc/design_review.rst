@@ -44,7 +44,7 @@ First review
      - Full 64-code sweeps at two vf values and three corners, K_F, start-up, 30 samples and two spec faults add up to 39 us of transient, 72 CPU minutes on a schematic and several times that on an RC netlist.
      - blocks the 60 min CI limit
      - A short pass locates the band and only the codes that meet it are measured, the mismatch rows share one set of runs, and band_high and band_low sit in a two-point reach bench. The budget is 15 us of extracted transient per CI run.
-     - Not built yet. The CPU time of each bench in the VCO datasheet, and CI's own time. The primitives alone take 66 s of CI (``.ci/run`` on a clean clone of the change that added the pair and the varactor, with an empty HOME, held to two cores with taskset).
+     - Partly built. The band bench locates the band with a short pass and measures only the pairs that it selects, reach holds two points, and each bench steps vc and vf inside one transient a pass. On the schematic the nine VCO bench runs of one sign-off took 898 s of ngspice CPU for 16.3 us of transient (55 ms per ns, the README's VCO section), and sign-off's spec check of the VCO took 492 s of CI on two cores (``.ci/run`` on a clean clone of the change that added the VCO schematic). That is already more than the 15 us budget for the extracted VCO, so the speed work is still open. The primitives alone take 66 s of CI (``.ci/run`` on a clean clone of the change that added the pair and the varactor, with an empty HOME, held to two cores with taskset).
    * - R7
      - ``make`` wrote Magic's LEF over the committed one, so the rebuilt check compared a file with itself, and rewrote the committed VCO design with the sizing script's proposal.
      - blocks vco:rebuilt and dac:rebuilt

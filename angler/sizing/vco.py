@@ -19,7 +19,6 @@ from angler.sizing import varactor as cv
 
 CORNER_FILE = Path("signoff/vco_pvt.limits.toml")
 CROSSINGS = ("ss_1v62_m40", "ff_1v98_85", "ff_1v62_85")
-CI_CORNERS = ("tt", "ss_1v62", "ff_1v98")
 PROPOSAL = Path("build/sizing/vco.toml")
 LIBRARY = "sky130A/libs.tech/combined"
 MODEL_TEMP = 27.0

@@ -4,13 +4,14 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 INSTALLED := $(VENV)/installed
 JOBS ?= 2
+SAMPLES ?= 300
 CONFIGS := primitives vco
 
 # sign-off's post scripts call python3, which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all layouts area bench cv-table check test signoff pending check-enclosure clean
+.PHONY: all layouts area bench cv-table check test signoff pending check-enclosure mc buffer clean
 
 all: layouts area
 
@@ -35,6 +36,16 @@ bench: $(INSTALLED)
 # rewrite the committed C-V table of one 2/0.5 varactor half
 cv-table: $(INSTALLED)
 	$(PYTHON) -m angler.sizing.varactor doc/varactor_cv.csv
+
+# the longer mismatch run of the VCO, outside CI; the summary goes to build/mc/summary.md
+mc: layouts
+	@echo "== $(SAMPLES) mismatch samples of the VCO at tt"
+	signoff sim signoff/vco.toml kfmc --corner tt --schematic --samples $(SAMPLES) --out build/mc
+	$(PYTHON) -m angler.measure.vco_mc build/mc/spec/kfmc --out build/mc/summary.md
+
+# the VCO's buffer alone, driven by three shapes of differential input at each corner
+buffer: layouts
+	$(PYTHON) -m angler.measure.vco_buffer --out build/buffer
 
 check-enclosure: $(INSTALLED)
 	@echo "== guard-ring enclosure of every cell that declares a ring"

@@ -19,17 +19,17 @@ First review
      - An SR latch that fires on the falling edges of the two ring outputs sees both inputs asserted while both outputs are low after each fall, so it follows one node. At tt and 140 MHz the output is high for 59 to 69 % of the period.
      - blocks duty_low and duty_high
      - A NOR latch set and reset by the rising edges of the two outputs, which are never high together and lie half a period apart.
-     - Replaced by R12 of the third review. The VCO duty benches (supply.duty_min_pct and supply.duty_max_pct on the schematic and after extraction), and a buffer-only bench with a skewed differential input that must read 50 % within 1 %.
+     - Replaced by R12 of the third review. The buffer-only bench (``tests/test_vco_buffer.py``) drives the latch and inverters with slow rise and fast fall, fast rise and slow fall, and equal slopes crossing at mid-rail, and read 49.54 to 50.30 % at tt, ss_1v62 and ff_1v98 in this change. In the sign-off run of this change the duty rows read 49.47 to 49.96 % over the three band codes at the three CI corners on the schematic. The extracted items come with the VCO layout.
    * - R2
      - With only the pull-up current limited, each 0.1 V step of K_F follows C(vf) - C(vf - 0.6 V) of cap_var_lvt, and the largest step is 31 times the smallest at tt and 85 times at ff, against the factor of 3.75 that 8 to 30 MHz/V allows.
      - blocks kf_low and kf_high
      - Both edges current limited with equal currents, so each step follows C(vf) - C(vf - vdd), which is nearly flat from 0.6 to 1.3 V. A stage that trips near 1.1 V is the fallback.
-     - Built. Both edges of every side are current limited (8/0.5 pfet source and 4/0.5 nfet sink at 1.5 times the bias). ``tests/test_vco_sizing.py`` compares the sizing script's K_F steps from 0.5, 0.9 and 1.2 V with sign-off's schematic run at the 140 MHz code at tt and ff_1v98, within 25 %. In the sign-off run of this change the kf rows held on the schematic at all three CI corners, with every 0.1 V step at the three band codes between 10.10 and 24.45 MHz/V (largest over smallest step 2.1 at tt, 1.8 at ss_1v62, 2.2 at ff_1v98).
+     - Built. Both edges of every side are current limited (8/0.5 pfet source and 4/0.5 nfet sink at 1.5 times the bias). ``tests/test_vco_sizing.py`` compares the sizing script's K_F steps from 0.5, 0.9 and 1.2 V with sign-off's schematic run at the 140 MHz code at tt and ff_1v98, within 25 %. In the sign-off run of the change that added the supply and start-up benches the kf rows held on the schematic at all three CI corners, with every 0.1 V step at the three band codes between 9.38 and 18.64 MHz/V. The sizing script's steps at ff_1v98 from 0.5 and 0.9 V are 27 % low (the listed miss ``sizing_kf_at_ff``).
    * - R3
      - Ratiometric DAC levels put code 63 near 0.5 V at ss and 1.62 V, where the ring stops. band_low finds no edge, the failed measure voids the run, and the other band rows fall with it.
      - blocks the band rows at ss_1v62
      - A current floor in the bias chain keeps the ring running. Frequency is counted in a fixed window and reads 0 MHz for fewer than four edges, as a result and not a failed measure, and a sweep waits a start-up time after a stopped code.
-     - Built. A floor of seven 0.35 x 2 um res_xhigh_po units into the vbn diode keeps the ring running, and a frequency reads 0 MHz below five rising crossings (R13). ``tests/test_vco_measure.py`` reads 0 on a flat waveform and on four crossings. In the sign-off run of this change code 63 at vf = 1.3 V ran at 28.9 MHz at ss_1v62, 47.9 MHz at tt and 90.1 MHz at ff_1v98.
+     - Built. A floor of seven 0.35 x 2 um res_xhigh_po units into the vbn diode keeps the ring running, and a frequency reads 0 MHz below five rising crossings (R13). ``tests/test_vco_measure.py`` reads 0 on a flat waveform and on four crossings. In the sign-off run of the change that added the supply and start-up benches code 63 at vf = 1.3 V ran at 24.6 MHz at ss_1v62, 34.2 MHz at tt and 51.8 MHz at ff_1v98.
    * - R4
      - Halving the varactor width removes only about 10 % of the node load, so K_F falls to about 0.55 of its value, and a design with a least K_F of 15.5 MHz/V ends at 8.5 MHz/V. A 1.5 um varactor cannot be halved, because the generator raises 0.75 um to 1 um.
      - blocks the faults check
@@ -39,12 +39,12 @@ First review
      - The code-0 frequency spreads by a factor near 3 between ss at -40 C and ff at 1.98 V (res_xhigh_po 1.61, MIM 1.35, coarse overdrive up to 1.58), which makes the coarse step at ff near 5.8 MHz against a budget of 3.84 MHz.
      - costs margin on band_overlap at ff
      - The fine range at each in-band code must be at least 1.3 times the coarse step at every corner, which needs K_F near 9.5 MHz/V or more in band at ff. The sizing script reports the spread.
-     - Partly built. ``python -m angler size vco`` prints the least fine range over coarse step at each corner and the spread of the code-0 frequency over all 18 corners. In the sign-off run of this change band_overlap read 5.03 MHz at tt, 5.87 MHz at ss_1v62 and 4.44 MHz at ff_1v98 on the schematic. The long form is still to be run.
+     - Partly built. ``python -m angler size vco`` prints the least fine range over coarse step at each corner and the spread of the code-0 frequency over all 18 corners. In the sign-off run of the change that added the supply and start-up benches band_overlap read 3.59 MHz at tt, 4.57 MHz at ss_1v62 and 2.79 MHz at ff_1v98 on the schematic, with the DAC span at n_total = 128. The sizing script gives a least fine range over coarse step of 1.17 at sf_1v98 and 1.25 at ss_1v98, under the 1.3 of this fix, at long-form corners that CI does not run. The long form is still to be run.
    * - R6
      - Full 64-code sweeps at two vf values and three corners, K_F, start-up, 30 samples and two spec faults add up to 39 us of transient, 72 CPU minutes on a schematic and several times that on an RC netlist.
      - blocks the 60 min CI limit
      - A short pass locates the band and only the codes that meet it are measured, the mismatch rows share one set of runs, and band_high and band_low sit in a two-point reach bench. The budget is 15 us of extracted transient per CI run.
-     - Partly built. The band bench locates the band with a short pass and measures only the pairs that it selects, reach holds two points, and each bench steps vc and vf inside one transient a pass. On the schematic the nine VCO bench runs of one sign-off took 898 s of ngspice CPU for 16.3 us of transient (55 ms per ns, the README's VCO section), and sign-off's spec check of the VCO took 492 s of CI on two cores (``.ci/run`` on a clean clone of the change that added the VCO schematic). That is already more than the 15 us budget for the extracted VCO, so the speed work is still open. The primitives alone take 66 s of CI (``.ci/run`` on a clean clone of the change that added the pair and the varactor, with an empty HOME, held to two cores with taskset).
+     - Partly built. The band bench locates the band with a short pass and measures only the pairs that it selects, reach holds two points, and each bench steps vc and vf inside one transient a pass. The codes that the supply, start-up, pushing and mismatch benches need are located once a corner and shared through a file. On the schematic the VCO benches of one sign-off took about 1680 s of ngspice CPU for 26 us of transient, 30 mismatch samples included, with other jobs on the machine (the README's VCO section, for the change that added the supply and start-up benches). CI's time for that change is in its closing note. That is already more than the 15 us budget for the extracted VCO, so the speed work is still open. The primitives alone take 66 s of CI (``.ci/run`` on a clean clone of the change that added the pair and the varactor, with an empty HOME, held to two cores with taskset).
    * - R7
      - ``make`` wrote Magic's LEF over the committed one, so the rebuilt check compared a file with itself, and rewrote the committed VCO design with the sizing script's proposal.
      - blocks vco:rebuilt and dac:rebuilt
@@ -54,7 +54,7 @@ First review
      - A 2/0.36 varactor on each node gives about 8 % sigma/mean of K_F after averaging over eight nodes, and 5 % needs about 11 fF of swing per node, which puts the ring near 240 to 490 uA against the 400 uA row.
      - costs margin on the kf_spread stretch row
      - None to the limits. The sizing script predicts sigma(K_F), the binding current row comes first, and the stretch row is reported with its best figure.
-     - Partly built. The sizing script gives sigma(K_F)/K_F from the varactor's mismatch terms: 6.4 % for one 2/0.5 device a node over eight nodes (``tests/test_vco_sizing.py`` checks the figure by hand), above the 5 % stretch row. The kf_spread row over 30 samples comes with the mismatch run.
+     - Partly built. The sizing script gives sigma(K_F)/K_F from the varactor's mismatch terms: 6.4 % for one 2/0.5 device a node over eight nodes (``tests/test_vco_sizing.py`` checks the figure by hand), above the 5 % stretch row. Over sign-off's 30 fixed-seed samples at tt (the kfmc bench, with every device's mismatch) the row read 4.71 % (mean 13.79 MHz/V, sigma 0.649 MHz/V) in the change that added the mismatch run. ``make mc SAMPLES=300`` of the same design read 8.04 % (mean 13.85 MHz/V, sigma 1.113 MHz/V), and its first 30 samples are sign-off's, so the row is met over 30 samples by the draw and the finding stands.
 
 Second review
 -------------
@@ -74,7 +74,7 @@ A second reading of the architecture and the specification, without simulation, 
      - Stages alternately both high and both low form a common-mode state that four inversions hold, and the cross-wiring only swaps equal signals. The weak cross-coupled pair is the only device against it and loses at every code. The all-zero ramp starts in common mode, and the code nearest 120 MHz, where the pair is relatively strongest, was the only one tried.
      - blocks startup; a ring that never starts could ship
      - A start-up device on each of two adjacent stages: a series NMOS pair from one output to vss, gated by both outputs, with an off dummy on the other output. Start-up from the all-zero ramp and from both phases of the latch state is binding at code 0 and at the code nearest 120 MHz.
-     - Not built yet. The startup and startup_latch rows (``vco:spec:startup*``, ``vco_pvt:spec:startup*``) on the schematic and after extraction.
+     - Built on the schematic. The plan's long, narrow pair (0.42/1) and a 1/0.15 pair held the latch state at code 0 at tt, ss_1v62 and ff_1v98 (stage 1's outputs at 1.51 and 1.65 V at tt with 0.42/1), because one of the pair's gates is the output that it pulls, so it weakens as that output falls. A 4/0.15 pair leaves the state, and in the sign-off run of the change that added the start-up bench startup read at most 7.98 ns and startup_latch at most 9.91 ns (ss_1v62, code 0, phase 0) on the schematic at the three CI corners, against 200 ns. An input-sensing start-up was tried instead and dropped (R22). ``tests/test_vco_supply_measure.py`` holds the start-up measurement on rings that settle late, never, after a glitch and just past 200 ns. The extracted items and the long form stay pending.
    * - R10
      - At ss and 1.62 V code k tunes from 138 to 126 MHz and every later code is stopped. Code 63 read 0 MHz and passed band_low, and the pair k, k+1 was left out of band_overlap, so 120 to 126 MHz was lost with every row met. A running code k+1 at 106 to 118 MHz hides the same hole.
      - blocks band_low and band_overlap
@@ -84,7 +84,7 @@ A second reading of the architecture and the specification, without simulation, 
      - The current floor is a res_xhigh_po from vdd, so code 63 runs fastest at ff, 1.98 V, low passives and 85 C, a corner that the long form did not hold. A design at 110 MHz there at 27 C moves near 129 MHz at 85 C.
      - blocks band_low over the specified range
      - The long form has the crossing ``ff_1v98_85``, and the floor resistor and the DAC span are chosen there. Note that ngspice 45 leaves res_xhigh_po of the combined model library, which sign-off loads, unchanged from 27 to 85 C (125 204 and 125 190 ohm for 0.35 x 20 um), because it drops the tc1 and tc2 that the library gives on a ``.model`` card, while the card gives a 12.5 % fall at low passives. The kit's ngspice library, which gives them on the instance, reads 105 802 and 97 760 ohm (7.6 % down). The sizing must therefore apply the card's coefficients at that corner, since the simulated corner alone would pass a design that fails.
-     - Not built yet. The long-form band_low row at ``ff_1v98_85`` (``vco_pvt:spec:band_low*``) and the sizing table at that corner. The simulator's behaviour is the listed miss ``res_xhigh_po_follows_temperature`` (``tests/test_kit_models.py``).
+     - Partly built. A reach run at ``ff_1v98_85`` with the kit's ngspice library, which applies the temperature terms, read 127.9 MHz at code 63 with n_total = 144 (118.1 MHz with sign-off's library), so the span was moved to 128, after which it read 85.9 MHz (78.4 MHz with sign-off's library, 83.5 MHz by the sizing script). The long-form band_low row (``vco_pvt:spec:band_low*``) is still to be run. The simulator's behaviour is the listed miss ``res_xhigh_po_follows_temperature`` (``tests/test_kit_models.py``).
 
 Third review
 ------------
@@ -104,7 +104,7 @@ One reviewer who had no part in the architecture read the statement of work, the
      - With equal currents on both edges the two outputs of a stage ramp together and cross near mid-rail, so both are high for about 0.2 ns around each crossing. The NOR latch of R1 then follows one node sliced at 0.7 V and is high for 44.4 % of the period at tt and 140 MHz.
      - blocks duty_low and duty_high
      - The buffer latch is set while one output is high and the other low, reset in the opposite case, and holds while the two are equal. Each transition falls at the later crossing of its pair, and the two are half a period apart.
-     - Built in the schematic as ``vco_latch``: NMOS set and reset stacks, each gated by one input and the complement of the other, on a weak keeper, the same for both inputs. The buffer-only bench with three input cases and the duty rows come with the supply and duty benches.
+     - Built in the schematic as ``vco_latch``. With nfet set and reset stacks on a weak keeper alone, each rising edge of ``q`` waited for the keeper, and the buffer-only bench read 44.80 to 48.11 % at the three CI corners. Pfet stacks now drive ``q`` high while a is high and b low, and ``qb`` in the mirror case, so both edges of both nodes are driven. The buffer-only bench (``tests/test_vco_buffer.py``) read 49.54 to 50.30 % for the three input cases at the three CI corners, and the duty rows 49.47 to 49.96 % on the schematic in the sign-off run of the change that added them.
    * - R13
      - A 0.1 V step of K_F at 140 MHz moves f by 1.5 MHz. Counting edges over three periods reads 0 or 233 MHz/V, and a period timed from mixed edges moves by 0.8 % at 52 % duty.
      - blocks kf_low and kf_high on a good ring
@@ -119,9 +119,29 @@ One reviewer who had no part in the architecture read the statement of work, the
      - The combined library that sign-off loads holds res_xhigh_po at its 27 C value. At ss, 1.62 V and -40 C the floor and degeneration resistors are 9 to 17 % higher on silicon, so a design at 170 MHz there in simulation makes 145 to 156 MHz.
      - band_high could pass in simulation and miss on silicon
      - The sizing script applies the model card's tc1 and tc2 at every corner away from 27 C (``ss_1v62_m40``, ``ff_1v98_85``, ``ff_1v62_85``).
-     - ``python -m angler size vco`` prints the factor it applied at each corner, and ``tests/test_vco_sizing.py`` checks it against a hand calculation from the card. The crossing runs of the long form are still to be made.
+     - ``python -m angler size vco`` prints the factor it applied at each corner, and ``tests/test_vco_sizing.py`` checks it against a hand calculation from the card. A reach run at ``ss_1v62_m40`` read 182.2 MHz at code 0 with sign-off's library, 175.0 MHz with the kit's ngspice library and 182.0 MHz by the sizing script (README, VCO section), all above 160 MHz. The long-form rows are still to be run.
    * - R16
      - A strap from ``vf`` to ``vss`` merges the two nets. The project's R+C step then either leaves ``vf`` without a resistor or runs extresist on the net of every varactor's substrate pin, and stops the build, which sign-off counts as no catch.
      - vf_short counts as no catch
      - A failed R+C extraction is reported with the cell's name and leaves no netlist, but never stops the layout and schematic build.
      - ``tests/test_rc.py`` (a failed extraction leaves the other cells built). The vf_short fault comes with the VCO layout.
+
+Start-up from the stage inputs
+------------------------------
+
+The plan's start-up pair held the latch state at code 0 on the schematic (R9). Before the pair was widened, an input-sensing start-up was tried on the schematic in its place: a NOR2 of the stage's two inputs (pfets 0.84/0.15 in series, nfets 0.42/0.15 in parallel) driving a 1/0.15 nfet from ``outa`` to ``vss``, with an off dummy on ``outb``, on stages 1 and 2. Its gate does not fall with the output that it pulls, so it left the latch state in both phases within 15 ns at every CI corner. The plan changed with it was given to a reviewer with the specification, as a change to the architecture needs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 16 27 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R22
+     - The two inputs of a stage do not cross at mid-rail. With the NOR start-up in place they crossed between 0.55 and 0.74 V at tt (code 36, ``vf`` = 0.5 V), below the NOR's threshold, so at stage 2 its output reached 1.8 V in normal operation and the pull-down fought the rising edges of ``outa``. The K_F steps at the 160 MHz code at tt read 6.78 and 7.28 MHz/V from 0.5 and 0.6 V and 13 to 17 MHz/V above, so kf_low failed (sign-off run of the trial, on the schematic).
+     - blocks kf_low; the NOR start-up is not usable
+     - Dropped. The plan's series pair stays, widened to 4/0.15 (R9), and the architecture is unchanged.
+     - The kf rows and the startup and startup_latch rows in every sign-off run of the VCO.

@@ -1,6 +1,10 @@
 # VCO frequency benches without the simulator
 
+from pathlib import Path
+
+import numpy as np
 import pytest
+from kit import stand_in
 
 from angler.blocks.vco import Design
 from angler.measure import vco_bench
@@ -9,6 +13,17 @@ from angler.measure.vco_bench import Step, full_window, nearest, stimulus
 
 ENVIRONMENT = {"SIGNOFF_VDD": "1.8", "SIGNOFF_CORNER": "tt", "SIGNOFF_DIR": "unused",
                "SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
+
+
+@pytest.fixture
+def environment(tmp_path):
+    """A run folder as sign-off lays it out, with a header and a netlist."""
+    folder = tmp_path / "spec" / "tune" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "header.spice").write_text("* tt\n.param MC_MM_SWITCH=0\n.option seed=1\n")
+    (folder / "cells.spice").write_text("* cells\n.subckt vco vdd vss vc vf out\n.ends\n")
+    return dict(ENVIRONMENT, SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(folder / "header.spice"),
+                SIGNOFF_NETLIST=str(folder / "cells.spice"))
 
 
 @pytest.fixture(scope="module")
@@ -35,13 +50,22 @@ def fake(frequency):
 def test_windows_follow_the_steps(design):
     print("laying out two steps")
     steps = [Step(0, 0.5, 5.0, 40.0), Step(63, 1.3, 30.0, 100.0)]
-    vc, vf, windows, stop = stimulus(steps, design, 1.8)
+    vc, vf, supply, windows, stop = stimulus(steps, design, 1.8)
     assert windows == [pytest.approx((5e-9, 45e-9)), pytest.approx((75e-9, 175e-9))]
     assert stop == pytest.approx(175.0)
     assert vc[0] == (0.0, design.level(0, 1.8))
     assert vc[-2] == (45.0, design.level(0, 1.8))
     assert vc[-1] == (45.0 + vco_bench.EDGE_NS, pytest.approx(design.level(63, 1.8)))
     assert vf[-1] == (45.0 + vco_bench.EDGE_NS, 1.3)
+    assert supply == [(0.0, 1.8), (45.0, 1.8), (45.0 + vco_bench.EDGE_NS, 1.8)]
+
+
+def test_supply_steps_move_vc_with_them(design):
+    steps = [Step(40, 0.9, 5.0, 40.0, vdd=1.7), Step(40, 0.9, 5.0, 40.0, vdd=1.9)]
+    vc, _, supply, _, _ = stimulus(steps, design, 1.8)
+    assert supply[-1] == (45.0 + vco_bench.EDGE_NS, 1.9)
+    assert vc[0][1] == pytest.approx(design.level(40, 1.7))
+    assert vc[-1][1] == pytest.approx(design.level(40, 1.9))
 
 
 def test_full_window_holds_five_crossings():
@@ -98,10 +122,10 @@ def test_band_undecided_at_high_vf_fails(design, monkeypatch):
         vco_bench.band(design, ENVIRONMENT)
 
 
-def test_tune_picks_codes_and_steps(design, monkeypatch):
+def test_tune_picks_codes_and_steps(design, monkeypatch, environment):
     simulate, _ = fake(ring)
     monkeypatch.setattr(vco_bench, "simulate", simulate)
-    lines = dict(line.split(" = ") for line in vco_bench.tune(design, ENVIRONMENT))
+    lines = dict(line.split(" = ") for line in vco_bench.tune(design, environment))
     assert float(lines["kf_min_mhz_per_v"]) == pytest.approx(15.0)
     assert float(lines["kf_max_mhz_per_v"]) == pytest.approx(15.0)
 
@@ -133,3 +157,185 @@ def test_band_with_a_wide_fine_range_outside_the_window(design, monkeypatch):
         value = float(vco_bench.band(design, ENVIRONMENT)[0].split("=")[1])
         if value < 0:
             raise BenchError("negative overlap")
+
+
+# Located codes shared between benches
+
+def test_located_codes_are_read_back(design, monkeypatch, environment):
+    simulate, passes = fake(ring)
+    monkeypatch.setattr(vco_bench, "simulate", simulate)
+    first = vco_bench.locate(design, environment, "tune")
+    assert [label for label, _ in passes] == ["locate", "refine"]
+
+    # a second bench of the same circuit reads the file, another header runs again
+    assert vco_bench.locate(design, environment, "supply") == first
+    assert len(passes) == 2
+    Path(environment["SIGNOFF_HEADER"]).write_text(".param MC_MM_SWITCH=0\n.option seed=1\n.temp 85\n")
+    vco_bench.locate(design, environment, "supply")
+    assert len(passes) == 4
+
+
+# Supply and duty
+
+def square(time, freq_mhz, duty, vdd=1.8):
+    period = 1e-6 / freq_mhz
+    return np.where((time / period) % 1.0 < duty, vdd, 0.0)
+
+
+def fake_transient(shape, log):
+    """A stand-in for one transient: out at each step's (MHz, % duty) from shape, 150 uA drawn."""
+
+    def transient(steps, design, environment, bench, label, probes=("v(out)",), measures=()):
+        windows, start = [], 0.0
+        for step in steps:
+            windows.append((start + step.settle * 1e-9, start + (step.settle + step.window) * 1e-9))
+            start = windows[-1][1]
+        time = np.arange(0.0, start + 1e-9, 5e-12)
+        out = np.zeros(time.size)
+        for step, (begin, end) in zip(steps, windows):
+            inside = (time >= begin - step.settle * 1e-9) & (time <= end + 1e-9)
+            freq, duty = shape(step)
+            out[inside] = square(time[inside], freq, duty / 100)
+        vectors = [out, np.full(time.size, -150e-6), out][:len(probes)]
+        return time, vectors, windows, log
+
+    return transient
+
+
+MEASURED = "out_duty_pct 50.0\nnode_duty_pct 52.0\n"
+
+
+@pytest.mark.parametrize("duties", [{36: 46.0, 40: 50.0, 44: 53.0}, {36: 53.0, 40: 50.0, 44: 46.0}])
+def test_supply_picks_worst_duty_in_both_orders(design, monkeypatch, duties):
+    monkeypatch.setattr(vco_bench, "locate", lambda *args: {36: 160.0, 40: 140.0, 44: 120.0})
+    monkeypatch.setattr(vco_bench, "transient", fake_transient(lambda step: (140.0, duties[step.code]), MEASURED))
+    lines = dict(line.split(" = ") for line in vco_bench.supply(design, ENVIRONMENT))
+    low = min(duties, key=duties.get)
+    high = max(duties, key=duties.get)
+    assert float(lines["duty_min_pct"]) == pytest.approx(duties[low], abs=0.05)
+    assert float(lines["duty_max_pct"]) == pytest.approx(duties[high], abs=0.05)
+    assert (int(lines["duty_min_code"]), int(lines["duty_max_code"])) == (low, high)
+    assert float(lines["idd_ua"]) == pytest.approx(150.0)
+
+
+def test_supply_without_the_second_reading_fails(design, monkeypatch):
+    monkeypatch.setattr(vco_bench, "locate", lambda *args: {36: 160.0, 40: 140.0, 44: 120.0})
+    monkeypatch.setattr(vco_bench, "transient", fake_transient(lambda step: (140.0, 50.0), "out_duty_pct 50\n"))
+    with pytest.raises(BenchError):
+        vco_bench.supply(design, ENVIRONMENT)
+
+
+def test_meas_lines_read_whole_periods():
+    lines = vco_bench.meas_duty("v(out)", 0.9, 100.0, 10, "out")
+    assert lines[0] == "meas tran out_r1 when v(out)=0.900000 rise=1 td=100.0000n"
+    assert lines[10] == "meas tran out_r11 when v(out)=0.900000 rise=11 td=100.0000n"
+    assert lines[11] == "meas tran out_f1 when v(out)=0.900000 fall=1 td=$&out_r1"
+    assert "out_f10 - out_r10" in lines[-2] and "/ (out_r11 - out_r1)" in lines[-2]
+
+
+# Start-up
+
+@pytest.mark.parametrize("late", [0, 44])
+def test_startup_picks_worst_code_and_phase(design, monkeypatch, late):
+    times = {(0, None): 3.0, (44, None): 5.0, (0, 0): 4.0, (0, 1): 6.0, (44, 0): 2.0, (44, 1): 1.0}
+    times[(late, None)] = 50.0
+    times[(late, 1)] = 70.0
+    monkeypatch.setattr(vco_bench, "locate", lambda *args: {40: 140.0, 44: 120.0})
+    monkeypatch.setattr(vco_bench, "start_run", lambda design, env, code, phase, after: times[(code, phase)])
+    lines = dict(line.split(" = ") for line in vco_bench.startup(design, ENVIRONMENT))
+    assert float(lines["t_start_ns"]) == 50.0 and int(lines["t_start_code"]) == late
+    assert float(lines["t_latch_ns"]) == 70.0
+    assert (int(lines["t_latch_code"]), int(lines["t_latch_phase"])) == (late, 1)
+
+
+def test_ring_that_never_settles_reads_past_the_limit(design, monkeypatch):
+    runs = []
+
+    def never(design, env, code, phase, after):
+        runs.append(after)
+        return None
+
+    monkeypatch.setattr(vco_bench, "start_run", never)
+    assert vco_bench.start_time(design, ENVIRONMENT, 0, None) > 200.0
+    assert runs == list(vco_bench.START_RUNS_NS)
+
+
+def test_ring_settled_in_the_longer_run(design, monkeypatch):
+    monkeypatch.setattr(vco_bench, "start_run",
+                        lambda design, env, code, phase, after: None if after < 200 else 200.5)
+    assert vco_bench.start_time(design, ENVIRONMENT, 0, 1) == 200.5
+
+
+def test_latch_state_alternates():
+    assert vco_bench.latch_state(0, 1.8)[:4] == [("a1", 1.8), ("b1", 1.8), ("a2", 0), ("b2", 0)]
+    assert vco_bench.latch_state(1, 1.8)[:4] == [("a1", 0), ("b1", 0), ("a2", 1.8), ("b2", 1.8)]
+
+
+# Pushing and the mismatch samples
+
+def test_pushing_is_the_supply_slope(design, monkeypatch):
+    monkeypatch.setattr(vco_bench, "locate", lambda *args: {40: 140.0, 44: 120.0})
+
+    def supplied(steps, design, environment, bench, label, least):
+        return [140.0 + 30.0 * (step.vdd - 1.8) for step in steps]
+
+    monkeypatch.setattr(vco_bench, "simulate", supplied)
+    lines = dict(line.split(" = ") for line in vco_bench.pushing(design, ENVIRONMENT))
+    assert float(lines["mhz_per_v"]) == pytest.approx(30.0)
+
+
+def test_nominal_header_switches_mismatch_off(environment):
+    header = Path(environment["SIGNOFF_HEADER"])
+    header.write_text("* tt sample 2\n.param MC_MM_SWITCH=1\n.option seed=2\n.temp 27\n")
+    text = Path(vco_bench.nominal(environment)["SIGNOFF_HEADER"]).read_text()
+    assert ".param MC_MM_SWITCH=0" in text and "seed=" not in text and ".temp 27" in text
+
+    header.write_text("* tt\n.param MC_MM_SWITCH=0\n.option seed=1\n")
+    with pytest.raises(BenchError):
+        vco_bench.nominal(environment)
+
+
+# ngspice runs
+
+NGSPICE = """#!/bin/sh
+# stand-in for ngspice: {behaviour}
+if grep -q "^tran .* 0 0.05n" deck.sp; then short=1; else short=0; fi
+if [ "{behaviour}" = "cosh once" ] && [ $short = 1 ] || [ "{behaviour}" = "fine" ]; then
+  printf '0 0\\n1e-9 1\\n' > out.txt
+  exit 0
+fi
+if [ "{behaviour}" = "other error" ]; then echo "Error: singular matrix"; exit 1; fi
+echo "Error: -801.1 out of range for cosh"
+exit 1
+"""
+
+
+@pytest.mark.parametrize("behaviour, runs", [("fine", 1), ("cosh once", 2)])
+def test_run_again_after_a_cosh_overflow(environment, monkeypatch, behaviour, runs):
+    monkeypatch.setenv("PATH", stand_in(environment["SIGNOFF_DIR"], "ngspice", NGSPICE.format(behaviour=behaviour)))
+    text = "* deck\n.control\ntran 0.1n 50n\nwrdata out.txt v(out)\n.endc\n"
+    time, (value,), _ = vco_bench.run(text, environment, "kfmc", "fine", 1)
+    assert list(value) == [0.0, 1.0]
+    folder = Path(environment["SIGNOFF_DIR"]) / "fine"
+    assert (folder / "deck_first.log").exists() == (runs == 2)
+    assert ("tran 0.1n 50n 0 0.05n" in (folder / "deck.sp").read_text()) == (runs == 2)
+
+
+@pytest.mark.parametrize("behaviour", ["cosh always", "other error"])
+def test_failed_run_fails(environment, monkeypatch, behaviour):
+    monkeypatch.setenv("PATH", stand_in(environment["SIGNOFF_DIR"], "ngspice", NGSPICE.format(behaviour=behaviour)))
+    with pytest.raises(BenchError):
+        vco_bench.run("* deck\n.control\ntran 0.1n 50n uic\n.endc\n", environment, "startup", "ramp", 1)
+
+
+def test_kfmc_reads_the_average_gain(design, monkeypatch, environment):
+    Path(environment["SIGNOFF_HEADER"]).write_text("* tt sample 4\n.param MC_MM_SWITCH=1\n.option seed=4\n")
+    monkeypatch.setattr(vco_bench, "locate", lambda *args: {36: 140.0, 39: 120.0})
+
+    # 146, 140 and 134 MHz at 0.5, 0.9 and 1.3 V, duty 48 % at 0.9 V and 51 % elsewhere
+    transient = fake_transient(lambda step: (140.0 - 15.0 * (step.vf - 0.9), 48.0 if step.vf == 0.9 else 51.0), "")
+    monkeypatch.setattr(vco_bench, "transient", transient)
+    lines = dict(line.split(" = ") for line in vco_bench.kfmc(design, environment))
+    assert float(lines["kf_avg_mhz_per_v"]) == pytest.approx(15.0, rel=0.01)
+    assert float(lines["duty_min_pct"]) == pytest.approx(48.0, abs=0.1)
+    assert float(lines["duty_max_pct"]) == pytest.approx(51.0, abs=0.1)

@@ -83,3 +83,30 @@ def test_missing_or_garbled_design_fails(tmp_path):
     with pytest.raises(DesignError):
         Design.load(write_design(tmp_path, re.sub(r"n_total = \d+", "n_total = 63", original)))
     Design.load(write_design(tmp_path, re.sub(r"n_total = \d+", "n_total = 64", original)))
+
+
+def subcircuit(text, name):
+    body = text.split(f".subckt {name} ")[1].split(".ends")[0]
+    return {fields[0]: fields[1:] for fields in (line.split() for line in body.splitlines()[1:])
+            if fields and fields[0].startswith("x")}
+
+
+def test_startup_pair_conducts_only_with_both_outputs_high(design):
+    devices = subcircuit(netlist(design), "vco_stage_startup")
+
+    # drain, gate, source: outa to vss through two nfets gated by outa and outb, and the dummy off
+    assert devices["xstarta"][:3] == ["outa", "outa", "startmid"]
+    assert devices["xstartb"][:3] == ["startmid", "outb", "vss"]
+    assert devices["xdummya"][:3] == ["outb", "vss", "dummymid"]
+    assert devices["xdummyb"][:3] == ["dummymid", "vss", "vss"]
+    assert not any(name.startswith("xstart") or name.startswith("xdummy")
+                   for name in subcircuit(netlist(design), "vco_stage"))
+
+
+def test_latch_is_driven_both_ways_on_both_sides(design):
+    devices = subcircuit(netlist(design), "vco_latch")
+    pullups = {name: fields[:3] for name, fields in devices.items() if name.startswith("xpull")}
+
+    # q rises while a is high (an low) and b low; qb while b is high and a low
+    assert pullups == {"xpulla": ["q", "an", "pullmid"], "xpullb": ["pullmid", "b", "vdd"],
+                       "xpullbb": ["qb", "bn", "pullbmid"], "xpullba": ["pullbmid", "a", "vdd"]}

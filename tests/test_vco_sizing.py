@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from angler.blocks.vco import Design
+from angler.blocks.vco import STAGES, STARTUP_STAGES, Design
 from angler.sizing import varactor as cv
 from angler.sizing import vco as sizing
 
@@ -118,12 +118,13 @@ def test_sizing_frequency_against_the_schematic(design, corner, name):
     assert model.frequency(code, 0.9) == pytest.approx(readings[(code, 0.9)], rel=0.25)
 
 
-MISS = pytest.mark.xfail(strict=True, reason="listed miss: sizing_kf_at_ff, 25.3 % low at 0.5 V")
+MISS = pytest.mark.xfail(strict=True, reason="listed miss: sizing_kf_at_ff, 27 % low at 0.5 and 0.9 V")
 
 
 @pytest.mark.parametrize("corner, name, index", [
     ("tt", "tt_1v80", 0), ("tt", "tt_1v80", 4), ("tt", "tt_1v80", 7),
-    pytest.param("ff_1v98", "ff_1v98", 0, marks=MISS), ("ff_1v98", "ff_1v98", 4), ("ff_1v98", "ff_1v98", 7)])
+    pytest.param("ff_1v98", "ff_1v98", 0, marks=MISS), pytest.param("ff_1v98", "ff_1v98", 4, marks=MISS),
+    ("ff_1v98", "ff_1v98", 7)])
 def test_sizing_kf_against_the_schematic(design, corner, name, index):
     model = sized(design, corner, name)
     readings, code = tune_readings(corner)
@@ -148,7 +149,8 @@ def test_stage_delay_by_hand(design):
     varactor = (2.13 + 9.55) / 2
     gate_area = (stage["switch_p"]["w"] * stage["switch_p"]["l"] + stage["switch_n"]["w"] * stage["switch_n"]["l"]
                  + stage["cross_p"]["w"] * stage["cross_p"]["l"] + stage["cross_n"]["w"] * stage["cross_n"]["l"]
-                 + buffer["latch"]["w"] * buffer["latch"]["l"]
+                 + buffer["latch"]["w"] * buffer["latch"]["l"] + buffer["latch_p"]["w"] * buffer["latch_p"]["l"]
+                 + stage["startup"]["w"] * stage["startup"]["l"] * len(STARTUP_STAGES) / STAGES
                  + (buffer["latch_inverter"]["wn"] + buffer["latch_inverter"]["wp"]) * buffer["latch_inverter"]["l"])
     capacitance = (mim + varactor + 8.3 * gate_area) * 1e-15
 
@@ -162,3 +164,32 @@ def test_stage_delay_by_hand(design):
     by_hand = capacitance * 1.8 / 2 / current
     print(f"stage delay at code {code}: {by_hand * 1e12:.0f} ps by hand, {schematic_delay * 1e12:.0f} ps on the schematic")
     assert by_hand == pytest.approx(schematic_delay, rel=0.4)
+
+
+def supply_log(corner):
+    text = schematic_log("supply", corner)
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = ([-\d.e+]+)$", text, re.M)}
+
+
+def test_supply_current_by_hand(design):
+    """idd against C.V.f of every node and the buffer plus the bias branches, at the measured f."""
+    figures = supply_log("tt")
+    model = sized(design, "tt", "tt_1v80")
+    code = int(figures["code_140mhz"])
+    by_hand = model.supply_ua(code, 0.9, f_mhz=figures["f_140_mhz"])
+    print(f"tt code {code} at {figures['f_140_mhz']:.1f} MHz: {by_hand:.1f} uA by C.V.f, "
+          f"{figures['idd_ua']:.1f} uA on the schematic")
+    assert by_hand == pytest.approx(figures["idd_ua"], rel=0.2)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_1v62", "ff_1v98"])
+def test_duty_against_ngspice_meas(corner):
+    """The bench's duty of out and of stage 4's a node against ngspice's meas of the same run."""
+    figures = supply_log(corner)
+    print(f"{corner}: out {figures['duty_140_pct']:.3f} against {figures['meas_duty_140_pct']:.3f} %, "
+          f"a4 {figures['node_duty_140_pct']:.3f} against {figures['meas_node_duty_140_pct']:.3f} %")
+    assert figures["duty_140_pct"] == pytest.approx(figures["meas_duty_140_pct"], abs=0.05)
+    assert figures["node_duty_140_pct"] == pytest.approx(figures["meas_node_duty_140_pct"], abs=0.05)
+
+    # a4 sliced at 0.3 vdd sits well off 50 %, so a swapped edge reads on the other side
+    assert abs(figures["node_duty_140_pct"] - 50.0) > 1.0

@@ -17,7 +17,7 @@ SECTIONS = {"dac": ("n_bottom", "n_total"),
             "stage": ("source", "sink", "switch_p", "switch_n", "cross_p", "cross_n", "startup",
                       "varactor", "load", "wiring_ff"),
             "bias": ("coarse", "degeneration", "floor", "mirror_n", "mirror_p"),
-            "buffer": ("latch", "latch_inverter", "keeper", "inverters")}
+            "buffer": ("latch", "latch_p", "latch_inverter", "keeper", "inverters")}
 
 
 class DesignError(ValueError):

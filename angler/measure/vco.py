@@ -8,11 +8,11 @@ import numpy as np
 from angler.measure.bench import BenchError
 
 
-def read_wrdata(path):
-    """Time and value arrays of the one vector in an ngspice wrdata file.
+def read_vectors(path, count=1):
+    """Time and count value arrays of an ngspice wrdata file, which pairs each vector with its time.
 
     ngspice can write a breakpoint's time point twice, so an exact repeat of the
-    previous time is dropped. Time that falls is an error.
+    previous time is dropped. Time that falls, or columns that disagree on it, are errors.
     """
     try:
         text = Path(path).read_text()
@@ -26,26 +26,35 @@ def read_wrdata(path):
         fields = line.split()
         if not fields:
             continue
-        if len(fields) != 2:
-            raise BenchError(f"{path} line {number} does not hold a time and a value: "
+        if len(fields) != 2 * count:
+            raise BenchError(f"{path} line {number} does not hold {count} pairs of time and value: "
                              f"{line.strip()!r}")
         try:
-            time, value = float(fields[0]), float(fields[1])
+            numbers = [float(field) for field in fields]
         except ValueError:
             raise BenchError(f"{path} line {number} holds a word that is not a number: "
                              f"{line.strip()!r}") from None
-        if not (math.isfinite(time) and math.isfinite(value)):
+        if not all(math.isfinite(field) for field in numbers):
             raise BenchError(f"{path} line {number} holds a value that is not finite")
+        time = numbers[0]
+        if any(other != time for other in numbers[2::2]):
+            raise BenchError(f"{path} line {number}: the vectors disagree on the time")
         if times and time == times[-1]:
             continue
         if times and time < times[-1]:
             raise BenchError(f"{path} line {number}: time falls from {times[-1]:g} to {time:g} s")
         times.append(time)
-        values.append(value)
+        values.append(numbers[1::2])
 
     if not times:
         raise BenchError(f"{path} holds no data")
-    return np.array(times), np.array(values)
+    return np.array(times), [np.array(column) for column in zip(*values)]
+
+
+def read_wrdata(path):
+    """Time and value arrays of the one vector in an ngspice wrdata file."""
+    time, (value,) = read_vectors(path, 1)
+    return time, value
 
 
 def waveform(time, value):
@@ -65,6 +74,11 @@ def waveform(time, value):
 
 def rising_crossings(time, value, level):
     """Times where value crosses level upwards, interpolated between the samples around it."""
+    return crossings(time, value, level, rising=True)
+
+
+def crossings(time, value, level, rising=True):
+    """Times where value crosses level in one sense, interpolated between the samples around it."""
     time, value = waveform(time, value)
     if not math.isfinite(level):
         raise BenchError(f"level {level} is not finite")
@@ -73,14 +87,15 @@ def rising_crossings(time, value, level):
     side = np.sign(value - level)
     off = np.flatnonzero(side)
     lower, upper = off[:-1], off[1:]
-    edges = (side[lower] < 0) & (side[upper] > 0)
+    sense = 1 if rising else -1
+    edges = (side[lower] == -sense) & (side[upper] == sense)
     lower, upper = lower[edges], upper[edges]
 
     # Take the first sample on the level where the edge rests on it
     fraction = (level - value[lower]) / (value[upper] - value[lower])
     between = time[lower] + fraction * (time[upper] - time[lower])
-    crossings = np.where(upper > lower + 1, time[lower + 1], between)
-    return [float(crossing) for crossing in crossings]
+    found = np.where(upper > lower + 1, time[lower + 1], between)
+    return [float(crossing) for crossing in found]
 
 
 def frequency_mhz(time, value, level, start, stop, least=5):
@@ -98,10 +113,105 @@ def frequency_mhz(time, value, level, start, stop, least=5):
                          f"which runs from {time[0]:g} to {time[-1]:g} s")
 
     # Keep the rising crossings in the window
-    crossings = [t for t in rising_crossings(time, value, level) if start <= t <= stop]
-    if len(crossings) < least:
+    edges = [t for t in rising_crossings(time, value, level) if start <= t <= stop]
+    if len(edges) < least:
         return 0.0
-    return (len(crossings) - 1) / (crossings[-1] - crossings[0]) / 1e6
+    return (len(edges) - 1) / (edges[-1] - edges[0]) / 1e6
+
+
+def window_checked(time, start, stop):
+    if not start < stop:
+        raise BenchError(f"the window from {start:g} to {stop:g} s is empty or inverted")
+    if start < time[0] or stop > time[-1]:
+        raise BenchError(f"the window from {start:g} to {stop:g} s lies outside the data, "
+                         f"which runs from {time[0]:g} to {time[-1]:g} s")
+
+
+def duty_pct(time, value, level, start, stop):
+    """Share of time in percent that value spends above level over the whole periods in [start, stop].
+
+    A period runs from one rising crossing to the next. With fewer than two rising
+    crossings the share is taken over the whole window, so a stopped output reads
+    0 or 100 %.
+    """
+    time, value = waveform(time, value)
+    window_checked(time, start, stop)
+    rises = [t for t in crossings(time, value, level, rising=True) if start <= t <= stop]
+    if len(rises) >= 2:
+        start, stop = rises[0], rises[-1]
+
+    # Add up the spans between crossings whose middle lies above the level
+    falls = [t for t in crossings(time, value, level, rising=False) if start < t < stop]
+    points = [start, *sorted([t for t in rises if start < t < stop] + falls), stop]
+    high = 0.0
+    for begin, end in zip(points, points[1:]):
+        if np.interp((begin + end) / 2, time, value) > level:
+            high += end - begin
+    return 100.0 * high / (stop - start)
+
+
+def supply_ua(time, value, current, level, start, stop, periods=10):
+    """Mean supply current in uA over the first periods after the first rising crossing in [start, stop].
+
+    current is the current into the supply source's positive node, as ngspice gives
+    it, so a supply that delivers current reads negative and the result is positive.
+    """
+    time, value = waveform(time, value)
+    _, current = waveform(time, current)
+    window_checked(time, start, stop)
+    rises = [t for t in crossings(time, value, level, rising=True) if start <= t <= stop]
+    if len(rises) < periods + 1:
+        raise BenchError(f"{len(rises)} rising crossings in the window, fewer than the "
+                         f"{periods + 1} that {periods} periods need")
+    begin, end = rises[0], rises[periods]
+
+    # Trapezoid over the samples between the crossings, ends interpolated
+    inside = (time > begin) & (time < end)
+    grid = np.concatenate([[begin], time[inside], [end]])
+    samples = np.interp(grid, time, current)
+    charge = float(np.sum((samples[1:] + samples[:-1]) / 2 * np.diff(grid)))
+    return -charge / (end - begin) * 1e6
+
+
+def settle_ns(time, value, level, origin, tolerance=0.05, periods=4):
+    """Time in ns from origin to the first rising crossing after which every period is settled.
+
+    The settled period is the mean of the last periods periods of the data. A period is
+    settled within tolerance of it, and at least periods of them must follow the crossing,
+    so a glitch late in the run moves the answer past the glitch. None where the output
+    never settles, which includes a run whose last periods disagree among themselves.
+    A crossing before origin reads 0.
+    """
+    time, value = waveform(time, value)
+    if not time[0] <= origin <= time[-1]:
+        raise BenchError(f"the origin {origin:g} s lies outside the data")
+    rises = crossings(time, value, level, rising=True)
+    if len(rises) < periods + 1:
+        return None
+    lengths = np.diff(rises)
+    settled = float(np.mean(lengths[-periods:]))
+    good = np.abs(lengths / settled - 1.0) <= tolerance
+    if not good[-periods:].all():
+        return None
+
+    # Walk back from the end over settled periods
+    first = len(lengths)
+    while first > 0 and good[first - 1]:
+        first -= 1
+    return max(rises[first] - origin, 0.0) * 1e9
+
+
+def extremes(readings):
+    """Least and greatest reading with their keys, as (key, value) pairs; ties go to the first key in order."""
+    if not readings:
+        raise BenchError("no reading to pick from")
+    for key, value in readings.items():
+        if not math.isfinite(value):
+            raise BenchError(f"{key} reads {value}, which is not finite")
+    keys = sorted(readings)
+    least = min(keys, key=lambda key: readings[key])
+    greatest = max(keys, key=lambda key: readings[key])
+    return (least, readings[least]), (greatest, readings[greatest])
 
 
 def kf_steps(vf, freq):

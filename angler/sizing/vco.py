@@ -342,7 +342,10 @@ def simulate(design, corner):
     halves = numbers(output, "sizing_half", 4)
     charge.update({"plain_up_half": -halves[0], "plain_down_half": halves[1],
                    "startup_up_half": -halves[2], "startup_down_half": halves[3]})
-    if min(charge.values()) <= 0:
+    # The start-up pair sinks current while both outputs are high, so at a fast corner the fall
+    # of a start-up stage's output can draw less from its driver than the node holds, or none.
+    driven = {name: value for name, value in charge.items() if not name.startswith("startup_down")}
+    if min(driven.values()) <= 0:
         raise SizingError(f"sizing run at {corner.name} measured a charge that is not positive: {charge}")
     mim_unit = -numbers(output, "sizing_mim", 1)[0]
     units = tuple(numbers(output, "sizing_units", 2))
@@ -445,8 +448,9 @@ class Model:
             period += count * (rising + falling)
         return 1e-6 / period
 
-    def supply_ua(self, code, vf):
-        f = self.frequency(code, vf) * 1e6
+    def supply_ua(self, code, vf, f_mhz=None):
+        """C.V.f of every node and the buffer, plus the bias branches, at f_mhz or the model's own f."""
+        f = (self.frequency(code, vf) if f_mhz is None else f_mhz) * 1e6
         vc = self.level(code)
         bias = float(numpy.interp(vc, self.run.vc, self.run.supply[self.floor_units]))
         up, _ = self.currents(code)

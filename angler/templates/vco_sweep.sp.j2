@@ -1,5 +1,5 @@
 * VCO {{ bench }} bench, {{ label }} at {{ corner }}
-* Written at run time by python -m angler.measure.vco_bench; vc and vf step inside one transient.
+* Written at run time by python -m angler.measure.vco_bench.
 .include {{ header }}
 .include {{ netlist }}
 * Gear, more Newton steps a time point and 10 GOhm from every node to ground: without
@@ -7,17 +7,22 @@
 * degeneration resistor stopped the transient. The shunt draws under 0.2 nA a node.
 .options num_threads=1 method=gear itl4=100 rshunt=1e10
 
-vsupply vdd 0 {vdd}
-vcode vc 0 pwl({{ vc }})
-vfine vf 0 pwl({{ vf }})
+vsupply vdd 0 {{ supply }}
+vcode vc 0 {{ vc }}
+vfine vf 0 {{ vf }}
 xdut vdd 0 vc vf out vco
 cload out 0 {{ load }}
+{% if state %}
 
-* start from a set differential state
-.ic {% for node, high in state %}v(xdut.{{ node }})={{ "{vdd}" if high else "0" }} {% endfor %}
+* start from a set state of the ring nodes
+.ic {% for node, level in state %}v(xdut.{{ node }})={{ level }} {% endfor %}
+{% endif %}
 
 .control
-tran {{ step }} {{ stop }}
-wrdata out.txt v(out)
+tran {{ step }} {{ stop }}{{ " uic" if uic else "" }}
+wrdata out.txt {{ probes | join(" ") }}
+{% for line in measures %}
+{{ line }}
+{% endfor %}
 .endc
 .end

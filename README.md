@@ -2,7 +2,7 @@
 
 Angler is a layout-primitive library for sky130A and, built from it, the oscillator and coarse-control DAC of a SAW gas-sensor readout. Each primitive is a Python class that draws one cell through a Magic 8.3 Tcl script with the kit's own device generators, renders the cell's SPICE netlist from a Jinja2 template and reports the cell's bounding-box area. One parameter set gives one cell name, so a block that uses a primitive twice places the same cell.
 
-This release holds the current mirror with dummies, the pseudo-differential pair, the varactor pair, the resistor string, the MIM array, the two guard rings, and the schematic of the VCO with its sizing script and frequency benches. The VCO layout and the DAC are not built yet, and each stands on the pending list (`signoff/pending`).
+This release holds the current mirror with dummies, the pseudo-differential pair, the varactor pair, the resistor string, the MIM array, the two guard rings, and the schematic of the VCO with its sizing script and its frequency, supply, duty, start-up, pushing and mismatch benches. The VCO layout and the DAC are not built yet, and each stands on the pending list (`signoff/pending`).
 
 ## Setting up
 
@@ -23,9 +23,9 @@ make          # set up .venv where it is missing, draw every changed cell, print
 make check    # sign-off, the enclosure check, the unit tests, then signoff/pending
 ```
 
-`make` creates `.venv` and installs the package into it the first time, and again after a change to `pyproject.toml`. A cell is drawn again only when its Magic script or one of its subcells changed, so `make check` after `make` draws nothing. `make check` runs `signoff run signoff/primitives.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`, which `make check` prints at the end. `.ci/run` runs the same two commands from a clean clone, after installing the system packages it needs.
+`make` creates `.venv` and installs the package into it the first time, and again after a change to `pyproject.toml`. A cell is drawn again only when its Magic script or one of its subcells changed, so `make check` after `make` draws nothing. `make check` runs `signoff run` on `signoff/primitives.toml` and `signoff/vco.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`, which `make check` prints at the end. `.ci/run` runs the same two commands from a clean clone, after installing the system packages it needs.
 
-Other targets are `make bench` (rewrite the generated bench decks after a change to `designs/`), `make cv-table` (rewrite the varactor C-V table), `make check-enclosure` and `make clean`.
+Other targets are `make bench` (rewrite the generated bench decks after a change to `designs/`), `make cv-table` (rewrite the varactor C-V table), `make check-enclosure`, `make buffer` (the VCO's buffer-only bench), `make mc SAMPLES=300` (the VCO's longer mismatch run, outside CI) and `make clean`.
 
 ## Cells
 
@@ -190,9 +190,9 @@ The VCO is a four-stage pseudo-differential ring. Each stage has two current-sta
 | cell | contents |
 |---|---|
 | `vco_stage` | per side a pfet source on `vbp` and an nfet sink on `vbn` (each pair one `diffpair` cell with joined sources), the switching pairs (`diffpair_p_w2_l0p15_f1_ab_d1`, `diffpair_n_w1_l0p15_f1_ab_d1`), a `varactor` cell with its gate on `vf` and a well on each output, a `mimarray` cell with one group on each output, and a weak cross-coupled inverter pair |
-| `vco_stage_startup` | the same, with a series nfet pair from `outa` to `vss` gated by both outputs, on only while both are high, and an off dummy pair on `outb` |
+| `vco_stage_startup` | the same, with a series nfet pair from `outa` to `vss` gated by both outputs, on only while both are high, and an off dummy pair on `outb` (R9) |
 | `vco_bias` | a pfet on `vc` with a res_xhigh_po source degeneration, a res_xhigh_po floor from `vdd` into the `vbn` diode, the nfet mirror that turns the current into the `vbp` diode, and the pfet mirror cell with both halves as diodes |
-| `vco_latch` | nfet set and reset stacks, each gated by one input and the complement of the other, on a weak keeper: set while `a` is high and `b` low, reset in the opposite case, and held while the two are equal |
+| `vco_latch` | nfet stacks that pull `qb` low and pfet stacks that pull `q` high while `a` is high and `b` low, the mirror image for the opposite case, and a weak keeper that holds `q` while the two inputs are equal (R12) |
 | `vco_buffer` | the latch and two inverters to `out` |
 | `vco` | the bias, stages 1 to 4 (start-up pairs on stages 1 and 2), the buffer on stage 4, and a latch on each other stage as a dummy load |
 
@@ -203,11 +203,16 @@ The committed sizes (W/L in um, a side):
 | source | 8/0.5 pfet | switch | 2/0.15 pfet, 1/0.15 nfet |
 | sink | 4/0.5 nfet | cross-coupled pair | 0.42/1 pfet and nfet |
 | varactor | 2/0.5 cap_var_lvt, one a side | fixed load | one 2.6 x 2.6 um cap_mim_m3_1 unit |
-| start-up pair | 0.42/1 nfet | coarse device | 8/0.5 pfet, body on its source |
+| start-up pair | 4/0.15 nfet, two in series | coarse device | 8/0.5 pfet, body on its source |
 | degeneration | one 0.35 x 0.8 um res_xhigh_po unit | floor | seven 0.35 x 2 um units |
-| bias mirrors | 2/0.5 at 1:1, nfet and pfet | DAC span | n_bottom = 0, n_total = 144 |
+| bias mirrors | 2/0.5 at 1:1, nfet and pfet | DAC span | n_bottom = 0, n_total = 128 |
+| latch stacks | 1/0.15 nfet, 3/0.15 pfet | output inverters | 0.84/1.68 and 2.52/6.3 (nfet/pfet, L 0.15) |
 
 The stage devices are twice the bias diodes, so each side carries 1.5 times the bias current on both edges. Both edges are current limited, so the period follows the charge that a node takes over its whole swing and K_F stays close to constant over `vf` (R2).
+
+The start-up pair pulls `outa` low only while both outputs of its stage are high. One of its gates is the output that it pulls, so it weakens as that output falls. A long, narrow pair (0.42/1) and a 1/0.15 pair held `outa` of stage 1 near 1.0 V against the 8/0.5 source at code 0, and the ring stayed in its common-mode latch state at all three CI corners. The 4/0.15 pair leaves it within 10 ns. In normal operation the two outputs of a stage cross between 0.59 and 0.88 V (tt, code 36), where the pair conducts a little, which moves the 140 MHz point by about one code.
+
+The latch drives `q` and `qb` both ways. With nfet stacks alone, each rising edge of `q` waited for the keeper, and the buffer bench read 44.8 to 48.1 % at `out`. The pfet stacks and the stronger pfet of the last inverter bring it to within 0.5 % of 50 %.
 
 ### Sizing
 
@@ -221,75 +226,127 @@ The table gives f at code 0 (`vf` = 0.5 V) and code 63 (`vf` = 1.3 V), the codes
 
 ```
 corner       curve      R  f0 0.5V f63 1.3V codes 120/140/160  K_F min..max fine/step  I140 uA  latch
-tt_1v62      tt     1.000    310.6     40.1          36/32/28    9.4..21.7       2.28    169.7   0.21
-tt_1v80      tt     1.000    396.0     53.0          47/43/40    9.0..18.1       1.89    195.1   0.25
-tt_1v98      tt     1.000    464.0     76.5          55/51/48    9.0..15.7       1.62    226.2   0.35
-ss_1v62      ss     1.000    268.3     35.1          32/28/23    9.6..18.5       2.25    167.2   0.21
-ss_1v80      ss     1.000    346.3     46.6          44/40/36    9.3..15.7       1.85    188.6   0.25
-ss_1v98      ss     1.000    410.1     67.9          52/49/45    9.3..13.8       1.49    212.9   0.36
-ff_1v62      ff     1.000    355.6     45.8          40/36/32    9.5..24.9       2.22    173.4   0.21
-ff_1v80      ff     1.000    448.2     60.5          49/46/43    9.3..20.5       1.88    204.0   0.26
-ff_1v98      ff     1.000    520.3     86.3          57/54/51    9.0..17.3       1.73    236.8   0.36
-sf_1v62      ss     1.000    297.2     45.7          34/30/26   10.0..18.7       2.16    162.8   0.21
-sf_1v80      ss     1.000    389.4     53.6          45/41/38    9.7..15.7       1.72    190.4   0.24
-sf_1v98      ss     1.000    464.6     70.9          53/50/46    9.0..13.8       1.43    214.0   0.31
-fs_1v62      ff     1.000    313.8     36.3          38/34/30    9.0..24.6       2.40    176.9   0.21
-fs_1v80      ff     1.000    391.3     55.0          49/45/41    8.3..21.1       1.97    201.1   0.29
-fs_1v98      ff     1.000    453.3     83.1          56/53/50    8.6..17.6       1.75    230.6   0.42
-ss_1v62_m40  ss     1.188    200.8     22.0           17/13/8    9.7..18.5       2.39    169.3   0.10
-ff_1v98_85   ff     0.875    558.3    131.5          63/62/59   10.6..17.8       1.92    256.8   0.70
-ff_1v62_85   ff     0.875    402.8     68.5          50/47/43   10.2..24.1       2.28    178.6   0.41
-code-0 frequency spread over the corners: 2.78 (200.8 to 558.3 MHz)
+tt_1v62      tt     1.000    276.6     33.9          30/26/22    8.4..19.0       1.97    194.6   0.19
+tt_1v80      tt     1.000    349.8     38.5          39/36/32    8.2..16.1       1.56    227.5   0.20
+tt_1v98      tt     1.000    408.3     47.2          46/43/40    8.1..13.5       1.31    275.4   0.24
+ss_1v62      ss     1.000    241.3     30.2          26/22/18    8.7..16.2       1.94    192.2   0.20
+ss_1v80      ss     1.000    309.0     34.6          36/33/29    8.6..13.9       1.56    219.0   0.21
+ss_1v98      ss     1.000    364.4     42.1          44/41/37    8.1..12.1       1.25    255.2   0.25
+ff_1v62      ff     1.000    312.7     38.0          33/29/26    8.6..21.1       1.87    205.4   0.20
+ff_1v80      ff     1.000    389.8     43.0          41/38/35    8.3..17.7       1.52    249.2   0.21
+ff_1v98      ff     1.000    451.4     54.6          48/45/42    8.5..14.9       1.39    305.8   0.25
+sf_1v62      ss     1.000    264.5     40.0          28/24/20    9.0..16.6       1.82    198.2   0.21
+sf_1v80      ss     1.000    346.5     43.0          38/34/31    8.6..14.0       1.43    240.5   0.21
+sf_1v98      ss     1.000    417.4     48.9          45/42/39    8.0..12.1       1.17    288.6   0.23
+fs_1v62      ff     1.000    280.5     28.8          31/28/24    8.5..21.4       2.03    192.7   0.18
+fs_1v80      ff     1.000    345.9     35.7          41/37/34    7.6..18.0       1.69    228.2   0.20
+fs_1v98      ff     1.000    396.9     48.5          47/44/41    7.7..15.3       1.44    269.5   0.27
+ss_1v62_m40  ss     1.188    182.0     20.0            13/8/4    8.8..16.6       2.15    200.1   0.10
+ff_1v98_85   ff     0.875    480.5     83.5          56/53/50    9.2..14.5       1.53    314.4   0.49
+ff_1v62_85   ff     0.875    350.3     49.7          42/38/35    8.9..20.7       1.88    215.1   0.33
+code-0 frequency spread over the corners: 2.64 (182.0 to 480.5 MHz)
 sigma(K_F)/K_F from the varactor mismatch terms: 6.4 %
 R: resistor factor applied for temperature; curve: C-V table column used; latch: least side current at code 63 over the cross-coupled device current
-tt_1v80 K_F steps at code 47 (120 MHz):  13.5  13.8  13.7  13.4  12.9  12.0  10.5   9.0
-tt_1v80 K_F steps at code 43 (140 MHz):  15.9  16.2  16.1  15.8  15.2  14.2  12.5  10.8
-tt_1v80 K_F steps at code 40 (160 MHz):  17.7  18.1  18.0  17.6  17.0  15.8  14.1  12.3
-ss_1v62 K_F steps at code 32 (120 MHz):  12.6  13.7  14.0  13.9  13.5  12.7  11.2   9.6
-ss_1v62 K_F steps at code 28 (140 MHz):  14.3  15.6  16.0  15.9  15.5  14.5  12.9  11.1
-ss_1v62 K_F steps at code 23 (160 MHz):  16.5  18.0  18.5  18.4  17.9  16.8  15.1  13.1
-ff_1v98 K_F steps at code 57 (120 MHz):  13.4  13.4  13.1  12.8  12.3  11.4  10.1   9.0
-ff_1v98 K_F steps at code 54 (140 MHz):  15.3  15.2  15.0  14.6  14.0  13.0  11.6  10.4
-ff_1v98 K_F steps at code 51 (160 MHz):  17.3  17.2  17.0  16.5  15.9  14.8  13.3  11.9
-n_total: designs/vco.toml holds 144, the sizing proposes 64
-floor_units: designs/vco.toml holds 7, the sizing proposes 5
+tt_1v80 K_F steps at code 39 (120 MHz):  11.9  12.2  12.2  12.0  11.5  10.8   9.5   8.2
+tt_1v80 K_F steps at code 36 (140 MHz):  13.5  13.9  13.8  13.6  13.1  12.3  10.9   9.5
+tt_1v80 K_F steps at code 32 (160 MHz):  15.7  16.1  16.1  15.8  15.3  14.3  12.8  11.3
+ss_1v62 K_F steps at code 26 (120 MHz):  11.1  12.2  12.5  12.5  12.1  11.4  10.2   8.7
+ss_1v62 K_F steps at code 22 (140 MHz):  12.8  14.0  14.3  14.3  13.9  13.1  11.8  10.2
+ss_1v62 K_F steps at code 18 (160 MHz):  14.4  15.7  16.2  16.1  15.7  14.8  13.4  11.7
+ff_1v98 K_F steps at code 48 (120 MHz):  11.3  11.3  11.1  10.9  10.6  10.0   9.2   8.5
+ff_1v98 K_F steps at code 45 (140 MHz):  13.0  13.0  12.8  12.6  12.2  11.5  10.6   9.7
+ff_1v98 K_F steps at code 42 (160 MHz):  14.9  14.9  14.7  14.4  13.9  13.2  12.1  11.1
+wrote build/sizing/vco.toml
+n_total: designs/vco.toml holds 128, the sizing proposes 64
+floor_units: designs/vco.toml holds 7, the sizing proposes 4
 ```
 
-The script predicts that the committed design misses band_low at `ff_1v98_85`, where code 63 runs at 131.5 MHz with the floor 12.5 % stronger, and meets the other band rows at every corner. Its proposal moves the DAC span to n_total = 64 and the floor to five units, so that code 63 runs on the floor alone. That proposal has not been simulated, and `designs/vco.toml` keeps the span and floor that the schematic was run with. The long-form run at the crossings is still to be made (`vco_pvt` rows on the pending list).
+The sizing script and the schematic agree at tt (138.3 against 136.9 MHz at code 36, K_F steps within 9 %), and the script reads f 11 % and K_F up to 27 % low at ff_1v98 (the listed miss `sizing_kf_at_ff`). It takes each output's charge from ideal ramps that cross at mid-rail, where the 4/0.15 start-up pair conducts more than it does in the ring, so a start-up stage's fall can draw no charge from its driver at ff, which the script allows.
+
+The DAC span was moved from n_total = 144 to 128 in this change, because code 63 ran at 127.9 MHz at `ff_1v98_85` with the kit's ngspice library (below). The proposal of n_total = 64 scores the band_high and band_low margins only, and it leaves the fine range under the coarse step at most corners, so it is not taken. Its least fine range over coarse step on the committed design is 1.17 at sf_1v98, under the 1.3 of R5, and K_F falls to 7.6 MHz/V at fs_1v80. Both are long-form corners that CI does not run.
 
 ### Benches
 
-The three benches are sign-off commands (`python -m angler.measure.vco_bench reach|band|tune`), because `band` and `tune` choose their second pass from their first. Each pass is one transient in which `vc` and `vf` step (1 ns edges) through a list of codes and levels, starting from a set differential state, with 100 fF on `out`. `vc` is set to the level that the DAC will give at each code. Every frequency is the mean interval between interpolated rising crossings of vdd/2 at `out` in a fixed window, and a window with fewer than five rising crossings reads 0 MHz (R13), which is a measured result, not a failed measure. The window of each step of a full pass holds five periods and a half of margin at the slowest frequency that the step can take, so a ring slower than that reads 0 and fails its row rather than passing it. Any ngspice error fails the pass. The decks use gear integration, allow 100 Newton iterations a time point (`itl4`) and put 10 GOhm from every node to ground (`rshunt`, under 0.2 nA a node), because at ff, near code 0, the default settings drove the cap_var_lvt model's cosh out of range and the inner node of the degeneration resistor to a timestep too small under sign-off's ngspice settings.
+The three benches are sign-off commands (`python -m angler.measure.vco_bench reach|band|tune`), because `band` and `tune` choose their second pass from their first. Each pass is one transient in which `vc` and `vf` step (1 ns edges) through a list of codes and levels, starting from a set differential state, with 100 fF on `out`. `vc` is set to the level that the DAC will give at each code. Every frequency is the mean interval between interpolated rising crossings of vdd/2 at `out` in a fixed window, and a window with fewer than five rising crossings reads 0 MHz (R13), which is a measured result, not a failed measure. The window of each step of a full pass holds five periods and a half of margin at the slowest frequency that the step can take, so a ring slower than that reads 0 and fails its row rather than passing it. Any ngspice error fails the pass, except that a run stopped by an overflow of cap_var_lvt's cosh is made once more with the largest time step halved to 0.05 ns. One of 300 mismatch samples at tt needed that (sample 292 of `make mc`), and the second run went through. The decks use gear integration, allow 100 Newton iterations a time point (`itl4`) and put 10 GOhm from every node to ground (`rshunt`, under 0.2 nA a node), because at ff, near code 0, the default settings drove the cap_var_lvt model's cosh out of range and the inner node of the degeneration resistor to a timestep too small under sign-off's ngspice settings.
 
 | bench | passes | figures |
 |---|---|---|
 | `reach` | code 0 at `vf` = 0.5 V, then code 63 at 1.3 V in a 275 ns window (five crossings down to 20 MHz) | `f_high_mhz`, `f_low_mhz` |
 | `band` | a short pass of every code at 0.5 V with windows of two crossings at 100 MHz, 1.3 V on the codes that read between 160 and 220 MHz, then both codes of every adjacent pair whose joint span meets 120 to 160 MHz in full (R14) | `overlap_mhz`, the least f(k+1, 0.5 V) - f(k, 1.3 V) over those pairs |
-| `tune` | every fourth code at 0.9 V, then the codes around each target, then 0.5 to 1.3 V in 0.1 V steps at the codes nearest 120, 140 and 160 MHz | `kf_min_mhz_per_v`, `kf_max_mhz_per_v`, `monotonic`, the three codes |
+| `tune` | the shared locating passes, then 0.5 to 1.3 V in 0.1 V steps at the codes nearest 120, 140 and 160 MHz | `kf_min_mhz_per_v`, `kf_max_mhz_per_v`, `monotonic`, the three codes |
+| `supply` | the three band codes at 0.9 V, each for ten periods and a half of margin | `idd_ua` at the 140 MHz code, `duty_min_pct`, `duty_max_pct`, and ngspice's own `meas` reading of the duty of `out` and of `a4` sliced at 0.3 vdd in the 140 MHz window |
+| `startup` | code 0 and the code nearest 120 MHz at `vf` = 1.3 V, each from the all-zero ramp (`uic`, supply, `vc` and `vf` rising together over 20 ns) and from both phases of the latch state (`.ic`), 100 ns each, and 280 ns where the ring did not settle | `t_start_ns`, `t_latch_ns`, the worst code and phase |
+| `pushing` | the 140 MHz code at 0.9 V with the supply at 1.7 V, then 1.9 V, `vc` following it, in windows of five crossings down to 40 MHz | `mhz_per_v`, f at each supply |
+| `kfmc` | one run a mismatch sample: the nominal 140 MHz code (located once with mismatch switched off) at `vf` = 0.5, 0.9 and 1.3 V | `kf_avg_mhz_per_v`, (f(0.5 V) - f(1.3 V)) / 0.8 V, and `duty_min_pct`, `duty_max_pct` over the three windows |
+
+The codes nearest 120, 140 and 160 MHz come from two short passes at `vf` = 0.9 V, every fourth code and then the codes around each target. The first bench of a sign-off run to need them at a corner writes them to `build/signoff/vco/spec/located/`, under a digest of the header, the netlist and the DAC levels, and the others read them, so the passes run once a corner (and once for all the mismatch samples). Each bench's `cpu_s` counts only its own runs.
+
+A start-up time runs from the end of the ramp, or from the start of the run for the latch state, to the first rising crossing of vdd/2 at `out` after which every period lies within 5 % of the settled period, which is the mean of the last four, with at least four periods after it. This is never earlier than the row's own wording (four periods), and a glitch late in the run moves it past the glitch. A ring that has not settled after 280 ns reads 280 ns, above the limit. The duty is the time above vdd/2 over the whole periods of a window, and a stopped output reads 0 or 100 %.
+
+The buffer-only bench (`python -m angler.measure.vco_buffer`, or `make buffer`) drives the latch and inverters of the schematic with two 140 MHz square waves half a period apart, 100 fF on `out`, in three shapes: slow rise (T/4) and fast fall (0.1 ns), fast rise and slow fall, and equal slopes of T/4 that cross at mid-rail, so that the inputs overlap high (R1, R12). `tests/test_vco_buffer.py` runs it at the three CI corners and requires 50 % within 1 point in every case.
+
+`make mc SAMPLES=300` runs the `kfmc` bench over 300 fixed-seed samples at tt outside CI (`signoff sim`, on the schematic until the VCO is laid out) and writes the K_F mean, its sigma with n - 1, sigma/mean and the duty range to `build/mc/summary.md`.
 
 Note that the band bench reads f(1.3 V) from f(0.5 V) at codes outside 160 to 220 MHz at 0.5 V, which holds where tuning falls with `vf`, so a code whose fine range exceeds 60 MHz outside that window could be left out of the pairs. A code that runs at 0.5 V and reads 0 at 1.3 V in the full pass fails the bench, since it would raise the overlap.
 
 ### Results on the schematic
 
-`signoff run signoff/vco.toml` of this change held the schematic to the five frequency rows at the three CI corners. Sign-off's ngspice settings (its `.spiceinit`) were in force.
+`signoff run signoff/vco.toml` of this change held the schematic to every row at the three CI corners, under sign-off's ngspice settings (its `.spiceinit`). Every binding row was met.
 
-| corner | band_high (MHz, at least 160) | band_low (MHz, 1 to 120) | band_overlap (MHz, at least 0) | kf_low (MHz/V, at least 8) | kf_high (MHz/V, at most 30) | codes nearest 120, 140, 160 MHz |
+| row | limit | tt | ss, 1.62 V, high passives | ff, 1.98 V, low passives |
+|---|---|---|---|---|
+| band_high (MHz) | at least 160 | 339.0 | 212.0 | 489.3 |
+| band_low (MHz) | 1 to 120 | 34.2 | 24.6 | 51.8 |
+| band_overlap (MHz) | at least 0 | 3.59 | 4.57 | 2.79 |
+| kf_low (MHz/V) | at least 8 | 9.38 | 9.96 | 10.08 |
+| kf_high (MHz/V) | at most 30 | 18.64 | 17.55 | 18.37 |
+| idd (uA) | at most 400, tt | 217.7 | (196.6) | (275.8) |
+| duty_low (%) | at least 45 | 49.65 | 49.47 | 49.75 |
+| duty_high (%) | at most 55 | 49.81 | 49.52 | 49.96 |
+| startup (ns) | at most 200 | 7.98 | 7.98 | 6.78 |
+| startup_latch (ns) | at most 200 | 5.18 | 9.91 | 4.60 |
+| pushing (MHz/V), stretch | at most 50 | 337.1 | 348.2 | 262.6 |
+| codes nearest 120, 140, 160 MHz | | 39, 36, 32 | 23, 19, 14 | 50, 47, 45 |
+
+The supply current at ss and ff is printed by the bench and judged only at tt. The least margins were 2.79 MHz of overlap at ff_1v98, 17 % on kf_low at tt and 38 % on kf_high at tt. The worst start-up was from the latch state at code 0 at ss_1v62 (phase 0), and the worst start from the ramp was at the code nearest 120 MHz at every corner. The pushing windows hold five crossings down to 40 MHz. f moves from 103.4 to 170.8 MHz at tt between 1.7 and 1.9 V, because `vc` follows the supply, so the coarse device's gate drive, vdd (1 - k/128), grows with it. The stretch row is far out of reach with a ratiometric `vc` and a pfet coarse device.
+
+Over sign-off's 30 fixed-seed samples at tt, K_F at the nominal 140 MHz code (36) had a mean of 13.79 MHz/V and a sigma of 0.649 MHz/V, 4.71 % of the mean (kf_spread, at most 5 %), and the duty at `out` ranged from 48.53 to 50.83 %. `make mc SAMPLES=300` on the same design gave a mean of 13.85 MHz/V and a sigma of 1.113 MHz/V, 8.04 % of the mean (10.61 to 16.97 MHz/V), and a duty from 47.75 to 51.67 %. The first 30 of those samples are sign-off's and give 4.71 % again, so the stretch row is met over 30 samples by the draw and missed over 300. The sizing script's estimate from the varactor's mismatch terms alone is 6.4 %. Sample 292 stopped on cap_var_lvt's cosh and went through on its second run.
+
+The buffer-only bench read (% at `out`, `tests/test_vco_buffer.py`):
+
+| input | tt | ss_1v62 | ff_1v98 |
+|---|---|---|---|
+| slow rise, fast fall | 50.12 | 49.54 | 50.30 |
+| fast rise, slow fall | 49.82 | 49.72 | 50.05 |
+| equal slopes, crossing at mid-rail | 50.08 | 49.97 | 50.19 |
+
+Two figures were read a second way. The supply current at tt, 217.7 uA at 136.9 MHz, against 225.8 uA from the sizing run's node charges times f plus its bias branches. The duty of `out` in the 140 MHz window against ngspice's `meas` of the same run, 49.814 against 49.817 % at tt, and the duty of `a4` sliced at 0.3 vdd, 52.388 against 52.386 % (`tests/test_vco_sizing.py` holds both, at 20 % and 0.05 points).
+
+The reach bench was run once outside CI at the long form's crossings (`signoff sim` with the long-form limits), and at three of them also with the kit's ngspice library (`libs.tech/ngspice`), which applies the res_xhigh_po temperature terms that the library loaded by sign-off drops (R15). Figures in MHz:
+
+| crossing | band_high, sign-off's library | with the kit's ngspice library | sizing script | band_low, sign-off's library | with the kit's ngspice library | sizing script |
 |---|---|---|---|---|---|---|
-| tt | 391.9 | 47.9 | 5.03 | 10.10 | 21.19 | 46, 43, 40 |
-| ss, 1.62 V, high passives | 240.0 | 28.9 | 5.87 | 10.99 | 19.25 | 30, 25, 21 |
-| ff, 1.98 V, low passives | 580.0 | 90.1 | 4.44 | 11.02 | 24.45 | 59, 56, 53 |
+| ss, 1.62 V, -40 C | 182.2 | 175.0 | 182.0 | 20.9 | 26.0 | 20.0 |
+| ff, 1.98 V, 85 C, low passives | 478.4 | 529.8 | 480.5 | 78.4 | 85.9 | 83.5 |
+| ff, 1.62 V, 85 C, low passives | 326.7 | 360.3 | 350.3 | 40.4 | 44.5 | 49.7 |
+| ss, 1.8 V, low passives | 353.3 | | | 46.7 | | |
+| ff, 1.8 V, high passives | 311.1 | | | 24.7 | | |
 
-The least margins were 4.44 MHz of overlap at ff_1v98 (pair 59, 60), 26 % on kf_low at tt and 19 % on kf_high at ff_1v98, where the step from 0.5 to 0.6 V at the 160 MHz code is the largest. K_F falls towards the top of the `vf` range at every corner (from about 17 to 10 MHz/V over 0.5 to 1.3 V at tt, code 46), because the cap_var_lvt curve flattens there. The least K_F at tt, 10.1 MHz/V, lies below the 14 MHz/V at which the varactor_half_width fault is caught.
+Every figure meets band_high and band_low. With n_total = 144, code 63 had read 127.9 MHz at ff, 1.98 V, 85 C with the kit's ngspice library (118.1 MHz with sign-off's), which is why the span was moved.
 
-The ngspice CPU time and the simulated time of each bench at each corner, printed by the benches as `cpu_s` and `simulated_ns` in the same run (one thread a run, with the sizing script running beside it on the second core):
+The ngspice CPU time and the simulated time of each bench at each corner, printed by the benches as `cpu_s` and `simulated_ns` in the same sign-off run (one thread a run). Other simulation jobs shared the eight-core machine during that run, and an earlier run of the same design without them took up to a fifth less CPU on every bench.
 
 | bench | tt | ss, 1.62 V | ff, 1.98 V |
 |---|---|---|---|
-| `reach` | 13.5 s, 347 ns | 11.1 s, 347 ns | 20.1 s, 347 ns |
-| `band` | 167.3 s, 2931 ns | 146.2 s, 3304 ns | 203.1 s, 2657 ns |
-| `tune` | 111.0 s, 2117 ns | 94.1 s, 2131 ns | 132.1 s, 2100 ns |
+| `reach` | 14.2 s, 347 ns | 11.7 s, 347 ns | 17.6 s, 347 ns |
+| `band` | 181.3 s, 2834 ns | 175.8 s, 3450 ns | 237.0 s, 2570 ns |
+| `tune` (with the locating passes) | 128.9 s, 2140 ns | 104.9 s, 2115 ns | 154.1 s, 2125 ns |
+| `supply` | 18.7 s, 324 ns | 15.3 s, 318 ns | 23.9 s, 320 ns |
+| `startup` | 54.6 s, 640 ns | 37.2 s, 640 ns | 68.6 s, 640 ns |
+| `pushing` | 18.4 s, 294 ns | 21.3 s, 293 ns | 14.6 s, 293 ns |
+| `kfmc`, 30 samples | 398.7 s, 5737 ns | | |
 
-That is 898 s of CPU for 16.3 us of schematic transient, 55 ms per simulated ns, which already exceeds the 15 us that the CI budget allows for the extracted VCO. The band bench's short pass is the largest part.
+That is about 1680 s of CPU for 26 us of schematic transient. The band bench's short pass and the 30 mismatch samples are the largest parts.
 
 ## Building
 

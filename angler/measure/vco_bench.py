@@ -330,7 +330,7 @@ def supply(design, environment):
     # one transient over the codes; ngspice reads the duty of the 140 MHz window again
     steps = [Step(code, VF_MID, max(2e3 / located[code], 5.0), period_window(located[code], PERIODS))
              for code in codes]
-    _, windows = deck(steps, design, environment, "supply", "periods")
+    windows = stimulus(steps, design, vdd)[3]
     middle = codes.index(chosen[140.0])
     start_ns = windows[middle][0] * 1e9
     measures = (meas_duty("v(out)", vdd / 2, start_ns, PERIODS, "out")

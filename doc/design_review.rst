@@ -129,7 +129,7 @@ One reviewer who had no part in the architecture read the statement of work, the
 Start-up from the stage inputs
 ------------------------------
 
-The plan's start-up pair held the latch state at code 0 on the schematic (R9). Before the pair was widened, an input-sensing start-up was tried on the schematic in its place: a NOR2 of the stage's two inputs (pfets 0.84/0.15 in series, nfets 0.42/0.15 in parallel) driving a 1/0.15 nfet from ``outa`` to ``vss``, with an off dummy on ``outb``, on stages 1 and 2. Its gate does not fall with the output that it pulls, so it left the latch state in both phases within 15 ns at every CI corner. The plan changed with it was given to a reviewer with the specification, as a change to the architecture needs.
+The plan's start-up pair held the latch state at code 0 on the schematic (R9). Before the pair was widened, an input-sensing start-up was tried on the schematic in its place: a NOR2 of the stage's two inputs (pfets 0.84/0.15 in series, nfets 0.42/0.15 in parallel) driving a 1/0.15 nfet from ``outa`` to ``vss``, with an off dummy on ``outb``, on stages 1 and 2. Its gate does not fall with the output that it pulls, so it left the latch state in both phases within 15 ns at every CI corner. The plan changed with it was given to a reviewer who had only the specification and that plan. The reviewer worked the cases with single-device tables from the kit's ngspice library and a Python model of the ring at the fourth sketch's sizes, not with the schematic, and found the same fault that the schematic run showed (R22): the inputs of a stage cross below mid-rail, and the NOR's threshold lies at 0.62 to above 1.0 V over the corners, so it fires at the crossings in the lower part of the band. The reviewer's other findings follow from it: the duty of a stage that carries the device falls to 33 to 45 % (which the buffer on stage 4 does not see), a 5 % imbalance between source and sink moves the firing point into the band, and a firing NOR keeps a ring running below the cross-coupled latch limit, which band_low would not catch. The proposed fix, a NOR output that rises slowly and falls quickly, was not simulated here. Two of the reviewer's bench points apply to the series pair as well and are not built: a start-up run should also show that the ring settles at the frequency and duty of a differential start, so that a wrong mode cannot pass, and the third-harmonic and two-edge common-mode starts are not run. In the reviewer's model neither wrong mode held.
 
 .. list-table::
    :header-rows: 1

@@ -1,15 +1,14 @@
 # VCO buffer bench
 
 import argparse
-import re
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
 from angler.blocks.vco import Design, render
 from angler.measure.bench import BenchError
-from angler.measure.vco import duty_pct, read_wrdata
+from angler.measure.vco import duty_pct
+from angler.measure.vco_bench import run
 from angler.sizing.vco import Corner, header
 
 LIMITS = Path("signoff/vco.limits.toml")
@@ -74,15 +73,8 @@ def deck(design, corner, case):
 def duty(design, corner, case, folder):
     """Duty in percent at out over PERIODS periods after SETTLE_PERIODS."""
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(deck(design, corner, case))
-    (folder / "out.txt").unlink(missing_ok=True)
-    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    (folder / "deck.log").write_text(log)
-    if run.returncode != 0 or re.search(r"\berror\b", log, re.IGNORECASE):
-        raise BenchError(f"ngspice failed on the {case} case at {corner.name}; see {folder / 'deck.log'}")
-    time, value = read_wrdata(folder / "out.txt")
+    time, (value,), _ = run(deck(design, corner, case), {"SIGNOFF_DIR": str(folder.parent)},
+                            "buffer", folder.name, 1)
     start = SETTLE_PERIODS * PERIOD_NS * 1e-9
     return duty_pct(time, value, corner.vdd / 2, start, start + (PERIODS + 0.5) * PERIOD_NS * 1e-9)
 

@@ -1,5 +1,6 @@
 # R+C extraction of the project's own
 
+import hashlib
 import re
 import signal
 import subprocess
@@ -7,32 +8,111 @@ import sys
 from pathlib import Path
 
 from angler.build import MAGIC_MINUTES, magicrc
+from angler import network
+from angler.network import reduce
 
 DONE = "RC EXTRACTION DONE"
 FAILED = "RC EXTRACTION FAILED:"
+LABELS = "RC LABELS:"
+
+# Make the schematic's ports the flat cell's only ports and turn every other port back
+# into a plain label, which then only names its net. Labels come back from the GDS as
+# ports wherever they were drawn as ports, and a schematic port may be a plain label.
+KEEP_PORTS = r"""proc keep_ports {ports} {
+    port makeall
+    set indices {}
+    for {set index [port first]} {$index != -1} {set index [port $index next]} {
+        lappend indices $index
+    }
+    foreach index $indices {
+        if {[port $index name] ni $ports} {
+            port $index remove
+        }
+    }
+}
+"""
+
+# Print the top cell's labels, one name once.
+LIST_LABELS = r"""proc list_labels {} {
+    select top cell
+    select area labels
+    set names [lsort -unique [lmap label [lindex [what -list] 1] {lindex $label 0}]]
+    select clear
+    puts "%s $names"
+}
+""" % LABELS
 
 # Magic's extresist also moves every coupling capacitor onto the substrate of both its
 # nets (as rnode capacitance in the .res.ext), and ext2spice keeps the coupling capacitor
-# as well, so zero the rnode capacitance before writing the netlist. This was tried only
-# on nets that keep their port node, so a net that extresist replaces whole (killnode)
-# stops the extraction.
-ZERO_NODE_CAPS = r"""proc zero_node_caps {path} {
-    set handle [open $path]
-    set text [read $handle]
+# as well, so zero the rnode capacitance before writing the netlist.
+#
+# A net without a label keeps no node of its own name: extresist writes killnode for it,
+# and ext2spice then drops the net's own capacitance and its coupling capacitors with the
+# node. Drop the killnode line instead and give the original name to the network node
+# nearest the net's first tile, so that the net keeps its capacitors and the resistance
+# network hangs on its node as on a labelled net.
+MEND_RES_EXT = r"""proc mend_res_ext {cell} {
+    set handle [open $cell.ext]
+    set ext [read $handle]
     close $handle
-    if {[regexp -line {^killnode\s+(\S+)} $text -> net]} {
-        error "extresist replaced net $net whole"
+    set handle [open $cell.res.ext]
+    set lines [split [read $handle] \n]
+    close $handle
+
+    # first tile of every net
+    foreach line [split $ext \n] {
+        if {[string match "node *" $line]} {
+            set start([lindex $line 1]) [lrange $line 4 5]
+        }
     }
+
+    # network nodes of each net, under the stem that extresist gives them
+    foreach line $lines {
+        if {[string match "rnode *" $line] && [regexp {^(.*)\.[nt][0-9]+$} [lindex $line 1] -> stem]} {
+            lappend network($stem) [lindex $line 1] [lindex $line 4] [lindex $line 5]
+        }
+    }
+
+    # rename the nearest node of each killed net
+    set kept {}
+    set renames {}
+    foreach line $lines {
+        if {![string match "killnode *" $line]} {
+            lappend kept $line
+            continue
+        }
+        set net [lindex $line 1]
+        if {![info exists start($net)]} {
+            error "extresist replaced net $net, which $cell.ext does not hold"
+        }
+        regsub {[#!]$} $net {} stem
+        if {![info exists network($stem)]} {
+            error "extresist replaced net $net by no network"
+        }
+        lassign $start($net) x y
+        set best {}
+        foreach {name node_x node_y} $network($stem) {
+            set distance [expr {abs($node_x - $x) + abs($node_y - $y)}]
+            if {$best eq {} || $distance < $nearest} {
+                set best $name
+                set nearest $distance
+            }
+        }
+        lappend renames "\"$best\"" "\"$net\""
+    }
+    set text [string map $renames [join $kept \n]]
+
     regsub -all -line {^(rnode\s+"[^"]*"\s+\S+)\s+\S+} $text {\1 0} text
-    set handle [open $path w]
+    set handle [open $cell.res.ext w]
     puts -nonewline $handle $text
     close $handle
 }
 """
 
-# Flatten with -dotoplabels, so that the ports of placed cells (the guard ring's vss)
-# keep their plain names. Under a hierarchical name, extresist reaches the net that
-# holds every varactor's substrate pin and Magic 8.3.629 crashes there.
+# Flatten with -dotoplabels, which keeps the top cell's labels only: a placed cell's
+# labels could name a net of the top cell or tie two nets of the same name together.
+# Under a placed cell's hierarchical name, extresist reaches the net that holds every
+# varactor's substrate pin and Magic 8.3.629 crashes there.
 SCRIPT = """\
 crashbackups stop
 if {{[catch {{
@@ -42,11 +122,12 @@ load {cell}
 flatten -dotoplabels {flat}
 load {flat}
 select top cell
-port makeall
+keep_ports {{{ports}}}
+list_labels
 extract all
 {ignore}extresist tolerance 0.001
 extresist all
-zero_node_caps {flat}.res.ext
+mend_res_ext {flat}
 ext2spice lvs
 ext2spice cthresh 0
 ext2spice extresist on
@@ -64,10 +145,11 @@ class ExtractionError(Exception):
     pass
 
 
-def script(cell, gds, ignore):
+def script(cell, gds, ports, ignore):
     lines = "".join(f"extresist ignore {net}\n" for net in ignore)
-    return ZERO_NODE_CAPS + SCRIPT.format(gds=gds, cell=cell, flat=f"{cell}_flat", ignore=lines,
-                                          done=DONE, failed=FAILED)
+    return KEEP_PORTS + LIST_LABELS + MEND_RES_EXT + SCRIPT.format(
+        gds=gds, cell=cell, flat=f"{cell}_flat", ports=" ".join(ports), ignore=lines,
+        done=DONE, failed=FAILED)
 
 
 def subckt_ports(text, name):
@@ -78,11 +160,12 @@ def subckt_ports(text, name):
     return match.group(0), match.group(1).replace("\n+", " ").split()
 
 
-def finish(raw, cell, ports, ignore):
-    """Magic's netlist under the cell's own name and the schematic's port order.
+def finish(raw, cell, ports, ignore, labels=()):
+    """Magic's netlist under the cell's own name and the schematic's port order, with the
+    top cell's labels that are no port, which name inner nets.
 
-    Fails where the ports differ from the schematic's, or where a port outside
-    ignore is not a terminal of any resistor.
+    Fails where the ports differ from the schematic's, where a port outside ignore is
+    not a terminal of any resistor, or where a label names no net of the netlist.
     """
     flat = f"{cell}_flat"
     header, found = subckt_ports(raw, flat)
@@ -91,22 +174,50 @@ def finish(raw, cell, ports, ignore):
 
     # check every port outside ignore for a resistor
     terminals = set()
+    nodes = set()
     resistors = 0
     for line in raw.splitlines():
         if line[:1].lower() == "r":
             resistors += 1
             terminals.update(line.split()[1:3])
+        if line[:1].lower() in ("r", "c", "x"):
+            nodes.update(line.split()[1:])
     bare = [port for port in ports if port not in ignore and port not in terminals]
     if bare:
         raise ExtractionError(f"no resistor on port {', '.join(bare)}")
+
+    # check that every inner label names a net
+    inner = sorted(set(labels) - set(ports))
+    lost = [name for name in inner if name not in nodes]
+    if lost:
+        raise ExtractionError(f"label {', '.join(lost)} names no net of the netlist")
 
     # rename the subcircuit and set the schematic's port order
     body = raw.replace(header, f".subckt {cell} {' '.join(ports)}", 1)
     body = re.sub(r"^\.ends\b.*$", f".ends {cell}", body, count=1, flags=re.M)
     body = body.split("\n", 1)[1] if body.startswith("*") else body
+
+    # eliminate the network's inner nodes that carry resistors only
+    try:
+        reduction = reduce(body, keep=[*ports, *inner])
+    except ValueError as error:
+        raise ExtractionError(f"the resistance network cannot be reduced: {error}")
     kept = ", ".join(ignore) or "no net"
-    title = f"* {cell}: Magic R+C extraction, {kept} left out of the resistance network\n"
-    return title + body, resistors
+    named = f"inner nets {' '.join(inner)}" if inner else "no inner net"
+    title = (f"* {cell}: Magic R+C extraction, {kept} left out of the resistance network, "
+             f"{named} named by a label\n"
+             f"* resistance network reduced from {reduction.nodes_before} nodes and "
+             f"{reduction.resistors_before} resistors to {reduction.nodes_after} and "
+             f"{reduction.resistors_after}\n")
+    return title + reduction.text, reduction.resistors_after, inner
+
+
+def route_digest():
+    """A digest of the route's own code, so that a changed route extracts again."""
+    digest = hashlib.sha256()
+    for module in (__file__, network.__file__):
+        digest.update(Path(module).read_bytes())
+    return digest.hexdigest()[:16]
 
 
 def current(tcl, script_text, netlist, gds):
@@ -142,7 +253,7 @@ def extract(cell, ignore=("vss",), build="build", force=False):
             raise ExtractionError(f"rc_ignore names {', '.join(unknown)}, which is no port of the schematic")
         if not gds.is_file():
             raise ExtractionError(f"no layout {gds}")
-        text = script(cell.name, gds, ignore)
+        text = f"# angler.rc {route_digest()}\n" + script(cell.name, gds, ports, ignore)
         if not force and current(tcl, text, netlist, gds):
             return None
         netlist.unlink(missing_ok=True)
@@ -170,7 +281,10 @@ def extract(cell, ignore=("vss",), build="build", force=False):
         if DONE not in printed or not raw.is_file():
             raise ExtractionError(f"Magic wrote no netlist; see {log}")
 
-        text, resistors = finish(raw.read_text(), cell.name, ports, ignore)
+        listed = re.search(rf"^{LABELS}(.*)$", printed, re.M)
+        if not listed:
+            raise ExtractionError(f"Magic listed no labels; see {log}")
+        text, resistors, _ = finish(raw.read_text(), cell.name, ports, ignore, listed.group(1).split())
         netlist.write_text(text)
         return resistors
     except ExtractionError:

@@ -15,7 +15,7 @@ def units(value_um):
 class Script:
     """One Magic batch script that draws one top cell in internal units."""
 
-    def __init__(self, cell, subcell_paths=()):
+    def __init__(self, cell, subcell_paths=(), subcell_gds=()):
         self.cell = cell
         self.lines = [
             "drc off",
@@ -23,6 +23,11 @@ class Script:
         ]
         for path in subcell_paths:
             self.lines.append(f"addpath {path}")
+
+        # Magic saves a kit device's .mag on the 10 nm grid, which narrows a 0.15 um
+        # gate, so a cell that places library cells reads them from their GDS
+        for path in subcell_gds:
+            self.lines.append(f"gds read {path}")
         self.lines += [
             f"cellname rename (UNNAMED) {cell}",
             f"load {cell}",
@@ -55,6 +60,11 @@ class Script:
     def place(self, subcell, x, y):
         """Place a saved cell with its origin at (x, y)."""
         self.lines.append(f"getcell {subcell} child 0 0 parent {x} {y}")
+
+    def label(self, name, layer, x1, y1, x2, y2):
+        """A plain label that names a net without making it a port."""
+        self.box(x1, y1, x2, y2)
+        self.lines.append(f"label {name} c {layer}")
 
     def port(self, name, layer, x1, y1, x2, y2, use="signal", index=None):
         self.box(x1, y1, x2, y2)

@@ -11,7 +11,7 @@ CONFIGS := primitives vco
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all layouts area bench cv-table check test signoff pending check-enclosure mc buffer clean
+.PHONY: all layouts area bench cv-table check test signoff pending check-enclosure mc buffer stage picture clean
 
 all: layouts area
 
@@ -46,6 +46,14 @@ mc: layouts
 # the VCO's buffer alone, driven by three shapes of differential input at each corner
 buffer: layouts
 	$(PYTHON) -m angler.measure.vco_buffer --out build/buffer
+
+# output capacitance and simulation speed of the extracted stage cells, outside CI
+stage: layouts
+	$(PYTHON) -m angler.measure.stage --out build/stage
+
+# rewrite the committed picture of the plain stage
+picture: layouts
+	$(PYTHON) doc/render_stage.py
 
 check-enclosure: $(INSTALLED)
 	@echo "== guard-ring enclosure of every cell that declares a ring"

@@ -49,6 +49,16 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     cells = designs.cells()
+    requests = designs.rc_requests()
+
+    # the VCO's own cells follow the library; a project without its design file has no VCO
+    from angler.blocks import vco
+    design = vco.Design.load() if vco.DESIGN.is_file() else None
+    if design is not None:
+        laid_out = design.layouts()
+        cells += [cell for cell, _ in laid_out]
+        requests += laid_out
+
     if arguments.command in ("build", "layout"):
         from angler.build import build_all
         from angler.rc import extract_all
@@ -64,18 +74,16 @@ def main(argv=None):
         # a failed R+C extraction leaves no netlist, so sign-off's pex fails on that cell,
         # but it must not stop the build, because lvs still has to judge the layout
         names = {cell.name for cell in chosen}
-        extract_all([request for request in designs.rc_requests() if request[0].name in names])
+        extract_all([request for request in requests if request[0].name in names])
 
-        # the VCO has no layout yet, only its schematic; a project without its design file has no VCO
         if arguments.command == "build":
-            from angler.blocks import vco
-            if vco.DESIGN.is_file():
-                print(f"wrote {vco.write()}", flush=True)
+            if design is not None:
+                print(f"wrote {vco.write(design)}", flush=True)
             else:
                 print(f"no {vco.DESIGN}, so no VCO schematic is written", flush=True)
     elif arguments.command == "bench":
         from angler import benches
-        benches.write(cells)
+        benches.write(designs.cells())
     elif arguments.command == "area":
         from angler.area import report
         try:

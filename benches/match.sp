@@ -34,6 +34,20 @@ x4 gate4 gate4 da4 db4 vdd vdd vdd diffpair_p_w8_l0p15_f4_abba_d1
 vda4 mid da4 0
 vdb4 mid db4 0
 
+* diffpair_p_w8_l0p5_f1_ab_cs_d1, 20 uA a side
+iref5 gate5 0 20u
+xref5 gate5 gate5 vdd vdd sky130_fd_pr__pfet_01v8 w=8.0 l=0.5
+x5 gate5 gate5 da5 db5 vdd vdd diffpair_p_w8_l0p5_f1_ab_cs_d1
+vda5 mid da5 0
+vdb5 mid db5 0
+
+* diffpair_n_w4_l0p5_f1_ab_cs_d1, 20 uA a side
+iref6 vdd gate6 20u
+xref6 gate6 gate6 0 0 sky130_fd_pr__nfet_01v8 w=4.0 l=0.5
+x6 gate6 gate6 da6 db6 0 0 diffpair_n_w4_l0p5_f1_ab_cs_d1
+vda6 mid da6 0
+vdb6 mid db6 0
+
 .control
 op
 let ida1 = i(vda1)
@@ -56,5 +70,15 @@ let idb4 = -i(vdb4)
 let vg4 = v(gate4)
 let vd4 = v(mid)
 echo match_result diffpair_p_w8_l0p15_f4_abba_d1 $&ida4 $&idb4 $&vg4 $&vd4
+let ida5 = -i(vda5)
+let idb5 = -i(vdb5)
+let vg5 = v(gate5)
+let vd5 = v(mid)
+echo match_result diffpair_p_w8_l0p5_f1_ab_cs_d1 $&ida5 $&idb5 $&vg5 $&vd5
+let ida6 = i(vda6)
+let idb6 = i(vdb6)
+let vg6 = v(gate6)
+let vd6 = v(mid)
+echo match_result diffpair_n_w4_l0p5_f1_ab_cs_d1 $&ida6 $&idb6 $&vg6 $&vd6
 .endc
 .end

@@ -126,6 +126,46 @@ One reviewer who had no part in the architecture read the statement of work, the
      - A failed R+C extraction is reported with the cell's name and leaves no netlist, but never stops the layout and schematic build.
      - ``tests/test_rc.py`` (a failed extraction leaves the other cells built). The vf_short fault comes with the VCO layout.
 
+Fourth review
+-------------
+
+One reviewer who had no part in the plan read the statement of work, the locked specification, the plan with its layout section, the earlier findings and the drafts of the layout work items, and ran short Magic and ngspice cases on the signed-off primitive cells (Design review of the plan, Fourth review). Five faults were shown, and the plan and the work items were changed. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 16 27 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R17
+     - Two signed-off pair cells placed in one cell. ``flatten -dotoplabels`` drops the placed cells' labels, the drain and source nets get Magic's generated names, and extresist replaces each of them whole (``killnode``), which the route refused. Labels in the top cell did not help, because ``port makeall`` made each of them a port and the port list must equal the schematic's. A bench that sets an inner node then meets "IC on non-existent node".
+     - blocks pex of every stage cell and of ``vco``
+     - The layout labels every net that the schematic names, under sign-off's flat name. The route keeps the schematic's ports as ports and every other top-cell label as a named inner net, and writes a net that extresist replaces whole as its network, hung on a node of the net's own name. In a cell that holds varactors every net is labelled, because Magic crashed in extresist on an unlabelled varactor well.
+     - ``tests/test_rc.py`` on a composite of the 1/0.15 nfet and 2/0.15 pfet pair cells, with one drain net labelled ``oa`` and the other left without a label. The route keeps the ten ports in the schematic's order and ``oa`` as a named inner net, the unlabelled net keeps Magic's generated name (``a_28_n131#``) with its network, and every net's capacitance equals that of a C-only run of the same cell (identical capacitor lists, 1 % bar). With the ``killnode`` mending taken out of the script, the unlabelled net's network has no node of the net's name and the test fails. Both stage cells extract with their inner nets ``pa``, ``pb``, ``na`` and ``nb`` (and ``startmid`` and ``dummymid``) named, and pass lvs and pex in ``signoff run signoff/vco.toml`` of this change. On the extracted stage, ``python -m angler.measure.stage`` sets the inner nets by their labelled names (``v(xstage.pa)`` and the others) with no "non-existent node" line in any log, which would fail the run.
+   * - R18
+     - The varactor_half_width copy halves the VCO's 2/0.5 varactor to 1 um, and the varactor primitive refuses a width below 2 um, so the copy's build stops before anything is drawn.
+     - the fault counts as no catch
+     - The primitive accepts the kit generator's floor of 1 um, and a unit test holds the committed varactor at 2 um or more and on the 0.02 um grid.
+     - The fault comes with the VCO layout.
+   * - R19
+     - The 2/0.15 pfet pair cell, eight instances toggled at 140 MHz for 200 ns. Magic's raw network has 736 resistors, and the route wrote it as it was. Analysis took 2.1 s on the schematic, 11.6 s on sign-off's reduced netlist and 73.1 s on the project's, 35 times the schematic, which puts the 15 us CI budget of extracted transient over five CPU hours.
+     - breaks the 60 min CI limit
+     - The route eliminates, exactly and before it writes the netlist, every inner node that carries only resistors, lowest degree first, and passes over a node whose elimination would add more than twice the resistors it removes.
+     - ``tests/test_network.py``: the raw netlist of ``diffpair_p_w2_l0p15_f1_ab_d1`` (477 nodes, 736 resistors) reduces to 25 nodes and 48 resistors, against sign-off's own 50 and 183. The resistance between each port and each device terminal of its net equals the raw network's within 2e-7 %, an 8 ns transient gives the same drain edges to 0.001 ps, and the network with every reduced resistor doubled moves them by more than 1 ps. The stage cells reduce from 1647 nodes and 2583 resistors to 83 and 246, and from 1663 and 2597 to 95 and 250. A 200 ns transient of ``vco_stage`` took 1.16 times the schematic's CPU time on its reduced netlist (README, VCO section, Layout of the stages).
+   * - R20
+     - Declaring the n-well ring of ``vco`` for the enclosure check puts every nfet, varactor, resistor and MIM unit outside it, so the check fails a good layout.
+     - blocks ``make check`` and the guard_ring_removed fault
+     - ``vco`` declares its p-tap block ring only, and the guard_ring_removed fault expects the "outside the ptap ring" line.
+     - The VCO top cell and the fault come with the VCO layout.
+   * - R21
+     - A draft work item asked for an own bench of ``vco.area_um2`` and a test against Magic's box, a figure that sign-off takes from the layout itself.
+     - a test of what sign-off checks
+     - Dropped from the work item. The area row reads sign-off's figure, and ``python -m angler area`` prints each cell.
+     - The area row.
+
 Start-up from the stage inputs
 ------------------------------
 

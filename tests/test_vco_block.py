@@ -85,6 +85,30 @@ def test_missing_or_garbled_design_fails(tmp_path):
     Design.load(write_design(tmp_path, re.sub(r"n_total = \d+", "n_total = 64", original)))
 
 
+@pytest.mark.parametrize("entry, reason", [
+    ('[cells.vco_ring]\nrc_ignore = ["vss"]\n', "no such VCO cell"),
+    ('[cells.vco_stage]\nrc_ignore = "vss"\n', "rc_ignore"),
+    ('[cells.vco_stage]\nrc_ignore = [1]\n', "rc_ignore"),
+    ('[cells.vco_stage]\nrc_ignore = ["vss"]\nparasitics = "c"\n', "rc_ignore"),
+])
+def test_garbled_cell_entry_fails(tmp_path, entry, reason):
+    print(f"loading a design with {entry.splitlines()[0]}")
+    original = vco.DESIGN.read_text()
+    kept = re.sub(r"(?ms)^\[cells\.vco_stage\]\n.*?(?=^\[|\Z)", "", original)
+    with pytest.raises(DesignError, match=reason):
+        Design.load(write_design(tmp_path, kept + "\n" + entry))
+
+
+def test_laid_out_cells_need_their_entries(tmp_path, design):
+    print("the stage cells and their R+C requests")
+    assert [(cell.name, ignore) for cell, ignore in design.layouts()] == [
+        ("vco_stage", ("vss",)), ("vco_stage_startup", ("vss",))]
+    original = vco.DESIGN.read_text()
+    kept = re.sub(r"(?ms)^\[cells\.vco_stage_startup\]\n.*?(?=^\[|\Z)", "", original)
+    with pytest.raises(DesignError, match="vco_stage_startup"):
+        Design.load(write_design(tmp_path, kept)).layouts()
+
+
 def subcircuit(text, name):
     body = text.split(f".subckt {name} ")[1].split(".ends")[0]
     return {fields[0]: fields[1:] for fields in (line.split() for line in body.splitlines()[1:])

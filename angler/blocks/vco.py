@@ -20,6 +20,9 @@ SECTIONS = {"dac": ("n_bottom", "n_total"),
             "buffer": ("latch", "latch_p", "latch_inverter", "keeper", "inverters")}
 
 
+LAID_OUT = ("vco_stage", "vco_stage_startup")
+
+
 class DesignError(ValueError):
     pass
 
@@ -47,6 +50,13 @@ class Design:
             extra = [key for key in found if key not in keys]
             if missing or extra:
                 raise DesignError(f"{path} [{section}]: missing {missing}, unknown {extra}")
+        for name, entry in data.get("cells", {}).items():
+            if name not in LAID_OUT:
+                raise DesignError(f"{path} [cells.{name}]: no such VCO cell; the cells are {', '.join(LAID_OUT)}")
+            ignore = entry.get("rc_ignore") if isinstance(entry, dict) else None
+            if set(entry) - {"rc_ignore"} or not isinstance(ignore, list) \
+                    or not all(isinstance(net, str) for net in ignore):
+                raise DesignError(f"{path} [cells.{name}]: rc_ignore must be a list of net names, and nothing else")
         design = cls(data)
         design.check()
         return design
@@ -115,6 +125,19 @@ class Design:
         """Every library cell that the schematic places, each once."""
         return [self.source_pair, self.switch_p, self.switch_n, self.sink_pair, self.varactor,
                 self.mim, self.degeneration, self.floor, self.mirror_n, self.mirror_p]
+
+    def layouts(self):
+        """Each VCO cell that is laid out, with the nets that its R+C extraction leaves out."""
+        from angler.blocks.stage import Stage
+
+        found = []
+        for startup in (False, True):
+            cell = Stage(self, startup)
+            entry = self.data.get("cells", {}).get(cell.name)
+            if entry is None:
+                raise DesignError(f"the VCO design file has no [cells.{cell.name}] entry")
+            found.append((cell, tuple(entry["rc_ignore"])))
+        return found
 
     def level(self, code, vdd):
         """The vc level of a DAC code."""

@@ -71,8 +71,10 @@ The gates are brought to two metal2 rails above the row, and the sources, drains
 | `diffpair_p_w2_l0p15_f1_ab_d1` | pfet_01v8 | 2/0.15 | 1 | interdigitated | 20 uA |
 | `diffpair_n_w4_l0p15_f4_abba_cs_d1` | nfet_01v8 | 4/0.15 | 4 | common centroid, joined sources | 40 uA |
 | `diffpair_p_w8_l0p15_f4_abba_d1` | pfet_01v8 | 8/0.15 | 4 | common centroid | 40 uA |
+| `diffpair_p_w8_l0p5_f1_ab_cs_d1` | pfet_01v8 | 8/0.5 | 1 | interdigitated, joined sources | 20 uA |
+| `diffpair_n_w4_l0p5_f1_ab_cs_d1` | nfet_01v8 | 4/0.5 | 1 | interdigitated, joined sources | 20 uA |
 
-The 1/0.15 nfet and 2/0.15 pfet cells are the switch sizes of the VCO stage.
+The 1/0.15 nfet and 2/0.15 pfet cells are the switch sizes of the VCO stage, and the 8/0.5 pfet and 4/0.5 nfet cells its sources and sinks.
 
 ### Varactor pair
 
@@ -166,8 +168,9 @@ The schematic lists every unit with the top plate first (`XC6 t0 b sky130_fd_pr_
 |---|---|---|---|---|---|
 | `mimarray_w3_l3_r2_c2_d1_col` | 3/3 | 2 by 2 | 2 columns of 2 | 382.97 um2 | 22.25 fF |
 | `mimarray_w3_l3_r4_c4_d1_col` | 3/3 | 4 by 4 | 4 columns of 4 | 842.72 um2 | 21.94 fF |
+| `mimarray_w2p6_l2p6_r1_c2_d1_col` | 2.6/2.6 | 1 by 2 | 2 columns of 1 | 247.98 um2 | 17.72 fF |
 
-The unit figures are the mean group capacitance of the `caps` bench at tt, divided by the units in a group, from the last `make check` of this change. The kit model in the library that sign-off loads gives 19.85 fF for a 3 by 3 um unit at tt. The rest is wiring, most of it the top plate's metal 4 over the metal 3 sheet. The 3 by 3 um unit was chosen near the fixed load of 15 fF per ring node that the third feasibility sketch of the architecture assumed as an ideal capacitor.
+The unit figures are the mean group capacitance of the `caps` bench at tt, divided by the units in a group, from `signoff run signoff/primitives.toml` on this change. The kit model in the library that sign-off loads gives 19.85 fF for a 3 by 3 um unit at tt. The rest is wiring, most of it the top plate's metal 4 over the metal 3 sheet. The 3 by 3 um unit was chosen near the fixed load of 15 fF per ring node that the third feasibility sketch of the architecture assumed as an ideal capacitor. The 2.6 by 2.6 um array is the fixed load of the VCO stage, one unit on each output.
 
 ### Guard ring
 
@@ -175,7 +178,7 @@ A guard ring is a closed band of tap, contacted through local interconnect to me
 
 ## VCO
 
-The VCO is a four-stage pseudo-differential ring. Each stage has two current-starved sides, one per output, and the last stage is cross-wired to the first. Its schematic is built from the library's cells, so it is the one that the layout will match. `designs/vco.toml` holds every parameter, and `make` writes the whole schematic to `build/spice/vco.spice`. The VCO is not laid out yet, so sign-off holds the schematic to its rows (`ROW/schematic` items) and the extracted rows stand on the pending list.
+The VCO is a four-stage pseudo-differential ring. Each stage has two current-starved sides, one per output, and the last stage is cross-wired to the first. Its schematic is built from the library's cells, so it is the one that the layout matches. `designs/vco.toml` holds every parameter, and `make` writes the whole schematic to `build/spice/vco.spice`. The two stage cells are laid out and signed off standing alone. The VCO as a whole is not laid out yet, so sign-off holds the schematic to its rows (`ROW/schematic` items) and the extracted rows stand on the pending list.
 
 | port | direction | function |
 |---|---|---|
@@ -348,6 +351,54 @@ The ngspice CPU time and the simulated time of each bench at each corner, printe
 
 That is about 1680 s of CPU for 26 us of schematic transient. The band bench's short pass and the 30 mismatch samples are the largest parts.
 
+### Layout of the stages
+
+Each stage variant is one cell, drawn by `angler/blocks/stage.py` from the library's cells at their signed-off sizes. Stages 1 and 2 of the schematic place `vco_stage_startup`, and stages 3 and 4 place `vco_stage`.
+
+| cell | size | area | devices | R+C netlist |
+|---|---|---|---|---|
+| `vco_stage` | 24.64 x 79.60 um | 1961.2 um2 | 36 | 83 nodes, 246 resistors |
+| `vco_stage_startup` | 24.64 x 79.60 um | 1961.2 um2 | 40 | 95 nodes, 250 resistors |
+
+The cell is a column of guard-ringed rows with side a on the left. From the top down it holds the source pair (`diffpair_p_w8_l0p5_f1_ab_cs_d1`), the pfet switch pair (`diffpair_p_w2_l0p15_f1_ab_d1`), the cross-coupled pfets and nfets (0.42/1, each row in a ring of its own), the start-up row, the nfet switch pair (`diffpair_n_w1_l0p15_f1_ab_d1`), the sink pair (`diffpair_n_w4_l0p5_f1_ab_cs_d1`) and the varactor (`varactor_w2_l0p5_n1_d1`). The cross-coupled inverters and the start-up row are drawn by the block with the kit's device generators. The start-up row holds the series pair and its off dummy (four 4/0.15 nfets), and `vco_stage` leaves its place empty, so that both cells have one outline and one set of pins. The MIM load (`mimarray_w2p6_l2p6_r1_c2_d1_col`) lies over the sink pair and the varactor, with its bottom-plate sheet on `vss` and one top plate on each output.
+
+The devices, wells, contacts, metal 3, MIM plates and metal 5 are mirror images about the vertical centre line. Metal 1, 2 and 4 are not, because the library pairs, the varactor and the cross-coupled rows put the rails of side a and side b at different heights, and the kit's MIM unit has its bottom-plate contact on one side. Where that moved the outputs' capacitance, the stage matches the two sides with extra metal: the MIM sheet reaches as far to the left as to the right, the tracks of each pair of nets run over the same span, and side a's body and `vss` rails are filled up to the spacing that side b's drain rails see. `tests/test_stage.py` records the remaining difference on each layer (211.6 um2 of metal 2 in `vco_stage`), and `tests/MISSES.rst` lists it.
+
+The outputs, the switch inputs and the inner nets run on metal 3 in a channel on each side of the column. The buses `vbp`, `vbn` and `vf` cross the cell on metal 2 and reach both edges, `vdd` runs on the top band and `vss` on the bottom band.
+
+| pin | layer | place |
+|---|---|---|
+| `outa`, `outb` | metal 3 | top edge, x = -10.25 and 10.25 um |
+| `ina`, `inb` | metal 3 | top edge, x = -11.05 and 11.05 um |
+| `vbp` | metal 2 | across the top, both edges |
+| `vbn` | metal 2 | across the cell between the nfet switch pair and the sink pair, both edges |
+| `vf` | metal 2 | across the cell between the sink pair and the varactor, both edges |
+| `vdd` | metal 1 | top band |
+| `vss` | metal 1 and 2 | bottom band |
+
+Every input and output leaves at the top edge, so the stages are placed in one row in the order 1, 4, 2, 3 with the ring wired in a channel above them. No stage-to-stage connection then spans more than two stage pitches (24.64 um each).
+
+`signoff run signoff/vco.toml` signs off each cell standing alone on the project's R+C netlist. In the run of this change lvs matched 36 and 40 devices with their nine pins, pex read 135.5 fF and 144.5 fF of wiring, and drc was clean in the kit's KLayout deck. Magic's full rules mark the four varactor gates with licon.16, as in the varactor cells, and that item stands on the pending list with a `tool:` row.
+
+`make stage` (`python -m angler.measure.stage --out build/stage`) measures each output of both stages at tt, with vdd = 1.8 V, `vf` = 0.9 V, `vbp` and `vbn` at the VCO schematic's bias for the code nearest 140 MHz (code 36, 0.553 V and 0.891 V), and both outputs and both inputs held at 0.9 V. The capacitance of an output is Im(I)/(2 pi f) of the current into its source at 100 kHz, with every other port at AC ground, and it agrees with the reading at 1 MHz within 0.5 %. The inner nets are set by their labelled names (`.nodeset v(xstage.pa)` and so on), and a log that reports a node that does not exist fails the run. The wiring of an output is its extracted figure less the schematic's. In the run of this change:
+
+| cell | output | schematic | extracted | wiring | hand sum to substrate |
+|---|---|---|---|---|---|
+| `vco_stage` | `outa` | 23.24 fF | 52.07 fF | 28.83 fF | 18.56 fF |
+| `vco_stage` | `outb` | 23.24 fF | 52.48 fF | 29.24 fF | 18.62 fF |
+| `vco_stage_startup` | `outa` | 26.61 fF | 60.44 fF | 33.83 fF | 21.99 fF |
+| `vco_stage_startup` | `outb` | 30.99 fF | 65.73 fF | 34.74 fF | 22.28 fF |
+
+The outputs of `vco_stage` lie 0.79 % apart, within the 2 % that `tests/test_stage_measure.py` requires. Those of `vco_stage_startup` lie 8.75 % apart, and 15 % apart on the schematic, because the start-up pair puts a gate on `outb` that its off dummy does not mirror. That case is listed in `tests/MISSES.rst`. The hand sum takes each wiring layer's area and edge length on the net from Magic's `.ext` node line, times the layer's capacitance to substrate per area and per length in the kit's Magic tech file (metal 3, for example, 12.37 aF/um2 and 40.99 aF/um). It holds no coupling to other nets, and it lies a factor of 1.55 below the wiring figure. Most of it is the edges of the metal 2 rails and of the metal 3 tracks, which run the height of the cell.
+
+Note that the wiring more than doubles the load of every ring node. The schematic holds no wiring, and the sizing script's `wiring_ff` in `designs/vco.toml` is 0, so the fixed load has to be sized again for the extracted VCO.
+
+The same command runs a 200 ns transient of `vco_stage` on each netlist, `ina` and `inb` driven by complementary 140 MHz pulses with 100 ps edges and 10 fF on each output, on one ngspice thread. The extracted run took 1.16 times the schematic's analysis CPU time (3.25 s against 2.81 s, the least of three runs of each, 10365 time points both) in the run of this change, on a machine that other jobs shared. Earlier runs of the same decks on a busier machine gave 1.25 to 1.47. The extracted delays from an input edge to the output's mid-rail crossing are 1.86 to 1.88 times the schematic's, in proportion to the output capacitance with the 10 fF load.
+
+![vco_stage, rendered from its GDS](doc/vco_stage.png)
+
+The picture is written by `doc/render_stage.py` from `build/gds/vco_stage.gds`.
+
 ## Building
 
 `python -m angler build` writes, for each cell and each cell that it places, `build/tcl/CELL.tcl`, runs Magic on it in batch, and leaves `build/mag/`, `build/gds/CELL.gds` and `build/spice/CELL.spice`. A cell whose script equals the one of its last good build, and whose subcells were not drawn again, is reported as up to date and is not drawn. `python -m angler layout CELL` builds one cell. Magic's log of each cell is `build/tcl/CELL.magic.txt`, and a build that does not write its GDS or that prints an error stops with the cell's name.
@@ -372,7 +423,7 @@ It exits 0 when a ring of that kind is present, closed and around every device o
 
 The `ratio` bench (`benches/ratio.sp`, written by `make bench` from the design files) feeds each mirror its reference current, holds the output drain at the reference drain voltage and prints the output current. `python -m angler.measure.ratio` then prints `error_pct`, the worst over the mirrors of |I_out / (ratio x I_ref) - 1| in percent, and `gain`, I_out / (ratio x I_ref) of the first mirror in the design file (the 2/0.5 nfet at 1:1). A unit test compares the 1:4 nfet against the hand figure of 4 x 5 uA = 20 uA on the schematic at tt, within 1 %.
 
-The `match` bench (`benches/match.sp`, also written by `make bench`) sets the common gate voltage of each pair from a one-finger kit device carrying its share of the design current, and holds both drains at vdd/2 through 0 V sources. The sources and body sit on the rail. `python -m angler.measure.match` prints `error_pct`, the worst over the pairs of |I_a / I_b - 1| in percent, and `id_ua`, the side a current of the first pair in the design file (the 1/0.15 nfet). Sign-off notes the bias devices as kit devices that are in no layout. A unit test runs the kit device alone, at the gate and drain voltages of sign-off's tt run, and requires its current within 5 % of `id_ua` (20.59 uA alone against 20.09 uA extracted in the last `make check`, in the results below, where half the width gives 9.76 uA and gate and drain swapped give 32.08 uA).
+The `match` bench (`benches/match.sp`, also written by `make bench`) sets the common gate voltage of each pair from a one-finger kit device carrying its share of the design current, and holds both drains at vdd/2 through 0 V sources. The sources and body sit on the rail. `python -m angler.measure.match` prints `error_pct`, the worst over the pairs of |I_a / I_b - 1| in percent, and `id_ua`, the side a current of the first pair in the design file (the 1/0.15 nfet). Sign-off notes the bias devices as kit devices that are in no layout. A unit test runs the kit device alone, at the gate and drain voltages of sign-off's tt run, and requires its current within 5 % of `id_ua` (20.59 uA alone against 20.09 uA extracted in the results below, where half the width gives 9.76 uA and gate and drain swapped give 32.08 uA).
 
 The `cv` bench (`benches/cv.sp`, also written by `make bench`) holds the wells of each varactor at vdd/2, puts `vf` 0.9 V above them with an AC signal, and prints the capacitance of each half as Im(I)/(2 pi f) of the current into its well at 1 MHz. `python -m angler.measure.cv` then prints `error_pct`, the worst over the varactors of |C_a / C_b - 1| in percent, and `c_half_ff`, half a of the first varactor in the design file in fF. A unit test measures both halves of each extracted cell again from the charge of a slow 20 mV gate ramp at tt and must agree with the bench within 5 %. The same ramp with gate and well swapped reads about a quarter of the value, so a swapped or halved device fails it.
 
@@ -380,15 +431,15 @@ The `units` bench (`benches/units.sp`, also written by `make bench`) puts vdd ac
 
 The `caps` bench (`benches/caps.sp`, also written by `make bench`) drives the bottom plate `b` of each MIM array with an AC signal and holds each top-plate group at vdd/2 through its own source. Every group is then at AC ground, so the current into its source reads only the capacitance between that group and `b`, as Im(I)/(2 pi f) at 1 MHz. `python -m angler.measure.caps` prints `error_pct`, the worst over the arrays and their groups of |C_group / mean of the array's groups - 1| in percent, and `c_unit_ff`, the mean group of the first array in the design file divided by its units per group, in fF. An array with one group has no mismatch to measure, so the deck generator and the post script both refuse it. A unit test compares `c_unit_ff` of sign-off's tt run with a hand figure for the unit size read from the built GDS, and requires agreement within 10 %. The area and perimeter terms of the kit's cap_mim_m3_1 model card at tt (2.00 fF/um2 and 0.19 fF/um) give 20.28 fF for the 3 by 3 um unit. Magic's extraction rules have no shield for the MIM layer, so they add the 2.61 um top plate's metal 4 area and fringe over metal 3 (84.03 aF/um2 and 70.52 aF/um, 1.31 fF) to every unit, and the hand figure includes that term. It comes to 21.59 fF, against 22.25 fF from the bench, so a doubled unit or a 2 um unit fails the test.
 
-Results of the last `make check` of this change (every cell but the rings extracted with R and C, the varactors by the project's own extraction), as the worst cell of each bench in percent:
+Results of `signoff run signoff/primitives.toml` on this change (every cell but the rings extracted with R and C, the varactors by the project's own extraction), as the worst cell of each bench in percent:
 
 | corner | mirror ratio | pair match | varactor match | string units | MIM groups |
 |---|---|---|---|---|---|
-| tt | 0.011 | 0.010 | 0.0186 | 0.048 | 0.038 |
-| ss, 1.62 V, high passives | 0.0095 | 0.0091 | 0.0206 | 0.043 | 0.032 |
-| ff, 1.98 V, low passives | 0.0125 | 0.011 | 0.0169 | 0.053 | 0.044 |
+| tt | 0.011 | 0.0204 | 0.0186 | 0.048 | 0.038 |
+| ss, 1.62 V, high passives | 0.0095 | 0.0201 | 0.0206 | 0.043 | 0.032 |
+| ff, 1.98 V, low passives | 0.0125 | 0.0211 | 0.0169 | 0.053 | 0.044 |
 
-The bounds are 2 % for the mirrors, 1 % for the pairs, varactors and MIM arrays, and 0.5 % for the strings. The worst cells were `mirror_p_w2_l0p5_f2_r1_d1`, `diffpair_n_w1_l0p15_f1_ab_d1`, `varactor_w2_l0p5_n2_d1` and `mimarray_w3_l3_r4_c4_d1_col` at every corner, and the 8-unit string at tt and the 64-unit string at ss and ff. In the 4 by 4 MIM array the two outer columns read about 0.05 fF more than the two inner ones. The named figures of the same run were:
+The bounds are 2 % for the mirrors, 1 % for the pairs, varactors and MIM arrays, and 0.5 % for the strings. The worst cells were `mirror_p_w2_l0p5_f2_r1_d1`, `diffpair_n_w4_l0p5_f1_ab_cs_d1`, `varactor_w2_l0p5_n2_d1` and `mimarray_w3_l3_r4_c4_d1_col` at every corner, and the 8-unit string at tt and the 64-unit string at ss and ff. In the 4 by 4 MIM array the two outer columns read about 0.05 fF more than the two inner ones. The named figures of the same run were:
 
 | corner | `id_ua` | `c_half_ff` | `r_unit_kohm` | `c_unit_ff` |
 |---|---|---|---|---|
@@ -402,9 +453,9 @@ Signoff's LVS refuses a cell whose schematic holds no device, and a standalone g
 
 Magic's full DRC rules flag the gate of every cap_var_lvt as a tap without a contact (licon.16). The kit generator's own device gets the same mark, with or without its guard ring, and the kit's KLayout deck passes the cells. This check of sign-off therefore cannot serve the varactors, and it stands on the pending list with a `tool:` row. `tests/test_varactor.py` stands in and checks that every well contact strip holds a licon and that each licon.16 mark lies on a varactor gate.
 
-### R+C extraction of the varactors
+### The project's R+C extraction
 
-With `parasitics = "rc"`, Magic 8.3.629 dies with a segmentation fault (exit -11) in `extresist all` on the varactor cells. The fault lies in the `vss` net, which carries the substrate pin of every varactor. The varactors are therefore signed off on a netlist that the project extracts itself with `vss` left out of the resistance network, so `vss` carries no wiring resistance in these cells. Each varactor cell in `signoff/primitives.toml` names that netlist in its `extracted` key, and sign-off matches it against the schematic and requires at least half of the capacitance that its own Magic run finds. The VCO, which holds varactors and a substrate tap, is expected to need the same route.
+With `parasitics = "rc"`, Magic 8.3.629 dies with a segmentation fault (exit -11) in `extresist all` on the varactor cells. The fault lies in the `vss` net, which carries the substrate pin of every varactor. The varactors and the VCO stage cells, which place them, are therefore signed off on a netlist that the project extracts itself with `vss` left out of the resistance network, so `vss` carries no wiring resistance in these cells. Each such cell names that netlist in the `extracted` key of its sign-off configuration, and sign-off matches it against the schematic and requires at least half of the capacitance that its own Magic run finds.
 
 A cell takes this route when its design entry names the nets to leave out:
 
@@ -412,22 +463,36 @@ A cell takes this route when its design entry names the nets to leave out:
 rc_ignore = ["vss"]
 ```
 
-After the layouts, `python -m angler build` (and so `make`) extracts every such cell whose layout changed and writes `build/rc/CELL.spice` with the schematic's port order. The Magic script, `build/rc/CELL/extract.tcl`, reads the cell's GDS and flattens it with the labels of placed cells kept under their plain names. It then runs `extract all`, `extresist all` without the ignored nets, and `ext2spice` with the resistance network. Magic's log is `build/rc/CELL/magic.txt`.
+After the layouts, `python -m angler build` (and so `make`) extracts every such cell whose layout changed and writes `build/rc/CELL.spice` with the schematic's port order. The Magic script, `build/rc/CELL/extract.tcl`, reads the cell's GDS and flattens it, keeping the top cell's labels only. The schematic's ports become the only ports of the flat cell, and every other label of the top cell names an inner net. A label of a placed cell is dropped, because it could merge two nets that share a name or rename a net of the top cell. The script then runs `extract all`, `extresist all` without the ignored nets, and `ext2spice` with the resistance network. Magic's log is `build/rc/CELL/magic.txt`, and it lists the top cell's labels.
 
-extresist also copies every coupling capacitor onto the substrate of both of its nets, while ext2spice keeps the coupling capacitor itself, so each coupling would count three times. The script sets these copies to zero before it writes the netlist, and the capacitors then equal those of a C-only extraction of the same cell, which a unit test checks. The capacitance of each net stays on its port node, and the resistance network runs from there to the device terminals.
+A composite cell must therefore label, in its top cell, every net that its schematic names (in a stage, `pa`, `pb`, `na`, `nb`, and `startmid` and `dummymid` where the start-up pair is placed). A bench can then set those nets by name on the extracted netlist as on the schematic. A net without a label has no node of its own name after extresist, which writes `killnode` for it and drops its capacitors with it. The script removes the `killnode` line and gives the net's generated name to the network node nearest the net's first tile, so that the unlabelled net keeps its capacitors and its network as a labelled one does. Note that in a cell that holds varactors Magic crashed in extresist on an unlabelled varactor well, so every net of such a cell is labelled.
 
-When Magic exits non-zero or writes no netlist, when the ports differ from the schematic's, or when a port outside `rc_ignore` has no resistor, the build prints the cell's name and the reason, removes any older netlist of that cell and goes on. Sign-off's pex then fails on that cell, while lvs still judges its layout. A planted fault that shorts `vf` to `vss` must reach lvs even where it stops this extraction.
+extresist also copies every coupling capacitor onto the substrate of both of its nets, while ext2spice keeps the coupling capacitor itself, so each coupling would count three times. The script sets these copies to zero before it writes the netlist, and the capacitors then equal those of a C-only extraction of the same cell, which a unit test checks. The capacitance of each net stays on its named node, and the resistance network runs from there to the device terminals.
 
-Sign-off's pex read these netlists as follows in the last `make check` of this change:
+Magic's network holds a node at every tile boundary. Before the netlist is written, every node that carries resistors only (no device terminal, port, label or capacitor) is eliminated exactly by the star-mesh transform (`angler/network.py`), lowest degree first. A node whose elimination would add more than twice the resistors that it removes is passed over. The reduced network has the same resistance between any two kept nodes, and the title lines of the netlist give the counts before and after.
+
+| cell | raw network | reduced | sign-off's own netlist |
+|---|---|---|---|
+| `diffpair_p_w2_l0p15_f1_ab_d1` (with `vdd` in the network) | 477 nodes, 736 resistors | 25 nodes, 48 resistors | 50 nodes, 183 resistors |
+| `vco_stage` | 1647 nodes, 2583 resistors | 83 nodes, 246 resistors | |
+| `vco_stage_startup` | 1663 nodes, 2597 resistors | 95 nodes, 250 resistors | |
+
+In `tests/test_network.py` the reduced pair cell has the resistance of the raw network between each port and each device terminal of its net within 1e-6 %, and an 8 ns transient of the cell gives the same drain edge times to 0.001 ps. The stage figures are from `python -m angler build` of this change.
+
+When Magic exits non-zero or writes no netlist, when the ports differ from the schematic's, when a port outside `rc_ignore` has no resistor, or when a label names no net of the netlist, the build prints the cell's name and the reason, removes any older netlist of that cell and goes on. Sign-off's pex then fails on that cell, while lvs still judges its layout. A planted fault that shorts `vf` to `vss` must reach lvs even where it stops this extraction.
+
+Sign-off's pex read these netlists as follows in `signoff run` of this change:
 
 | cell | resistors | wiring capacitance |
 |---|---|---|
-| `varactor_w2_l0p5_n1_d1` | 78 | 3.276 fF |
-| `varactor_w2_l0p5_n2_d1` | 158 | 7.778 fF |
+| `varactor_w2_l0p5_n1_d1` | 4 | 3.276 fF |
+| `varactor_w2_l0p5_n2_d1` | 10 | 7.778 fF |
+| `vco_stage` | 246 | 135.5 fF |
+| `vco_stage_startup` | 250 | 144.5 fF |
 
-Each device has about 285 ohm of gate contact on `vf`. At the 1 MHz of the `cv` bench this resistance changes nothing that the bench prints, so varactor_match and `c_half_ff` read the same on the R+C netlist as on the C-only one, to the last printed digit.
+Each varactor has about 285 ohm of gate contact on `vf`. At the 1 MHz of the `cv` bench this resistance changes nothing that the bench prints, so varactor_match and `c_half_ff` read the same on the R+C netlist as on the C-only one, to the last printed digit.
 
-To try Magic's own R+C extraction again, for example after a Magic update, replace `extracted` by `parasitics = "rc"` on the two varactor cells in `signoff/primitives.toml` and run `signoff run signoff/primitives.toml --only pex`. A crash shows as a failed pex item of the cell.
+To try Magic's own R+C extraction again, for example after a Magic update, replace `extracted` by `parasitics = "rc"` on a cell in its sign-off configuration and run `signoff run signoff/NAME.toml --only pex`. A crash shows as a failed pex item of the cell.
 
 ## Planted faults
 

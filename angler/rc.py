@@ -9,7 +9,6 @@ from pathlib import Path
 
 from angler.build import MAGIC_MINUTES, magicrc
 from angler import network
-from angler.network import reduce
 
 DONE = "RC EXTRACTION DONE"
 FAILED = "RC EXTRACTION FAILED:"
@@ -175,10 +174,8 @@ def finish(raw, cell, ports, ignore, labels=()):
     # check every port outside ignore for a resistor
     terminals = set()
     nodes = set()
-    resistors = 0
     for line in raw.splitlines():
         if line[:1].lower() == "r":
-            resistors += 1
             terminals.update(line.split()[1:3])
         if line[:1].lower() in ("r", "c", "x"):
             nodes.update(line.split()[1:])
@@ -199,7 +196,7 @@ def finish(raw, cell, ports, ignore, labels=()):
 
     # eliminate the network's inner nodes that carry resistors only
     try:
-        reduction = reduce(body, keep=[*ports, *inner])
+        reduction = network.reduce(body, keep=[*ports, *inner])
     except ValueError as error:
         raise ExtractionError(f"the resistance network cannot be reduced: {error}")
     kept = ", ".join(ignore) or "no net"

@@ -67,8 +67,7 @@ class Script:
         self.lines.append(f"label {name} c {layer}")
 
     def port(self, name, layer, x1, y1, x2, y2, use="signal", index=None):
-        self.box(x1, y1, x2, y2)
-        self.lines.append(f"label {name} c {layer}")
+        self.label(name, layer, x1, y1, x2, y2)
         # 'port NAME make' waits on the console in batch mode; the bare form acts on the new label
         self.lines.append("port make" + (f" {index}" if index is not None else ""))
         self.lines.append(f"port use {use}")

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from angler.network import census, reduce
+from angler.network import census, ohms, reduce, statements, terminals
 from kit import ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -285,6 +285,64 @@ def test_parallel_and_self_resistors():
     reduced = reduce(text)
     print(reduced.text)
     assert resistor_lines(reduced.text) == ["R0 a b 50"]
+
+
+# reading the netlist
+
+# ports spare (on no other line), a and b, and one device whose nodes go on past its first line
+CENSUS = """* census case
+.subckt cell spare a b
+R0 a m 10
+R1 m b 20
+C0 b 0 1f
+X0 d g
++ s vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+R2 g d 5
+.ends
+"""
+
+
+def test_continuation_joins_the_statement_above():
+    found = [fields for _, fields in statements(CENSUS)]
+    print(found)
+    assert len(found) == 8
+    assert found[5] == ["X0", "d", "g", "s", "vss", "sky130_fd_pr__nfet_01v8", "w=1", "l=0.15"]
+    assert found[1] == [".subckt", "cell", "spare", "a", "b"]
+    assert len(statements(CENSUS)[5][0]) == 2
+
+
+def test_census_counted_by_hand():
+    # spare a b m 0 d g s vss; R0, R1 and R2
+    print(census(CENSUS))
+    assert census(CENSUS) == (9, 3)
+
+
+@pytest.mark.parametrize("line, nodes", [
+    ("X1 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.15", ["d", "g", "s", "b"]),
+    ("X2 n1 n2 inverter", ["n1", "n2"]),
+    ("X3 p q r stage params: w=2", ["p", "q", "r"]),
+    ("X4 p q r stage PARAMS: w=2", ["p", "q", "r"]),
+    ("C7 top bottom 2f", ["top", "bottom"]),
+    ("M1 d g s b nfet w=1", ["d", "g", "s", "b"]),
+])
+def test_terminals_counted_by_hand(line, nodes):
+    assert terminals(line.split()) == nodes
+
+
+@pytest.mark.parametrize("field, value", [
+    ("2t", 2e12), ("2g", 2e9), ("2meg", 2e6), ("2k", 2e3), ("2", 2.0), ("2m", 2e-3),
+    ("2u", 2e-6), ("2n", 2e-9), ("2p", 2e-12), ("2f", 2e-15), ("2mil", 50.8e-6),
+    ("2.5T", 2.5e12), ("3Gohm", 3e9), ("1e3n", 1e-6), ("4fohm", 4e-15),
+])
+def test_suffixes_read_to_their_value(field, value):
+    assert ohms("R0", field) == pytest.approx(value, rel=1e-12, abs=0)
+
+
+def test_suffixed_series_reduces_to_its_sum():
+    text = ".subckt cell a b\nR0 a m 1g\nR1 m n 1t\nR2 n b 500n\n.ends\n"
+    (line,) = resistor_lines(reduce(text).text)
+    print(line)
+    assert float(line.split()[3]) == pytest.approx(1.001e12, rel=1e-9)
 
 
 # garbled input

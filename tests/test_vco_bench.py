@@ -112,6 +112,30 @@ def test_band_that_steps_past_fails(design, monkeypatch):
     assert float(vco_bench.band(design, ENVIRONMENT)[0].split("=")[1]) < 0
 
 
+@pytest.mark.parametrize("frequency, top, bottom", [
+    (lambda code, vf: max(100.0 - code - 15.0 * (vf - 0.5), 0.0),
+     "100.0 MHz (code 0, vf = 0.5 V)", "37.0 MHz (code 63, vf = 0.5 V)"),
+    (lambda code, vf: 400.0 - 2.0 * code - 15.0 * (vf - 0.5),
+     "400.0 MHz (code 0, vf = 0.5 V)", "274.0 MHz (code 63, vf = 0.5 V)"),
+    (lambda code, vf: 240.0 - 1.0 * code - 15.0 * (vf - 0.5),
+     "240.0 MHz (code 0, vf = 0.5 V)", "165.0 MHz (code 63, vf = 1.3 V)"),
+], ids=["slow", "fast", "fast_with_high_vf_pass"])
+def test_band_that_never_meets_the_band_fails(design, monkeypatch, frequency, top, bottom):
+    simulate, passes = fake(frequency)
+    monkeypatch.setattr(vco_bench, "simulate", simulate)
+    with pytest.raises(BenchError) as error:
+        vco_bench.band(design, ENVIRONMENT)
+    print(error.value)
+    assert "no pair of adjacent codes meets 120 to 160 MHz in the short pass" in str(error.value)
+    assert f"from {top} down to {bottom}" in str(error.value)
+    assert "full" not in dict(passes)
+
+
+def test_pass_without_steps_fails(design):
+    with pytest.raises(BenchError, match="has no step"):
+        vco_bench.deck([], design, ENVIRONMENT, "band", "full")
+
+
 def test_band_undecided_at_high_vf_fails(design, monkeypatch):
     def silent(code, vf):
         return 0.0 if (code == 40 and vf > 1.0) else ring(code, vf)

@@ -1,6 +1,7 @@
 # VCO buffer alone
 
 import re
+from pathlib import Path
 
 import pytest
 
@@ -38,6 +39,21 @@ def test_buffer_duty_within_one_point(design, corner, tmp_path):
         reading = vco_buffer.duty(design, corner, case, tmp_path / case)
         print(f"{case} input at {corner.name}: {reading:.2f} %")
         assert reading == pytest.approx(50.0, abs=1.0)
+
+
+@pytest.mark.parametrize("reading, status", [(50.9, 0), (49.1, 0), (51.1, 1), (48.9, 1)])
+def test_main_verdict_just_inside_and_past_one_point(monkeypatch, tmp_path, reading, status):
+    runs = []
+
+    def stand_in(design, corner, case, folder):
+        runs.append(Path(folder))
+        return reading if (corner.name, case) == ("ss_1v62", "equal") else 50.0
+
+    monkeypatch.setattr(vco_buffer, "duty", stand_in)
+    assert vco_buffer.main(["--out", str(tmp_path)]) == status
+    expected = [tmp_path / corner.name / case for corner in vco_buffer.short_corners()
+                for case in vco_buffer.CASES]
+    assert runs == expected and len(runs) == 9
 
 
 def test_failed_run_fails(design, tmp_path, monkeypatch):

@@ -73,6 +73,16 @@ def test_bad_window_fails(start, stop, least):
         vco.frequency_mhz(*square(140.0), LEVEL_V, start, stop, least)
 
 
+# Waveform checks
+
+def test_waveform_with_a_repeated_time_fails():
+    time = np.array([0.0, 1e-9, 1e-9, 2e-9])
+    value = np.array([0.0, 0.9, 0.9, 1.8])
+    with pytest.raises(BenchError, match="does not rise strictly"):
+        vco.waveform(time, value)
+    assert vco.waveform(time[[0, 1, 3]], value[[0, 1, 3]])[0].tolist() == [0.0, 1e-9, 2e-9]
+
+
 # Waveform file
 
 def test_wrdata_drops_repeated_time(tmp_path):

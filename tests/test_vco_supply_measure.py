@@ -148,6 +148,24 @@ def test_ring_settled_before_the_origin_reads_zero():
     assert vco.settle_ns(time, value, LEVEL_V, 20e-9) == 0.0
 
 
+def test_origin_at_the_first_sample():
+    # the latch-state runs measure from the start of the data
+    time, value = train(periods_from(30e-9, [7e-9] * 10), 120e-9)
+    assert time[0] == 0.0 and value[0] == 0.0
+    assert vco.settle_ns(time, value, LEVEL_V, 0.0) == pytest.approx(30.0, abs=0.05)
+
+
+@pytest.mark.parametrize("periods", [3, 4, 5])
+def test_crossings_one_short_of_the_periods_read_none(periods):
+    # periods + 1 rising crossings settle, periods crossings do not; train draws no pulse at its last rise
+    enough = train(periods_from(30e-9, [7e-9] * (periods + 1)), 120e-9)
+    short = train(periods_from(30e-9, [7e-9] * periods), 120e-9)
+    assert len(vco.rising_crossings(*enough, LEVEL_V)) == periods + 1
+    assert len(vco.rising_crossings(*short, LEVEL_V)) == periods
+    assert vco.settle_ns(*enough, LEVEL_V, 0.0, periods=periods) == pytest.approx(30.0, abs=0.05)
+    assert vco.settle_ns(*short, LEVEL_V, 0.0, periods=periods) is None
+
+
 def test_settle_origin_outside_data_fails():
     time, value = train(periods_from(2e-9, [7e-9] * 20), 150e-9)
     with pytest.raises(BenchError):

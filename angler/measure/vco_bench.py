@@ -103,6 +103,8 @@ def render(environment, bench, label, supply, vc, vf, stop, probes, state=(), ui
 
 
 def deck(steps, design, environment, bench, label, probes=("v(out)",), measures=()):
+    if not steps:
+        raise BenchError(f"{bench}: the {label} pass has no step")
     vdd = float(environment["SIGNOFF_VDD"])
     vc, vf, supply, windows, stop = stimulus(steps, design, vdd)
     rail = "{vdd}" if all(step.vdd is None for step in steps) else points(supply)
@@ -201,6 +203,14 @@ def band(design, environment):
         high.update(zip(near, simulate(steps, design, environment, "band", "short_high", SHORT_LEAST)))
     short = {code: (low[code], low[code] if high[code] is None else high[code]) for code in range(64)}
     codes = select_pairs(short)
+    if not codes:
+        readings = [(f, code, vf) for code in range(64)
+                    for f, vf in ((low[code], VF_LOW), (high[code], VF_HIGH)) if f is not None]
+        top = max(readings, key=lambda reading: reading[0])
+        bottom = min(readings, key=lambda reading: reading[0])
+        raise BenchError(f"no pair of adjacent codes meets 120 to 160 MHz in the short pass, whose "
+                         f"readings run from {top[0]:.1f} MHz (code {top[1]}, vf = {top[2]} V) down to "
+                         f"{bottom[0]:.1f} MHz (code {bottom[1]}, vf = {bottom[2]} V)")
     print(f"band: pairs selected from the short pass hold codes {codes}")
 
     # measure both codes of every selected pair in full, allowing for the fine range where

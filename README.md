@@ -290,7 +290,7 @@ The buffer-only bench (`python -m angler.measure.vco_buffer`, or `make buffer`) 
 
 `make mc SAMPLES=300` runs the `kfmc` bench over 300 fixed-seed samples at tt outside CI (`signoff sim`, on the schematic until the VCO is laid out) and writes the K_F mean, its sigma with n - 1, sigma/mean and the duty range to `build/mc/summary.md`.
 
-Note that the band bench reads f(1.3 V) from f(0.5 V) at codes outside 160 to 220 MHz at 0.5 V, which holds where tuning falls with `vf`, so a code whose fine range exceeds 60 MHz outside that window could be left out of the pairs. A code that runs at 0.5 V and reads 0 at 1.3 V in the full pass fails the bench, since it would raise the overlap.
+Note that the band bench reads f(1.3 V) from f(0.5 V) at codes outside 160 to 220 MHz at 0.5 V, which holds where tuning falls with `vf`, so a code whose fine range exceeds 60 MHz outside that window could be left out of the pairs. A code that runs at 0.5 V and reads 0 at 1.3 V in the full pass fails the bench, since it would raise the overlap. A ring whose short pass holds no pair of codes that meets the band also fails the bench, and the message gives the highest and lowest readings of the short pass with their codes.
 
 ### Results on the schematic
 

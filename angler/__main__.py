@@ -77,10 +77,17 @@ def main(argv=None):
         extract_all([request for request in requests if request[0].name in names])
 
         if arguments.command == "build":
-            if design is not None:
-                print(f"wrote {vco.write(design)}", flush=True)
-            else:
+            if design is None:
                 print(f"no {vco.DESIGN}, so no VCO schematic is written", flush=True)
+                return 0
+            print(f"wrote {vco.write(design)}", flush=True)
+
+            # every layout and schematic is written by now, so a missing stage netlist stops nothing else
+            try:
+                print(f"wrote {vco.write_rc_stages(design)}", flush=True)
+            except (vco.DesignError, ValueError, OSError) as error:
+                print(f"build: no VCO with extracted stages: {error}", file=sys.stderr)
+                return 1
     elif arguments.command == "bench":
         from angler import benches
         benches.write(designs.cells())

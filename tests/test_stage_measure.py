@@ -6,8 +6,9 @@ import pytest
 from kit import stand_in
 
 from angler import rc
+from angler.blocks import ring
 from angler.blocks.stage import Stage
-from angler.blocks.vco import Design
+from angler.blocks.vco import STAGES, Design
 from angler.build import build_all
 from angler.measure import stage as measure
 from angler.measure.bench import BenchError
@@ -15,20 +16,26 @@ from angler.measure.stage import FIXED, OUTPUTS, Views
 
 HAND_PORTS = "ina inb outa outb vbp vbn vf vdd vss"
 
-# outa: 100 fF behind 1 kOhm and 20 fF to outb; outb: 47 fF to vdd and the same 20 fF
+# outa: 100 fF behind 1 kOhm, 20 fF to outb and 5 fF to ina; outb: 47 fF to vdd and the same
+# 20 fF; ina: the 5 fF and 3 fF to vss; inb: 2 fF to vf
 HAND_NETLIST = f"""* hand stage for the capacitance reading
 .subckt hand {HAND_PORTS}
 rseries outa middle 1k
 cknown middle vss 100f
 ccouple outa outb 20f
 csupply outb vdd 47f
+cinput outa ina 5f
+cground ina vss 3f
+cbias inb vf 2f
 rpa pa vdd 10k
 rpb pb vdd 10k
 rna na vss 10k
 rnb nb vss 10k
 .ends
 """
-HAND_CAPS = {"outa": 120e-15, "outb": 67e-15}
+HAND_CAPS = {"outa": 125e-15, "outb": 67e-15, "ina": 8e-15, "inb": 2e-15}
+HAND_COUPLINGS = {("outa", "outb"): 20e-15, ("outa", "ina"): 5e-15, ("outb", "vdd"): 47e-15,
+                  ("ina", "vss"): 3e-15, ("inb", "vf"): 2e-15, ("outa", "vss"): 100e-15, ("ina", "inb"): 0.0}
 
 
 @pytest.fixture(scope="module")
@@ -54,13 +61,15 @@ def fixed_caps(built, tmp_path_factory):
     out = tmp_path_factory.mktemp("stage_runs")
     found = {}
     for name, stage in built.items():
-        found[name] = {view: measure.capacitance(stage, view, FIXED, out) for view in ("schematic", "extracted")}
+        found[name] = {view: measure.totals(measure.capacitance(stage, view, FIXED, out))
+                       for view in ("schematic", "extracted")}
         for view, caps in found[name].items():
             print(f"{name} {view}: " + ", ".join(f"{output} {caps[output] * 1e15:.3f} fF" for output in OUTPUTS))
     return found
 
 
 def hand_stage(tmp_path, text=HAND_NETLIST, inner=measure.INNER):
+    tmp_path.mkdir(parents=True, exist_ok=True)
     path = tmp_path / "hand.spice"
     path.write_text(text)
     return Views("hand", inner, path, path, tmp_path / "unused.ext")
@@ -81,10 +90,35 @@ def ext_text(net="outa", areas=None, perimeters=None, magic_af=1234.5, classes=m
 # capacitance reading on hand decks
 def test_hand_deck_reads_known_capacitors(tmp_path):
     print("reading a hand stage of known capacitors")
-    caps = measure.capacitance(hand_stage(tmp_path), "schematic", FIXED, tmp_path)
-    for output in OUTPUTS:
-        print(f"{output}: {caps[output] * 1e15:.3f} fF, {HAND_CAPS[output] * 1e15:.0f} fF drawn")
-        assert caps[output] == pytest.approx(HAND_CAPS[output], rel=0.01)
+    matrix = measure.capacitance(hand_stage(tmp_path), "schematic", FIXED, tmp_path)
+    for port, value in HAND_CAPS.items():
+        print(f"{port}: {matrix[port][port] * 1e15:.3f} fF, {value * 1e15:.0f} fF drawn")
+        assert matrix[port][port] == pytest.approx(value, rel=0.01)
+
+    # each coupling read from both ends where both are driven
+    for (one, two), value in HAND_COUPLINGS.items():
+        readings = [matrix[one][two]] + ([matrix[two][one]] if two in measure.SIGNALS else [])
+        print(f"{one} to {two}: " + ", ".join(f"{reading * 1e15:.3f}" for reading in readings)
+              + f" fF, {value * 1e15:.0f} fF drawn")
+        for reading in readings:
+            assert reading == pytest.approx(value, rel=0.01, abs=0.01e-15)
+
+
+def test_port_figures_by_hand(tmp_path):
+    # the hand stage as extracted, against 1 fF a port as schematic
+    base = "".join(f"cbase{port} {port} vss 1f\n" for port in measure.SIGNALS)
+    head, rest = HAND_NETLIST.split("rseries")
+    plain = head + base + "rpa pa vdd 10k\nrpb pb vdd 10k\nrna na vss 10k\nrnb nb vss 10k\n.ends\n"
+    matrices = {"schematic": measure.capacitance(hand_stage(tmp_path / "s", plain), "schematic", FIXED, tmp_path),
+                "extracted": measure.capacitance(hand_stage(tmp_path / "e", head + base + "rseries" + rest),
+                                                 "extracted", FIXED, tmp_path)}
+    figures = measure.port_figures(measure.wiring(matrices))
+    print({port: f"{value * 1e15:.3f} fF" for port, value in figures.items()})
+
+    # outa: its 125 fF, and outb (20 fF) and ina (5 fF) once more; inb: 2 fF and nothing against it
+    expected = {"outa": 150e-15, "outb": 87e-15, "ina": 13e-15, "inb": 2e-15}
+    for port, value in expected.items():
+        assert figures[port] == pytest.approx(value, rel=0.01, abs=0.02e-15)
 
 
 def test_hand_deck_sets_inner_nets_by_hierarchical_name(tmp_path):
@@ -110,7 +144,8 @@ def test_ic_on_missing_node_fails(tmp_path):
         measure.transient(hand_stage(tmp_path, text), "schematic", FIXED, tmp_path)
 
 
-@pytest.mark.parametrize("line", ["Warning : IC on non-existent node - xstage.nb, ignored",
+@pytest.mark.parametrize("line", ["Warning: 'c.xstage.cknown xstage.middle vss ' is not a valid capacitor instance line, ignored!",
+                                  "Warning : IC on non-existent node - xstage.nb, ignored",
                                   "Warning : Nodeset on non-existent node - xstage.pa, ignored",
                                   "Error: no such node xstage.na"])
 def test_node_warnings_fail(line):
@@ -122,9 +157,12 @@ def test_clean_log_passes():
     measure.missing_nodes("Circuit: * deck\nNo. of Data Rows : 2\nTransient analysis time = 1.2\n", "deck")
 
 
+WORD_LINE = "1e5 abc" + " 1e5 1e-13" * (len(measure.readings_order()) - 1)
+
+
 @pytest.mark.parametrize("written, reason", [
     ("", "no data"), ("1e5 1e-13 1e5\n1e6 1e-13 1e6 1e-13\n", "pairs"),
-    ("1e5 abc 1e5 1e-13\n1e6 1e-13 1e6 1e-13\n", "not a number"), (None, "cannot read")],
+    (f"{WORD_LINE}\n{WORD_LINE}\n", "not a number"), (None, "cannot read")],
     ids=["empty", "short line", "word", "missing"])
 def test_garbled_empty_or_missing_output_fails(tmp_path, monkeypatch, written, reason):
     print(f"a stand-in ngspice that writes {written!r}")
@@ -137,8 +175,88 @@ def test_garbled_empty_or_missing_output_fails(tmp_path, monkeypatch, written, r
 
 
 def test_wrong_frequencies_fail():
+    readings = [[1e-13, 1e-13]] * len(measure.readings_order())
     with pytest.raises(BenchError, match="Hz"):
-        measure.output_caps([1e6, 1e7], [[1e-13, 1e-13], [1e-13, 1e-13]], "deck")
+        measure.port_matrix([1e6, 1e7], readings, "deck")
+    with pytest.raises(BenchError, match="readings"):
+        measure.port_matrix([1e5, 1e6], readings[:-1], "deck")
+
+
+@pytest.mark.parametrize("low, high", [(10e-15, 10.49e-15), (10.49e-15, 10e-15)])
+def test_coupling_just_inside_agreement_passes(low, high):
+    assert measure.coupled(low, high, 100e-15, "deck") == low
+
+
+@pytest.mark.parametrize("low, high", [(10e-15, 10.51e-15), (10.51e-15, 10e-15), (math.nan, 1e-15)])
+def test_coupling_past_agreement_fails(low, high):
+    with pytest.raises(BenchError):
+        measure.coupled(low, high, 100e-15, "deck")
+
+
+def test_input_with_more_wiring_reads_a_larger_net(tmp_path, design):
+    print("two stand-in stages, the second with 3 fF more on ina")
+    base = "".join(f"cbase{port} {port} vss 1f\n" for port in measure.SIGNALS)
+    wired = "".join(f"cwire{port} {port} vss 4f\n" for port in measure.SIGNALS)
+    tail = "rpa pa vdd 10k\nrpb pb vdd 10k\nrna na vss 10k\nrnb nb vss 10k\n.ends\n"
+    head = HAND_NETLIST.split("rseries")[0]
+    texts = {"schematic": head + base + tail, "plain": head + base + wired + tail,
+             "heavier": head + base + wired + "cmore ina vss 3f\n" + tail}
+    matrices = {name: measure.capacitance(hand_stage(tmp_path / name, text), name, FIXED, tmp_path)
+                for name, text in texts.items()}
+    nets = {}
+    for name in ("plain", "heavier"):
+        figures = measure.port_figures(measure.wiring({"schematic": matrices["schematic"], "extracted": matrices[name]}))
+        nets[name] = measure.ring_nodes({"vco_stage": figures, "vco_stage_startup": figures}, design)
+    for net in nets["plain"]:
+        print(f"{net}: {nets['plain'][net] * 1e15:.3f} and {nets['heavier'][net] * 1e15:.3f} fF")
+
+    # the nets that an ina takes: a1, a2, a3 and b4, where the last stage is cross-wired
+    for net in ("a1", "a2", "a3", "b4"):
+        assert nets["heavier"][net] - nets["plain"][net] == pytest.approx(3e-15, rel=0.02)
+    for net in ("b1", "b2", "b3", "a4"):
+        assert nets["heavier"][net] == pytest.approx(nets["plain"][net], abs=0.01e-15)
+
+
+def test_missing_stage_netlist_fails(tmp_path):
+    stage = Views("hand", measure.INNER, tmp_path / "none.spice", tmp_path / "none.spice", tmp_path / "none.ext")
+    with pytest.raises(BenchError, match="ngspice failed"):
+        measure.capacitance(stage, "schematic", FIXED, tmp_path)
+
+
+@pytest.mark.parametrize("text", [
+    HAND_NETLIST.replace(f".subckt hand {HAND_PORTS}", ".subckt hand ina inb outa outb vbp vbn vf vdd"),
+    HAND_NETLIST.replace("cknown middle vss 100f", "cknown middle vss"),
+    HAND_NETLIST.replace(".ends\n", ""),
+], ids=["port missing", "capacitor without value", "no ends"])
+def test_garbled_stage_netlist_fails(tmp_path, text):
+    with pytest.raises(BenchError):
+        measure.capacitance(hand_stage(tmp_path, text), "schematic", FIXED, tmp_path)
+
+
+# committed port figures against the measured ones
+@pytest.mark.parametrize("held, stale", [(35.29, False), (34.91, False), (35.31, True), (34.89, True)])
+def test_committed_figure_just_inside_and_past_its_limit(held, stale):
+    committed = {"vco_stage": {"ina": 14.0, "inb": 14.0, "outa": held, "outb": 35.1}}
+    measured = {"vco_stage": {"ina": 14e-15, "inb": 14e-15, "outa": 35.1e-15, "outb": 35.1e-15}}
+    found = measure.departures(measured, committed)
+    print(found)
+    assert bool(found) == stale and all("outa" in line for line in found)
+
+
+# second opinion
+@pytest.mark.parametrize("ideal, passed", [(109.9, True), (90.1, True), (110.1, False), (89.9, False), (0.0, False)])
+def test_second_opinion_just_inside_and_past_ten_percent(ideal, passed):
+    readings = {"extracted": {(0, 0.5): 100.0, (3, 0.9): 140.0}, "ideal": {(0, 0.5): ideal, (3, 0.9): 140.0}}
+    if passed:
+        assert measure.agreement(readings) == pytest.approx(abs(ideal / 100.0 - 1))
+    else:
+        with pytest.raises(BenchError):
+            measure.agreement(readings)
+
+
+def test_second_opinion_at_other_points_fails():
+    with pytest.raises(BenchError, match="same points"):
+        measure.agreement({"extracted": {(0, 0.5): 100.0}, "ideal": {(1, 0.5): 100.0}})
 
 
 @pytest.mark.parametrize("low, high", [(100e-15, 100.49e-15), (100.49e-15, 100e-15)])
@@ -344,22 +462,47 @@ def test_stale_schematic_fails(design, built, tmp_path):
         measure.views(Stage(design, False), copy)
 
 
-def test_summary_holds_every_figure():
-    caps = {"schematic": {"outa": 23e-15, "outb": 24e-15}, "extracted": {"outa": 50e-15, "outb": 52e-15}}
-    hand = {output: (18e-15, {layer: 1e-15 for layer in measure.WIRING}) for output in OUTPUTS}
-    results = {"vco_stage": {"caps": caps, "hand": hand}}
+def matrix(whole, coupling):
+    """A port matrix with whole[port] on the diagonal and one coupling to every other port (F)."""
+    return {port: {other: whole[port] if other == port else coupling for other in measure.PORTS}
+            for port in measure.SIGNALS}
+
+
+def test_summary_holds_every_figure(design):
+    schematic = {"ina": 2e-15, "inb": 2e-15, "outa": 23e-15, "outb": 24e-15}
+    extracted = {"ina": 12e-15, "inb": 12e-15, "outa": 50e-15, "outb": 52e-15}
+    matrices = {"schematic": matrix(schematic, 0.5e-15), "extracted": matrix(extracted, 1.5e-15)}
+    hand = {port: (18e-15, {layer: 1e-15 for layer in measure.WIRING}) for port in measure.SIGNALS}
+    wired = measure.wiring(matrices)
+    result = {"matrices": matrices, "wiring": wired, "figures": measure.port_figures(wired), "hand": hand,
+              "caps": {view: measure.totals(found) for view, found in matrices.items()}}
+    results = {"vco_stage": result, "vco_stage_startup": result}
     keys = [f"{output} {sense}" for output in OUTPUTS for sense in ("rise", "fall")]
     timing = {"schematic_s": 2.5, "extracted_s": 3.1, "schematic_process_s": 2.8, "extracted_process_s": 3.4,
               "ratio": 1.24, "lags": dict.fromkeys(keys, 0.4e-9),
               "runs": {"schematic": [2.5, 2.7], "extracted": [3.3, 3.1]},
               "work": {view: {"points": 10000, "iterations": 30000} for view in ("schematic", "extracted")},
               "delays": {"schematic": dict.fromkeys(keys, 0.5e-9), "extracted": dict.fromkeys(keys, 0.9e-9)}}
-    found = measure.checks(results, timing)
-    text = measure.summary(results, timing, found, FIXED, "python -m angler.measure.stage --out here")
+    opinion = {"code": 3, "readings": {"extracted": {(0, 0.5): 150.0, (3, 0.9): 140.0},
+                                       "ideal": {(0, 0.5): 153.0, (3, 0.9): 139.0}}}
+    nodes = measure.ring_nodes({name: found["figures"] for name, found in results.items()}, design)
+    found = measure.checks(results, timing, design, opinion)
+    text = measure.summary(results, timing, found, FIXED, "python -m angler.measure.stage --out here",
+                           design, nodes, opinion)
     print(text)
     assert "| vco_stage | outa | 23.00 | 50.00 | 27.00 | 18.00 |" in text
     assert "| vco_stage | outb | 24.00 | 52.00 | 28.00 | 18.00 |" in text
+    assert "| vco_stage | ina | 2.00 | 12.00 | 10.00 | 18.00 |" in text
+
+    # outa: 27 fF and 1 fF more for each of outb and ina
+    assert "| vco_stage | outa | 27.00 | 2.00 | 29.00 |" in text
     assert "| extracted | 3.100 | 3.300, 3.100 | 3.40 | 10000 | 30000 |" in text and "1.24 times" in text
     assert "python -m angler.measure.stage --out here" in text
     assert "vco_stage differ the most on the extracted netlist, by 4.00 %" in text
-    assert [passed for _, passed, _ in found] == [False, True, True]
+    assert "| 0 | 0.5 | 150.00 | 153.00 | +2.0 % |" in text
+
+    # a1: x1 outa (29 fF), x2 ina (10 fF wiring, 1 fF each for inb and outa) and its route
+    route = ring.route(design, STAGES)["a1"]
+    assert f"| a1 | x1 outa | x2 ina | 29.00 | 12.00 | {design['route']['lengths'][0]:g} | {route:.2f} | " \
+           f"{41 + route:.2f} |" in text
+    assert [passed for _, passed, _ in found] == [False, True, False, True, True, False, True]

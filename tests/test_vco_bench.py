@@ -242,6 +242,22 @@ def test_supply_picks_worst_duty_in_both_orders(design, monkeypatch, duties):
     assert float(lines["idd_ua"]) == pytest.approx(150.0)
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: slow_code_63, a ring below 20 MHz at code 63 reads 0 MHz")
+def test_reach_reads_a_slow_running_code_63(design, monkeypatch):
+    # 15 MHz at code 63 meets band_low (1 to 120 MHz), and the reach window holds five crossings down to 20 MHz only
+    monkeypatch.setattr(vco_bench, "transient", fake_transient(lambda step: (170.0 if step.code == 0 else 15.0, 50.0), ""))
+    lines = dict(line.split(" = ") for line in vco_bench.reach(design, ENVIRONMENT))
+    print(lines)
+    assert float(lines["f_high_mhz"]) == pytest.approx(170.0, rel=1e-3)
+    assert float(lines["f_low_mhz"]) == pytest.approx(15.0, rel=1e-3)
+
+
+def test_reach_of_a_ring_at_twenty_megahertz(design, monkeypatch):
+    monkeypatch.setattr(vco_bench, "transient", fake_transient(lambda step: (170.0 if step.code == 0 else 20.5, 50.0), ""))
+    lines = dict(line.split(" = ") for line in vco_bench.reach(design, ENVIRONMENT))
+    assert float(lines["f_low_mhz"]) == pytest.approx(20.5, rel=1e-3)
+
+
 def test_supply_without_the_second_reading_fails(design, monkeypatch):
     monkeypatch.setattr(vco_bench, "locate", lambda *args: {36: 160.0, 40: 140.0, 44: 120.0})
     monkeypatch.setattr(vco_bench, "transient", fake_transient(lambda step: (140.0, 50.0), "out_duty_pct 50\n"))

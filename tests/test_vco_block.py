@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from angler.blocks import vco
+from angler.blocks import ring, vco
 from angler.blocks.vco import Design, DesignError, netlist
 
 
@@ -134,3 +134,157 @@ def test_latch_is_driven_both_ways_on_both_sides(design):
     # q rises while a is high (an low) and b low; qb while b is high and a low
     assert pullups == {"xpulla": ["q", "an", "pullmid"], "xpullb": ["pullmid", "b", "vdd"],
                        "xpullbb": ["qb", "bn", "pullbmid"], "xpullba": ["pullbmid", "a", "vdd"]}
+
+
+# ring nets and the route estimate
+
+def test_ring_nets_follow_the_schematic(design):
+    top = netlist(design).split(".subckt vco ")[1]
+    stages = {int(fields[0][1:]): fields for fields in (line.split() for line in top.splitlines())
+              if fields and re.fullmatch(r"x\d", fields[0])}
+    ports = ("ina", "inb", "outa", "outb")
+    for node in ring.nodes(vco.STAGES):
+        print(node)
+        assert stages[node.driver][1 + ports.index(node.output)] == node.net
+        assert stages[node.load][1 + ports.index(node.input)] == node.net
+    assert [node.net for node in ring.nodes(vco.STAGES)] == ["a1", "b1", "a2", "b2", "a3", "b3", "a4", "b4"]
+
+
+TECH = """extract
+ style ngspice variants (),(orig)
+variants (),(orig),(si)
+ defaultsidewall    allm3 metal3     74.0	0.40
+ defaultareacap     allm3 metal3 12.37
+ defaultperimeter   allm3 metal3 40.99
+variants (hrhc)
+ defaultareacap     allm3 metal3 10.2
+ defaultperimeter   allm3 metal3 36.05
+end
+"""
+
+
+def test_kit_metal3_figures():
+    print(ring.tech_file())
+    assert ring.wiring_caps("metal3") == (12.37, 40.99)
+    assert ring.wiring_caps("metal1") == (25.78, 40.57)
+
+
+@pytest.mark.parametrize("text, reason", [
+    (TECH.replace("variants (),(orig),(si)", "variants (orig)"), "no 'variants"),
+    (TECH.replace(" defaultperimeter   allm3 metal3 40.99\n", ""), "no defaultperimeter"),
+    (TECH.replace("12.37", "twelve"), "unparsed"),
+    (TECH.replace("40.99", "-40.99"), "positive"),
+    (TECH.replace(" defaultareacap     allm3 metal3 12.37\n", " defaultareacap     allm3 metal3 12.37\n" * 2), "twice"),
+], ids=["no nominal variant", "no edge figure", "word", "negative", "twice"])
+def test_garbled_tech_file_fails(tmp_path, text, reason):
+    path = tmp_path / "nokit.tech"
+    path.write_text(text)
+    with pytest.raises(ring.RingError, match=reason):
+        ring.wiring_caps("metal3", str(path))
+
+
+def test_route_estimate_by_hand(design, tmp_path):
+    # a 0.3 um metal 3 track: 0.3 x 12.37 aF/um2 and two edges of 40.99 aF/um, times the ratio
+    path = tmp_path / "nokit.tech"
+    path.write_text(TECH)
+    plan = design["route"]
+    routes = ring.route(design, vco.STAGES, str(path))
+    for net, hop in (("a1", 0), ("b1", 0), ("a2", 1), ("b4", 3)):
+        by_hand = plan["lengths"][hop] * (0.3 * 12.37 + 2 * 40.99) * plan["ratio"] / 1000
+        print(f"{net}: {routes[net]:.3f} fF, by hand {by_hand:.3f} fF")
+        assert routes[net] == pytest.approx(by_hand, rel=1e-9)
+
+    # a two-pitch hop of 54.3 um near 7.2 fF
+    assert 6.5 < routes["a1"] < 8.0 and routes["a1"] > 1.5 * routes["a2"]
+
+
+def test_net_wiring_adds_output_input_and_route(design):
+    routes = ring.route(design, vco.STAGES)
+    nets = design.node_wiring()
+    ports = design["wiring"]
+    assert nets["a1"] == pytest.approx(ports["vco_stage_startup"]["outa"] + ports["vco_stage_startup"]["ina"] + routes["a1"])
+    assert nets["a4"] == pytest.approx(ports["vco_stage"]["outa"] + ports["vco_stage_startup"]["inb"] + routes["a4"])
+    assert design.stage_wiring()[4] == pytest.approx((nets["a4"] + nets["b4"]) / 2)
+
+
+@pytest.mark.parametrize("old, new, reason", [
+    ("vco_stage = {ina", "vco_stage = {inc", "wiring"),
+    ("outb = 35.49", 'outb = "35.49"', "wiring"),
+    ('layer = "metal3"', 'layer = "poly"', "layer"),
+    ("ratio = 1.55", "ratio = 0", "ratio"),
+    ("lengths = [54.3, 29.6, 54.3, 29.6]", "lengths = [54.3, 29.6, 54.3]", "lengths"),
+    ("lengths = [54.3, 29.6, 54.3, 29.6]", "lengths = [54.3, -29.6, 54.3, 29.6]", "lengths"),
+])
+def test_garbled_wiring_or_route_fails(tmp_path, old, new, reason):
+    original = vco.DESIGN.read_text()
+    assert old in original
+    with pytest.raises(DesignError, match=reason):
+        Design.load(write_design(tmp_path, original.replace(old, new, 1)))
+
+
+# the VCO with its extracted stages
+
+RC = """* {name}: Magic R+C extraction
+* resistance network reduced
+.subckt {name} {ports}
+X0 outa.t1 ina.t0 na vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+R0 outa outa.t1 12.5
+C0 outa vss 30f
+.ends {name}
+"""
+PORTS = "ina inb outa outb vbp vbn vf vdd vss"
+
+
+def rc_build(folder, ports=(PORTS, PORTS)):
+    rc = Path(folder) / "rc"
+    rc.mkdir(parents=True, exist_ok=True)
+    for name, order in zip(vco.LAID_OUT, ports):
+        if order is not None:
+            (rc / f"{name}.spice").write_text(RC.format(name=name, ports=order))
+    return folder
+
+
+def test_extracted_stages_replace_the_schematic_stages(design, tmp_path):
+    text = vco.rc_stages_netlist(design, rc_build(tmp_path))
+    print(text[text.index(".subckt vco_stage "):][:300])
+    for name in vco.LAID_OUT:
+        body = text.split(f".subckt {name} ")[1].split(".ends")[0]
+        assert "R0 outa outa.t1 12.5" in body and "xswitchp" not in body
+    assert text.count(".subckt vco_stage ") == 1 and text.count(".subckt vco_stage_startup ") == 1
+
+    # every other cell as the schematic has it, and one route capacitor a ring net
+    assert text.split(".subckt vco_bias ")[1].split(".ends")[0] == netlist(design).split(".subckt vco_bias ")[1].split(".ends")[0]
+    top = text.split(".subckt vco ")[1]
+    routes = ring.route(design, vco.STAGES)
+    for net, value in routes.items():
+        assert f"croute_{net} {net} vss {value:.4f}f" in top
+    assert len(re.findall(r"^croute_", top, re.M)) == 8
+
+
+@pytest.mark.parametrize("ports, reason", [
+    ((PORTS, None), "no R\\+C netlist of vco_stage_startup"),
+    ((PORTS.replace("ina inb", "inb ina"), PORTS), "has the ports"),
+    ((PORTS, PORTS.replace("vss", "gnd")), "has the ports"),
+    ((PORTS, PORTS + " spare"), "has the ports"),
+], ids=["missing", "order", "name", "extra port"])
+def test_extracted_stage_that_does_not_fit_fails(design, tmp_path, ports, reason):
+    with pytest.raises(DesignError, match=reason):
+        vco.rc_stages_netlist(design, rc_build(tmp_path, ports))
+
+
+def test_failed_writer_leaves_no_netlist(design, tmp_path):
+    stale = tmp_path / "spice" / vco.RC_STAGES
+    stale.parent.mkdir(parents=True)
+    stale.write_text("* an older VCO\n")
+    rc_build(tmp_path, (PORTS, None))
+    with pytest.raises(DesignError):
+        vco.write_rc_stages(design, tmp_path)
+    assert not stale.exists()
+    rc_build(tmp_path)
+    assert vco.write_rc_stages(design, tmp_path).read_text().startswith("* VCO with its extracted stages")
+
+
+def test_wired_schematic_has_an_ideal_capacitor_on_each_net(design):
+    nets = {f"{side}{index}": 10.0 + index for index in range(1, 5) for side in "ab"}
+    top = vco.wired_netlist(design, nets).split(".subckt vco ")[1]
+    assert "cwiring_a3 a3 vss 13.0000f" in top and len(re.findall(r"^cwiring_", top, re.M)) == 8

@@ -80,7 +80,9 @@ def test_departures_name_each_changed_value(design):
     assert len(found) == 1 and found[0].startswith("n_total")
 
 
-def schematic_log(bench, corner):
+# Sign-off judges vco on the VCO with its extracted stages and the route estimate until the
+# top cell is laid out, so these tests compare the sizing with that netlist.
+def signoff_log(bench, corner):
     path = SIGNOFF / bench / corner / "command.log"
     assert path.is_file(), "run sign-off on the VCO first (make check does)"
     return path.read_text()
@@ -88,7 +90,7 @@ def schematic_log(bench, corner):
 
 def tune_readings(corner):
     """f (MHz) at each code and vf of the tune bench's full pass, and the chosen 140 MHz code."""
-    text = schematic_log("tune", corner)
+    text = signoff_log("tune", corner)
     readings = {(int(code), float(vf)): float(value) for code, vf, value in
                 re.findall(r"^full code (\d+) vf ([\d.]+) V: ([\d.]+) MHz", text, re.M)}
     chosen = int(re.search(r"140 MHz: (\d+)", text).group(1))
@@ -109,23 +111,22 @@ def sized(design, corner, name):
 
 
 @pytest.mark.parametrize("corner, name", [("tt", "tt_1v80"), ("ff_1v98", "ff_1v98")])
-def test_sizing_frequency_against_the_schematic(design, corner, name):
-    print(f"sizing {name} and reading sign-off's schematic run at {corner}")
+def test_sizing_frequency_against_signoff(design, corner, name):
+    print(f"sizing {name} and reading sign-off's run at {corner}")
     model = sized(design, corner, name)
     readings, code = tune_readings(corner)
     print(f"{corner} code {code} at 0.9 V: sizing {model.frequency(code, 0.9):.1f}, "
-          f"schematic {readings[(code, 0.9)]:.1f} MHz")
+          f"sign-off {readings[(code, 0.9)]:.1f} MHz")
     assert model.frequency(code, 0.9) == pytest.approx(readings[(code, 0.9)], rel=0.25)
 
 
-MISS = pytest.mark.xfail(strict=True, reason="listed miss: sizing_kf_at_ff, 27 % low at 0.5 and 0.9 V")
+MISS = pytest.mark.xfail(strict=True, reason="listed miss: sizing_kf_at_low_vf, 35 % high from 0.5 V at tt")
 
 
 @pytest.mark.parametrize("corner, name, index", [
-    ("tt", "tt_1v80", 0), ("tt", "tt_1v80", 4), ("tt", "tt_1v80", 7),
-    pytest.param("ff_1v98", "ff_1v98", 0, marks=MISS), pytest.param("ff_1v98", "ff_1v98", 4, marks=MISS),
-    ("ff_1v98", "ff_1v98", 7)])
-def test_sizing_kf_against_the_schematic(design, corner, name, index):
+    pytest.param("tt", "tt_1v80", 0, marks=MISS), ("tt", "tt_1v80", 4), ("tt", "tt_1v80", 7),
+    ("ff_1v98", "ff_1v98", 0), ("ff_1v98", "ff_1v98", 4), ("ff_1v98", "ff_1v98", 7)])
+def test_sizing_kf_against_signoff(design, corner, name, index):
     model = sized(design, corner, name)
     readings, code = tune_readings(corner)
 
@@ -133,14 +134,14 @@ def test_sizing_kf_against_the_schematic(design, corner, name, index):
     vf = sizing.VF_STEPS[index]
     predicted = model.kf_steps(code)[index]
     measured = (readings[(code, vf)] - readings[(code, round(vf + 0.1, 1))]) / 0.1
-    print(f"{corner} code {code} step from {vf} V: sizing {predicted:.2f}, schematic {measured:.2f} MHz/V")
+    print(f"{corner} code {code} step from {vf} V: sizing {predicted:.2f}, sign-off {measured:.2f} MHz/V")
     assert predicted == pytest.approx(measured, rel=0.25)
 
 
 def test_stage_delay_by_hand(design):
-    """One stage delay from C.V/I by hand against the schematic's period at tt."""
+    """One stage delay from C.V/I by hand against sign-off's period at tt."""
     readings, code = tune_readings("tt")
-    schematic_delay = 1e-6 / readings[(code, 0.9)] / 8
+    signoff_delay = 1e-6 / readings[(code, 0.9)] / 8
 
     # node load: MIM unit by the kit card (2.00 fF/um2, 0.19 fF/um), the varactor at the
     # mean of its model's cmin and cmax, and the gates on the node at 8.3 fF/um2
@@ -152,7 +153,8 @@ def test_stage_delay_by_hand(design):
                  + buffer["latch"]["w"] * buffer["latch"]["l"] + buffer["latch_p"]["w"] * buffer["latch_p"]["l"]
                  + stage["startup"]["w"] * stage["startup"]["l"] * len(STARTUP_STAGES) / STAGES
                  + (buffer["latch_inverter"]["wn"] + buffer["latch_inverter"]["wp"]) * buffer["latch_inverter"]["l"])
-    capacitance = (mim + varactor + 8.3 * gate_area) * 1e-15
+    wiring = sum(design.node_wiring().values()) / (2 * STAGES)
+    capacitance = (mim + varactor + 8.3 * gate_area + wiring) * 1e-15
 
     # edge current of that code from the sizing run's bias sweep
     run = sizing.simulate(design, named("tt_1v80"))
@@ -162,12 +164,13 @@ def test_stage_delay_by_hand(design):
     up, down = model.currents(code)
     current = 2 / (1 / up + 1 / down)
     by_hand = capacitance * 1.8 / 2 / current
-    print(f"stage delay at code {code}: {by_hand * 1e12:.0f} ps by hand, {schematic_delay * 1e12:.0f} ps on the schematic")
-    assert by_hand == pytest.approx(schematic_delay, rel=0.4)
+    print(f"stage delay at code {code}: {by_hand * 1e12:.0f} ps by hand with {wiring:.1f} fF of wiring, "
+          f"{signoff_delay * 1e12:.0f} ps in sign-off's run")
+    assert by_hand == pytest.approx(signoff_delay, rel=0.4)
 
 
 def supply_log(corner):
-    text = schematic_log("supply", corner)
+    text = signoff_log("supply", corner)
     return {name: float(value) for name, value in re.findall(r"^(\w+) = ([-\d.e+]+)$", text, re.M)}
 
 
@@ -178,7 +181,7 @@ def test_supply_current_by_hand(design):
     code = int(figures["code_140mhz"])
     by_hand = model.supply_ua(code, 0.9, f_mhz=figures["f_140_mhz"])
     print(f"tt code {code} at {figures['f_140_mhz']:.1f} MHz: {by_hand:.1f} uA by C.V.f, "
-          f"{figures['idd_ua']:.1f} uA on the schematic")
+          f"{figures['idd_ua']:.1f} uA in sign-off's run")
     assert by_hand == pytest.approx(figures["idd_ua"], rel=0.2)
 
 

@@ -8,11 +8,13 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from angler.blocks.stage import Stage
-from angler.blocks.vco import Design, netlist
+from angler.blocks import ring
+from angler.blocks.stage import PORTS, Stage
+from angler.blocks.vco import RC_STAGES, STAGES, STARTUP_STAGES, Design, netlist, rc_stages_netlist, wired_netlist
 from angler.measure.bench import BenchError
 from angler.measure.vco import crossings, extremes
-from angler.measure.vco_bench import locate, nearest, run
+from angler.measure.vco_bench import (LEAST, VF_LOW, VF_MID, Step, full_window, locate, nearest, run, settle,
+                                      simulate)
 from angler.sizing.vco import Corner, header
 from angler.tcl import GRID_UM
 
@@ -21,6 +23,8 @@ VF = 0.9
 MID = 0.9
 CORNER = Corner("tt", "tt", VDD, 27.0)
 OUTPUTS = ("outa", "outb")
+SIGNALS = ring.SIGNALS
+SOURCES = {port: f"v{port}" for port in PORTS}
 INNER = ("pa", "pb", "na", "nb")
 STARTUP_INNER = ("startmid", "dummymid")
 TARGET_MHZ = 140.0
@@ -33,6 +37,8 @@ LOW_HZ = 1e5
 AGREEMENT = 0.005
 MIRROR = 0.02
 HAND_FACTOR = 2.0
+CURRENT = 0.2e-15       # committed port figures must lie this close to the measured ones (F)
+SECOND_OPINION = 0.10
 
 # transient of one stage
 PERIOD_NS = 1e3 / TARGET_MHZ
@@ -56,6 +62,9 @@ START = {"pa": VDD, "pb": VDD, "na": 0.0, "nb": 0.0, "startmid": 0.0, "dummymid"
 # after each of them, so the run would measure a circuit other than the one intended.
 MISSING_NODE = re.compile(r"^.*(non-existent node|no such node|node \S+ not found|unknown node).*$",
                           re.IGNORECASE | re.MULTILINE)
+
+# ngspice warns and goes on where it cannot read an element line
+IGNORED_LINE = re.compile(r"^.*is not a valid .* line, ignored.*$", re.IGNORECASE | re.MULTILINE)
 
 # Resistance classes of the default extract variant of sky130A.tech in the order that the
 # node lines of a .ext file follow, given by their sheet resistance (mOhm/sq) as the
@@ -87,26 +96,21 @@ vvbp vbp 0 {vbp:.6f}
 vvbn vbn 0 {vbn:.6f}
 """
 
-CAPACITANCE_DECK = """* {cell} output capacitance, {view} netlist at tt
+CAPACITANCE_DECK = """* {cell} port capacitance, {view} netlist at tt
 {header}
 .include {netlist}
 .options num_threads=1
 
-""" + SUPPLIES + """vina ina 0 {mid}
-vinb inb 0 {mid}
-vouta outa 0 dc {mid} ac 1
+""" + SUPPLIES + """vina ina 0 dc {mid} ac 0
+vinb inb 0 dc {mid} ac 0
+vouta outa 0 dc {mid} ac 0
 voutb outb 0 dc {mid} ac 0
 xstage ina inb outa outb vbp vbn vf vdd vss {cell}
 .nodeset {nodeset}
 
 .control
-ac dec 1 {low:g} {high:g}
-let outa_cap = -imag(i(vouta)) / (2 * pi * real(frequency))
-alter vouta acmag=0
-alter voutb acmag=1
-ac dec 1 {low:g} {high:g}
-let outb_cap = -imag(i(voutb)) / (2 * pi * real(frequency))
-wrdata out.txt ac1.outa_cap outb_cap
+{analyses}
+wrdata out.txt {vectors}
 .endc
 .end
 """
@@ -191,10 +195,14 @@ def views(cell, build="build"):
 
 
 def missing_nodes(log, label):
-    """Fail where ngspice reports a node named in the deck that it did not find."""
+    """Fail where ngspice reports a node named in the deck that it did not find, or a line
+    of the netlist that it could not read and left out."""
     found = MISSING_NODE.search(log)
     if found:
         raise BenchError(f"{label}: ngspice did not find a node: {found.group(0).strip()}")
+    found = IGNORED_LINE.search(log)
+    if found:
+        raise BenchError(f"{label}: ngspice left out a line it could not read: {found.group(0).strip()}")
 
 
 def spread(first, second):
@@ -215,30 +223,127 @@ def settled(low, high, label):
     return low
 
 
-def output_caps(frequency, readings, label):
-    """Each output's capacitance (F) from the frequencies and readings of a capacitance deck."""
-    if len(readings) != len(OUTPUTS):
-        raise BenchError(f"{label}: {len(readings)} readings, not one for each of {', '.join(OUTPUTS)}")
+def readings_order():
+    """(driven port, read port) of each vector that the capacitance deck writes."""
+    return [(driven, port) for driven in SIGNALS for port in PORTS]
+
+
+def analyses():
+    """One AC run for each signal port driven alone, reading the current of every port's source.
+
+    The driven port's own reading is its whole capacitance, as the current leaves its
+    source. Any other port's reading is the coupling to it, as the current enters.
+    """
+    lines, vectors = [], []
+    for number, driven in enumerate(SIGNALS, start=1):
+        if number > 1:
+            lines.append(f"alter {SOURCES[SIGNALS[number - 2]]} acmag=0")
+        lines.append(f"alter {SOURCES[driven]} acmag=1")
+        lines.append(f"ac dec 1 {LOW_HZ:g} {10 * LOW_HZ:g}")
+        for port in PORTS:
+            sign = "-" if port == driven else ""
+            lines.append(f"let c_{driven}_{port} = {sign}imag(i({SOURCES[port]})) / (2 * pi * real(frequency))")
+        vectors += [f"ac{number}.c_{driven}_{port}" for port in PORTS]
+    return "\n".join(lines), " ".join(vectors)
+
+
+def port_matrix(frequency, readings, label):
+    """Capacitance (F) of each signal port, driven alone, to itself and to every port.
+
+    matrix[X][X] is the whole capacitance of X with every other port at AC ground, and
+    matrix[X][Y] the coupling that carries X's swing into Y.
+    """
+    order = readings_order()
+    if len(readings) != len(order):
+        raise BenchError(f"{label}: {len(readings)} readings, not the {len(order)} of {len(SIGNALS)} "
+                         f"driven ports and {len(PORTS)} read ports")
     if len(frequency) != 2 or not all(math.isclose(found, wanted, rel_tol=1e-6)
                                       for found, wanted in zip(frequency, (LOW_HZ, 10 * LOW_HZ))):
         raise BenchError(f"{label}: the readings lie at {list(frequency)} Hz, not at {LOW_HZ:g} and "
                          f"{10 * LOW_HZ:g} Hz")
-    return {output: settled(*values, f"{label} {output}") for output, values in zip(OUTPUTS, readings)}
+    values = dict(zip(order, readings))
+    matrix = {}
+    for driven in SIGNALS:
+        whole = settled(*values[(driven, driven)], f"{label} {driven}")
+        matrix[driven] = {driven: whole}
+        for port in PORTS:
+            if port != driven:
+                matrix[driven][port] = coupled(*values[(driven, port)], whole, f"{label} {driven} to {port}")
+    return matrix
+
+
+def coupled(low, high, whole, label):
+    """A coupling's low-frequency reading, where the reading a decade up lies within
+    AGREEMENT of the driven port's whole capacitance of it."""
+    for value in (low, high):
+        if not math.isfinite(value):
+            raise BenchError(f"{label}: reading {value!r} is not a number")
+    if abs(low - high) > AGREEMENT * whole:
+        raise BenchError(f"{label}: {low * 1e15:.3f} fF at {LOW_HZ:g} Hz and {high * 1e15:.3f} fF at "
+                         f"{10 * LOW_HZ:g} Hz differ by more than {100 * AGREEMENT:g} % of the port's "
+                         f"{whole * 1e15:.3f} fF")
+    return low
+
+
+def totals(matrix):
+    """The whole capacitance of each signal port."""
+    return {port: matrix[port][port] for port in SIGNALS}
 
 
 def capacitance_deck(stage, view, bias):
     nodeset = " ".join(f"v(xstage.{net})={NODESET[net]}" for net in stage.inner)
+    lines, vectors = analyses()
     return CAPACITANCE_DECK.format(cell=stage.name, view=view, header=header(CORNER),
                                    netlist=stage.netlist(view), vdd=VDD, vf=VF, mid=MID, vbp=bias.vbp,
-                                   vbn=bias.vbn, nodeset=nodeset, low=LOW_HZ, high=10 * LOW_HZ)
+                                   vbn=bias.vbn, nodeset=nodeset, analyses=lines, vectors=vectors)
 
 
 def capacitance(stage, view, bias, out):
-    """Each output's total capacitance (F) on one view, every port held by a source."""
+    """Each signal port's capacitance matrix (F) on one view, every port held by a source."""
     label = f"{stage.name}/capacitance_{view}"
     frequency, readings, log = run_deck(capacitance_deck(stage, view, bias), out, label)
     missing_nodes(log, label)
-    return output_caps(frequency, readings, label)
+    return port_matrix(frequency, readings, label)
+
+
+# wiring as the ring sees it
+def wiring(matrices):
+    """Extracted less schematic, entry by entry."""
+    schematic, extracted = matrices["schematic"], matrices["extracted"]
+    return {driven: {port: extracted[driven][port] - schematic[driven][port] for port in row}
+            for driven, row in schematic.items()}
+
+
+def pair_wiring(wired, one, two):
+    """The wiring coupling of two ports: the mean of both directions where both are driven."""
+    if two in wired:
+        return (wired[one][two] + wired[two][one]) / 2
+    return wired[one][two]
+
+
+def port_figures(wired):
+    """Each signal port's wiring in the ring: its own, plus each coupling to a net of the
+    stage that swings against it once more, as that coupling moves twice the charge."""
+    return {port: wired[port][port] + sum(pair_wiring(wired, port, other) for other in ring.ANTIPHASE[port])
+            for port in SIGNALS}
+
+
+def ring_nodes(figures, design):
+    """Wiring of each ring net (F) from measured port figures (F) and the design's route."""
+    ports = {name: {port: value * 1e15 for port, value in found.items()} for name, found in figures.items()}
+    return {net: value * 1e-15 for net, value in ring.node_wiring(ports, design, STAGES, STARTUP_STAGES).items()}
+
+
+def departures(figures, committed, limit=CURRENT):
+    """Ports whose committed figure (fF) lies further than limit from the measured one (F)."""
+    found = []
+    for name, ports in figures.items():
+        for port, value in ports.items():
+            held = committed[name][port] * 1e-15
+            if abs(held - value) > limit:
+                found.append(f"{name} {port}: designs/vco.toml holds {held * 1e15:.2f} fF, "
+                             f"measured {value * 1e15:.2f} fF")
+    return found
 
 
 def run_deck(text, out, label):
@@ -498,17 +603,23 @@ def load_ratio(caps):
             for output in OUTPUTS}
 
 
-# bias of the VCO schematic
-def schematic_bias(design, out):
-    """vbp and vbn of the VCO schematic's bias at the code nearest 140 MHz at vf = 0.9 V, tt."""
-    folder = Path(out) / "bias"
+# runs on the whole VCO
+def vco_environment(folder, text):
+    """A run folder as sign-off lays it out for the VCO benches at tt, with the netlist text."""
+    folder = Path(folder)
     runs = folder / "stage" / "tt"
     runs.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(header(CORNER))
-    (folder / "vco.spice").write_text(netlist(design))
-    environment = {"SIGNOFF_DIR": str(runs), "SIGNOFF_HEADER": str(folder / "header.spice"),
-                   "SIGNOFF_NETLIST": str(folder / "vco.spice"), "SIGNOFF_VDD": str(VDD),
-                   "SIGNOFF_CORNER": CORNER.name}
+    (folder / "vco.spice").write_text(text)
+    return {"SIGNOFF_DIR": str(runs), "SIGNOFF_HEADER": str(folder / "header.spice"),
+            "SIGNOFF_NETLIST": str(folder / "vco.spice"), "SIGNOFF_VDD": str(VDD),
+            "SIGNOFF_CORNER": CORNER.name}
+
+
+def schematic_bias(design, out):
+    """vbp and vbn of the VCO schematic's bias at the code nearest 140 MHz at vf = 0.9 V, tt."""
+    folder = Path(out) / "bias"
+    environment = vco_environment(folder, netlist(design))
     code = nearest(locate(design, environment, "stage"), TARGET_MHZ)
     vc = design.level(code, VDD)
     text = BIAS_DECK.format(code=code, header=header(CORNER), netlist=folder / "vco.spice", vdd=VDD, vc=vc)
@@ -517,26 +628,76 @@ def schematic_bias(design, out):
     return Bias(float(vbp[0]), float(vbn[0]), source)
 
 
+def second_opinion(design, build, out, nodes):
+    """f at code 0 (vf = 0.5 V) and at the 140 MHz code (vf = 0.9 V) at tt, on the VCO with
+    its extracted stages and on the schematic with an ideal capacitor of each net's wiring."""
+    path = Path(build) / "spice" / RC_STAGES
+    if not path.is_file():
+        raise BenchError(f"no {path}; run make first")
+    if path.read_text() != rc_stages_netlist(design, build):
+        raise BenchError(f"{path} is not the VCO with the stages and route of this build; run make again")
+    netlists = {"extracted": path.read_text(),
+                "ideal": wired_netlist(design, {net: value * 1e15 for net, value in nodes.items()})}
+    located = locate(design, vco_environment(Path(out) / "ring_extracted", netlists["extracted"]), "stage")
+    code = nearest(located, TARGET_MHZ)
+    steps = [Step(0, VF_LOW, 5.0, full_window(0.0, 1.0)),
+             Step(code, VF_MID, settle(located[code]), full_window(located[code], 0.85))]
+    found = {}
+    for view, text in netlists.items():
+        environment = vco_environment(Path(out) / f"ring_{view}", text)
+        readings = simulate(steps, design, environment, "stage", "second_opinion", LEAST)
+        found[view] = {(step.code, step.vf): reading for step, reading in zip(steps, readings)}
+    return {"code": code, "readings": found}
+
+
+def agreement(readings, limit=SECOND_OPINION):
+    """The greatest departure of the ideal-capacitor schematic from the extracted stages."""
+    worst_departure = 0.0
+    if not readings["extracted"] or readings["extracted"].keys() != readings["ideal"].keys():
+        raise BenchError("the two netlists were not read at the same points")
+    for (code, vf), extracted in readings["extracted"].items():
+        ideal = readings["ideal"][(code, vf)]
+        if not (extracted > 0 and ideal > 0):
+            raise BenchError(f"code {code} at vf = {vf} V reads {extracted:.2f} MHz with the extracted stages "
+                             f"and {ideal:.2f} MHz with ideal capacitors; both must run")
+        departure = abs(ideal / extracted - 1)
+        if departure > limit:
+            raise BenchError(f"code {code} at vf = {vf} V: {ideal:.2f} MHz with ideal capacitors against "
+                             f"{extracted:.2f} MHz with the extracted stages, {100 * departure:.1f} % apart, "
+                             f"more than {100 * limit:g} %")
+        worst_departure = max(worst_departure, departure)
+    return worst_departure
+
+
 # command
 def measure(design, build, out, bias):
-    """Capacitance and hand figures of both stages, and the speed of the plain one."""
+    """Port capacitance, wiring and hand figures of both stages, and the speed of the plain one."""
     stages = [views(Stage(design, startup), build) for startup in (False, True)]
     results = {}
     for stage in stages:
-        print(f"stage: {stage.name} output capacitance", flush=True)
-        caps = {view: capacitance(stage, view, bias, out) for view in ("schematic", "extracted")}
+        print(f"stage: {stage.name} port capacitance", flush=True)
+        matrices = {view: capacitance(stage, view, bias, out) for view in ("schematic", "extracted")}
         ext = stage.ext.read_text()
-        hand = {output: hand_wiring(ext, output) for output in OUTPUTS}
-        results[stage.name] = {"caps": caps, "hand": hand}
-        for output in OUTPUTS:
-            print(f"stage: {stage.name} {output}: {caps['schematic'][output] * 1e15:.3f} fF on the schematic, "
-                  f"{caps['extracted'][output] * 1e15:.3f} fF extracted, hand wiring "
-                  f"{hand[output][0] * 1e15:.3f} fF", flush=True)
+        hand = {port: hand_wiring(ext, port) for port in SIGNALS}
+        wired = wiring(matrices)
+        results[stage.name] = {"matrices": matrices, "wiring": wired, "figures": port_figures(wired),
+                               "caps": {view: totals(matrix) for view, matrix in matrices.items()}, "hand": hand}
+        for port in SIGNALS:
+            print(f"stage: {stage.name} {port}: {matrices['schematic'][port][port] * 1e15:.3f} fF on the "
+                  f"schematic, {matrices['extracted'][port][port] * 1e15:.3f} fF extracted, hand wiring "
+                  f"{hand[port][0] * 1e15:.3f} fF, in the ring {results[stage.name]['figures'][port] * 1e15:.3f} fF",
+                  flush=True)
     print(f"stage: {stages[0].name} transient of {STOP_NS:.0f} ns on each view", flush=True)
     return results, speed(stages[0], bias, out)
 
 
-def checks(results, timing):
+def ratio(results):
+    """Extracted over hand wiring of vco_stage's outa, the route estimate's factor."""
+    plain = results["vco_stage"]
+    return plain["wiring"]["outa"]["outa"] / plain["hand"]["outa"][0]
+
+
+def checks(results, timing, design, opinion=None):
     """Each requirement with its outcome and figure."""
     found = []
 
@@ -550,15 +711,26 @@ def checks(results, timing):
         caps = result["caps"]
         check(f"{name}: outa and outb extracted within {100 * MIRROR:g} %",
               lambda: f"{100 * mirrored(caps['extracted'], name):.2f} %")
-        wiring = caps["extracted"]["outa"] - caps["schematic"]["outa"]
+        wired = caps["extracted"]["outa"] - caps["schematic"]["outa"]
         check(f"{name}: hand figure of outa within a factor of {HAND_FACTOR:g} of its wiring",
-              lambda: f"factor {within_factor(result['hand']['outa'][0], wiring):.2f}")
+              lambda: f"factor {within_factor(result['hand']['outa'][0], wired):.2f}")
     first = next(iter(results.values()))
     ratios = load_ratio(first["caps"])
     check("vco_stage: extracted delays grow with the output capacitance",
           lambda: ", ".join(f"{key} {ratio:.3f}" for key, ratio in lagging(
               timing["delays"]["schematic"], timing["delays"]["extracted"], ratios, "vco_stage").items())
           + " against " + ", ".join(f"{output} {ratio:.3f}" for output, ratio in ratios.items()))
+    def current():
+        stale = departures({name: result["figures"] for name, result in results.items()}, design["wiring"])
+        if stale:
+            raise BenchError("; ".join(stale))
+        return f"every port within {CURRENT * 1e15:g} fF"
+
+    check("designs/vco.toml [wiring] holds the measured port figures", current)
+    if opinion is not None:
+        check(f"ideal capacitors of each net's wiring on the schematic within {100 * SECOND_OPINION:g} % "
+              "of the extracted stages at tt",
+              lambda: f"{100 * agreement(opinion['readings']):.1f} % at most")
     return found
 
 
@@ -566,27 +738,78 @@ def femto(value):
     return f"{value * 1e15:.2f}"
 
 
-def summary(results, timing, found, bias, command):
-    lines = ["# Stage capacitance and simulation speed", "",
-             "Each stage was measured at tt with vdd = 1.8 V and vf = 0.9 V. The bias was "
-             f"vbp = {bias.vbp:.4f} V and vbn = {bias.vbn:.4f} V ({bias.source}).", "",
-             "The figures were made by the command below.", "", "```", command, "```", "",
-             "## Output capacitance", "",
-             "Every port was held by a DC source (ina, inb, outa and outb at 0.9 V) and each output in "
-             f"turn carried 1 V of AC. The capacitance is Im(I)/(2 pi f) at {LOW_HZ / 1e3:g} kHz, which "
-             f"agreed with the reading at {10 * LOW_HZ / 1e6:g} MHz within {100 * AGREEMENT:g} %. "
-             "The wiring is the extracted figure less the schematic's.", "",
-             "| Stage | Output | Schematic (fF) | Extracted (fF) | Wiring (fF) | Hand (fF) |",
+def wiring_lines(results, design, nodes, opinion):
+    """The summary's tables of port wiring, couplings, ring figures, nets and the route."""
+    lines = ["## Port capacitance and wiring", "",
+             "Every port was held by a DC source (ina, inb, outa and outb at 0.9 V) and each of ina, inb, "
+             "outa and outb in turn carried 1 V of AC. A port's capacitance is Im(I)/(2 pi f) of its own "
+             f"source at {LOW_HZ / 1e3:g} kHz, and a coupling that of the current into the other port's "
+             f"source. Each agreed with the reading at {10 * LOW_HZ / 1e6:g} MHz within "
+             f"{100 * AGREEMENT:g} % of the port. The wiring is the extracted figure less the schematic's.", "",
+             "| Stage | Port | Schematic (fF) | Extracted (fF) | Wiring (fF) | Hand (fF) |",
              "|---|---|---|---|---|---|"]
     for name, result in results.items():
         caps = result["caps"]
-        for output in OUTPUTS:
-            schematic, extracted = caps["schematic"][output], caps["extracted"][output]
-            lines.append(f"| {name} | {output} | {femto(schematic)} | {femto(extracted)} | "
-                         f"{femto(extracted - schematic)} | {femto(result['hand'][output][0])} |")
+        for port in SIGNALS:
+            schematic, extracted = caps["schematic"][port], caps["extracted"][port]
+            lines.append(f"| {name} | {port} | {femto(schematic)} | {femto(extracted)} | "
+                         f"{femto(extracted - schematic)} | {femto(result['hand'][port][0])} |")
     name, greatest = worst({name: mismatch(result["caps"]["extracted"]) for name, result in results.items()})
     lines += ["", f"The outputs of {name} differ the most on the extracted netlist, by "
-              f"{100 * greatest:.2f} % of the smaller (limit {100 * MIRROR:g} %)."]
+              f"{100 * greatest:.2f} % of the smaller (limit {100 * MIRROR:g} %).", "",
+              "Couplings between ports, as wiring (extracted less schematic). Between two signal ports "
+              "the figure is the mean of the two directions. Pairs of two supply or bias ports are not "
+              "measured, because both are AC ground in the ring.", "",
+              "| Stage | " + " | ".join(SIGNALS) + " |", "|---|" + "---|" * len(SIGNALS)]
+    for name, result in results.items():
+        for other in PORTS:
+            cells = [femto(pair_wiring(result["wiring"], port, other)) if port != other else ""
+                     for port in SIGNALS]
+            lines.append(f"| {name} to {other} | " + " | ".join(cells) + " |")
+    lines += ["", "A port's figure in the ring is its wiring with each coupling to a net of the same stage "
+              "that swings against it counted once more (outa: outb and ina; ina: inb and outa).", "",
+              "| Stage | Port | Wiring (fF) | Antiphase couplings (fF) | In the ring (fF) | designs/vco.toml (fF) |",
+              "|---|---|---|---|---|---|"]
+    for name, result in results.items():
+        for port in SIGNALS:
+            anti = sum(pair_wiring(result["wiring"], port, other) for other in ring.ANTIPHASE[port])
+            lines.append(f"| {name} | {port} | {femto(result['wiring'][port][port])} | {femto(anti)} | "
+                         f"{femto(result['figures'][port])} | {design['wiring'][name][port]:.2f} |")
+    routes = ring.route(design, STAGES)
+    lines += ["", "## Ring nets", "",
+              "Each ring net is one stage's output and the next stage's input, and carries the route "
+              "between them. The route estimate is each hop's planned length as a "
+              f"{design['route']['width']:g} um {design['route']['layer']} track with both edges, at the "
+              "kit's capacitance per area and per edge (nominal extraction of sky130A.tech), times "
+              f"{design['route']['ratio']:g}, the ratio of extracted to hand wiring of vco_stage's outa "
+              f"(measured here: {ratio(results):.3f}).", "",
+              "| Net | Output | Next input | Output (fF) | Input (fF) | Hop length (um) | Route (fF) | Net wiring (fF) |",
+              "|---|---|---|---|---|---|---|---|"]
+    for node in ring.nodes(STAGES):
+        driver = results[ring.variant(node.driver, STARTUP_STAGES)]["figures"][node.output]
+        load = results[ring.variant(node.load, STARTUP_STAGES)]["figures"][node.input]
+        lines.append(f"| {node.net} | x{node.driver} {node.output} | x{node.load} {node.input} | {femto(driver)} | "
+                     f"{femto(load)} | {design['route']['lengths'][node.hop - 1]:g} | {routes[node.net]:.2f} | "
+                     f"{femto(nodes[node.net])} |")
+    if opinion is not None:
+        readings = opinion["readings"]
+        lines += ["", "## Second opinion", "",
+                  "The VCO schematic with an ideal capacitor of each net's wiring on that net, against the VCO "
+                  "with its extracted stages and the route estimate, at tt.", "",
+                  "| Code | vf (V) | Extracted stages (MHz) | Ideal capacitors (MHz) | Departure |",
+                  "|---|---|---|---|---|"]
+        for code, vf in readings["extracted"]:
+            extracted, ideal = readings["extracted"][(code, vf)], readings["ideal"][(code, vf)]
+            lines.append(f"| {code} | {vf} | {extracted:.2f} | {ideal:.2f} | {100 * (ideal / extracted - 1):+.1f} % |")
+    return lines
+
+
+def summary(results, timing, found, bias, command, design, nodes, opinion=None):
+    lines = ["# Stage capacitance and simulation speed", "",
+             "Each stage was measured at tt with vdd = 1.8 V and vf = 0.9 V. The bias was "
+             f"vbp = {bias.vbp:.4f} V and vbn = {bias.vbn:.4f} V ({bias.source}).", "",
+             "The figures were made by the command below.", "", "```", command, "```", ""]
+    lines += wiring_lines(results, design, nodes, opinion)
     lines += ["", "The hand figure adds up the net's area and edge length on each wiring layer, as the node "
               "line of CELL_flat.ext gives them, times the capacitance to substrate of the layer in "
               "sky130A.tech. It holds no coupling to other nets, and neither the well nor the "
@@ -643,11 +866,16 @@ def main(argv=None):
         bias = schematic_bias(design, out) if args.bias == "schematic" else FIXED
         print(f"stage: vbp = {bias.vbp:.4f} V, vbn = {bias.vbn:.4f} V, {bias.source}", flush=True)
         results, timing = measure(design, args.build, out, bias)
+        nodes = ring_nodes({name: result["figures"] for name, result in results.items()}, design)
+        for net, value in nodes.items():
+            print(f"stage: ring net {net}: {value * 1e15:.2f} fF of wiring", flush=True)
+        print("stage: second opinion on the whole VCO at tt", flush=True)
+        opinion = second_opinion(design, args.build, out, nodes)
     except (BenchError, ValueError, OSError) as error:
         print(f"stage: {error}", file=sys.stderr)
         return 1
-    found = checks(results, timing)
-    (out / "summary.md").write_text(summary(results, timing, found, bias, command.strip()))
+    found = checks(results, timing, design, opinion)
+    (out / "summary.md").write_text(summary(results, timing, found, bias, command.strip(), design, nodes, opinion))
     for name, passed, text in found:
         print(f"stage: {'pass' if passed else 'FAIL'} {name}: {text}")
     print(f"stage: wrote {out / 'summary.md'}")

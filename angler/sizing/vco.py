@@ -30,7 +30,7 @@ SWEEP_POINTS = 361
 RAMP_NS = 1.5
 FLOOR_UNITS = range(2, 15)
 MIM_UNITS = range(0, 4)
-STAGE_MIX = (2, 2)                  # plain stages, stages with the start-up pair
+STAGE_NUMBERS = range(1, block.STAGES + 1)
 NODES = 2 * block.STAGES
 OUT_LOAD_F = 100e-15
 
@@ -42,6 +42,10 @@ PASSIVES = {"nom": "typical", "high": "high", "low": "low"}
 
 class SizingError(Exception):
     pass
+
+
+def kind(index):
+    return "startup" if index in block.STARTUP_STAGES else "plain"
 
 
 @dataclass(frozen=True)
@@ -385,7 +389,10 @@ class Model:
         stage = design["stage"]
         vdd = run.corner.vdd
         self.devices = stage["varactor"]["devices"]
-        self.fixed = (mim_units * run.mim_unit + stage["wiring_ff"] * 1e-15) * vdd
+
+        # fixed charge of each stage's output nets over the swing: MIM units and wiring
+        wiring = design.stage_wiring()
+        self.fixed = {index: (mim_units * run.mim_unit + wiring[index] * 1e-15) * vdd for index in STAGE_NUMBERS}
 
         # varactor charge over the swing, vf - node running from vf - vdd to vf
         self.variable, self.variable_halves = varactor_charges(table, run.corner, self.devices)
@@ -400,17 +407,17 @@ class Model:
         return up, down
 
     def charges(self, vf):
-        """Charge of one node over its swing for each edge, per stage variant (C)."""
+        """Charge of one output net over its swing for each edge, by stage (C)."""
         charge = self.run.charge
-        return [(charge[f"{kind}_up"] + self.fixed + self.variable[vf],
-                 charge[f"{kind}_down"] + self.fixed + self.variable[vf]) for kind in ("plain", "startup")]
+        return [(charge[f"{kind(index)}_up"] + self.fixed[index] + self.variable[vf],
+                 charge[f"{kind(index)}_down"] + self.fixed[index] + self.variable[vf]) for index in STAGE_NUMBERS]
 
     def halves(self, vf):
-        """Charge of one node from each rail to mid-rail, per stage variant (C)."""
+        """Charge of one output net from each rail to mid-rail, by stage (C)."""
         charge = self.run.charge
         rise_var, fall_var = self.variable_halves[vf]
-        return [(charge[f"{kind}_up_half"] + self.fixed / 2 + rise_var,
-                 charge[f"{kind}_down_half"] + self.fixed / 2 + fall_var) for kind in ("plain", "startup")]
+        return [(charge[f"{kind(index)}_up_half"] + self.fixed[index] / 2 + rise_var,
+                 charge[f"{kind(index)}_down_half"] + self.fixed[index] / 2 + fall_var) for index in STAGE_NUMBERS]
 
     def switch(self, polarity, drive):
         """Current of a switch alone at a gate drive from its rail (A)."""
@@ -442,10 +449,10 @@ class Model:
         if up <= 0 or down <= 0:
             return 0.0
         period = 0.0
-        for count, (rise, fall), (rise_half, fall_half) in zip(STAGE_MIX, self.charges(vf), self.halves(vf)):
+        for (rise, fall), (rise_half, fall_half) in zip(self.charges(vf), self.halves(vf)):
             rising = self.delay(rise_half, fall / down, up, down, "p")
             falling = self.delay(fall_half, rise / up, down, up, "n")
-            period += count * (rising + falling)
+            period += rising + falling
         return 1e-6 / period
 
     def supply_ua(self, code, vf, f_mhz=None):
@@ -458,7 +465,7 @@ class Model:
         # replica branches of the sizing deck are not part of the VCO
         replica = 2 * up
         charge = self.run.charge
-        ring = sum(count * rise for count, (rise, _) in zip(STAGE_MIX, self.charges(vf))) * 2
+        ring = sum(rise for rise, _ in self.charges(vf)) * 2
         outer = charge["buffer"] + (block.STAGES - 1) * charge["dummy"]
         return (bias - replica + f * (ring + outer)) * 1e6
 

@@ -74,7 +74,7 @@ A second reading of the architecture and the specification, without simulation, 
      - Stages alternately both high and both low form a common-mode state that four inversions hold, and the cross-wiring only swaps equal signals. The weak cross-coupled pair is the only device against it and loses at every code. The all-zero ramp starts in common mode, and the code nearest 120 MHz, where the pair is relatively strongest, was the only one tried.
      - blocks startup; a ring that never starts could ship
      - A start-up device on each of two adjacent stages: a series NMOS pair from one output to vss, gated by both outputs, with an off dummy on the other output. Start-up from the all-zero ramp and from both phases of the latch state is binding at code 0 and at the code nearest 120 MHz.
-     - Built on the schematic. The plan's long, narrow pair (0.42/1) and a 1/0.15 pair held the latch state at code 0 at tt, ss_1v62 and ff_1v98 (stage 1's outputs at 1.51 and 1.65 V at tt with 0.42/1), because one of the pair's gates is the output that it pulls, so it weakens as that output falls. A 4/0.15 pair leaves the state, and in the sign-off run of the change that added the start-up bench startup read at most 7.98 ns and startup_latch at most 9.91 ns (ss_1v62, code 0, phase 0) on the schematic at the three CI corners, against 200 ns. An input-sensing start-up was tried instead and dropped (R22). ``tests/test_vco_supply_measure.py`` holds the start-up measurement on rings that settle late, never, after a glitch and just past 200 ns. The extracted items and the long form stay pending.
+     - Built on the schematic. The plan's long, narrow pair (0.42/1) and a 1/0.15 pair held the latch state at code 0 at tt, ss_1v62 and ff_1v98 (stage 1's outputs at 1.51 and 1.65 V at tt with 0.42/1), because one of the pair's gates is the output that it pulls, so it weakens as that output falls. A 4/0.15 pair leaves the state, and in the sign-off run of the change that added the start-up bench startup read at most 7.98 ns and startup_latch at most 9.91 ns (ss_1v62, code 0, phase 0) on the schematic at the three CI corners, against 200 ns. An input-sensing start-up was tried instead and dropped (S1, below). ``tests/test_vco_supply_measure.py`` holds the start-up measurement on rings that settle late, never, after a glitch and just past 200 ns. The extracted items and the long form stay pending.
    * - R10
      - At ss and 1.62 V code k tunes from 138 to 126 MHz and every later code is stopped. Code 63 read 0 MHz and passed band_low, and the pair k, k+1 was left out of band_overlap, so 120 to 126 MHz was lost with every row met. A running code k+1 at 106 to 118 MHz hides the same hole.
      - blocks band_low and band_overlap
@@ -169,7 +169,27 @@ One reviewer who had no part in the plan read the statement of work, the locked 
 Start-up from the stage inputs
 ------------------------------
 
-The plan's start-up pair held the latch state at code 0 on the schematic (R9). Before the pair was widened, an input-sensing start-up was tried on the schematic in its place: a NOR2 of the stage's two inputs (pfets 0.84/0.15 in series, nfets 0.42/0.15 in parallel) driving a 1/0.15 nfet from ``outa`` to ``vss``, with an off dummy on ``outb``, on stages 1 and 2. Its gate does not fall with the output that it pulls, so it left the latch state in both phases within 15 ns at every CI corner. The plan changed with it was given to a reviewer who had only the specification and that plan. The reviewer worked the cases with single-device tables from the kit's ngspice library and a Python model of the ring at the fourth sketch's sizes, not with the schematic, and found the same fault that the schematic run showed (R22): the inputs of a stage cross below mid-rail, and the NOR's threshold lies at 0.62 to above 1.0 V over the corners, so it fires at the crossings in the lower part of the band. The reviewer's other findings follow from it: the duty of a stage that carries the device falls to 33 to 45 % (which the buffer on stage 4 does not see), a 5 % imbalance between source and sink moves the firing point into the band, and a firing NOR keeps a ring running below the cross-coupled latch limit, which band_low would not catch. The proposed fix, a NOR output that rises slowly and falls quickly, was not simulated here. Two of the reviewer's bench points apply to the series pair as well and are not built: a start-up run should also show that the ring settles at the frequency and duty of a differential start, so that a wrong mode cannot pass, and the third-harmonic and two-edge common-mode starts are not run. In the reviewer's model neither wrong mode held.
+The plan's start-up pair held the latch state at code 0 on the schematic (R9). Before the pair was widened, an input-sensing start-up was tried on the schematic in its place: a NOR2 of the stage's two inputs (pfets 0.84/0.15 in series, nfets 0.42/0.15 in parallel) driving a 1/0.15 nfet from ``outa`` to ``vss``, with an off dummy on ``outb``, on stages 1 and 2. Its gate does not fall with the output that it pulls, so it left the latch state in both phases within 15 ns at every CI corner. The plan changed with it was given to a reviewer who had only the specification and that plan. The reviewer worked the cases with single-device tables from the kit's ngspice library and a Python model of the ring at the fourth sketch's sizes, not with the schematic, and found the same fault that the schematic run showed (S1): the inputs of a stage cross below mid-rail, and the NOR's threshold lies at 0.62 to above 1.0 V over the corners, so it fires at the crossings in the lower part of the band. The reviewer's other findings follow from it: the duty of a stage that carries the device falls to 33 to 45 % (which the buffer on stage 4 does not see), a 5 % imbalance between source and sink moves the firing point into the band, and a firing NOR keeps a ring running below the cross-coupled latch limit, which band_low would not catch. The proposed fix, a NOR output that rises slowly and falls quickly, was not simulated here. Two of the reviewer's bench points apply to the series pair as well and are not built: a start-up run should also show that the ring settles at the frequency and duty of a differential start, so that a wrong mode cannot pass, and the third-harmonic and two-edge common-mode starts are not run. In the reviewer's model neither wrong mode held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 16 27 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - The two inputs of a stage do not cross at mid-rail. With the NOR start-up in place they crossed between 0.55 and 0.74 V at tt (code 36, ``vf`` = 0.5 V), below the NOR's threshold, so at stage 2 its output reached 1.8 V in normal operation and the pull-down fought the rising edges of ``outa``. The K_F steps at the 160 MHz code at tt read 6.78 and 7.28 MHz/V from 0.5 and 0.6 V and 13 to 17 MHz/V above, so kf_low failed (sign-off run of the trial, on the schematic).
+     - blocks kf_low; the NOR start-up is not usable
+     - Dropped. The plan's series pair stays, widened to 4/0.15 (R9), and the architecture is unchanged.
+     - The kf rows and the startup and startup_latch rows in every sign-off run of the VCO.
+
+Fifth review
+------------
+
+The stage cells were signed off with about 29 fF of wiring on each output, and a ring of those extracted cells read 140.9, 91.3 and 197.3 MHz at code 0 at tt, ss_1v62 and ff_1v98, against 339.0, 212.0 and 489.3 MHz on the schematic (Design review of the plan, Fifth review). One reviewer who had no part in the plan then read the statement of work, the plan, the earlier findings, the project as built and the draft work item for the re-centring, ran an AC case on the extracted stage and a second sign-off configuration through ``signoff sim``, and showed five more faults. The plan and the work items were changed. No requirement was eased.
 
 .. list-table::
    :header-rows: 1
@@ -181,7 +201,33 @@ The plan's start-up pair held the latch state at code 0 on the schematic (R9). B
      - fix
      - covered by
    * - R22
-     - The two inputs of a stage do not cross at mid-rail. With the NOR start-up in place they crossed between 0.55 and 0.74 V at tt (code 36, ``vf`` = 0.5 V), below the NOR's threshold, so at stage 2 its output reached 1.8 V in normal operation and the pull-down fought the rising edges of ``outa``. The K_F steps at the 160 MHz code at tt read 6.78 and 7.28 MHz/V from 0.5 and 0.6 V and 13 to 17 MHz/V above, so kf_low failed (sign-off run of the trial, on the schematic).
-     - blocks kf_low; the NOR start-up is not usable
-     - Dropped. The plan's series pair stays, widened to 4/0.15 (R9), and the architecture is unchanged.
-     - The kf rows and the startup and startup_latch rows in every sign-off run of the VCO.
+     - ``vco_stage`` is one column of library cells, each in its own ring, with its inputs and outputs on metal 3 tracks to the far edge. A ring of the extracted stages runs at 0.42 to 0.43 of the schematic's code-0 frequency and at about a quarter of its K_F, and with equal currents neither the current nor the code restores K_F over f.
+     - blocks kf_low and band_high after extraction
+     - The stage is drawn again with short output nets, within 12 fF of wiring a ring net, and re-centred on what is left.
+     - Measured here, not mended: ``signoff run signoff/vco.toml`` of this change judges every VCO row on the VCO with its extracted stages and the route estimate (R26). In that run code 0 read 185.7 MHz at ff_1v98 and ran at 132.5 and 86.0 MHz at tt and ss_1v62, and the least K_F step was 2.82 MHz/V at ss_1v62 (README, VCO section, Results). The compact stage and the re-centring come in the next work item.
+   * - R23
+     - A ring net is one stage's output and the next stage's input. The AC run of the extracted stage read 12.78 fF on ``ina`` against 2.69 fF on the schematic, and 4.97 fF from ``outa`` to ``ina``, so a net carries about 39 fF of wiring and not the 28.8 fF of the output alone, and a coupling to a net that swings against it counts once where it acts about twice.
+     - the wiring target cannot tell a good stage from a bad one
+     - The stage measurement reports inputs and outputs and the couplings between ports, and each net's wiring as output, next input and route, with antiphase couplings counted twice. ``designs/vco.toml`` holds a figure for each port of each stage variant.
+     - ``make stage`` of this change gave 54 to 65 fF a ring net, route included (README, Layout of the stages). ``tests/test_stage_measure.py``: a stand-in stage with 3 fF more on ``ina`` reads 3 fF more on exactly the four nets that an ``ina`` takes (a1, a2, a3 and the cross-wired b4), a hand stage of known capacitors reads every port and coupling within 1 %, and a missing or garbled stage netlist fails. As a second opinion the schematic with an ideal capacitor of each net's figure ran within 0.3 % of the VCO with its extracted stages at code 0 at tt.
+   * - R24
+     - Metal 3 over substrate is about 86 aF per um of a 0.3 um track, so a two-pitch hop adds about 6.5 fF at the stage's ratio of extracted to hand wiring. On a re-centred net of 22 to 26 fF that takes band_high at ss_1v62 and overlap at ff_1v98 away once the top cell is drawn.
+     - band_high at ss and band_overlap at ff fail once the top cell is drawn
+     - The VCO with its extracted stages carries an estimate of each hop's route on its ring nets, from the planned floor plan, the kit's capacitance per area and edge and the measured ratio. The estimate is compared once with the extracted top cell.
+     - Built: ``designs/vco.toml`` holds each hop's length (54.3 um for two pitches, 29.6 um for one), the estimate reads the kit's figures from ``sky130A.tech`` (``tests/test_vco_block.py`` checks it by hand at 85.7 aF/um times 1.55), and each ring net of ``build/spice/vco_rc_stages.spice`` carries 7.21 or 3.93 fF. The comparison with the top cell comes with the top cell.
+   * - R25
+     - The work item for the extracted rows named only the MIM load and the currents as knobs. With the MIM load at zero and the route lowering K_F, neither can restore kf_low, because the current moves f and not K_F over f.
+     - kf_low cannot be restored there
+     - The work item was filed again with the varactor (devices or width) and the stage wiring as knobs, and K_F is centred near 15 MHz/V after the route estimate.
+     - The re-centring comes in the next two work items. In this change the sizing script counts each stage's net wiring as fixed load, and with the present stages it gives K_F of 4.0 to 6.6 MHz/V at tt whatever the MIM load (README, Sizing).
+   * - R26
+     - With the fixed load moved into the wiring, the schematic holds no wiring and runs about twice as fast with twice the K_F over f, so band_high and kf_low pass on the schematic whatever the layout does, and no item of CI judges the frequency rows on a netlist that resembles the block.
+     - CI judges the VCO's frequency rows on no real netlist
+     - Until the top cell lands, ``vco`` takes as its schematic the VCO with its extracted stages and the route estimate. The top-cell work item returns it to its schematic for LVS, with the block's R+C netlist as ``extracted``.
+     - Built: ``make`` writes ``build/spice/vco_rc_stages.spice`` and ``signoff/vco.toml`` names it as the schematic of ``vco``, so every VCO row is judged on it at tt, ss_1v62 and ff_1v98 in every sign-off run. The writer fails on a missing stage netlist or on ports that differ in name or order (``tests/test_vco_block.py``). In the sign-off run of this change band_high, band_low, band_overlap, kf_low and idd missed and stand pending with their figures, and kf_high, duty, startup and startup_latch were met (README, VCO section, Results).
+   * - R27
+     - A test that compares the sizing script with a run made outside ``make check`` finds no run on a clean clone, and a missing file must fail.
+     - blocks the first done-when line
+     - The comparison reads sign-off's own run of the VCO with its extracted stages, which ``make check`` makes before the tests.
+     - ``tests/test_vco_sizing.py`` reads sign-off's tune run: at tt f at the 140 MHz code (code 0, ``vf`` = 0.9 V) by the sizing script is 152.9 against 130.3 MHz and the K_F step from 0.9 V 6.46 against 5.60 MHz/V, within the 25 % bar, on the ``.ci/run`` of this change on a clean clone. The step from 0.5 V at tt is 35 % high, the listed miss ``sizing_kf_at_low_vf``.
+

@@ -57,11 +57,15 @@ def built(design, tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def fixed_caps(built, tmp_path_factory):
-    """Each stage's output capacitance on both views at the fixed bias."""
+    """Each stage's output capacitance on both views at the fixed bias.
+
+    The stage latches at this bias, where the inputs' readings at 100 kHz and 1 MHz lie
+    about 1 % apart, so only the outputs are driven.
+    """
     out = tmp_path_factory.mktemp("stage_runs")
     found = {}
     for name, stage in built.items():
-        found[name] = {view: measure.totals(measure.capacitance(stage, view, FIXED, out))
+        found[name] = {view: measure.totals(measure.capacitance(stage, view, FIXED, out, OUTPUTS))
                        for view in ("schematic", "extracted")}
         for view, caps in found[name].items():
             print(f"{name} {view}: " + ", ".join(f"{output} {caps[output] * 1e15:.3f} fF" for output in OUTPUTS))
@@ -191,6 +195,17 @@ def test_coupling_just_inside_agreement_passes(low, high):
 def test_coupling_past_agreement_fails(low, high):
     with pytest.raises(BenchError):
         measure.coupled(low, high, 100e-15, "deck")
+
+
+@pytest.mark.parametrize("low, high, passed", [(-4.339e-15, -4.327e-15, True), (-4.327e-15, -4.339e-15, True),
+                                               (-4.339e-15, -4.315e-15, False), (-4.315e-15, -4.339e-15, False)])
+def test_coupling_larger_than_the_port_takes_its_own_bar(low, high, passed):
+    # a gate of 1.7 fF coupled through its switch's gain to an output (fixed bias, vco_stage)
+    if passed:
+        assert measure.coupled(low, high, 1.696e-15, "deck") == low
+    else:
+        with pytest.raises(BenchError):
+            measure.coupled(low, high, 1.696e-15, "deck")
 
 
 def test_input_with_more_wiring_reads_a_larger_net(tmp_path, design):

@@ -223,21 +223,21 @@ def settled(low, high, label):
     return low
 
 
-def readings_order():
+def readings_order(driven_ports=SIGNALS):
     """(driven port, read port) of each vector that the capacitance deck writes."""
-    return [(driven, port) for driven in SIGNALS for port in PORTS]
+    return [(driven, port) for driven in driven_ports for port in PORTS]
 
 
-def analyses():
+def analyses(driven_ports=SIGNALS):
     """One AC run for each signal port driven alone, reading the current of every port's source.
 
     The driven port's own reading is its whole capacitance, as the current leaves its
     source. Any other port's reading is the coupling to it, as the current enters.
     """
     lines, vectors = [], []
-    for number, driven in enumerate(SIGNALS, start=1):
+    for number, driven in enumerate(driven_ports, start=1):
         if number > 1:
-            lines.append(f"alter {SOURCES[SIGNALS[number - 2]]} acmag=0")
+            lines.append(f"alter {SOURCES[driven_ports[number - 2]]} acmag=0")
         lines.append(f"alter {SOURCES[driven]} acmag=1")
         lines.append(f"ac dec 1 {LOW_HZ:g} {10 * LOW_HZ:g}")
         for port in PORTS:
@@ -247,15 +247,15 @@ def analyses():
     return "\n".join(lines), " ".join(vectors)
 
 
-def port_matrix(frequency, readings, label):
+def port_matrix(frequency, readings, label, driven_ports=SIGNALS):
     """Capacitance (F) of each signal port, driven alone, to itself and to every port.
 
     matrix[X][X] is the whole capacitance of X with every other port at AC ground, and
     matrix[X][Y] the coupling that carries X's swing into Y.
     """
-    order = readings_order()
+    order = readings_order(driven_ports)
     if len(readings) != len(order):
-        raise BenchError(f"{label}: {len(readings)} readings, not the {len(order)} of {len(SIGNALS)} "
+        raise BenchError(f"{label}: {len(readings)} readings, not the {len(order)} of {len(driven_ports)} "
                          f"driven ports and {len(PORTS)} read ports")
     if len(frequency) != 2 or not all(math.isclose(found, wanted, rel_tol=1e-6)
                                       for found, wanted in zip(frequency, (LOW_HZ, 10 * LOW_HZ))):
@@ -263,7 +263,7 @@ def port_matrix(frequency, readings, label):
                          f"{10 * LOW_HZ:g} Hz")
     values = dict(zip(order, readings))
     matrix = {}
-    for driven in SIGNALS:
+    for driven in driven_ports:
         whole = settled(*values[(driven, driven)], f"{label} {driven}")
         matrix[driven] = {driven: whole}
         for port in PORTS:
@@ -274,36 +274,41 @@ def port_matrix(frequency, readings, label):
 
 def coupled(low, high, whole, label):
     """A coupling's low-frequency reading, where the reading a decade up lies within
-    AGREEMENT of the driven port's whole capacitance of it."""
+    AGREEMENT of the greater of the coupling and the driven port's whole capacitance.
+
+    Through a switch's gain a coupling can exceed the driven gate's own capacitance,
+    and be negative, so the bar follows the larger figure.
+    """
     for value in (low, high):
         if not math.isfinite(value):
             raise BenchError(f"{label}: reading {value!r} is not a number")
-    if abs(low - high) > AGREEMENT * whole:
+    scale = max(whole, abs(low), abs(high))
+    if abs(low - high) > AGREEMENT * scale:
         raise BenchError(f"{label}: {low * 1e15:.3f} fF at {LOW_HZ:g} Hz and {high * 1e15:.3f} fF at "
-                         f"{10 * LOW_HZ:g} Hz differ by more than {100 * AGREEMENT:g} % of the port's "
-                         f"{whole * 1e15:.3f} fF")
+                         f"{10 * LOW_HZ:g} Hz differ by more than {100 * AGREEMENT:g} % of "
+                         f"{scale * 1e15:.3f} fF")
     return low
 
 
 def totals(matrix):
-    """The whole capacitance of each signal port."""
-    return {port: matrix[port][port] for port in SIGNALS}
+    """The whole capacitance of each driven port."""
+    return {port: row[port] for port, row in matrix.items()}
 
 
-def capacitance_deck(stage, view, bias):
+def capacitance_deck(stage, view, bias, driven_ports=SIGNALS):
     nodeset = " ".join(f"v(xstage.{net})={NODESET[net]}" for net in stage.inner)
-    lines, vectors = analyses()
+    lines, vectors = analyses(driven_ports)
     return CAPACITANCE_DECK.format(cell=stage.name, view=view, header=header(CORNER),
                                    netlist=stage.netlist(view), vdd=VDD, vf=VF, mid=MID, vbp=bias.vbp,
                                    vbn=bias.vbn, nodeset=nodeset, analyses=lines, vectors=vectors)
 
 
-def capacitance(stage, view, bias, out):
-    """Each signal port's capacitance matrix (F) on one view, every port held by a source."""
+def capacitance(stage, view, bias, out, driven_ports=SIGNALS):
+    """The capacitance matrix (F) of each driven port on one view, every port held by a source."""
     label = f"{stage.name}/capacitance_{view}"
-    frequency, readings, log = run_deck(capacitance_deck(stage, view, bias), out, label)
+    frequency, readings, log = run_deck(capacitance_deck(stage, view, bias, driven_ports), out, label)
     missing_nodes(log, label)
-    return port_matrix(frequency, readings, label)
+    return port_matrix(frequency, readings, label, driven_ports)
 
 
 # wiring as the ring sees it

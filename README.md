@@ -178,7 +178,9 @@ A guard ring is a closed band of tap, contacted through local interconnect to me
 
 ## VCO
 
-The VCO is a four-stage pseudo-differential ring. Each stage has two current-starved sides, one per output, and the last stage is cross-wired to the first. Its schematic is built from the library's cells, so it is the one that the layout matches. `designs/vco.toml` holds every parameter, and `make` writes the whole schematic to `build/spice/vco.spice`. The two stage cells are laid out and signed off standing alone. The VCO as a whole is not laid out yet, so sign-off holds the schematic to its rows (`ROW/schematic` items) and the extracted rows stand on the pending list.
+The VCO is a four-stage pseudo-differential ring. Each stage has two current-starved sides, one per output, and the last stage is cross-wired to the first. Its schematic is built from the library's cells, so it is the one that the layout matches. `designs/vco.toml` holds every parameter, and `make` writes the whole schematic to `build/spice/vco.spice`. The two stage cells are laid out and signed off standing alone.
+
+The VCO as a whole is not laid out yet. Until it is, sign-off judges every VCO row on `build/spice/vco_rc_stages.spice`, which `make` writes: the schematic with each stage subcircuit replaced by that stage's R+C netlist from `build/rc/`, and one capacitor of the route estimate on each of the eight ring nets (see Layout of the stages). It is named as the schematic of `vco` in `signoff/vco.toml`, so the rows show as `ROW/schematic` items, and the extracted rows stand on the pending list. The writer fails, and `make` with it, where a stage's R+C netlist is missing or its ports differ in name or order from the schematic's. The route capacitors are ideal elements that stand in for wiring not yet drawn, and they leave with the top cell.
 
 | port | direction | function |
 |---|---|---|
@@ -219,54 +221,55 @@ The latch drives `q` and `qb` both ways. With nfet stacks alone, each rising edg
 
 ### Sizing
 
-`python -m angler size vco` sizes the VCO by C·V/I at the 15 process and supply corners and at the crossings `ss_1v62_m40`, `ff_1v98_85` and `ff_1v62_85`. At each corner one ngspice run (single-threaded) sweeps the bias chain over `vc` with a replica source and sink held at mid-rail, sweeps each switch alone, measures the charge that each output of both stage variants takes from each rail to mid-rail and over the whole swing with its bias off and its real loads in place, and reads one MIM unit. The varactor's charge over the swing comes from the committed C-V table (`doc/varactor_cv.csv`), which holds tt, ss and ff: sf takes the ss curve and fs the ff curve, as the table's `curve` column says. Each output delay is then the time that the net current of its side takes to bring the charge from the rail to mid-rail while the input ramps, where each side carries the lesser of its starved current and what its switch passes at the input's level. Eight delays make a period.
+`python -m angler size vco` sizes the VCO by C·V/I at the 15 process and supply corners and at the crossings `ss_1v62_m40`, `ff_1v98_85` and `ff_1v62_85`. At each corner one ngspice run (single-threaded) sweeps the bias chain over `vc` with a replica source and sink held at mid-rail, sweeps each switch alone, measures the charge that each output of both stage variants takes from each rail to mid-rail and over the whole swing with its bias off and its real loads in place, and reads one MIM unit. The varactor's charge over the swing comes from the committed C-V table (`doc/varactor_cv.csv`), which holds tt, ss and ff: sf takes the ss curve and fs the ff curve, as the table's `curve` column says. The fixed load of each stage's outputs is its MIM units and its wiring: the mean of its two ring nets as `designs/vco.toml` gives them (output, next input and route estimate, below). Each output delay is then the time that the net current of its side takes to bring the charge from the rail to mid-rail while the input ramps, where each side carries the lesser of its starved current and what its switch passes at the input's level. Eight delays make a period.
 
 The resistors are ideal elements in the sizing run, set from the kit's units. Away from 27 C the script scales them by the model card's tc1 and tc2 for the res_xhigh_po body, because the library that sign-off loads holds them at their 27 C value (R15), and the table gives the factor it applied.
 
 The table gives f at code 0 (`vf` = 0.5 V) and code 63 (`vf` = 1.3 V), the codes nearest 120, 140 and 160 MHz at `vf` = 0.9 V, the least and greatest K_F over every 0.1 V step at those codes, the least ratio of fine range to coarse step over the in-band codes (which must be at least 1.3), the supply current at the 140 MHz code, and the least side current at code 63 over the current of one cross-coupled device at full drive. Below it come the spread of the code-0 frequency over the corners and sigma(K_F)/K_F from the varactor's mismatch terms, averaged over the eight nodes. The script writes its proposal to `build/sizing/vco.toml`, never to `designs/`: the floor, the MIM units and the DAC span that centre K_F nearest 15 MHz/V at tt and give the band rows their greatest least margin over all 18 corners. `--check` lists where `designs/vco.toml` departs from it.
 
-`python -m angler size vco --check` on the committed design gave (f in MHz, K_F in MHz/V, I140 in uA):
+`python -m angler size vco --check` on the committed design, with the wiring of the present stage cells, gave (f in MHz, K_F in MHz/V, I140 in uA):
 
 ```
 corner       curve      R  f0 0.5V f63 1.3V codes 120/140/160  K_F min..max fine/step  I140 uA  latch
-tt_1v62      tt     1.000    276.6     33.9          30/26/22    8.4..19.0       1.97    194.6   0.19
-tt_1v80      tt     1.000    349.8     38.5          39/36/32    8.2..16.1       1.56    227.5   0.20
-tt_1v98      tt     1.000    408.3     47.2          46/43/40    8.1..13.5       1.31    275.4   0.24
-ss_1v62      ss     1.000    241.3     30.2          26/22/18    8.7..16.2       1.94    192.2   0.20
-ss_1v80      ss     1.000    309.0     34.6          36/33/29    8.6..13.9       1.56    219.0   0.21
-ss_1v98      ss     1.000    364.4     42.1          44/41/37    8.1..12.1       1.25    255.2   0.25
-ff_1v62      ff     1.000    312.7     38.0          33/29/26    8.6..21.1       1.87    205.4   0.20
-ff_1v80      ff     1.000    389.8     43.0          41/38/35    8.3..17.7       1.52    249.2   0.21
-ff_1v98      ff     1.000    451.4     54.6          48/45/42    8.5..14.9       1.39    305.8   0.25
-sf_1v62      ss     1.000    264.5     40.0          28/24/20    9.0..16.6       1.82    198.2   0.21
-sf_1v80      ss     1.000    346.5     43.0          38/34/31    8.6..14.0       1.43    240.5   0.21
-sf_1v98      ss     1.000    417.4     48.9          45/42/39    8.0..12.1       1.17    288.6   0.23
-fs_1v62      ff     1.000    280.5     28.8          31/28/24    8.5..21.4       2.03    192.7   0.18
-fs_1v80      ff     1.000    345.9     35.7          41/37/34    7.6..18.0       1.69    228.2   0.20
-fs_1v98      ff     1.000    396.9     48.5          47/44/41    7.7..15.3       1.44    269.5   0.27
-ss_1v62_m40  ss     1.188    182.0     20.0            13/8/4    8.8..16.6       2.15    200.1   0.10
-ff_1v98_85   ff     0.875    480.5     83.5          56/53/50    9.2..14.5       1.53    314.4   0.49
-ff_1v62_85   ff     0.875    350.3     49.7          42/38/35    8.9..20.7       1.88    215.1   0.33
-code-0 frequency spread over the corners: 2.64 (182.0 to 480.5 MHz)
+tt_1v62      tt     1.000    119.6     15.7             0/0/0    4.1..5.9         nan    319.8   0.19
+tt_1v80      tt     1.000    155.5     18.2            15/7/0    4.0..6.6        1.57    425.3   0.20
+tt_1v98      tt     1.000    185.6     22.6          25/18/11    3.9..6.0        1.22    485.7   0.24
+ss_1v62      ss     1.000    105.1     14.0             0/0/0    3.6..4.6         nan    279.9   0.20
+ss_1v80      ss     1.000    138.1     16.4             9/0/0    3.9..5.2        1.70    411.1   0.21
+ss_1v98      ss     1.000    166.4     20.3           20/12/3    3.5..5.4        1.23    472.7   0.25
+ff_1v62      ff     1.000    135.8     17.6             7/0/0    4.4..7.5        2.17    369.8   0.20
+ff_1v80      ff     1.000    174.2     20.4           20/13/5    4.1..7.7        1.39    444.3   0.21
+ff_1v98      ff     1.000    205.9     25.3          29/23/16    3.9..6.8        1.13    512.6   0.25
+sf_1v62      ss     1.000    113.3     18.2             0/0/0    3.9..5.0         nan    304.6   0.21
+sf_1v80      ss     1.000    151.7     19.9            13/5/0    4.0..5.8        1.38    432.3   0.21
+sf_1v98      ss     1.000    185.3     22.6          24/17/10    3.4..5.4        1.05    495.9   0.23
+fs_1v62      ff     1.000    122.4     13.4             0/0/0    4.3..6.7         nan    327.9   0.18
+fs_1v80      ff     1.000    155.4     17.1            17/8/0    4.0..7.4        1.68    424.8   0.20
+fs_1v98      ff     1.000    182.9     23.6          26/19/11    3.9..6.8        1.32    479.8   0.27
+ss_1v62_m40  ss     1.188     78.9      9.3             0/0/0    2.7..3.5         nan    212.2   0.10
+ff_1v98_85   ff     0.875    218.5     38.4          36/31/25    4.0..6.6        1.07    524.1   0.49
+ff_1v62_85   ff     0.875    153.6     23.0            17/8/0    4.5..8.3        1.87    395.3   0.33
+code-0 frequency spread over the corners: 2.77 (78.9 to 218.5 MHz)
 sigma(K_F)/K_F from the varactor mismatch terms: 6.4 %
 R: resistor factor applied for temperature; curve: C-V table column used; latch: least side current at code 63 over the cross-coupled device current
-tt_1v80 K_F steps at code 39 (120 MHz):  11.9  12.2  12.2  12.0  11.5  10.8   9.5   8.2
-tt_1v80 K_F steps at code 36 (140 MHz):  13.5  13.9  13.8  13.6  13.1  12.3  10.9   9.5
-tt_1v80 K_F steps at code 32 (160 MHz):  15.7  16.1  16.1  15.8  15.3  14.3  12.8  11.3
-ss_1v62 K_F steps at code 26 (120 MHz):  11.1  12.2  12.5  12.5  12.1  11.4  10.2   8.7
-ss_1v62 K_F steps at code 22 (140 MHz):  12.8  14.0  14.3  14.3  13.9  13.1  11.8  10.2
-ss_1v62 K_F steps at code 18 (160 MHz):  14.4  15.7  16.2  16.1  15.7  14.8  13.4  11.7
-ff_1v98 K_F steps at code 48 (120 MHz):  11.3  11.3  11.1  10.9  10.6  10.0   9.2   8.5
-ff_1v98 K_F steps at code 45 (140 MHz):  13.0  13.0  12.8  12.6  12.2  11.5  10.6   9.7
-ff_1v98 K_F steps at code 42 (160 MHz):  14.9  14.9  14.7  14.4  13.9  13.2  12.1  11.1
+tt_1v80 K_F steps at code 15 (120 MHz):   5.0   5.2   5.2   5.2   5.1   4.8   4.5   4.0
+tt_1v80 K_F steps at code 7 (140 MHz):   5.8   6.0   6.0   6.0   5.9   5.6   5.2   4.7
+tt_1v80 K_F steps at code 0 (160 MHz):   6.3   6.6   6.6   6.6   6.5   6.2   5.7   5.2
+ss_1v62 K_F steps at code 0 (120 MHz):   4.0   4.4   4.6   4.6   4.6   4.4   4.0   3.6
+ss_1v62 K_F steps at code 0 (140 MHz):   4.0   4.4   4.6   4.6   4.6   4.4   4.0   3.6
+ss_1v62 K_F steps at code 0 (160 MHz):   4.0   4.4   4.6   4.6   4.6   4.4   4.0   3.6
+ff_1v98 K_F steps at code 29 (120 MHz):   5.0   5.0   5.0   5.0   4.8   4.6   4.2   3.9
+ff_1v98 K_F steps at code 23 (140 MHz):   5.8   5.8   5.8   5.8   5.6   5.4   4.9   4.6
+ff_1v98 K_F steps at code 16 (160 MHz):   6.7   6.8   6.7   6.7   6.5   6.2   5.8   5.3
 wrote build/sizing/vco.toml
 n_total: designs/vco.toml holds 128, the sizing proposes 64
-floor_units: designs/vco.toml holds 7, the sizing proposes 4
+mim_units: designs/vco.toml holds 1, the sizing proposes 0
+floor_units: designs/vco.toml holds 7, the sizing proposes 2
 ```
 
-The sizing script and the schematic agree at tt (138.3 against 136.9 MHz at code 36, K_F steps within 9 %), and the script reads f 11 % and K_F up to 27 % low at ff_1v98 (the listed miss `sizing_kf_at_ff`). It takes each output's charge from ideal ramps that cross at mid-rail, where the 4/0.15 start-up pair conducts more than it does in the ring, so a start-up stage's fall can draw no charge from its driver at ff, which the script allows.
+With about 54 to 65 fF of wiring on each ring net the ring cannot reach 160 MHz at ss or at 1.62 V, and K_F lies near 4 to 8 MHz/V everywhere, so the proposal (no MIM unit, two floor units, n_total = 64) only scores the band margins and is not taken. The stage is drawn again for less wiring before the design is re-centred.
 
-The DAC span was moved from n_total = 144 to 128 in this change, because code 63 ran at 127.9 MHz at `ff_1v98_85` with the kit's ngspice library (below). The proposal of n_total = 64 scores the band_high and band_low margins only, and it leaves the fine range under the coarse step at most corners, so it is not taken. Its least fine range over coarse step on the committed design is 1.17 at sf_1v98, under the 1.3 of R5, and K_F falls to 7.6 MHz/V at fs_1v80. Both are long-form corners that CI does not run.
+The sizing script and sign-off's run of the VCO with its extracted stages agree at tt within 17 % (152.9 against 130.3 MHz at code 0, `vf` = 0.9 V, and 6.46 against 5.60 MHz/V for the step from 0.9 V), and at ff_1v98 within 2 % in f and 10 % in K_F. The step from 0.5 V at tt reads 35 % high (6.33 against 4.70 MHz/V), the listed miss `sizing_kf_at_low_vf`. `tests/test_vco_sizing.py` holds these at 25 % against sign-off's own run, which `make check` makes first (R27). On the schematic, before the wiring was counted, the script read K_F up to 27 % low at ff_1v98; sign-off no longer runs the schematic.
 
 ### Benches
 
@@ -292,28 +295,31 @@ The buffer-only bench (`python -m angler.measure.vco_buffer`, or `make buffer`) 
 
 Note that the band bench reads f(1.3 V) from f(0.5 V) at codes outside 160 to 220 MHz at 0.5 V, which holds where tuning falls with `vf`, so a code whose fine range exceeds 60 MHz outside that window could be left out of the pairs. A code that runs at 0.5 V and reads 0 at 1.3 V in the full pass fails the bench, since it would raise the overlap. A ring whose short pass holds no pair of codes that meets the band also fails the bench, and the message gives the highest and lowest readings of the short pass with their codes.
 
-### Results on the schematic
+### Results
 
-`signoff run signoff/vco.toml` of this change held the schematic to every row at the three CI corners, under sign-off's ngspice settings (its `.spiceinit`). Every binding row was met.
+Sign-off judges `vco` on the VCO with its extracted stages and the route estimate (above). The table gives each row on that netlist, from the `.ci/run` of this change on a clean clone held to two cores, beside the schematic, from `signoff run signoff/vco.toml` of the change that added the supply and start-up benches (repeated on the change that laid out the stages, with the same figures). Both ran under sign-off's ngspice settings (its `.spiceinit`).
 
-| row | limit | tt | ss, 1.62 V, high passives | ff, 1.98 V, low passives |
-|---|---|---|---|---|
-| band_high (MHz) | at least 160 | 339.0 | 212.0 | 489.3 |
-| band_low (MHz) | 1 to 120 | 34.2 | 24.6 | 51.8 |
-| band_overlap (MHz) | at least 0 | 3.59 | 4.57 | 2.79 |
-| kf_low (MHz/V) | at least 8 | 9.38 | 9.96 | 10.08 |
-| kf_high (MHz/V) | at most 30 | 18.64 | 17.55 | 18.37 |
-| idd (uA) | at most 400, tt | 217.7 | (196.6) | (275.8) |
-| duty_low (%) | at least 45 | 49.65 | 49.47 | 49.75 |
-| duty_high (%) | at most 55 | 49.81 | 49.52 | 49.96 |
-| startup (ns) | at most 200 | 7.98 | 7.98 | 6.78 |
-| startup_latch (ns) | at most 200 | 5.18 | 9.91 | 4.60 |
-| pushing (MHz/V), stretch | at most 50 | 337.1 | 348.2 | 262.6 |
-| codes nearest 120, 140, 160 MHz | | 39, 36, 32 | 23, 19, 14 | 50, 47, 45 |
+| row | limit | schematic tt | ss_1v62 | ff_1v98 | extracted stages tt | ss_1v62 | ff_1v98 |
+|---|---|---|---|---|---|---|---|
+| band_high (MHz) | at least 160 | 339.0 | 212.0 | 489.3 | 0 (132.5) | 0 (86.0) | 185.7 |
+| band_low (MHz) | 1 to 120 | 34.2 | 24.6 | 51.8 | 0 (15.1) | 0 (11.1) | 22.6 |
+| band_overlap (MHz) | at least 0 | 3.59 | 4.57 | 2.79 | 2.49 | no pair | 1.06 |
+| kf_low (MHz/V) | at least 8 | 9.38 | 9.96 | 10.08 | 4.69 | 2.82 | 4.76 |
+| kf_high (MHz/V) | at most 30 | 18.64 | 17.55 | 18.37 | 6.10 | 3.94 | 7.33 |
+| idd (uA) | at most 400, tt | 217.7 | (196.6) | (275.8) | 411.9 | (247.3) | (489.7) |
+| duty_low (%) | at least 45 | 49.65 | 49.47 | 49.75 | 49.82 | 49.79 | 49.65 |
+| duty_high (%) | at most 55 | 49.81 | 49.52 | 49.96 | 49.91 | 49.79 | 49.76 |
+| startup (ns) | at most 200 | 7.98 | 7.98 | 6.78 | 3.51 | 9.38 | 2.72 |
+| startup_latch (ns) | at most 200 | 5.18 | 9.91 | 4.60 | 7.22 | 22.75 | 5.63 |
+| pushing (MHz/V), stretch | at most 50 | 337.1 | 348.2 | 262.6 | 164.8 | 146.5 | 181.4 |
+| kf_spread, stretch, 30 samples | at most 5 % | 4.71 % | | | 6.04 % | | |
+| codes nearest 120, 140, 160 MHz | | 39, 36, 32 | 23, 19, 14 | 50, 47, 45 | 8, 0, 0 | 0, 0, 0 | 29, 22, 14 |
 
-The supply current at ss and ff is printed by the bench and judged only at tt. The least margins were 2.79 MHz of overlap at ff_1v98, 17 % on kf_low at tt and 38 % on kf_high at tt. The worst start-up was from the latch state at code 0 at ss_1v62 (phase 0), and the worst start from the ramp was at the code nearest 120 MHz at every corner. The pushing windows hold five crossings down to 40 MHz. f moves from 103.4 to 170.8 MHz at tt between 1.7 and 1.9 V, because `vc` follows the supply, so the coarse device's gate drive, vdd (1 - k/128), grows with it. The stretch row is far out of reach with a ratiometric `vc` and a pfet coarse device.
+On the VCO with its extracted stages band_high, band_low, band_overlap, kf_low and idd are missed, and they stand on the pending list under their locked rows (`vco:spec:ROW*`) with these figures. kf_high, the duty rows, startup and startup_latch are met and held. The reach bench reads 0 MHz where the ring runs slower than its window allows for (150 MHz at code 0, 20 MHz at code 63), and the figures in brackets are from one reach pass of the same netlist with longer windows (1375 ns at code 63), run outside CI. At ss_1v62 no code reaches 120 MHz, so the band bench finds no pair and fails with the short pass's readings (85.5 MHz at most). The 20 MHz window of code 63 makes band_low fail at tt and ss_1v62 where the ring in fact meets it, the listed miss `slow_code_63`. The supply current at ss and ff is printed by the bench and judged only at tt.
 
-Over sign-off's 30 fixed-seed samples at tt, K_F at the nominal 140 MHz code (36) had a mean of 13.79 MHz/V and a sigma of 0.649 MHz/V, 4.71 % of the mean (kf_spread, at most 5 %), and the duty at `out` ranged from 48.53 to 50.83 %. `make mc SAMPLES=300` on the same design gave a mean of 13.85 MHz/V and a sigma of 1.113 MHz/V, 8.04 % of the mean (10.61 to 16.97 MHz/V), and a duty from 47.75 to 51.67 %. The first 30 of those samples are sign-off's and give 4.71 % again, so the stretch row is met over 30 samples by the draw and missed over 300. The sizing script's estimate from the varactor's mismatch terms alone is 6.4 %. Sample 292 stopped on cap_var_lvt's cosh and went through on its second run.
+On the schematic the least margins were 2.79 MHz of overlap at ff_1v98, 17 % on kf_low at tt and 38 % on kf_high at tt. The worst start-up was from the latch state at code 0 at ss_1v62 (phase 0), on both netlists. The pushing windows hold five crossings down to 40 MHz. On the schematic f moves from 103.4 to 170.8 MHz at tt between 1.7 and 1.9 V, because `vc` follows the supply, so the coarse device's gate drive, vdd (1 - k/128), grows with it. The stretch row is far out of reach with a ratiometric `vc` and a pfet coarse device.
+
+Over sign-off's 30 fixed-seed samples at tt on the schematic, K_F at the nominal 140 MHz code (36) had a mean of 13.79 MHz/V and a sigma of 0.649 MHz/V, 4.71 % of the mean (kf_spread, at most 5 %), and the duty at `out` ranged from 48.53 to 50.83 %. `make mc SAMPLES=300` on the same design gave a mean of 13.85 MHz/V and a sigma of 1.113 MHz/V, 8.04 % of the mean (10.61 to 16.97 MHz/V), and a duty from 47.75 to 51.67 %. The first 30 of those samples are sign-off's and give 4.71 % again, so the stretch row was met over 30 samples by the draw and missed over 300. The sizing script's estimate from the varactor's mismatch terms alone is 6.4 %. Sample 292 stopped on cap_var_lvt's cosh and went through on its second run. On the VCO with its extracted stages the 30 samples read 6.04 % and a duty from 48.92 to 51.38 %.
 
 The buffer-only bench read (% at `out`, `tests/test_vco_buffer.py`):
 
@@ -323,9 +329,9 @@ The buffer-only bench read (% at `out`, `tests/test_vco_buffer.py`):
 | fast rise, slow fall | 49.82 | 49.72 | 50.05 |
 | equal slopes, crossing at mid-rail | 50.08 | 49.97 | 50.19 |
 
-Two figures were read a second way. The supply current at tt, 217.7 uA at 136.9 MHz, against 225.8 uA from the sizing run's node charges times f plus its bias branches. The duty of `out` in the 140 MHz window against ngspice's `meas` of the same run, 49.814 against 49.817 % at tt, and the duty of `a4` sliced at 0.3 vdd, 52.388 against 52.386 % (`tests/test_vco_sizing.py` holds both, at 20 % and 0.05 points).
+Two figures were read a second way, in `tests/test_vco_sizing.py` against sign-off's own run. The supply current at tt, 411.9 uA at 130.3 MHz on the VCO with its extracted stages, against 423.6 uA from the sizing run's node charges, wiring included, times f plus its bias branches (217.7 against 225.8 uA on the schematic). The duty of `out` in the 140 MHz window against ngspice's `meas` of the same run, 49.913 against 49.912 % at tt, and the duty of `a4` sliced at 0.3 vdd, 54.455 against 54.455 %. The test holds them at 20 % and 0.05 points.
 
-The reach bench was run once outside CI at the long form's crossings (`signoff sim` with the long-form limits), and at three of them also with the kit's ngspice library (`libs.tech/ngspice`), which applies the res_xhigh_po temperature terms that the library loaded by sign-off drops (R15). Figures in MHz:
+The crossings below were run on the schematic, before sign-off moved to the VCO with its extracted stages, and are not run again until the compact stage is re-centred. The reach bench was run once outside CI at the long form's crossings (`signoff sim` with the long-form limits), and at three of them also with the kit's ngspice library (`libs.tech/ngspice`), which applies the res_xhigh_po temperature terms that the library loaded by sign-off drops (R15). Figures in MHz:
 
 | crossing | band_high, sign-off's library | with the kit's ngspice library | sizing script | band_low, sign-off's library | with the kit's ngspice library | sizing script |
 |---|---|---|---|---|---|---|
@@ -337,19 +343,19 @@ The reach bench was run once outside CI at the long form's crossings (`signoff s
 
 Every figure meets band_high and band_low. With n_total = 144, code 63 had read 127.9 MHz at ff, 1.98 V, 85 C with the kit's ngspice library (118.1 MHz with sign-off's), which is why the span was moved.
 
-The ngspice CPU time and the simulated time of each bench at each corner, printed by the benches as `cpu_s` and `simulated_ns` in the same sign-off run (one thread a run). Other simulation jobs shared the eight-core machine during that run, and an earlier run of the same design without them took up to a fifth less CPU on every bench.
+The ngspice CPU time and the simulated time of each bench at each corner, printed by the benches as `cpu_s` and `simulated_ns` (one thread a run). The schematic figures are from the sign-off run named above, which other simulation jobs shared on an eight-core machine. The figures of the VCO with its extracted stages are from the `.ci/run` of this change, held to two cores with `taskset` and with nothing else running.
 
-| bench | tt | ss, 1.62 V | ff, 1.98 V |
-|---|---|---|---|
-| `reach` | 14.2 s, 347 ns | 11.7 s, 347 ns | 17.6 s, 347 ns |
-| `band` | 181.3 s, 2834 ns | 175.8 s, 3450 ns | 237.0 s, 2570 ns |
-| `tune` (with the locating passes) | 128.9 s, 2140 ns | 104.9 s, 2115 ns | 154.1 s, 2125 ns |
-| `supply` | 18.7 s, 324 ns | 15.3 s, 318 ns | 23.9 s, 320 ns |
-| `startup` | 54.6 s, 640 ns | 37.2 s, 640 ns | 68.6 s, 640 ns |
-| `pushing` | 18.4 s, 294 ns | 21.3 s, 293 ns | 14.6 s, 293 ns |
-| `kfmc`, 30 samples | 398.7 s, 5737 ns | | |
+| bench | schematic tt | ss_1v62 | ff_1v98 | extracted stages tt | ss_1v62 | ff_1v98 |
+|---|---|---|---|---|---|---|
+| `reach` | 14.2 s, 347 ns | 11.7 s, 347 ns | 17.6 s, 347 ns | 20.3 s, 347 ns | 19.6 s, 347 ns | 24.4 s, 347 ns |
+| `band` | 181.3 s, 2834 ns | 175.8 s, 3450 ns | 237.0 s, 2570 ns | 273.4 s, 2976 ns | failed | 498.5 s, 4069 ns |
+| `tune` (with the locating passes) | 128.9 s, 2140 ns | 104.9 s, 2115 ns | 154.1 s, 2125 ns | 159.5 s, 1671 ns | 104.9 s, 1258 ns | 283.6 s, 2200 ns |
+| `supply` | 18.7 s, 324 ns | 15.3 s, 318 ns | 23.9 s, 320 ns | 25.2 s, 236 ns | 15.5 s, 175 ns | 39.7 s, 322 ns |
+| `startup` | 54.6 s, 640 ns | 37.2 s, 640 ns | 68.6 s, 640 ns | 74.6 s, 640 ns | 31.6 s, 320 ns | 91.9 s, 640 ns |
+| `pushing` | 18.4 s, 294 ns | 21.3 s, 293 ns | 14.6 s, 293 ns | 40.8 s, 294 ns | 30.6 s, 303 ns | 34.9 s, 293 ns |
+| `kfmc`, 30 samples | 398.7 s, 5737 ns | | | 907.6 s, 5938 ns | | |
 
-That is about 1680 s of CPU for 26 us of schematic transient. The band bench's short pass and the 30 mismatch samples are the largest parts.
+On the schematic that is about 1680 s of CPU for 26 us of transient, and on the VCO with its extracted stages about 2680 s for 22 us, the band bench at ss_1v62 not counted. Per simulated ns the extracted stages cost 1.4 to 2.2 times the schematic. CI_TIME_PLACEHOLDER
 
 ### Layout of the stages
 
@@ -380,20 +386,58 @@ Every input and output leaves at the top edge, so the stages are placed in one r
 
 `signoff run signoff/vco.toml` signs off each cell standing alone on the project's R+C netlist. In the run of this change lvs matched 36 and 40 devices with their nine pins, pex read 135.5 fF and 144.5 fF of wiring, and drc was clean in the kit's KLayout deck. Magic's full rules mark the four varactor gates with licon.16, as in the varactor cells, and that item stands on the pending list with a `tool:` row.
 
-`make stage` (`python -m angler.measure.stage --out build/stage`) measures each output of both stages at tt, with vdd = 1.8 V, `vf` = 0.9 V, `vbp` and `vbn` at the VCO schematic's bias for the code nearest 140 MHz (code 36, 0.553 V and 0.891 V), and both outputs and both inputs held at 0.9 V. The capacitance of an output is Im(I)/(2 pi f) of the current into its source at 100 kHz, with every other port at AC ground, and it agrees with the reading at 1 MHz within 0.5 %. The inner nets are set by their labelled names (`.nodeset v(xstage.pa)` and so on), and a log that reports a node that does not exist fails the run. The wiring of an output is its extracted figure less the schematic's. In the run of this change:
+`make stage` (`python -m angler.measure.stage --out build/stage`) measures both stages at tt, with vdd = 1.8 V, `vf` = 0.9 V, `vbp` and `vbn` at the VCO schematic's bias for the code nearest 140 MHz (code 36, 0.553 V and 0.891 V), and both outputs and both inputs held at 0.9 V. Each of `ina`, `inb`, `outa` and `outb` in turn carries 1 V of AC at 100 kHz with every other port at AC ground. The port's capacitance is Im(I)/(2 pi f) of the current into its own source, and its coupling to each other port that of the current into that port's source. Every reading agrees with the one at 1 MHz within 0.5 % of the driven port. The inner nets are set by their labelled names (`.nodeset v(xstage.pa)` and so on), and a log that reports a node that does not exist, or an element line that ngspice could not read and left out, fails the run. The wiring is the extracted figure less the schematic's. In the run of this change:
 
-| cell | output | schematic | extracted | wiring | hand sum to substrate |
+| cell | port | schematic | extracted | wiring | hand sum to substrate |
 |---|---|---|---|---|---|
+| `vco_stage` | `ina` | 2.69 fF | 12.78 fF | 10.09 fF | 7.39 fF |
+| `vco_stage` | `inb` | 2.69 fF | 12.95 fF | 10.26 fF | 7.51 fF |
 | `vco_stage` | `outa` | 23.24 fF | 52.07 fF | 28.83 fF | 18.56 fF |
 | `vco_stage` | `outb` | 23.24 fF | 52.48 fF | 29.24 fF | 18.62 fF |
+| `vco_stage_startup` | `ina` | 2.69 fF | 12.75 fF | 10.06 fF | 7.39 fF |
+| `vco_stage_startup` | `inb` | 2.69 fF | 12.93 fF | 10.24 fF | 7.51 fF |
 | `vco_stage_startup` | `outa` | 26.61 fF | 60.44 fF | 33.83 fF | 21.99 fF |
 | `vco_stage_startup` | `outb` | 30.99 fF | 65.73 fF | 34.74 fF | 22.28 fF |
 
 The outputs of `vco_stage` lie 0.79 % apart, within the 2 % that `tests/test_stage_measure.py` requires. Those of `vco_stage_startup` lie 8.75 % apart, and 15 % apart on the schematic, because the start-up pair puts a gate on `outb` that its off dummy does not mirror. That case is listed in `tests/MISSES.rst`. The hand sum takes each wiring layer's area and edge length on the net from Magic's `.ext` node line, times the layer's capacitance to substrate per area and per length in the kit's Magic tech file (metal 3, for example, 12.37 aF/um2 and 40.99 aF/um). It holds no coupling to other nets, and it lies a factor of 1.55 below the wiring figure. Most of it is the edges of the metal 2 rails and of the metal 3 tracks, which run the height of the cell.
 
-Note that the wiring more than doubles the load of every ring node. The schematic holds no wiring, and the sizing script's `wiring_ff` in `designs/vco.toml` is 0, so the fixed load has to be sized again for the extracted VCO.
+The couplings that matter in the ring are those between nets that swing against each other. As wiring, in fF, the mean of the two directions:
 
-The same command runs a 200 ns transient of `vco_stage` on each netlist, `ina` and `inb` driven by complementary 140 MHz pulses with 100 ps edges and 10 fF on each output, on one ngspice thread. The extracted run took 1.16 times the schematic's analysis CPU time (3.25 s against 2.81 s, the least of three runs of each, 10365 time points both) in the run of this change, on a machine that other jobs shared. Earlier runs of the same decks on a busier machine gave 1.25 to 1.47. The extracted delays from an input edge to the output's mid-rail crossing are 1.86 to 1.88 times the schematic's, in proportion to the output capacitance with the 10 fF load.
+| cell | `outa`-`outb` | `outa`-`ina` | `outb`-`inb` | `ina`-`inb` | `outa`-`inb` |
+|---|---|---|---|---|---|
+| `vco_stage` | 2.00 | 4.27 | 4.25 | 0.13 | 0.10 |
+| `vco_stage_startup` | 4.23 | 4.42 | 4.44 | 0.13 | 0.10 |
+
+A ring net is one stage's output and the next stage's input (R23). A coupling to a net of the same stage that swings against the port (for `outa`, `outb` and `ina`; for `ina`, `inb` and `outa`) moves twice the charge of the same coupling to AC ground, so each port's figure in the ring is its wiring with those couplings counted once more. Couplings to `vdd`, `vss`, `vbp`, `vbn` and `vf` count once, as those nets are AC ground in the ring, and pairs of two of them are not measured. `designs/vco.toml` holds these port figures under `[wiring]`, and `make stage` fails where they lie more than 0.2 fF from the measured ones.
+
+| cell | `ina` | `inb` | `outa` | `outb` |
+|---|---|---|---|---|
+| `vco_stage` | 14.49 fF | 14.64 fF | 35.10 fF | 35.49 fF |
+| `vco_stage_startup` | 14.62 fF | 14.81 fF | 42.48 fF | 43.40 fF |
+
+The route between stages is estimated for the floor plan that the top cell will draw (R24): the stages in the order 1, 4, 2, 3 along a row at their 24.64 um pitch, each ring net a 0.3 um metal 3 track in a channel above them. A hop spans one or two pitches plus 5 um of risers, and `designs/vco.toml` holds each hop's length under `[route]`. The estimate is the length times the kit's metal 3 capacitance to substrate per area and per edge (12.37 aF/um2 and 40.99 aF/um, both edges, 85.7 aF/um, read from the nominal extraction of `sky130A.tech`), times 1.55, the ratio of extracted to hand wiring of `vco_stage`'s `outa` (1.553 in the run of this change), which stands for the coupling that the hand sum leaves out. Each ring net then carries:
+
+| net | output | next input | output (fF) | input (fF) | hop | route (fF) | net wiring (fF) |
+|---|---|---|---|---|---|---|---|
+| `a1` | x1 `outa` | x2 `ina` | 42.48 | 14.62 | 54.3 um | 7.21 | 64.31 |
+| `b1` | x1 `outb` | x2 `inb` | 43.40 | 14.81 | 54.3 um | 7.21 | 65.42 |
+| `a2` | x2 `outa` | x3 `ina` | 42.48 | 14.49 | 29.6 um | 3.93 | 60.90 |
+| `b2` | x2 `outb` | x3 `inb` | 43.40 | 14.64 | 29.6 um | 3.93 | 61.98 |
+| `a3` | x3 `outa` | x4 `ina` | 35.10 | 14.49 | 54.3 um | 7.21 | 56.80 |
+| `b3` | x3 `outb` | x4 `inb` | 35.49 | 14.64 | 54.3 um | 7.21 | 57.35 |
+| `a4` | x4 `outa` | x1 `inb` | 35.10 | 14.81 | 29.6 um | 3.93 | 53.84 |
+| `b4` | x4 `outb` | x1 `ina` | 35.49 | 14.62 | 29.6 um | 3.93 | 54.04 |
+
+That is 54 to 65 fF of wiring a net, against the 12 fF budget and a schematic net of about 26 fF. As a second opinion, `make stage` also runs the VCO at tt twice in one pass each: the schematic with an ideal capacitor of each net's wiring on that net, and the VCO with its extracted stages and the route estimate. In the run of this change the code nearest 140 MHz at `vf` = 0.9 V was code 0, so both points lie at code 0:
+
+| code | `vf` | extracted stages | ideal capacitors | departure |
+|---|---|---|---|---|
+| 0 | 0.5 V | 132.50 MHz | 132.77 MHz | +0.2 % |
+| 0 | 0.9 V | 130.29 MHz | 130.65 MHz | +0.3 % |
+
+So the net figures, counted this way, account for what the extracted stages do to the ring, within the 10 % that `make stage` requires.
+
+The same command runs a 200 ns transient of `vco_stage` on each netlist, `ina` and `inb` driven by complementary 140 MHz pulses with 100 ps edges and 10 fF on each output, on one ngspice thread. The extracted run took 1.31 times the schematic's analysis CPU time (4.69 s against 3.59 s, the least of three runs of each, 10365 time points both) in the run of this change, on a machine that other jobs shared. Earlier runs of the same decks gave 1.16 to 1.47. The extracted delays from an input edge to the output's mid-rail crossing are 1.86 to 1.88 times the schematic's, in proportion to the output capacitance with the 10 fF load.
 
 ![vco_stage, rendered from its GDS](doc/vco_stage.png)
 

@@ -44,7 +44,7 @@ First review
      - Full 64-code sweeps at two vf values and three corners, K_F, start-up, 30 samples and two spec faults add up to 39 us of transient, 72 CPU minutes on a schematic and several times that on an RC netlist.
      - blocks the 60 min CI limit
      - A short pass locates the band and only the codes that meet it are measured, the mismatch rows share one set of runs, and band_high and band_low sit in a two-point reach bench. The budget is 15 us of extracted transient per CI run.
-     - Partly built. The band bench locates the band with a short pass and measures only the pairs that it selects, reach holds two points, and each bench steps vc and vf inside one transient a pass. The codes that the supply, start-up, pushing and mismatch benches need are located once a corner and shared through a file. On the schematic the VCO benches of one sign-off took about 1680 s of ngspice CPU for 26 us of transient, 30 mismatch samples included, with other jobs on the machine (the README's VCO section, for the change that added the supply and start-up benches). CI's time for that change is in its closing note. That is already more than the 15 us budget for the extracted VCO, so the speed work is still open. The primitives alone take 66 s of CI (``.ci/run`` on a clean clone of the change that added the pair and the varactor, with an empty HOME, held to two cores with taskset).
+     - Partly built. The band bench locates the band with a short pass and measures only the pairs that it selects, reach holds two points, and each bench steps vc and vf inside one transient a pass. The codes that the supply, start-up, pushing and mismatch benches need are located once a corner and shared through a file. On the schematic the VCO benches of one sign-off took about 1680 s of ngspice CPU for 26 us of transient, 30 mismatch samples included, with other jobs on the machine (the README's VCO section, for the change that added the supply and start-up benches). CI's time for that change is in its closing note. That is already more than the 15 us budget for the extracted VCO, so the speed work is still open. The primitives alone take 66 s of CI (``.ci/run`` on a clean clone of the change that added the pair and the varactor, with an empty HOME, held to two cores with taskset). With ``vco`` judged on the VCO with its extracted stages, its benches took about 2680 s of ngspice CPU for 22 us of transient, and the ``.ci/run`` of the change that made it took 1604 s on two cores (README, VCO section, Results).
    * - R7
      - ``make`` wrote Magic's LEF over the committed one, so the rebuilt check compared a file with itself, and rewrote the committed VCO design with the sizing script's proposal.
      - blocks vco:rebuilt and dac:rebuilt

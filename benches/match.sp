@@ -48,6 +48,34 @@ x6 gate6 gate6 da6 db6 0 0 diffpair_n_w4_l0p5_f1_ab_cs_d1
 vda6 mid da6 0
 vdb6 mid db6 0
 
+* diffpair_p_w2_l0p15_f1_ab_d1_st, 20 uA a side
+iref7 gate7 0 20u
+xref7 gate7 gate7 vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15
+x7 gate7 gate7 da7 db7 vdd vdd vdd diffpair_p_w2_l0p15_f1_ab_d1_st
+vda7 mid da7 0
+vdb7 mid db7 0
+
+* diffpair_n_w1_l0p15_f1_ab_d1_st, 20 uA a side
+iref8 vdd gate8 20u
+xref8 gate8 gate8 0 0 sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+x8 gate8 gate8 da8 db8 0 0 0 diffpair_n_w1_l0p15_f1_ab_d1_st
+vda8 mid da8 0
+vdb8 mid db8 0
+
+* diffpair_p_w8_l0p5_f2_ab_cs_d1_st, 20 uA a side
+iref9 gate9 0 10u
+xref9 gate9 gate9 vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.5
+x9 gate9 gate9 da9 db9 vdd vdd diffpair_p_w8_l0p5_f2_ab_cs_d1_st
+vda9 mid da9 0
+vdb9 mid db9 0
+
+* diffpair_n_w4_l0p5_f2_ab_cs_d1_st, 20 uA a side
+iref10 vdd gate10 10u
+xref10 gate10 gate10 0 0 sky130_fd_pr__nfet_01v8 w=2.0 l=0.5
+x10 gate10 gate10 da10 db10 0 0 diffpair_n_w4_l0p5_f2_ab_cs_d1_st
+vda10 mid da10 0
+vdb10 mid db10 0
+
 .control
 op
 let ida1 = i(vda1)
@@ -80,5 +108,25 @@ let idb6 = i(vdb6)
 let vg6 = v(gate6)
 let vd6 = v(mid)
 echo match_result diffpair_n_w4_l0p5_f1_ab_cs_d1 $&ida6 $&idb6 $&vg6 $&vd6
+let ida7 = -i(vda7)
+let idb7 = -i(vdb7)
+let vg7 = v(gate7)
+let vd7 = v(mid)
+echo match_result diffpair_p_w2_l0p15_f1_ab_d1_st $&ida7 $&idb7 $&vg7 $&vd7
+let ida8 = i(vda8)
+let idb8 = i(vdb8)
+let vg8 = v(gate8)
+let vd8 = v(mid)
+echo match_result diffpair_n_w1_l0p15_f1_ab_d1_st $&ida8 $&idb8 $&vg8 $&vd8
+let ida9 = -i(vda9)
+let idb9 = -i(vdb9)
+let vg9 = v(gate9)
+let vd9 = v(mid)
+echo match_result diffpair_p_w8_l0p5_f2_ab_cs_d1_st $&ida9 $&idb9 $&vg9 $&vd9
+let ida10 = i(vda10)
+let idb10 = i(vdb10)
+let vg10 = v(gate10)
+let vd10 = v(mid)
+echo match_result diffpair_n_w4_l0p5_f2_ab_cs_d1_st $&ida10 $&idb10 $&vg10 $&vd10
 .endc
 .end

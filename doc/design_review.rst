@@ -24,7 +24,7 @@ First review
      - With only the pull-up current limited, each 0.1 V step of K_F follows C(vf) - C(vf - 0.6 V) of cap_var_lvt, and the largest step is 31 times the smallest at tt and 85 times at ff, against the factor of 3.75 that 8 to 30 MHz/V allows.
      - blocks kf_low and kf_high
      - Both edges current limited with equal currents, so each step follows C(vf) - C(vf - vdd), which is nearly flat from 0.6 to 1.3 V. A stage that trips near 1.1 V is the fallback.
-     - Built. Both edges of every side are current limited (8/0.5 pfet source and 4/0.5 nfet sink at 1.5 times the bias). ``tests/test_vco_sizing.py`` compares the sizing script's K_F steps from 0.5, 0.9 and 1.2 V with sign-off's schematic run at the 140 MHz code at tt and ff_1v98, within 25 %. In the sign-off run of the change that added the supply and start-up benches the kf rows held on the schematic at all three CI corners, with every 0.1 V step at the three band codes between 9.38 and 18.64 MHz/V. The sizing script's steps at ff_1v98 from 0.5 and 0.9 V are 27 % low (the listed miss ``sizing_kf_at_ff``).
+     - Built. Both edges of every side are current limited (8/0.5 pfet source and 4/0.5 nfet sink at 1.5 times the bias). ``tests/test_vco_sizing.py`` compares the sizing script's K_F steps from 0.5, 0.9 and 1.2 V with sign-off's schematic run at the 140 MHz code at tt and ff_1v98, within 25 %. In ``signoff run signoff/vco.toml`` of the change that drew the compact stage the kf rows held on the VCO with its extracted stages at all three CI corners, with every 0.1 V step at the three band codes between 12.27 and 22.75 MHz/V. The sizing script's steps at ff_1v98 are 29 to 31 % low there (the listed miss ``sizing_kf_at_ff``); at tt they lie within 19 %.
    * - R3
      - Ratiometric DAC levels put code 63 near 0.5 V at ss and 1.62 V, where the ring stops. band_low finds no edge, the failed measure voids the run, and the other band rows fall with it.
      - blocks the band rows at ss_1v62
@@ -204,7 +204,7 @@ The stage cells were signed off with about 29 fF of wiring on each output, and a
      - ``vco_stage`` is one column of library cells, each in its own ring, with its inputs and outputs on metal 3 tracks to the far edge. A ring of the extracted stages runs at 0.42 to 0.43 of the schematic's code-0 frequency and at about a quarter of its K_F, and with equal currents neither the current nor the code restores K_F over f.
      - blocks kf_low and band_high after extraction
      - The stage is drawn again with short output nets, within 12 fF of wiring a ring net, and re-centred on what is left.
-     - Measured here, not mended: ``signoff run signoff/vco.toml`` of this change judges every VCO row on the VCO with its extracted stages and the route estimate (R26). In that run code 0 read 185.7 MHz at ff_1v98 and ran at 132.5 and 86.0 MHz at tt and ss_1v62, and the least K_F step was 2.82 MHz/V at ss_1v62 (README, VCO section, Results). The compact stage and the re-centring come in the next work item.
+     - Built in the change after this review's: the compact stage, one column of rows tapped by strips with the output devices next to each other and the ring nets on short metal 3 tracks at the centre, 645.2 um2 a stage against 1961.2 um2. ``make stage`` of that change gave 18.2 to 27.4 fF of wiring a ring net, route included, against 54 to 65 fF; the 12 fF target is missed, and the README (Layout of the stages) says what limits it. In ``signoff run signoff/vco.toml`` of that change, on the VCO with its extracted stages and the route estimate, every VCO row but area and model_error was met at tt, ss_1v62 and ff_1v98, code 0 reading 261.5, 176.7 and 351.4 MHz and the least K_F step 12.27 MHz/V (ff_1v98) (README, VCO section, Results). The extracted items of the rows wait for the top cell.
    * - R23
      - A ring net is one stage's output and the next stage's input. The AC run of the extracted stage read 12.78 fF on ``ina`` against 2.69 fF on the schematic, and 4.97 fF from ``outa`` to ``ina``, so a net carries about 39 fF of wiring and not the 28.8 fF of the output alone, and a coupling to a net that swings against it counts once where it acts about twice.
      - the wiring target cannot tell a good stage from a bad one
@@ -219,7 +219,7 @@ The stage cells were signed off with about 29 fF of wiring on each output, and a
      - The work item for the extracted rows named only the MIM load and the currents as knobs. With the MIM load at zero and the route lowering K_F, neither can restore kf_low, because the current moves f and not K_F over f.
      - kf_low cannot be restored there
      - The work item was filed again with the varactor (devices or width) and the stage wiring as knobs, and K_F is centred near 15 MHz/V after the route estimate.
-     - The re-centring comes in the next two work items. In this change the sizing script counts each stage's net wiring as fixed load, and with the present stages it gives K_F of 4.0 to 6.6 MHz/V at tt whatever the MIM load (README, Sizing).
+     - The sizing script counts each stage's net wiring as fixed load and the varactor by its gate area. The change that drew the compact stage re-centred on it with a 3/0.5 varactor a side and no MIM unit: the script gave K_F of 9.8 to 25.4 MHz/V over its 18 corners (10.7 to 19.5 at tt_1v80), and ``signoff run signoff/vco.toml`` of that change read 12.27 to 22.75 MHz/V over the three band codes at the three CI corners, with the supply current at 260.8 uA at tt (README, Sizing and Results). The re-centring on the top cell's wiring comes with the top cell.
    * - R26
      - With the fixed load moved into the wiring, the schematic holds no wiring and runs about twice as fast with twice the K_F over f, so band_high and kf_low pass on the schematic whatever the layout does, and no item of CI judges the frequency rows on a netlist that resembles the block.
      - CI judges the VCO's frequency rows on no real netlist
@@ -229,5 +229,5 @@ The stage cells were signed off with about 29 fF of wiring on each output, and a
      - A test that compares the sizing script with a run made outside ``make check`` finds no run on a clean clone, and a missing file must fail.
      - blocks the first done-when line
      - The comparison reads sign-off's own run of the VCO with its extracted stages, which ``make check`` makes before the tests.
-     - ``tests/test_vco_sizing.py`` reads sign-off's tune run: at tt f at the 140 MHz code (code 0, ``vf`` = 0.9 V) by the sizing script is 152.9 against 130.3 MHz and the K_F step from 0.9 V 6.46 against 5.60 MHz/V, within the 25 % bar, on the ``.ci/run`` of this change on a clean clone. The step from 0.5 V at tt is 35 % high, the listed miss ``sizing_kf_at_low_vf``.
+     - ``tests/test_vco_sizing.py`` reads sign-off's tune run: at tt f at the 140 MHz code (code 0, ``vf`` = 0.9 V) by the sizing script was 152.9 against 130.3 MHz and the K_F step from 0.9 V 6.46 against 5.60 MHz/V, within the 25 % bar, on the ``.ci/run`` of this change on a clean clone. With the compact stage the same test read 141.9 against 142.3 MHz at code 31 and 16.17 against 19.80 MHz/V, and the steps at ff_1v98 29 to 31 % low, the listed miss ``sizing_kf_at_ff``.
 

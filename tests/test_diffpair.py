@@ -72,3 +72,45 @@ def test_design_files_hold_the_stage_switch_sizes():
     assert ("nfet_01v8", 1.0, 0.15, 1) in pairs
     assert ("pfet_01v8", 2.0, 0.15, 1) in pairs
     assert any(fingers > 1 for _, _, _, fingers in pairs)
+
+
+def test_strip_cell_has_no_ring_and_a_name_of_its_own():
+    ringed = DiffPair("pfet_01v8", 2.0, 0.15, 1)
+    strip = DiffPair("pfet_01v8", 2.0, 0.15, 1, strip=True)
+    print(ringed.name, [cell.name for cell in ringed.subcells()], strip.name)
+    assert strip.name == ringed.name + "_st"
+    assert [cell.name for cell in ringed.subcells()] and strip.subcells() == []
+
+
+@pytest.mark.parametrize("strip", [False, True])
+def test_drains_face_inward_or_outward(strip):
+    """A ringed pair has its drains towards the middle; a strip pair, as the stage uses it, outward."""
+    spans = DiffPair("nfet_01v8", 1.0, 0.15, 1, strip=strip).rail_spans()
+    print(spans)
+    drain_a, source_a = spans["da"], spans["sa"]
+    outward = drain_a[0] < source_a[0]
+    assert outward == strip
+    # side b mirrors side a
+    assert spans["db"] == (-drain_a[1], -drain_a[0])
+    assert spans["sb"] == (-source_a[1], -source_a[0])
+
+
+def test_strip_lies_under_the_body_rail():
+    cell = DiffPair("nfet_01v8", 4.0, 0.5, 2, joined=True, strip=True)
+    geometry = cell.layout()
+    x1, y1, x2, y2 = geometry["strip"]
+    bottom, top = geometry["rails"]["vss"]
+    print(geometry["strip"], (bottom, top), geometry["box"])
+    assert y1 < bottom < top < y2
+    assert geometry["box"][1] == y1 and geometry["box"][0] == x1
+
+
+@pytest.mark.parametrize("low, high, count", [(0, 400, 3), (0, 401, 4), (0, 399, 3), (0, 100, 2), (0, 600, 4)])
+def test_centred_vias_keep_both_ends_and_the_pitch(low, high, count):
+    from angler.primitives.diffpair import STRIP_VIA_PITCH, centred_vias
+
+    vias = centred_vias(low, high)
+    print(low, high, vias)
+    assert vias[0] == low and vias[-1] == high
+    assert len(vias) == count
+    assert all(0 < b - a <= STRIP_VIA_PITCH for a, b in zip(vias, vias[1:]))

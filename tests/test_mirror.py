@@ -79,5 +79,7 @@ def test_guard_ring_refuses_bad_kind_and_width():
 
 
 def test_mirror_ring_matches_declaration():
+    # a cell tapped by a strip draws no ring and declares none
     for record in designs.records():
-        assert record.ring == record.cell.ring, record.cell.name
+        drawn = None if getattr(record.cell, "strip", False) else record.cell.ring
+        assert record.ring == drawn, record.cell.name

@@ -13,39 +13,38 @@ from angler.tcl import GRID_UM
 DRAWING = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "li": (67, 20), "mcon": (67, 44), "metal1": (68, 20), "via1": (68, 44), "metal2": (69, 20),
-    "via2": (69, 44), "metal3": (70, 20), "via3": (70, 44), "metal4": (71, 20), "via4": (71, 44),
-    "metal5": (72, 20), "capm": (89, 44),
+    "via2": (69, 44), "metal3": (70, 20),
 }
+# the layers of a MIM load, which the compact stage does not place
+MIM_LAYERS = {"via3": (70, 44), "metal4": (71, 20), "via4": (71, 44), "metal5": (72, 20), "capm": (89, 44)}
 DEVICE_LAYERS = ("nwell", "diff", "tap", "poly", "licon", "li", "mcon")
 LABEL_LAYERS = {(67, 5): "li", (68, 5): "metal1", (69, 5): "metal2", (70, 5): "metal3",
                 (71, 5): "metal4", (72, 5): "metal5"}
 
-# library cells at their signed-off sizes, as listed in the README
-LIBRARY = ["diffpair_p_w8_l0p5_f1_ab_cs_d1", "diffpair_p_w2_l0p15_f1_ab_d1",
-           "diffpair_n_w1_l0p15_f1_ab_d1", "diffpair_n_w4_l0p5_f1_ab_cs_d1",
-           "varactor_w2_l0p5_n1_d1", "mimarray_w2p6_l2p6_r1_c2_d1_col"]
+# library cells without their own ring, at their signed-off sizes, as listed in the README,
+# from the top of the stage down
+LIBRARY = ["diffpair_p_w8_l0p5_f2_ab_cs_d1_st", "diffpair_p_w2_l0p15_f1_ab_d1_st",
+           "diffpair_n_w1_l0p15_f1_ab_d1_st", "diffpair_n_w4_l0p5_f2_ab_cs_d1_st",
+           "varactor_w3_l0p5_n1_d0_st"]
 
 # pins and area from the README's stage tables (sign-off's area figure)
-TRACK_NM = {"outb": 10250, "inb": 11050}
-AREA_UM2 = 1961.2
-AREA_TOLERANCE_UM2 = 0.1
+TRACK_NM = {"outb": 1200, "inb": 3000}
+AREA_UM2 = 645.2
+AREA_TOLERANCE_UM2 = 0.05
 MIRROR_NM = 5
 
 # Area in um2 that differs from the mirror image, plain stage then start-up stage, as
-# measured with asymmetry() below. The library pairs, the varactor and the cross
-# rows put side a and side b rails at different heights, and the kit's MIM unit has
-# its bottom-plate strip on its right side only. Metal 3 is an exact mirror image.
+# measured with asymmetry() below. The library pairs and the varactor put side a and
+# side b rails at different heights, and the cross rows put outb's rail under outa's.
 ASYMMETRIC = {
-    "metal1": ("17.38", "17.74", "stripes of the pairs, the varactor and the cross rows reach rails "
-               "at different heights on the two sides, and the vss band is filled up under the "
-               "varactor's a rail to the b rail's spacing"),
-    "via1": ("1.17", "1.31", "the same stripes"),
-    "metal2": ("211.6", "224.4", "side a and side b rails of the pairs, the varactor and the cross "
-               "rows sit at different heights, and side a's body rails are filled up to side b's "
-               "spacing"),
-    "via2": ("1.76", "1.92", "track vias of those rails"),
-    "via3": ("6.72", "6.72", "the kit MIM units in the MIM array are one-sided"),
-    "metal4": ("37.25", "37.25", "dummy ties of the MIM array run to the right of each unit"),
+    "metal1": ("6.13", "7.57", "stripes of the pairs, the varactor and the cross rows reach rails "
+               "at different heights on the two sides"),
+    "via1": ("1.55", "1.91", "the same stripes"),
+    "metal2": ("38.82", "41.88", "side a and side b rails of the pairs, the varactor and the cross "
+               "rows sit at different heights"),
+    "via2": ("1.76", "1.76", "track vias of those rails"),
+    "metal3": ("0.60", "0.60", "a via pad is 20 nm wider than its track on each side, and the pads "
+               "of side a and side b sit at their rails' different heights"),
 }
 
 
@@ -175,14 +174,9 @@ def test_both_scripts_place_the_ports_alike(stages, tmp_path):
 
 def test_subcells(stages):
     names = {startup: [cell.name for cell in stage.subcells()] for startup, stage in stages.items()}
-    rows = stages[True].rows()
-    rings = [rows[key].guard()[0].name for key in ("cross_p", "cross_n")]
-    startup_ring = rows["startup"].guard()[0].name
     print(names)
-    assert names[False] == LIBRARY + rings
-    assert names[True] == LIBRARY + rings + [startup_ring]
-    assert rings[0].startswith("guardring_nwell_") and rings[1].startswith("guardring_ptap_")
-    assert startup_ring.startswith("guardring_ptap_")
+    assert names[False] == names[True] == LIBRARY
+    assert not any(name.startswith("guardring_") for name in names[True])
 
 
 def test_both_variants_share_the_floorplan(stages, tmp_path):
@@ -192,8 +186,8 @@ def test_both_variants_share_the_floorplan(stages, tmp_path):
     plans = {variant: {key: entry.box for key, entry in stage.plan().items()}
              for variant, stage in stages.items()}
     assert plans[False] == plans[True]
-    assert list(plans[False]) == ["source", "switch_p", "cross_p", "cross_n", "startup",
-                                  "switch_n", "sink", "varactor"]
+    assert list(plans[False]) == ["cross_p", "switch_p", "switch_n", "cross_n", "varactor",
+                                  "startup", "sink", "source"]
 
     # only the start-up row's contents differ
     assert set(startup.drawn()) - set(plain.drawn()) == {"startup"}
@@ -241,6 +235,29 @@ def test_library_cells_are_placed_once(stages, built, startup):
     assert len(kit) == (8 if startup else 4)
 
 
+@pytest.mark.parametrize("startup", [False, True])
+def test_no_mim_load_is_placed(stages, built, startup):
+    """Zero load units: the stage holds nothing on the MIM layers."""
+    import klayout.db as kdb
+
+    stage = stages[startup]
+    layout, top = read(built / f"{stage.name}.gds", stage.name)
+    for layer, pair in MIM_LAYERS.items():
+        found = kdb.Region(top.begin_shapes_rec(layout.layer(*pair)))
+        print(f"{stage.name} {layer}: {found.count()} shapes")
+        assert found.is_empty()
+
+
+def test_stage_refuses_a_mim_load(design):
+    import copy
+
+    loaded = copy.deepcopy(design)
+    loaded["stage"]["load"]["units"] = 1
+    print("a stage with one MIM unit a side")
+    with pytest.raises(ValueError, match="no MIM load"):
+        Stage(loaded, False)
+
+
 def symmetry_cases():
     for startup in (False, True):
         for layer in DRAWING:
@@ -277,8 +294,8 @@ def test_known_asymmetry_is_as_recorded(stages, built, startup):
 def test_startup_row_breaks_symmetry_only_in_its_place(stages, built):
     """The row's islands are not mirror pairs by net, so its wiring is one-sided.
 
-    The devices and dummies are mirror pairs as drawn, but the left half's gates are on
-    outb and outa and the right half's on vss.
+    The devices and dummies are mirror pairs as drawn, but the inner nets startmid and
+    dummymid each join a left island to a right one, so their rails are one-sided.
     """
     import klayout.db as kdb
 
@@ -395,7 +412,7 @@ def test_one_sided_shape_is_measured(built, tmp_path):
     import klayout.db as kdb
 
     def add(layout, top):
-        top.shapes(layout.layer(*DRAWING["poly"])).insert(kdb.Box(11000, -45000, 12000, -44500))
+        top.shapes(layout.layer(*DRAWING["poly"])).insert(kdb.Box(4000, -45000, 5000, -44500))
 
     layout, top = damaged(built, tmp_path, add)
     area = asymmetry(layout, top, "poly").area() * 1e-6
@@ -412,7 +429,7 @@ def test_startup_place_bound(stages, built, tmp_path, shift, passes):
 
     def add(layout, top):
         top.shapes(layout.layer(*DRAWING["metal1"])).insert(
-            kdb.Box(9000, bottom + shift, 9500, bottom + shift + 300))
+            kdb.Box(4000, bottom + shift, 4500, bottom + shift + 300))
 
     plain = asymmetry(*read(built / "vco_stage.gds", "vco_stage"), "metal1")
     startup = asymmetry(*damaged(built, tmp_path, add, "vco_stage_startup"), "metal1")
@@ -422,7 +439,7 @@ def test_startup_place_bound(stages, built, tmp_path, shift, passes):
 
 
 def test_grown_outline_fails(built, tmp_path):
-    """One 5 nm grid step in height adds 0.12 um2, just past the tolerance."""
+    """One 5 nm grid step in height adds 0.0585 um2 (11.7 um wide), just past the tolerance."""
     import klayout.db as kdb
 
     def grow(layout, top):

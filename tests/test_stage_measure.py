@@ -410,7 +410,7 @@ def test_cpu_figure_of_a_real_run(tmp_path):
     "vco_stage",
     pytest.param("vco_stage_startup", marks=pytest.mark.xfail(
         strict=True, raises=BenchError,
-        reason="outa and outb differ by 8.6 % extracted and 15 % on the schematic, because the "
+        reason="outa and outb differ by 12.9 % extracted and 35 % on the schematic, because the "
                "start-up pair puts a gate on outb and its off dummy does not mirror it")),
 ])
 def test_outputs_mirrored_on_extracted_stage(fixed_caps, name):

@@ -118,3 +118,15 @@ def test_magic_licon16_marks_only_gates(cell):
                for box in (polygon.bbox() for polygon in (found["poly"] & found["tap"]).each())}
     places = {(float(x), float(y)) for x, y in PLACE.findall(item["text"])}
     assert places and places <= centres
+
+
+def test_strip_cell_has_no_ring_and_its_strip_below_the_rails():
+    ringed = Varactor(3.0, 0.5, 1, 0)
+    strip = Varactor(3.0, 0.5, 1, 0, strip=True)
+    geometry = strip.layout()
+    lowest = min(bottom for bottom, _ in geometry["rails"].values())
+    print(strip.name, geometry["strip"], geometry["rails"])
+    assert strip.name == ringed.name + "_st" == "varactor_w3_l0p5_n1_d0_st"
+    assert strip.subcells() == [] and ringed.subcells()
+    assert geometry["strip"][3] < lowest
+    assert geometry["box"][1] == geometry["strip"][1]

@@ -194,8 +194,8 @@ def test_route_estimate_by_hand(design, tmp_path):
         print(f"{net}: {routes[net]:.3f} fF, by hand {by_hand:.3f} fF")
         assert routes[net] == pytest.approx(by_hand, rel=1e-9)
 
-    # a two-pitch hop of 54.3 um near 7.2 fF
-    assert 6.5 < routes["a1"] < 8.0 and routes["a1"] > 1.5 * routes["a2"]
+    # a two-pitch hop of 28.4 um near 4.1 fF
+    assert 3.6 < routes["a1"] < 4.6 and routes["a1"] > 1.5 * routes["a2"]
 
 
 def test_net_wiring_adds_output_input_and_route(design):
@@ -209,11 +209,11 @@ def test_net_wiring_adds_output_input_and_route(design):
 
 @pytest.mark.parametrize("old, new, reason", [
     ("vco_stage = {ina", "vco_stage = {inc", "wiring"),
-    ("outb = 35.49", 'outb = "35.49"', "wiring"),
+    ("outb = 13.15", 'outb = "13.15"', "wiring"),
     ('layer = "metal3"', 'layer = "poly"', "layer"),
-    ("ratio = 1.55", "ratio = 0", "ratio"),
-    ("lengths = [54.3, 29.6, 54.3, 29.6]", "lengths = [54.3, 29.6, 54.3]", "lengths"),
-    ("lengths = [54.3, 29.6, 54.3, 29.6]", "lengths = [54.3, -29.6, 54.3, 29.6]", "lengths"),
+    ("ratio = 1.67", "ratio = 0", "ratio"),
+    ("lengths = [28.4, 16.7, 28.4, 16.7]", "lengths = [28.4, 16.7, 28.4]", "lengths"),
+    ("lengths = [28.4, 16.7, 28.4, 16.7]", "lengths = [28.4, -16.7, 28.4, 16.7]", "lengths"),
 ])
 def test_garbled_wiring_or_route_fails(tmp_path, old, new, reason):
     original = vco.DESIGN.read_text()

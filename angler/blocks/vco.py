@@ -7,8 +7,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from angler.blocks import ring
+from angler.blocks.stage import KIT, Stage, netlist as stage_netlist, render
 from angler.primitives import DiffPair, MimArray, Mirror, ResString, Varactor
-from angler.primitives.base import DEVICES, TEMPLATES
 
 DESIGN = Path("designs/vco.toml")
 PORTS = ("vdd", "vss", "vc", "vf", "out")
@@ -91,37 +91,48 @@ class Design:
     def __getitem__(self, section):
         return self.data[section]
 
-    # library cells
+    # library cells of the stage, without rings of their own
     @property
     def source_pair(self):
         device = self["stage"]["source"]
-        return DiffPair("pfet_01v8", device["w"], device["l"], 1, "ab", joined=True)
+        return DiffPair("pfet_01v8", device["w"], device["l"], device.get("fingers", 1), "ab", joined=True,
+                        strip=True)
 
     @property
     def sink_pair(self):
         device = self["stage"]["sink"]
-        return DiffPair("nfet_01v8", device["w"], device["l"], 1, "ab", joined=True)
+        return DiffPair("nfet_01v8", device["w"], device["l"], device.get("fingers", 1), "ab", joined=True,
+                        strip=True)
 
     @property
     def switch_p(self):
         device = self["stage"]["switch_p"]
-        return DiffPair("pfet_01v8", device["w"], device["l"], 1, "ab")
+        return DiffPair("pfet_01v8", device["w"], device["l"], 1, "ab", strip=True)
 
     @property
     def switch_n(self):
         device = self["stage"]["switch_n"]
-        return DiffPair("nfet_01v8", device["w"], device["l"], 1, "ab")
+        return DiffPair("nfet_01v8", device["w"], device["l"], 1, "ab", strip=True)
 
     @property
     def varactor(self):
         device = self["stage"]["varactor"]
-        return Varactor(device["w"], device["l"], devices=device["devices"], dummies=1)
+        return Varactor(device["w"], device["l"], devices=device["devices"], dummies=0, strip=True)
 
     @property
     def mim(self):
+        """The MIM load of one stage, or None where it has no unit."""
         load = self["stage"]["load"]
+        if load["units"] == 0:
+            return None
         return MimArray(load["w"], load["l"], rows=load["units"], columns=2, dummies=True,
                         grouping="columns")
+
+    @property
+    def mim_unit(self):
+        """One MIM unit a side at the design's size, which the sizing measures whatever the load."""
+        load = self["stage"]["load"]
+        return MimArray(load["w"], load["l"], rows=1, columns=2, dummies=True, grouping="columns")
 
     @property
     def degeneration(self):
@@ -145,13 +156,12 @@ class Design:
 
     def primitives(self):
         """Every library cell that the schematic places, each once."""
-        return [self.source_pair, self.switch_p, self.switch_n, self.sink_pair, self.varactor,
-                self.mim, self.degeneration, self.floor, self.mirror_n, self.mirror_p]
+        cells = [self.source_pair, self.switch_p, self.switch_n, self.sink_pair, self.varactor,
+                 self.mim, self.degeneration, self.floor, self.mirror_n, self.mirror_p]
+        return [cell for cell in cells if cell is not None]
 
     def layouts(self):
         """Each VCO cell that is laid out, with the nets that its R+C extraction leaves out."""
-        from angler.blocks.stage import Stage
-
         found = []
         for startup in (False, True):
             cell = Stage(self, startup)
@@ -182,17 +192,8 @@ def number(value):
     return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
 
 
-KIT = {polarity: spec["kit"] for polarity, spec in (("n", DEVICES["nfet_01v8"]), ("p", DEVICES["pfet_01v8"]))}
-
-
-def render(template, design, **values):
-    return TEMPLATES.get_template(template).render(design=design, kit=KIT, **values)
-
-
-def stage(design, startup=False, loads=True):
-    """One stage: with loads False, the varactor and MIM load are left out (sizing runs only)."""
-    name = "vco_stage" + ("_startup" if startup else "") + ("" if loads else "_bare")
-    return name, render("vco_stage.spice.j2", design, name=name, startup=startup, loads=loads)
+# the stage's own schematic, for the sizing runs too
+stage = stage_netlist
 
 
 def netlist(design, loads=True):

@@ -3,6 +3,7 @@
 from dataclasses import dataclass
 
 from angler.primitives.base import DEVICES, FetCell, tag
+from angler.primitives.guardring import tap_strip
 from angler.primitives.mirror import DEVICE_REACH_TOP
 from angler.primitives.wiring import (RAIL_GAP, RAIL_HEIGHT, RAIL_PITCH, RING_MARGIN, STRIPE_HALF,
                                       VIA, stripe)
@@ -16,6 +17,9 @@ DIFF_REACH = 58
 STRIPE_OFFSET = 29
 DIFF_SPACING = 56       # 0.27 um rule, rounded up to the 0.01 um grid
 WELL_REACH_X = 40       # generator's n-well past a pfet's diffusion
+STRIP_HALF = 60         # tap strip under the body rail, 0.6 um high
+NWELL_OVER_TAP = 36     # n-well past an n-tap (0.18 um)
+STRIP_VIA_PITCH = 200
 
 
 @dataclass(frozen=True)
@@ -35,6 +39,7 @@ class DiffPair(FetCell):
     joined: bool = False
     dummies: int = 1
     current_ua: float = 20.0
+    strip: bool = False
 
     prefix = "diffpair"
 
@@ -63,8 +68,12 @@ class DiffPair(FetCell):
     @property
     def name(self):
         sources = "_cs" if self.joined else ""
+        tap = "_st" if self.strip else ""
         return (f"diffpair_{self.polarity}_w{tag(self.w)}_l{tag(self.l)}_f{self.fingers}"
-                f"_{self.arrangement}{sources}_d{self.dummies}")
+                f"_{self.arrangement}{sources}_d{self.dummies}{tap}")
+
+    def subcells(self):
+        return [] if self.strip else super().subcells()
 
     @property
     def ports(self):
@@ -116,12 +125,35 @@ class DiffPair(FetCell):
             rails[net] = (bottom, bottom + RAIL_HEIGHT)
 
         reach_x = gate_half + DIFF_REACH + WELL_REACH_X
+        top = max(rails["gb"][1], diff_top + DEVICE_REACH_TOP)
         inner = (centres[0] - reach_x - RING_MARGIN,
                  rails[self.rail][0] - RING_MARGIN,
                  centres[-1] + reach_x + RING_MARGIN,
-                 max(rails["gb"][1], diff_top + DEVICE_REACH_TOP) + RING_MARGIN)
-        return {"centres": centres, "diff": (diff_bottom, diff_top), "pad": pad,
-                "stripe": gate_half + STRIPE_OFFSET, "rails": rails, "inner": inner}
+                 top + RING_MARGIN)
+        found = {"centres": centres, "diff": (diff_bottom, diff_top), "pad": pad,
+                 "stripe": gate_half + STRIPE_OFFSET, "rails": rails, "inner": inner}
+
+        # a tap strip under the body rail in place of the ring, and the cell's outline
+        body = (rails[self.rail][0] + rails[self.rail][1]) // 2
+        found["strip"] = (centres[0] - reach_x, body - STRIP_HALF, centres[-1] + reach_x, body + STRIP_HALF)
+        grow = NWELL_OVER_TAP if self.rail == "vdd" else 0
+        found["nwell"] = (found["strip"][0] - grow, found["strip"][1] - grow,
+                          found["strip"][2] + grow, diff_top + DEVICE_REACH_TOP)
+        found["box"] = (found["strip"][0] - grow, found["strip"][1] - grow, found["strip"][2] + grow, top)
+        return found
+
+    def rail_spans(self):
+        """The x span of the metal 2 of each rail but the body rail, as script() draws it."""
+        geometry = self.layout()
+        offset = geometry["stripe"]
+        xs = {}
+        for (kind, drain, gate, source), x in zip(self.fets(), geometry["centres"]):
+            if kind == "dummy":
+                continue
+            left, right = (source, drain) if (x < 0) != self.strip else (drain, source)
+            for net, at in ((left, x - offset), (right, x + offset), (gate, x)):
+                xs.setdefault(net, []).append(at)
+        return {net: (min(found) - VIA, max(found) + VIA) for net, found in xs.items()}
 
     def script(self, mag_dir, gds_path):
         geometry = self.layout()
@@ -131,7 +163,12 @@ class DiffPair(FetCell):
         pad_low, pad_high = geometry["pad"]
         offset = geometry["stripe"]
         rails = geometry["rails"]
-        ring, ring_origin = self.guard()
+        if self.strip:
+            ring_x1, _, ring_x2, _ = geometry["strip"]
+        else:
+            ring, ring_origin = self.guard()
+            ring_x1 = ring_origin[0]
+            ring_x2 = ring_origin[0] + ring.outer[2]
         script = Script(self.name, subcell_paths=[mag_dir])
         spans = {}
 
@@ -148,19 +185,21 @@ class DiffPair(FetCell):
                 stripe(script, x - offset, diff_bottom, rails[self.rail], spans, self.rail)
                 stripe(script, x + offset, diff_bottom, rails[self.rail], spans, self.rail)
                 continue
-            left, right = (source, drain) if x < 0 else (drain, source)
+            left, right = (source, drain) if (x < 0) != self.strip else (drain, source)
             stripe(script, x - offset, diff_bottom, rails[left], spans, left)
             stripe(script, x + offset, diff_bottom, rails[right], spans, right)
             stripe(script, x, pad_low, rails[gate], spans, gate)
 
-        # rails; the body rail runs out to the ring on both sides
-        ring_x1 = ring_origin[0]
-        ring_x2 = ring_origin[0] + ring.outer[2]
-        band = units(ring.width)
+        # rails; the body rail runs out to the ring on both sides, or along the strip
+        band = units(0.6) if self.strip else units(ring.width)
         for net, (bottom, top) in rails.items():
             if net == self.rail:
                 centre = (bottom + top) // 2
-                for x in (ring_x1 + band // 2, ring_x2 - band // 2):
+                if self.strip:
+                    vias = centred_vias(ring_x1 + VIA + 60, ring_x2 - VIA - 60)
+                else:
+                    vias = (ring_x1 + band // 2, ring_x2 - band // 2)
+                for x in vias:
                     script.paint("via1", x - VIA, centre - VIA, x + VIA, centre + VIA)
                 script.paint("metal2", ring_x1, bottom, ring_x2, top)
                 spans.setdefault(net, (ring_x1 + band, ring_x1 + band))
@@ -168,8 +207,13 @@ class DiffPair(FetCell):
                 low, high = spans[net]
                 script.paint("metal2", low - VIA, bottom, high + VIA, top)
 
-        # guard ring
-        script.place(ring.name, *ring_origin)
+        # guard ring, or a tap strip with the n-well over the whole row
+        if self.strip:
+            tap_strip(script, spec["ring"], *geometry["strip"])
+            if self.rail == "vdd":
+                script.paint("nwell", *geometry["nwell"])
+        else:
+            script.place(ring.name, *ring_origin)
 
         # ports on the rails
         for net in self.ports:
@@ -180,3 +224,9 @@ class DiffPair(FetCell):
 
         script.finish(mag_dir, gds_path)
         return script.text()
+
+
+def centred_vias(low, high, pitch=STRIP_VIA_PITCH):
+    """Via centres from low to high at pitch or closer, spread evenly and with both ends."""
+    count = max(2, -(-(high - low) // pitch) + 1)
+    return [low + index * (high - low) // (count - 1) for index in range(count)]

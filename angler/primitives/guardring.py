@@ -113,3 +113,16 @@ def around(kind, x1, y1, x2, y2, width=0.6):
     ring = GuardRing(kind, round((x2 - x1) * 0.005, 3), round((y2 - y1) * 0.005, 3), width)
     band = units(width)
     return ring, (x1 - band, y1 - band)
+
+
+def tap_strip(script, kind, x1, y1, x2, y2):
+    """A straight band of tap, contacted through local interconnect to metal 1.
+
+    The n-tap needs an n-well around it, which the caller paints with the devices it taps.
+    """
+    tap, contact, _, _ = KINDS[kind]
+    inset = units(CONTACT_INSET_UM)
+    for layer in (tap, "locali", "metal1"):
+        script.paint(layer, x1, y1, x2, y2)
+    for layer in (contact, "viali"):
+        script.paint(layer, x1 + inset, y1 + inset, x2 - inset, y2 - inset)

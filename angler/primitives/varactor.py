@@ -3,7 +3,8 @@
 from dataclasses import dataclass
 
 from angler.primitives.base import TEMPLATES, Ringed, tag
-from angler.primitives.wiring import (RAIL_GAP, RAIL_HEIGHT, RAIL_PITCH, RING_MARGIN, VIA,
+from angler.primitives.guardring import tap_strip
+from angler.primitives.wiring import (RAIL_GAP, RAIL_HEIGHT, RAIL_PITCH, RING_MARGIN, STRIPE_HALF, VIA,
                                       stripe)
 from angler.tcl import Script, units
 
@@ -27,6 +28,7 @@ WELL_TOP = 103
 
 # n-wells of different nets must be 1.27 um apart
 WELL_SPACE = 254
+STRIP_HALF = 60
 
 
 @dataclass(frozen=True)
@@ -41,6 +43,7 @@ class Varactor(Ringed):
     l: float
     devices: int = 1
     dummies: int = 1
+    strip: bool = False
 
     prefix = "varactor"
     ring = "ptap"
@@ -61,7 +64,11 @@ class Varactor(Ringed):
 
     @property
     def name(self):
-        return f"varactor_w{tag(self.w)}_l{tag(self.l)}_n{self.devices}_d{self.dummies}"
+        tap = "_st" if self.strip else ""
+        return f"varactor_w{tag(self.w)}_l{tag(self.l)}_n{self.devices}_d{self.dummies}{tap}"
+
+    def subcells(self):
+        return [] if self.strip else super().subcells()
 
     @property
     def slots(self):
@@ -101,8 +108,23 @@ class Varactor(Ringed):
                  rails["b"][0] - RING_MARGIN,
                  centres[-1] + well[2] + RING_MARGIN,
                  well[3] + RING_MARGIN)
+
+        # a tap strip below the rails in place of the ring, and the cell's outline
+        strip_top = rails["b"][0] - RAIL_GAP
+        strip = (centres[0] + well[0], strip_top - 2 * STRIP_HALF, centres[-1] + well[2], strip_top)
         return {"centres": centres, "well": well, "contact": contact,
-                "pad": pad, "rails": rails, "inner": inner}
+                "pad": pad, "rails": rails, "inner": inner, "strip": strip,
+                "box": (strip[0], strip[1], strip[2], well[3])}
+
+    def rail_spans(self):
+        """The x span of the metal 2 of each half's rail, as script() draws it."""
+        geometry = self.layout()
+        spans = {}
+        for x, half in zip(geometry["centres"], self.order()):
+            if half != "dummy":
+                low, high = spans.get(half, (x, x))
+                spans[half] = (min(low, x), max(high, x))
+        return {half: (low - VIA, high + VIA) for half, (low, high) in spans.items()}
 
     def script(self, mag_dir, gds_path):
         geometry = self.layout()
@@ -111,7 +133,6 @@ class Varactor(Ringed):
         contact = geometry["contact"]
         pad = geometry["pad"]
         order = self.order()
-        ring, ring_origin = self.guard()
         script = Script(self.name, subcell_paths=[mag_dir])
 
         # device row
@@ -131,11 +152,15 @@ class Varactor(Ringed):
         for x in dummies:
             script.paint("metal1", x + pad[0], 0, x + pad[2], pad[3])
 
-        # dummy wells out to the ring on either side
-        ring_left = ring_origin[0]
-        ring_right = ring_origin[0] + ring.outer[2]
-        band = units(ring.width)
-        if self.dummies:
+        # dummy wells out to the ring on either side, or down to the strip
+        if self.strip:
+            strip = geometry["strip"]
+            for x in dummies:
+                script.paint("metal1", x - STRIPE_HALF, strip[1], x + STRIPE_HALF, contact[3])
+        elif self.dummies:
+            ring, ring_origin = self.guard()
+            ring_left = ring_origin[0]
+            ring_right = ring_origin[0] + ring.outer[2]
             inner_left = dummies[self.dummies - 1] + contact[2]
             inner_right = dummies[self.dummies] + contact[0]
             script.paint("metal1", ring_left, contact[1], inner_left, contact[3])
@@ -153,8 +178,12 @@ class Varactor(Ringed):
             low, high = spans[half]
             script.paint("metal2", low - VIA, bottom, high + VIA, top)
 
-        # guard ring
-        script.place(ring.name, *ring_origin)
+        # guard ring, or a tap strip
+        if self.strip:
+            tap_strip(script, self.ring, *geometry["strip"])
+        else:
+            ring, ring_origin = self.guard()
+            script.place(ring.name, *ring_origin)
 
         # ports
         middle = (active[0] + active[-1]) // 2
@@ -164,10 +193,13 @@ class Varactor(Ringed):
             low, high = spans[half]
             centre = (low + high) // 2
             script.port(half, "metal2", centre - VIA, bottom, centre + VIA, top)
-        ring_bottom = ring_origin[1]
-        script.paint("metal1", middle - VIA, ring_bottom, middle + VIA, ring_bottom + band)
-        script.port(self.rail, "metal1", middle - VIA, ring_bottom, middle + VIA, ring_bottom + band,
-                    use="ground")
+        if self.strip:
+            _, bottom, _, top = geometry["strip"]
+        else:
+            ring, ring_origin = self.guard()
+            bottom, top = ring_origin[1], ring_origin[1] + units(ring.width)
+            script.paint("metal1", middle - VIA, bottom, middle + VIA, top)
+        script.port(self.rail, "metal1", middle - VIA, bottom, middle + VIA, top, use="ground")
 
         script.finish(mag_dir, gds_path)
         return script.text()

@@ -267,7 +267,7 @@ def deck(design, corner):
         rise_mid=f"{1 + RAMP_NS / 2:g}", fall_mid=f"{6 + RAMP_NS / 2:g}",
         plain=block.stage(design, False, False)[0], startup=block.stage(design, True, False)[0],
         varactor=design.varactor.name, out_load=f"{OUT_LOAD_F:g}",
-        mim=design.mim.name, mim_units=design.mim.units_per_group)
+        mim=design.mim_unit.name, mim_units=design.mim_unit.units_per_group)
 
 
 def unit_cell(string):
@@ -277,7 +277,7 @@ def unit_cell(string):
 
 def cells(design):
     """Every subcircuit that the sizing deck places."""
-    parts = [block.netlist(design, loads=False), design.varactor.spice(), design.mim.spice()]
+    parts = [block.netlist(design, loads=False), design.varactor.spice(), design.mim_unit.spice()]
     present = {cell.name for cell in design.primitives()}
     parts += [unit.spice() for unit in {unit_cell(design.degeneration), unit_cell(design.floor)}
               if unit.name not in present]
@@ -360,6 +360,16 @@ def simulate(design, corner):
 CHARGES = {}
 
 
+def varactor_scale(design):
+    """The stage's varactor half over the table's one 2/0.5 device, by gate area.
+
+    The model's capacitance is close to proportional to the gate area at a fixed L, and the
+    table is measured at the L of the committed device, so a width scales it.
+    """
+    device = design["stage"]["varactor"]
+    return device["devices"] * device["w"] * device["l"] / (cv.CELL.w * cv.CELL.l)
+
+
 def varactor_charges(table, corner, devices):
     """Varactor charge of one node over its swing and over each half, at every vf step.
 
@@ -388,7 +398,7 @@ class Model:
         self.n_bottom, self.n_total = n_bottom, n_total
         stage = design["stage"]
         vdd = run.corner.vdd
-        self.devices = stage["varactor"]["devices"]
+        self.devices = varactor_scale(design)
 
         # fixed charge of each stage's output nets over the swing: MIM units and wiring
         wiring = design.stage_wiring()

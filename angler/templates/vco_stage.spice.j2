@@ -7,7 +7,9 @@ xswitchn ina inb outa outb na nb vss {{ design.switch_n.name }}
 xsink vbn vbn na nb vss vss {{ design.sink_pair.name }}
 {% if loads %}
 xvaractor vf outa outb vss {{ design.varactor.name }}
+{% if design.mim %}
 xload outa outb vss {{ design.mim.name }}
+{% endif %}
 {% endif %}
 * weak cross-coupled inverters
 xcrosspa outb outa vdd vdd {{ kit.p }} w={{ stage.cross_p.w }} l={{ stage.cross_p.l }}

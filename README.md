@@ -76,6 +76,15 @@ The gates are brought to two metal2 rails above the row, and the sources, drains
 
 The 1/0.15 nfet and 2/0.15 pfet cells are the switch sizes of the VCO stage, and the 8/0.5 pfet and 4/0.5 nfet cells its sources and sinks.
 
+With `strip = true` the cell has no guard ring of its own: a tap strip (p-tap for nfet_01v8, n-tap in the cell's n-well for pfet_01v8) lies under the body rail and is contacted to it along its length, and the drains face outward, so that in a stage they lie next to the output tracks at the cell's sides. `_st` in a cell name marks such a cell. The VCO stage places these cells inside its own rows, and each is signed off standing alone:
+
+| cell | device | W/L a side | fingers a side | arrangement | area |
+|---|---|---|---|---|---|
+| `diffpair_p_w2_l0p15_f1_ab_d1_st` | pfet_01v8 | 2/0.15 | 1 | interdigitated | 34.42 um2 |
+| `diffpair_n_w1_l0p15_f1_ab_d1_st` | nfet_01v8 | 1/0.15 | 1 | interdigitated | 28.73 um2 |
+| `diffpair_p_w8_l0p5_f2_ab_cs_d1_st` | pfet_01v8 | 8/0.5 | 2 | interdigitated, joined sources | 77.03 um2 |
+| `diffpair_n_w4_l0p5_f2_ab_cs_d1_st` | nfet_01v8 | 4/0.5 | 2 | interdigitated, joined sources | 58.13 um2 |
+
 ### Varactor pair
 
 A varactor cell holds two halves of sky130_fd_pr__cap_var_lvt devices under a common gate. The devices of the two halves alternate along one row (a b a b ...), with dummy devices at both ends and a p-tap guard ring around the row. Each device sits in its own n-well, because the wells of the two halves are different nets and must be 1.27 um apart. In the VCO the gate goes on `vf` and the well on the stage output.
@@ -102,8 +111,9 @@ Magic's extraction puts the third pin of each varactor on the substrate, not on 
 |---|---|---|---|---|---|
 | `varactor_w2_l0p5_n1_d1` | 2/0.5 | 1 | 1 | 91.87 um2 | 9.65 fF |
 | `varactor_w2_l0p5_n2_d1` | 2/0.5 | 2 | 1 | 133.78 um2 | 19.36 fF |
+| `varactor_w3_l0p5_n1_d0_st` | 3/0.5 | 1 | 0 | 32.76 um2 | 13.91 fF |
 
-The one-device cell is the VCO stage load.
+With `strip = true` (`_st` in the name) the cell has no ring of its own: a p-tap strip below the rails, with the `vss` port on it, takes its place. `varactor_w3_l0p5_n1_d0_st` is the VCO stage load, placed inside the stage's rows. The half capacitance of the new cell is from the cv bench (`benches/cv.sp`, gate 0.9 V above wells at vdd/2) of `signoff run signoff/primitives.toml` in this change, on its extracted netlist.
 
 `doc/varactor_cv.csv` holds the capacitance of one 2/0.5 half against `vf` - node from -1.8 V to +1.8 V in 0.1 V steps at tt, ss and ff, from an AC run at 1 MHz on the schematic with the kit model. `make cv-table` rewrites it in a few seconds, and `angler.sizing.varactor.load()` reads it for the VCO sizing. A unit test checks that the committed table equals a fresh run.
 
@@ -194,7 +204,7 @@ The VCO as a whole is not laid out yet. Until it is, sign-off judges every VCO r
 
 | cell | contents |
 |---|---|
-| `vco_stage` | per side a pfet source on `vbp` and an nfet sink on `vbn` (each pair one `diffpair` cell with joined sources), the switching pairs (`diffpair_p_w2_l0p15_f1_ab_d1`, `diffpair_n_w1_l0p15_f1_ab_d1`), a `varactor` cell with its gate on `vf` and a well on each output, a `mimarray` cell with one group on each output, and a weak cross-coupled inverter pair |
+| `vco_stage` | per side a pfet source on `vbp` and an nfet sink on `vbn` (each pair one `diffpair` cell with joined sources), the switching pairs (`diffpair_p_w2_l0p15_f1_ab_d1`, `diffpair_n_w1_l0p15_f1_ab_d1`), a `varactor` cell with its gate on `vf` and a well on each output, and a weak cross-coupled inverter pair; a `mimarray` cell with one group on each output where `[stage] load` has units |
 | `vco_stage_startup` | the same, with a series nfet pair from `outa` to `vss` gated by both outputs, on only while both are high, and an off dummy pair on `outb` (R9) |
 | `vco_bias` | a pfet on `vc` with a res_xhigh_po source degeneration, a res_xhigh_po floor from `vdd` into the `vbn` diode, the nfet mirror that turns the current into the `vbp` diode, and the pfet mirror cell with both halves as diodes |
 | `vco_latch` | nfet stacks that pull `qb` low and pfet stacks that pull `q` high while `a` is high and `b` low, the mirror image for the opposite case, and a weak keeper that holds `q` while the two inputs are equal (R12) |
@@ -205,9 +215,9 @@ The committed sizes (W/L in um, a side):
 
 | device | size | device | size |
 |---|---|---|---|
-| source | 8/0.5 pfet | switch | 2/0.15 pfet, 1/0.15 nfet |
-| sink | 4/0.5 nfet | cross-coupled pair | 0.42/1 pfet and nfet |
-| varactor | 2/0.5 cap_var_lvt, one a side | fixed load | one 2.6 x 2.6 um cap_mim_m3_1 unit |
+| source | 8/0.5 pfet in two fingers | switch | 2/0.15 pfet, 1/0.15 nfet |
+| sink | 4/0.5 nfet in two fingers | cross-coupled pair | 0.42/1 pfet and nfet |
+| varactor | 3/0.5 cap_var_lvt, one a side | fixed load | none (zero 2.6 x 2.6 um cap_mim_m3_1 units) |
 | start-up pair | 4/0.15 nfet, two in series | coarse device | 8/0.5 pfet, body on its source |
 | degeneration | one 0.35 x 0.8 um res_xhigh_po unit | floor | seven 0.35 x 2 um units |
 | bias mirrors | 2/0.5 at 1:1, nfet and pfet | DAC span | n_bottom = 0, n_total = 128 |
@@ -227,49 +237,48 @@ The resistors are ideal elements in the sizing run, set from the kit's units. Aw
 
 The table gives f at code 0 (`vf` = 0.5 V) and code 63 (`vf` = 1.3 V), the codes nearest 120, 140 and 160 MHz at `vf` = 0.9 V, the least and greatest K_F over every 0.1 V step at those codes, the least ratio of fine range to coarse step over the in-band codes (which must be at least 1.3), the supply current at the 140 MHz code, and the least side current at code 63 over the current of one cross-coupled device at full drive. Below it come the spread of the code-0 frequency over the corners and sigma(K_F)/K_F from the varactor's mismatch terms, averaged over the eight nodes. The script writes its proposal to `build/sizing/vco.toml`, never to `designs/`: the floor, the MIM units and the DAC span that centre K_F nearest 15 MHz/V at tt and give the band rows their greatest least margin over all 18 corners. `--check` lists where `designs/vco.toml` departs from it.
 
-`python -m angler size vco --check` on the committed design, with the wiring of the present stage cells, gave (f in MHz, K_F in MHz/V, I140 in uA):
+`python -m angler size vco --check` on the committed design, with the wiring of the compact stage cells (`[wiring]` and `[route]` of `designs/vco.toml`, 18.2 to 27.4 fF a ring net), gave (f in MHz, K_F in MHz/V, I140 in uA):
 
 ```
 corner       curve      R  f0 0.5V f63 1.3V codes 120/140/160  K_F min..max fine/step  I140 uA  latch
-tt_1v62      tt     1.000    119.6     15.7             0/0/0    4.1..5.9         nan    319.8   0.19
-tt_1v80      tt     1.000    155.5     18.2            15/7/0    4.0..6.6        1.57    425.3   0.20
-tt_1v98      tt     1.000    185.6     22.6          25/18/11    3.9..6.0        1.22    485.7   0.24
-ss_1v62      ss     1.000    105.1     14.0             0/0/0    3.6..4.6         nan    279.9   0.20
-ss_1v80      ss     1.000    138.1     16.4             9/0/0    3.9..5.2        1.70    411.1   0.21
-ss_1v98      ss     1.000    166.4     20.3           20/12/3    3.5..5.4        1.23    472.7   0.25
-ff_1v62      ff     1.000    135.8     17.6             7/0/0    4.4..7.5        2.17    369.8   0.20
-ff_1v80      ff     1.000    174.2     20.4           20/13/5    4.1..7.7        1.39    444.3   0.21
-ff_1v98      ff     1.000    205.9     25.3          29/23/16    3.9..6.8        1.13    512.6   0.25
-sf_1v62      ss     1.000    113.3     18.2             0/0/0    3.9..5.0         nan    304.6   0.21
-sf_1v80      ss     1.000    151.7     19.9            13/5/0    4.0..5.8        1.38    432.3   0.21
-sf_1v98      ss     1.000    185.3     22.6          24/17/10    3.4..5.4        1.05    495.9   0.23
-fs_1v62      ff     1.000    122.4     13.4             0/0/0    4.3..6.7         nan    327.9   0.18
-fs_1v80      ff     1.000    155.4     17.1            17/8/0    4.0..7.4        1.68    424.8   0.20
-fs_1v98      ff     1.000    182.9     23.6          26/19/11    3.9..6.8        1.32    479.8   0.27
-ss_1v62_m40  ss     1.188     78.9      9.3             0/0/0    2.7..3.5         nan    212.2   0.10
-ff_1v98_85   ff     0.875    218.5     38.4          36/31/25    4.0..6.6        1.07    524.1   0.49
-ff_1v62_85   ff     0.875    153.6     23.0            17/8/0    4.5..8.3        1.87    395.3   0.33
-code-0 frequency spread over the corners: 2.77 (78.9 to 218.5 MHz)
-sigma(K_F)/K_F from the varactor mismatch terms: 6.4 %
+tt_1v62      tt     1.000    231.0     29.9          25/21/16   11.3..22.7       2.81    223.3   0.22
+tt_1v80      tt     1.000    293.3     33.6          35/31/27   10.7..19.5       2.23    264.8   0.23
+tt_1v98      tt     1.000    344.4     40.6          43/39/35   10.0..16.9       1.84    310.4   0.27
+ss_1v62      ss     1.000    213.2     28.1          23/18/13   11.5..20.6       2.90    212.2   0.23
+ss_1v80      ss     1.000    272.9     31.8          34/29/25   10.8..17.7       2.26    245.2   0.24
+ss_1v98      ss     1.000    323.1     38.2          42/38/34   10.2..15.3       1.82    277.9   0.27
+ff_1v62      ff     1.000    249.8     31.9          28/23/19   11.0..24.5       2.67    245.4   0.23
+ff_1v80      ff     1.000    313.5     35.8          37/33/29   10.3..20.9       2.08    290.7   0.24
+ff_1v98      ff     1.000    365.4     43.7          44/40/37    9.8..17.6       1.83    355.0   0.28
+sf_1v62      ss     1.000    221.3     34.7          23/19/14   11.6..20.0       2.57    225.2   0.23
+sf_1v80      ss     1.000    290.5     37.2          34/30/26   10.8..17.1       2.03    267.2   0.24
+sf_1v98      ss     1.000    350.8     41.5          42/38/35    9.8..14.8       1.62    322.7   0.25
+fs_1v62      ff     1.000    234.0     25.8          27/22/18   11.2..25.4       2.95    229.8   0.21
+fs_1v80      ff     1.000    289.7     31.5          37/33/29   10.2..21.6       2.45    257.3   0.24
+fs_1v98      ff     1.000    334.7     42.0          44/40/36    9.8..19.0       1.97    305.0   0.30
+ss_1v62_m40  ss     1.188    160.9     19.4             9/4/0   11.8..20.3       3.17    217.5   0.11
+ff_1v98_85   ff     0.875    389.0     66.1          51/48/44   10.3..17.8       1.86    360.2   0.53
+ff_1v62_85   ff     0.875    281.2     40.9          37/33/29   11.2..23.6       2.53    248.1   0.37
+code-0 frequency spread over the corners: 2.42 (160.9 to 389.0 MHz)
+sigma(K_F)/K_F from the varactor mismatch terms: 5.2 %
 R: resistor factor applied for temperature; curve: C-V table column used; latch: least side current at code 63 over the cross-coupled device current
-tt_1v80 K_F steps at code 15 (120 MHz):   5.0   5.2   5.2   5.2   5.1   4.8   4.5   4.0
-tt_1v80 K_F steps at code 7 (140 MHz):   5.8   6.0   6.0   6.0   5.9   5.6   5.2   4.7
-tt_1v80 K_F steps at code 0 (160 MHz):   6.3   6.6   6.6   6.6   6.5   6.2   5.7   5.2
-ss_1v62 K_F steps at code 0 (120 MHz):   4.0   4.4   4.6   4.6   4.6   4.4   4.0   3.6
-ss_1v62 K_F steps at code 0 (140 MHz):   4.0   4.4   4.6   4.6   4.6   4.4   4.0   3.6
-ss_1v62 K_F steps at code 0 (160 MHz):   4.0   4.4   4.6   4.6   4.6   4.4   4.0   3.6
-ff_1v98 K_F steps at code 29 (120 MHz):   5.0   5.0   5.0   5.0   4.8   4.6   4.2   3.9
-ff_1v98 K_F steps at code 23 (140 MHz):   5.8   5.8   5.8   5.8   5.6   5.4   4.9   4.6
-ff_1v98 K_F steps at code 16 (160 MHz):   6.7   6.8   6.7   6.7   6.5   6.2   5.8   5.3
+tt_1v80 K_F steps at code 35 (120 MHz):  14.6  14.9  14.8  14.5  14.0  13.2  11.9  10.7
+tt_1v80 K_F steps at code 31 (140 MHz):  16.8  17.2  17.1  16.7  16.2  15.2  13.9  12.5
+tt_1v80 K_F steps at code 27 (160 MHz):  19.1  19.5  19.4  19.0  18.4  17.4  15.9  14.4
+ss_1v62 K_F steps at code 23 (120 MHz):  14.0  15.2  15.6  15.5  15.0  14.2  12.9  11.5
+ss_1v62 K_F steps at code 18 (140 MHz):  16.3  17.7  18.1  18.0  17.5  16.6  15.1  13.5
+ss_1v62 K_F steps at code 13 (160 MHz):  18.5  20.2  20.6  20.4  19.9  18.9  17.3  15.5
+ff_1v98 K_F steps at code 44 (120 MHz):  13.3  13.2  13.0  12.7  12.3  11.6  10.7   9.8
+ff_1v98 K_F steps at code 40 (140 MHz):  15.7  15.6  15.4  15.0  14.5  13.8  12.7  11.7
+ff_1v98 K_F steps at code 37 (160 MHz):  17.6  17.5  17.2  16.9  16.3  15.5  14.3  13.2
 wrote build/sizing/vco.toml
 n_total: designs/vco.toml holds 128, the sizing proposes 64
-mim_units: designs/vco.toml holds 1, the sizing proposes 0
-floor_units: designs/vco.toml holds 7, the sizing proposes 2
+floor_units: designs/vco.toml holds 7, the sizing proposes 3
 ```
 
-With about 54 to 65 fF of wiring on each ring net the ring cannot reach 160 MHz at ss or at 1.62 V, and K_F lies near 4 to 8 MHz/V everywhere, so the proposal (no MIM unit, two floor units, n_total = 64) only scores the band margins and is not taken. The stage is drawn again for less wiring before the design is re-centred.
+The varactor enters as its gate area over the table's one 2/0.5 device (1.5 for the 3/0.5 device), since the model's capacitance is close to proportional to the gate area at a fixed L. The design was re-centred on this table: with the MIM load at zero units, one 3/0.5 varactor a side in place of one 2/0.5 device, and the sources and sinks at their sizes, drawn in two fingers, K_F lies between 9.8 and 25.4 MHz/V over all 18 corners, 10.7 to 19.5 MHz/V at tt_1v80, and the supply current at the 140 MHz code is 265 uA at tt. The proposal (three floor units, n_total = 64) scores the band margins only and is not taken: the committed span of 128 keeps code 63 at 19.4 MHz and more, and the least code-0 frequency, 160.9 MHz at ss_1v62_m40, is a long-form corner that CI does not run (`vco_pvt`, pending).
 
-The sizing script and sign-off's run of the VCO with its extracted stages agree at tt within 17 % (152.9 against 130.3 MHz at code 0, `vf` = 0.9 V, and 6.46 against 5.60 MHz/V for the step from 0.9 V), and at ff_1v98 within 2 % in f and 10 % in K_F. The step from 0.5 V at tt reads 35 % high (6.33 against 4.70 MHz/V), the listed miss `sizing_kf_at_low_vf`. `tests/test_vco_sizing.py` holds these at 25 % against sign-off's own run, which `make check` makes first (R27). On the schematic, before the wiring was counted, the script read K_F up to 27 % low at ff_1v98; sign-off no longer runs the schematic.
+The sizing script and sign-off's run of the VCO with its extracted stages agree at tt within 0.3 % in f (141.9 against 142.3 MHz at code 31, `vf` = 0.9 V) and within 19 % in K_F (16.17 against 19.80 MHz/V for the step from 0.9 V, 16.83 against 18.90 from 0.5 V and 12.52 against 14.50 from 1.2 V). At ff_1v98 f at code 43 is 12.6 % low (124.4 against 142.3 MHz) and the steps 29 to 31 % low (13.85 against 20.10 MHz/V from 0.5 V), the listed miss `sizing_kf_at_ff`. `tests/test_vco_sizing.py` holds these at 25 % against sign-off's own run, which `make check` makes first (R27).
 
 ### Benches
 
@@ -297,29 +306,29 @@ Note that the band bench reads f(1.3 V) from f(0.5 V) at codes outside 160 to 22
 
 ### Results
 
-Sign-off judges `vco` on the VCO with its extracted stages and the route estimate (above). The table gives each row on that netlist, from the `.ci/run` of this change on a clean clone held to two cores, beside the schematic, from `signoff run signoff/vco.toml` of the change that added the supply and start-up benches (repeated on the change that laid out the stages, with the same figures). Both ran under sign-off's ngspice settings (its `.spiceinit`).
+Sign-off judges `vco` on the VCO with its extracted stages and the route estimate (above). The table gives each row on that netlist with the compact stage, from `signoff run signoff/vco.toml` of this change (under sign-off's ngspice settings, its `.spiceinit`), beside the same rows with the stage of the previous change, from that change's `.ci/run`. The margins that the work item for the compact stage set, because the route estimate can be wrong, are in the third column.
 
-| row | limit | schematic tt | ss_1v62 | ff_1v98 | extracted stages tt | ss_1v62 | ff_1v98 |
-|---|---|---|---|---|---|---|---|
-| band_high (MHz) | at least 160 | 339.0 | 212.0 | 489.3 | 0 (132.5) | 0 (86.0) | 185.7 |
-| band_low (MHz) | 1 to 120 | 34.2 | 24.6 | 51.8 | 0 (15.1) | 0 (11.1) | 22.6 |
-| band_overlap (MHz) | at least 0 | 3.59 | 4.57 | 2.79 | 2.49 | no pair | 1.06 |
-| kf_low (MHz/V) | at least 8 | 9.38 | 9.96 | 10.08 | 4.69 | 2.82 | 4.76 |
-| kf_high (MHz/V) | at most 30 | 18.64 | 17.55 | 18.37 | 6.10 | 3.94 | 7.33 |
-| idd (uA) | at most 400, tt | 217.7 | (196.6) | (275.8) | 411.9 | (247.3) | (489.7) |
-| duty_low (%) | at least 45 | 49.65 | 49.47 | 49.75 | 49.82 | 49.79 | 49.65 |
-| duty_high (%) | at most 55 | 49.81 | 49.52 | 49.96 | 49.91 | 49.79 | 49.76 |
-| startup (ns) | at most 200 | 7.98 | 7.98 | 6.78 | 3.51 | 9.38 | 2.72 |
-| startup_latch (ns) | at most 200 | 5.18 | 9.91 | 4.60 | 7.22 | 22.75 | 5.63 |
-| pushing (MHz/V), stretch | at most 50 | 337.1 | 348.2 | 262.6 | 164.8 | 146.5 | 181.4 |
-| kf_spread, stretch, 30 samples | at most 5 % | 4.71 % | | | 6.04 % | | |
-| codes nearest 120, 140, 160 MHz | | 39, 36, 32 | 23, 19, 14 | 50, 47, 45 | 8, 0, 0 | 0, 0, 0 | 29, 22, 14 |
+| row | limit | margin asked | compact stage tt | ss_1v62 | ff_1v98 | previous stage tt | ss_1v62 | ff_1v98 |
+|---|---|---|---|---|---|---|---|---|
+| band_high (MHz) | at least 160 | at least 176 | 261.5 | 176.7 | 351.4 | 0 (132.5) | 0 (86.0) | 185.7 |
+| band_low (MHz) | 1 to 120 | at most 108 | 28.5 | 21.4 | 41.4 | 0 (15.1) | 0 (11.1) | 22.6 |
+| band_overlap (MHz) | at least 0 | at least 1 | 7.21 | 8.45 | 5.77 | 2.49 | no pair | 1.06 |
+| kf_low (MHz/V) | at least 8 | at least 9.5 | 12.42 | 12.92 | 12.27 | 4.69 | 2.82 | 4.76 |
+| kf_high (MHz/V) | at most 30 | at most 25 | 22.54 | 21.48 | 22.75 | 6.10 | 3.94 | 7.33 |
+| idd (uA) | at most 400, tt | at most 320 | 260.8 | (225.2) | (328.0) | 411.9 | (247.3) | (489.7) |
+| duty_low (%) | at least 45 | at least 47 | 49.56 | 49.47 | 49.74 | 49.82 | 49.79 | 49.65 |
+| duty_high (%) | at most 55 | at most 53 | 49.72 | 49.51 | 49.82 | 49.91 | 49.79 | 49.76 |
+| startup (ns) | at most 200 | at most 100 | 5.79 | 8.08 | 4.51 | 3.51 | 9.38 | 2.72 |
+| startup_latch (ns) | at most 200 | at most 100 | 5.33 | 13.12 | 4.81 | 7.22 | 22.75 | 5.63 |
+| pushing (MHz/V), stretch | at most 50 | | 295.6 | 287.6 | 260.9 | 164.8 | 146.5 | 181.4 |
+| kf_spread, stretch, 30 samples | at most 5 % | | 7.03 % | | | 6.04 % | | |
+| codes nearest 120, 140, 160 MHz | | | 35, 31, 27 | 20, 13, 5 | 47, 43, 40 | 8, 0, 0 | 0, 0, 0 | 29, 22, 14 |
 
-On the VCO with its extracted stages band_high, band_low, band_overlap, kf_low and idd are missed, and they stand on the pending list under their locked rows (`vco:spec:ROW*`) with these figures. kf_high, the duty rows, startup and startup_latch are met and held. The reach bench reads 0 MHz where the ring runs slower than its window allows for (150 MHz at code 0, 20 MHz at code 63), and the figures in brackets are from one reach pass of the same netlist with longer windows (1375 ns at code 63), run outside CI. At ss_1v62 no code reaches 120 MHz, so the band bench finds no pair and fails with the short pass's readings (85.5 MHz at most). The 20 MHz window of code 63 makes band_low fail at tt and ss_1v62 where the ring in fact meets it, the listed miss `slow_code_63`. The supply current at ss and ff is printed by the bench and judged only at tt.
+With the compact stage every row but area and model_error is met at tt, ss_1v62 and ff_1v98, each with the margin asked. The least margin is band_high at ss_1v62, 176.7 MHz against the 176 MHz asked (16.7 MHz above the limit). These rows stand on the pending list only under their extracted items (`vco:spec:ROW`), so that CI holds each row on the VCO with its extracted stages from this change on; the extracted items stay pending until the top cell is laid out. The supply current at ss and ff is printed by the bench and judged only at tt. The figures in brackets for the previous stage are from one reach pass with longer windows, run outside CI, where the reach bench read 0 MHz.
 
-On the schematic the least margins were 2.79 MHz of overlap at ff_1v98, 17 % on kf_low at tt and 38 % on kf_high at tt. The worst start-up was from the latch state at code 0 at ss_1v62 (phase 0), on both netlists. The pushing windows hold five crossings down to 40 MHz. On the schematic f moves from 103.4 to 170.8 MHz at tt between 1.7 and 1.9 V, because `vc` follows the supply, so the coarse device's gate drive, vdd (1 - k/128), grows with it. The stretch row is far out of reach with a ratiometric `vc` and a pfet coarse device.
+The worst start-up was from the latch state at ss_1v62 (code 20, phase 0). The pushing windows hold five crossings down to 40 MHz. f moves from 112.3 to 171.5 MHz at tt between 1.7 and 1.9 V, because `vc` follows the supply, so the coarse device's gate drive, vdd (1 - k/128), grows with it. The stretch row is far out of reach with a ratiometric `vc` and a pfet coarse device.
 
-Over sign-off's 30 fixed-seed samples at tt on the schematic, K_F at the nominal 140 MHz code (36) had a mean of 13.79 MHz/V and a sigma of 0.649 MHz/V, 4.71 % of the mean (kf_spread, at most 5 %), and the duty at `out` ranged from 48.53 to 50.83 %. `make mc SAMPLES=300` on the same design gave a mean of 13.85 MHz/V and a sigma of 1.113 MHz/V, 8.04 % of the mean (10.61 to 16.97 MHz/V), and a duty from 47.75 to 51.67 %. The first 30 of those samples are sign-off's and give 4.71 % again, so the stretch row was met over 30 samples by the draw and missed over 300. The sizing script's estimate from the varactor's mismatch terms alone is 6.4 %. Sample 292 stopped on cap_var_lvt's cosh and went through on its second run. On the VCO with its extracted stages the 30 samples read 6.04 % and a duty from 48.92 to 51.38 %.
+Over sign-off's 30 fixed-seed samples at tt, K_F at the nominal 140 MHz code had a mean of 18.46 MHz/V and a sigma of 1.297 MHz/V, 7.03 % of the mean (kf_spread, at most 5 %, a stretch row), and the duty at `out` ranged from 47.56 to 51.35 %. The sizing script's estimate from the varactor's mismatch terms alone is 5.2 %. On the schematic of an earlier change, before the wiring was counted, `make mc SAMPLES=300` had given 8.04 % over 300 samples against 4.71 % over sign-off's 30, so 30 samples can miss the spread by half.
 
 The buffer-only bench read (% at `out`, `tests/test_vco_buffer.py`):
 
@@ -329,9 +338,9 @@ The buffer-only bench read (% at `out`, `tests/test_vco_buffer.py`):
 | fast rise, slow fall | 49.82 | 49.72 | 50.05 |
 | equal slopes, crossing at mid-rail | 50.08 | 49.97 | 50.19 |
 
-Two figures were read a second way, in `tests/test_vco_sizing.py` against sign-off's own run. The supply current at tt, 411.9 uA at 130.3 MHz on the VCO with its extracted stages, against 423.6 uA from the sizing run's node charges, wiring included, times f plus its bias branches (217.7 against 225.8 uA on the schematic). The duty of `out` in the 140 MHz window against ngspice's `meas` of the same run, 49.913 against 49.912 % at tt, and the duty of `a4` sliced at 0.3 vdd, 54.455 against 54.455 %. The test holds them at 20 % and 0.05 points.
+Two figures were read a second way, in `tests/test_vco_sizing.py` against sign-off's own run. The supply current at tt, 260.8 uA at 142.3 MHz on the VCO with its extracted stages, against 265.4 uA from the sizing run's node charges, wiring included, times f plus its bias branches. The duty of `out` in the 140 MHz window against ngspice's `meas` of the same run, 49.721 against 49.719 % at tt, and the duty of `a4` sliced at 0.3 vdd, 53.714 against 53.714 %. The test holds them at 20 % and 0.05 points.
 
-The crossings below were run on the schematic, before sign-off moved to the VCO with its extracted stages, and are not run again until the compact stage is re-centred. The reach bench was run once outside CI at the long form's crossings (`signoff sim` with the long-form limits), and at three of them also with the kit's ngspice library (`libs.tech/ngspice`), which applies the res_xhigh_po temperature terms that the library loaded by sign-off drops (R15). Figures in MHz:
+The crossings below were run on the schematic of an earlier design (one 2/0.5 varactor and one MIM unit a side), before sign-off moved to the VCO with its extracted stages, and were not run again on the compact stage. The reach bench was run once outside CI at the long form's crossings (`signoff sim` with the long-form limits), and at three of them also with the kit's ngspice library (`libs.tech/ngspice`), which applies the res_xhigh_po temperature terms that the library loaded by sign-off drops (R15). Figures in MHz:
 
 | crossing | band_high, sign-off's library | with the kit's ngspice library | sizing script | band_low, sign-off's library | with the kit's ngspice library | sizing script |
 |---|---|---|---|---|---|---|
@@ -341,107 +350,109 @@ The crossings below were run on the schematic, before sign-off moved to the VCO 
 | ss, 1.8 V, low passives | 353.3 | | | 46.7 | | |
 | ff, 1.8 V, high passives | 311.1 | | | 24.7 | | |
 
-Every figure meets band_high and band_low. With n_total = 144, code 63 had read 127.9 MHz at ff, 1.98 V, 85 C with the kit's ngspice library (118.1 MHz with sign-off's), which is why the span was moved.
+Every figure met band_high and band_low on that design. With n_total = 144, code 63 had read 127.9 MHz at ff, 1.98 V, 85 C with the kit's ngspice library (118.1 MHz with sign-off's), which is why the span was moved.
 
-The ngspice CPU time and the simulated time of each bench at each corner, printed by the benches as `cpu_s` and `simulated_ns` (one thread a run). The schematic figures are from the sign-off run named above, which other simulation jobs shared on an eight-core machine. The figures of the VCO with its extracted stages are from the `.ci/run` of this change, held to two cores with `taskset` and with nothing else running.
+The ngspice CPU time and the simulated time of each bench at each corner, printed by the benches as `cpu_s` and `simulated_ns` (one thread a run). The compact stage's figures are from `signoff run signoff/vco.toml` of this change, held to six cores of an eight-core machine that other simulation jobs shared; the previous stage's are from the `.ci/run` of the previous change, held to two cores with nothing else running.
 
-| bench | schematic tt | ss_1v62 | ff_1v98 | extracted stages tt | ss_1v62 | ff_1v98 |
+| bench | compact stage tt | ss_1v62 | ff_1v98 | previous stage tt | ss_1v62 | ff_1v98 |
 |---|---|---|---|---|---|---|
-| `reach` | 14.2 s, 347 ns | 11.7 s, 347 ns | 17.6 s, 347 ns | 20.3 s, 347 ns | 19.6 s, 347 ns | 24.4 s, 347 ns |
-| `band` | 181.3 s, 2834 ns | 175.8 s, 3450 ns | 237.0 s, 2570 ns | 273.4 s, 2976 ns | failed | 498.5 s, 4069 ns |
-| `tune` (with the locating passes) | 128.9 s, 2140 ns | 104.9 s, 2115 ns | 154.1 s, 2125 ns | 159.5 s, 1671 ns | 104.9 s, 1258 ns | 283.6 s, 2200 ns |
-| `supply` | 18.7 s, 324 ns | 15.3 s, 318 ns | 23.9 s, 320 ns | 25.2 s, 236 ns | 15.5 s, 175 ns | 39.7 s, 322 ns |
-| `startup` | 54.6 s, 640 ns | 37.2 s, 640 ns | 68.6 s, 640 ns | 74.6 s, 640 ns | 31.6 s, 320 ns | 91.9 s, 640 ns |
-| `pushing` | 18.4 s, 294 ns | 21.3 s, 293 ns | 14.6 s, 293 ns | 40.8 s, 294 ns | 30.6 s, 303 ns | 34.9 s, 293 ns |
-| `kfmc`, 30 samples | 398.7 s, 5737 ns | | | 907.6 s, 5938 ns | | |
+| `reach` | 19.9 s, 347 ns | 15.2 s, 347 ns | 26.2 s, 347 ns | 20.3 s, 347 ns | 19.6 s, 347 ns | 24.4 s, 347 ns |
+| `band` | 289.5 s, 3250 ns | 254.3 s, 4221 ns | 281.7 s, 2834 ns | 273.4 s, 2976 ns | failed | 498.5 s, 4069 ns |
+| `tune` (with the locating passes) | 161.8 s, 2105 ns | 145.4 s, 2268 ns | 194.4 s, 2130 ns | 159.5 s, 1671 ns | 104.9 s, 1258 ns | 283.6 s, 2200 ns |
+| `supply` | 21.9 s, 316 ns | 21.5 s, 322 ns | 24.6 s, 322 ns | 25.2 s, 236 ns | 15.5 s, 175 ns | 39.7 s, 322 ns |
+| `startup` | 51.8 s, 640 ns | 40.9 s, 640 ns | 76.8 s, 640 ns | 74.6 s, 640 ns | 31.6 s, 320 ns | 91.9 s, 640 ns |
+| `pushing` | 19.1 s, 293 ns | 24.6 s, 293 ns | 16.8 s, 293 ns | 40.8 s, 294 ns | 30.6 s, 303 ns | 34.9 s, 293 ns |
+| `kfmc`, 30 samples | 474.5 s, 5557 ns | | | 907.6 s, 5938 ns | | |
 
-On the schematic that is about 1680 s of CPU for 26 us of transient, and on the VCO with its extracted stages about 2680 s for 22 us, the band bench at ss_1v62 not counted. Per simulated ns the extracted stages cost 1.4 to 2.2 times the schematic. The `.ci/run` of this change took 1604 s on a clean clone held to two cores, of which the VCO's sign-off benches took 1308 s and the unit tests 199 s.
+With the compact stage that is about 2160 s of CPU for 27 us of transient, against about 2680 s for 22 us with the previous stage (the band bench at ss_1v62 not counted there). The VCO's sign-off spec group took 409 s of wall time in that run.
 
 ### Layout of the stages
 
-Each stage variant is one cell, drawn by `angler/blocks/stage.py` from the library's cells at their signed-off sizes. Stages 1 and 2 of the schematic place `vco_stage_startup`, and stages 3 and 4 place `vco_stage`.
+Each stage variant is one cell, drawn by `angler/blocks/stage.py` from the library's cells at their signed-off sizes. Stages 1 and 2 of the schematic place `vco_stage_startup`, and stages 3 and 4 place `vco_stage`. The stage takes its sizes and library cells from the design (`angler.blocks.vco.Design`), and `angler/blocks/vco.py` imports the stage, not the reverse.
 
 | cell | size | area | devices | R+C netlist |
 |---|---|---|---|---|
-| `vco_stage` | 24.64 x 79.60 um | 1961.2 um2 | 36 | 83 nodes, 246 resistors |
-| `vco_stage_startup` | 24.64 x 79.60 um | 1961.2 um2 | 40 | 95 nodes, 250 resistors |
+| `vco_stage` | 11.70 x 55.15 um | 645.2 um2 | 26 | 95 nodes, 342 resistors |
+| `vco_stage_startup` | 11.70 x 55.15 um | 645.2 um2 | 30 | 107 nodes, 356 resistors |
 
-The cell is a column of guard-ringed rows with side a on the left. From the top down it holds the source pair (`diffpair_p_w8_l0p5_f1_ab_cs_d1`), the pfet switch pair (`diffpair_p_w2_l0p15_f1_ab_d1`), the cross-coupled pfets and nfets (0.42/1, each row in a ring of its own), the start-up row, the nfet switch pair (`diffpair_n_w1_l0p15_f1_ab_d1`), the sink pair (`diffpair_n_w4_l0p5_f1_ab_cs_d1`) and the varactor (`varactor_w2_l0p5_n1_d1`). The cross-coupled inverters and the start-up row are drawn by the block with the kit's device generators. The start-up row holds the series pair and its off dummy (four 4/0.15 nfets), and `vco_stage` leaves its place empty, so that both cells have one outline and one set of pins. The MIM load (`mimarray_w2p6_l2p6_r1_c2_d1_col`) lies over the sink pair and the varactor, with its bottom-plate sheet on `vss` and one top plate on each output.
+The target was at most 1 000 um2 a stage, and each stage takes 645.2 um2 (sign-off's `vco_stage.area_um2` in the run of this change). The earlier stage, a column of library cells each in its own ring, took 1961.2 um2.
 
-The devices, wells, contacts, metal 3, MIM plates and metal 5 are mirror images about the vertical centre line. Metal 1, 2 and 4 are not, because the library pairs, the varactor and the cross-coupled rows put the rails of side a and side b at different heights, and the kit's MIM unit has its bottom-plate contact on one side. Where that moved the outputs' capacitance, the stage matches the two sides with extra metal: the MIM sheet reaches as far to the left as to the right, the tracks of each pair of nets run over the same span, and side a's body and `vss` rails are filled up to the spacing that side b's drain rails see. `tests/test_stage.py` records the remaining difference on each layer (211.6 um2 of metal 2 in `vco_stage`), and `tests/MISSES.rst` lists it.
+The cell is one column of rows with side a on the left, each row mirrored about the centre line and tapped by a strip under its body rail, with no ring inside the stage. From the top down it holds the cross-coupled pfets (0.42/1), the pfet switch pair (`diffpair_p_w2_l0p15_f1_ab_d1_st`), the nfet switch pair (`diffpair_n_w1_l0p15_f1_ab_d1_st`), the cross-coupled nfets, the varactor (`varactor_w3_l0p5_n1_d0_st`), the start-up row, the sink pair (`diffpair_n_w4_l0p5_f2_ab_cs_d1_st`) and the source pair (`diffpair_p_w8_l0p5_f2_ab_cs_d1_st`). So the devices on each output (both switch drains, the cross-coupled pair and the varactor half) lie in the top 25 um, next to each other, and the bias devices, which only the inner nets `pa`, `pb`, `na` and `nb` reach, lie below. The cross-coupled rows and the start-up row are drawn by the block with the kit's device generators. The start-up row holds the series pair and its off dummy (four 4/0.15 nfets), and `vco_stage` leaves its place empty, so that both cells have one outline and one set of pins. There is no MIM load: `designs/vco.toml` sets its units to 0, and the stage refuses a design with units.
 
-The outputs, the switch inputs and the inner nets run on metal 3 in a channel on each side of the column. The buses `vbp`, `vbn` and `vf` cross the cell on metal 2 and reach both edges, `vdd` runs on the top band and `vss` on the bottom band.
+The ring nets run on metal 3 tracks near the centre line: `outa` and `outb` at x = -1.2 and 1.2 um, `ina` and `inb` at -3.0 and 3.0 um, with a `vss` strap at -2.1 and 2.1 um between each output and its input, so that the two, which swing against each other, do not run side by side. The inner nets have tracks of their own further out, and `vdd` straps run down both edges. The buses `vbp`, `vbn` and `vf` cross the cell on metal 2 and reach both edges.
 
 | pin | layer | place |
 |---|---|---|
-| `outa`, `outb` | metal 3 | top edge, x = -10.25 and 10.25 um |
-| `ina`, `inb` | metal 3 | top edge, x = -11.05 and 11.05 um |
-| `vbp` | metal 2 | across the top, both edges |
-| `vbn` | metal 2 | across the cell between the nfet switch pair and the sink pair, both edges |
-| `vf` | metal 2 | across the cell between the sink pair and the varactor, both edges |
-| `vdd` | metal 1 | top band |
-| `vss` | metal 1 and 2 | bottom band |
+| `outa`, `outb` | metal 3 | top edge, x = -1.2 and 1.2 um |
+| `ina`, `inb` | metal 3 | top edge, x = -3.0 and 3.0 um |
+| `vdd` | metal 3 | top edge, x = -5.3 um (straps at both edges) |
+| `vbp`, `vbn`, `vf` | metal 2 | across the cell, both edges |
+| `vss` | metal 2 | across the cell below the varactor, both edges |
 
-Every input and output leaves at the top edge, so the stages are placed in one row in the order 1, 4, 2, 3 with the ring wired in a channel above them. No stage-to-stage connection then spans more than two stage pitches (24.64 um each).
+Every input and output leaves at the top edge, which faces the channel of the planned floor plan: the stages in one row in the order 1, 4, 2, 3, with the ring wired in the channel above them, so that no stage-to-stage connection spans more than two stage pitches (11.7 um each).
 
-`signoff run signoff/vco.toml` signs off each cell standing alone on the project's R+C netlist. In the run of this change lvs matched 36 and 40 devices with their nine pins, pex read 135.5 fF and 144.5 fF of wiring, and drc was clean in the kit's KLayout deck. Magic's full rules mark the four varactor gates with licon.16, as in the varactor cells, and that item stands on the pending list with a `tool:` row.
+The devices, wells, taps, contacts and local interconnect are mirror images about the vertical centre line. The metals are not, because the library pairs, the varactor and the cross-coupled rows put the rails of side a and side b at different heights, and the via pads on the metal 3 tracks sit at those heights. `tests/test_stage.py` records the difference on each layer (38.8 um2 of metal 2, 6.1 um2 of metal 1 and 0.60 um2 of metal 3 in `vco_stage`), and `tests/MISSES.rst` lists it.
 
-`make stage` (`python -m angler.measure.stage --out build/stage`) measures both stages at tt, with vdd = 1.8 V, `vf` = 0.9 V, `vbp` and `vbn` at the VCO schematic's bias for the code nearest 140 MHz (code 36, 0.553 V and 0.891 V), and both outputs and both inputs held at 0.9 V. Each of `ina`, `inb`, `outa` and `outb` in turn carries 1 V of AC at 100 kHz with every other port at AC ground. The port's capacitance is Im(I)/(2 pi f) of the current into its own source, and its coupling to each other port that of the current into that port's source. Every reading agrees with the one at 1 MHz within 0.5 % of the driven port. The inner nets are set by their labelled names (`.nodeset v(xstage.pa)` and so on), and a log that reports a node that does not exist, or an element line that ngspice could not read and left out, fails the run. The wiring is the extracted figure less the schematic's. In the run of this change:
+`signoff run signoff/vco.toml` signs off each cell standing alone on the project's R+C netlist. In the run of this change lvs matched 26 and 30 devices with their nine pins, pex read 92.0 fF and 104.3 fF of wiring with 342 and 356 resistors, and drc was clean but for the licon.16 marks that Magic's full rules put on the two varactor gates, as in the varactor cells, which stand on the pending list with a `tool:` row. Every library cell that the stage places passed drc (the same licon.16 row aside), lvs and pex standing alone in `signoff run signoff/primitives.toml` of this change.
+
+`make stage` (`python -m angler.measure.stage --out build/stage`) measures both stages at tt, with vdd = 1.8 V, `vf` = 0.9 V, `vbp` and `vbn` at the VCO schematic's bias for the code nearest 140 MHz (code 44, 0.609 V and 0.846 V), and both outputs and both inputs held at 0.9 V. Each of `ina`, `inb`, `outa` and `outb` in turn carries 1 V of AC at 100 kHz with every other port at AC ground. The port's capacitance is Im(I)/(2 pi f) of the current into its own source, and its coupling to each other port that of the current into that port's source. Every reading agrees with the one at 1 MHz within 0.5 % of the driven port. The inner nets are set by their labelled names (`.nodeset v(xstage.pa)` and so on), and a log that reports a node that does not exist, or an element line that ngspice could not read and left out, fails the run. The wiring is the extracted figure less the schematic's. In the run of this change:
 
 | cell | port | schematic | extracted | wiring | hand sum to substrate |
 |---|---|---|---|---|---|
-| `vco_stage` | `ina` | 2.69 fF | 12.78 fF | 10.09 fF | 7.39 fF |
-| `vco_stage` | `inb` | 2.69 fF | 12.95 fF | 10.26 fF | 7.51 fF |
-| `vco_stage` | `outa` | 23.24 fF | 52.07 fF | 28.83 fF | 18.56 fF |
-| `vco_stage` | `outb` | 23.24 fF | 52.48 fF | 29.24 fF | 18.62 fF |
-| `vco_stage_startup` | `ina` | 2.69 fF | 12.75 fF | 10.06 fF | 7.39 fF |
-| `vco_stage_startup` | `inb` | 2.69 fF | 12.93 fF | 10.24 fF | 7.51 fF |
-| `vco_stage_startup` | `outa` | 26.61 fF | 60.44 fF | 33.83 fF | 21.99 fF |
-| `vco_stage_startup` | `outb` | 30.99 fF | 65.73 fF | 34.74 fF | 22.28 fF |
+| `vco_stage` | `ina` | 2.58 fF | 5.56 fF | 2.98 fF | 2.65 fF |
+| `vco_stage` | `inb` | 2.58 fF | 5.78 fF | 3.20 fF | 2.78 fF |
+| `vco_stage` | `outa` | 8.98 fF | 20.65 fF | 11.67 fF | 7.01 fF |
+| `vco_stage` | `outb` | 8.98 fF | 20.63 fF | 11.65 fF | 7.07 fF |
+| `vco_stage_startup` | `ina` | 2.58 fF | 5.56 fF | 2.98 fF | 2.65 fF |
+| `vco_stage_startup` | `inb` | 2.58 fF | 5.78 fF | 3.20 fF | 2.78 fF |
+| `vco_stage_startup` | `outa` | 12.36 fF | 29.66 fF | 17.31 fF | 9.68 fF |
+| `vco_stage_startup` | `outb` | 16.74 fF | 33.61 fF | 16.88 fF | 9.71 fF |
 
-The outputs of `vco_stage` lie 0.79 % apart, within the 2 % that `tests/test_stage_measure.py` requires. Those of `vco_stage_startup` lie 8.75 % apart, and 15 % apart on the schematic, because the start-up pair puts a gate on `outb` that its off dummy does not mirror. That case is listed in `tests/MISSES.rst`. The hand sum takes each wiring layer's area and edge length on the net from Magic's `.ext` node line, times the layer's capacitance to substrate per area and per length in the kit's Magic tech file (metal 3, for example, 12.37 aF/um2 and 40.99 aF/um). It holds no coupling to other nets, and it lies a factor of 1.55 below the wiring figure. Most of it is the edges of the metal 2 rails and of the metal 3 tracks, which run the height of the cell.
+The outputs of `vco_stage` lie 0.10 % apart, within the 2 % that `tests/test_stage_measure.py` requires. Those of `vco_stage_startup` lie 13.3 % apart, and 35 % apart on the schematic, because the start-up pair puts a gate on `outb` that its off dummy does not mirror. That case is listed in `tests/MISSES.rst`. The hand sum takes each wiring layer's area and edge length on the net from Magic's `.ext` node line, times the layer's capacitance to substrate per area and per length in the kit's Magic tech file (metal 3, for example, 12.37 aF/um2 and 40.99 aF/um). It holds no coupling to other nets, and it lies a factor of 1.67 below the wiring figure of `vco_stage`'s `outa`.
 
 The couplings that matter in the ring are those between nets that swing against each other. As wiring, in fF, the mean of the two directions:
 
 | cell | `outa`-`outb` | `outa`-`ina` | `outb`-`inb` | `ina`-`inb` | `outa`-`inb` |
 |---|---|---|---|---|---|
-| `vco_stage` | 2.00 | 4.27 | 4.25 | 0.13 | 0.10 |
-| `vco_stage_startup` | 4.23 | 4.42 | 4.44 | 0.13 | 0.10 |
+| `vco_stage` | 1.94 | -0.40 | -0.43 | 0.12 | 0.13 |
+| `vco_stage_startup` | 3.78 | -0.41 | -0.45 | 0.12 | 0.13 |
 
-A ring net is one stage's output and the next stage's input (R23). A coupling to a net of the same stage that swings against the port (for `outa`, `outb` and `ina`; for `ina`, `inb` and `outa`) moves twice the charge of the same coupling to AC ground, so each port's figure in the ring is its wiring with those couplings counted once more. Couplings to `vdd`, `vss`, `vbp`, `vbn` and `vf` count once, as those nets are AC ground in the ring, and pairs of two of them are not measured. `designs/vco.toml` holds these port figures under `[wiring]`, and `make stage` fails where they lie more than 0.2 fF from the measured ones.
+The `vss` strap between each output and its input takes the coupling between them from 4.27 fF in the earlier stage to below zero: the extracted netlist holds less capacitance between the two nets than the schematic does, which this change did not look into further. A ring net is one stage's output and the next stage's input (R23). A coupling to a net of the same stage that swings against the port (for `outa`, `outb` and `ina`; for `ina`, `inb` and `outa`) moves twice the charge of the same coupling to AC ground, so each port's figure in the ring is its wiring with those couplings counted once more. Couplings to `vdd`, `vss`, `vbp`, `vbn` and `vf` count once, as those nets are AC ground in the ring. The largest of them on `outa` of `vco_stage` are 5.46 fF to `vss` and 2.85 fF to `vdd`, and 10.58 fF to `vss` on the start-up stage's `outa`. `designs/vco.toml` holds the port figures under `[wiring]`, and `make stage` fails where they lie more than 0.2 fF from the measured ones.
 
 | cell | `ina` | `inb` | `outa` | `outb` |
 |---|---|---|---|---|
-| `vco_stage` | 14.49 fF | 14.64 fF | 35.10 fF | 35.49 fF |
-| `vco_stage_startup` | 14.62 fF | 14.81 fF | 42.48 fF | 43.40 fF |
+| `vco_stage` | 2.71 fF | 2.89 fF | 13.21 fF | 13.15 fF |
+| `vco_stage_startup` | 2.70 fF | 2.88 fF | 20.68 fF | 20.21 fF |
 
-The route between stages is estimated for the floor plan that the top cell will draw (R24): the stages in the order 1, 4, 2, 3 along a row at their 24.64 um pitch, each ring net a 0.3 um metal 3 track in a channel above them. A hop spans one or two pitches plus 5 um of risers, and `designs/vco.toml` holds each hop's length under `[route]`. The estimate is the length times the kit's metal 3 capacitance to substrate per area and per edge (12.37 aF/um2 and 40.99 aF/um, both edges, 85.7 aF/um, read from the nominal extraction of `sky130A.tech`), times 1.55, the ratio of extracted to hand wiring of `vco_stage`'s `outa` (1.553 in the run of this change), which stands for the coupling that the hand sum leaves out. Each ring net then carries:
+The route between stages is estimated for the floor plan that the top cell will draw (R24): the stages in the order 1, 4, 2, 3 along a row at their 11.7 um pitch, each ring net a 0.3 um metal 3 track in a channel above them. A hop spans one or two pitches plus 5 um of risers, and `designs/vco.toml` holds each hop's length under `[route]`. The estimate is the length times the kit's metal 3 capacitance to substrate per area and per edge (12.37 aF/um2 and 40.99 aF/um, both edges, 85.7 aF/um, read from the nominal extraction of `sky130A.tech`), times 1.67, the ratio of extracted to hand wiring of `vco_stage`'s `outa` (1.665 in the run of this change), which stands for the coupling that the hand sum leaves out. Each ring net then carries:
 
 | net | output | next input | output (fF) | input (fF) | hop | route (fF) | net wiring (fF) |
 |---|---|---|---|---|---|---|---|
-| `a1` | x1 `outa` | x2 `ina` | 42.48 | 14.62 | 54.3 um | 7.21 | 64.31 |
-| `b1` | x1 `outb` | x2 `inb` | 43.40 | 14.81 | 54.3 um | 7.21 | 65.42 |
-| `a2` | x2 `outa` | x3 `ina` | 42.48 | 14.49 | 29.6 um | 3.93 | 60.90 |
-| `b2` | x2 `outb` | x3 `inb` | 43.40 | 14.64 | 29.6 um | 3.93 | 61.98 |
-| `a3` | x3 `outa` | x4 `ina` | 35.10 | 14.49 | 54.3 um | 7.21 | 56.80 |
-| `b3` | x3 `outb` | x4 `inb` | 35.49 | 14.64 | 54.3 um | 7.21 | 57.35 |
-| `a4` | x4 `outa` | x1 `inb` | 35.10 | 14.81 | 29.6 um | 3.93 | 53.84 |
-| `b4` | x4 `outb` | x1 `ina` | 35.49 | 14.62 | 29.6 um | 3.93 | 54.04 |
+| `a1` | x1 `outa` | x2 `ina` | 20.68 | 2.70 | 28.4 um | 4.06 | 27.44 |
+| `b1` | x1 `outb` | x2 `inb` | 20.21 | 2.88 | 28.4 um | 4.06 | 27.15 |
+| `a2` | x2 `outa` | x3 `ina` | 20.68 | 2.71 | 16.7 um | 2.39 | 25.78 |
+| `b2` | x2 `outb` | x3 `inb` | 20.21 | 2.89 | 16.7 um | 2.39 | 25.49 |
+| `a3` | x3 `outa` | x4 `ina` | 13.21 | 2.71 | 28.4 um | 4.06 | 19.98 |
+| `b3` | x3 `outb` | x4 `inb` | 13.15 | 2.89 | 28.4 um | 4.06 | 20.11 |
+| `a4` | x4 `outa` | x1 `inb` | 13.21 | 2.88 | 16.7 um | 2.39 | 18.48 |
+| `b4` | x4 `outb` | x1 `ina` | 13.15 | 2.70 | 16.7 um | 2.39 | 18.24 |
 
-That is 54 to 65 fF of wiring a net, against the 12 fF budget and a schematic net of about 26 fF. As a second opinion, `make stage` also runs the VCO at tt twice in one pass each: the schematic with an ideal capacitor of each net's wiring on that net, and the VCO with its extracted stages and the route estimate. In the run of this change the code nearest 140 MHz at `vf` = 0.9 V was code 0, so both points lie at code 0:
+That is 18.2 to 27.4 fF of wiring a net, against the earlier stage's 54 to 65 fF and the target of at most 12 fF, which is missed. What limits it: the output port alone carries 13.2 fF in `vco_stage` and 20.7 fF in `vco_stage_startup`, of which 5.5 fF (10.6 fF on the start-up stage) is coupling to `vss` and 2.9 fF to `vdd`: the metal 2 rails of the switch and cross-coupled rows that the output's stripes reach, the tap strips beneath them and the `vss` shield strap beside the output track. The start-up row adds about 7 fF to each output of stages 1 and 2, because its rails and the output tracks run past the varactor down to it, and the coupling between the two outputs, counted twice, adds 3.9 to 7.6 fF. A `vss` shield strap down the centre between `outa` and `outb` was tried while drawing the stage and gave no net gain on the ring nets, and was taken out again.
+
+As a second opinion, `make stage` also runs the VCO at tt twice in one pass each: the schematic with an ideal capacitor of each net's wiring on that net, and the VCO with its extracted stages and the route estimate. In the run of this change:
 
 | code | `vf` | extracted stages | ideal capacitors | departure |
 |---|---|---|---|---|
-| 0 | 0.5 V | 132.50 MHz | 132.77 MHz | +0.2 % |
-| 0 | 0.9 V | 130.29 MHz | 130.65 MHz | +0.3 % |
+| 0 | 0.5 V | 261.52 MHz | 275.08 MHz | +5.2 % |
+| 31 | 0.9 V | 142.36 MHz | 138.23 MHz | -2.9 % |
 
 So the net figures, counted this way, account for what the extracted stages do to the ring, within the 10 % that `make stage` requires.
 
-The same command runs a 200 ns transient of `vco_stage` on each netlist, `ina` and `inb` driven by complementary 140 MHz pulses with 100 ps edges and 10 fF on each output, on one ngspice thread. The extracted run took 1.31 times the schematic's analysis CPU time (4.69 s against 3.59 s, the least of three runs of each, 10365 time points both) in the run of this change, on a machine that other jobs shared. Earlier runs of the same decks gave 1.16 to 1.47. The extracted delays from an input edge to the output's mid-rail crossing are 1.86 to 1.88 times the schematic's, in proportion to the output capacitance with the 10 fF load.
+The same command runs a 200 ns transient of `vco_stage` on each netlist, `ina` and `inb` driven by complementary 140 MHz pulses with 100 ps edges and 10 fF on each output, on one ngspice thread. The extracted run took 1.60 times the schematic's analysis CPU time (3.19 s against 1.99 s, the least of three runs of each, 10365 time points both) in the run of this change, on a machine that other jobs shared. The extracted rising delay of `outa` is 1.29 times the schematic's (921.1 to 1192.4 ps) and the falling one 1.25 times, where the output's capacitance with its load grows 1.61 times, so the command's check that the delays grow with the capacitance fails (listed in `tests/MISSES.rst`), and `make stage` exits 1 with it and with the start-up stage's output match.
 
 ![vco_stage, rendered from its GDS](doc/vco_stage.png)
 
-The picture is written by `doc/render_stage.py` from `build/gds/vco_stage.gds`.
+The picture is written by `doc/render_stage.py` (`make picture`) from `build/gds/vco_stage.gds`.
 
 ## Building
 

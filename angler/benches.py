@@ -29,8 +29,15 @@ def cv_deck(cells):
     return deck("cv.sp.j2", Varactor, cells, frequency=CV_FREQUENCY)
 
 
+def matched(cell):
+    """A resistor string of two or more units, whose units the units bench compares; a
+    string of one unit (the VCO's degeneration) has no unit to compare with."""
+    return cell.units >= 2
+
+
 def units_deck(cells):
-    return deck("units.sp.j2", ResString, cells)
+    return deck("units.sp.j2", ResString,
+                [cell for cell in cells if not isinstance(cell, ResString) or matched(cell)])
 
 
 def caps_deck(cells):

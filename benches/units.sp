@@ -14,6 +14,11 @@ vtop2 s2_8 0 {vdd}
 vbottom2 s2_0 0 0
 x2 s2_0 s2_1 s2_2 s2_3 s2_4 s2_5 s2_6 s2_7 s2_8 0 resstring_w0p35_l2_n8_d1_p0p84
 
+* resstring_w0p35_l2_n7_d1_p0p84
+vtop3 s3_7 0 {vdd}
+vbottom3 s3_0 0 0
+x3 s3_0 s3_1 s3_2 s3_3 s3_4 s3_5 s3_6 s3_7 0 resstring_w0p35_l2_n7_d1_p0p84
+
 .control
 op
 let r1_0 = (v(s1_1) - v(s1_0)) / i(vbottom1)
@@ -90,5 +95,13 @@ let r2_5 = (v(s2_6) - v(s2_5)) / i(vbottom2)
 let r2_6 = (v(s2_7) - v(s2_6)) / i(vbottom2)
 let r2_7 = (v(s2_8) - v(s2_7)) / i(vbottom2)
 echo units_result resstring_w0p35_l2_n8_d1_p0p84 $&r2_0 $&r2_1 $&r2_2 $&r2_3 $&r2_4 $&r2_5 $&r2_6 $&r2_7
+let r3_0 = (v(s3_1) - v(s3_0)) / i(vbottom3)
+let r3_1 = (v(s3_2) - v(s3_1)) / i(vbottom3)
+let r3_2 = (v(s3_3) - v(s3_2)) / i(vbottom3)
+let r3_3 = (v(s3_4) - v(s3_3)) / i(vbottom3)
+let r3_4 = (v(s3_5) - v(s3_4)) / i(vbottom3)
+let r3_5 = (v(s3_6) - v(s3_5)) / i(vbottom3)
+let r3_6 = (v(s3_7) - v(s3_6)) / i(vbottom3)
+echo units_result resstring_w0p35_l2_n7_d1_p0p84 $&r3_0 $&r3_1 $&r3_2 $&r3_3 $&r3_4 $&r3_5 $&r3_6
 .endc
 .end

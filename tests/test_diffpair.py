@@ -114,3 +114,12 @@ def test_centred_vias_keep_both_ends_and_the_pitch(low, high, count):
     assert vias[0] == low and vias[-1] == high
     assert len(vias) == count
     assert all(0 < b - a <= STRIP_VIA_PITCH for a, b in zip(vias, vias[1:]))
+
+
+@pytest.mark.parametrize("low, high, vias", [(0, 85, [42]), (10, 10, [10]), (0, 86, [0, 86])])
+def test_centred_vias_give_one_via_where_two_would_be_too_close(low, high, vias):
+    """Two vias closer than a tile and its spacing (via.2) become one in the middle."""
+    from angler.primitives.diffpair import centred_vias
+
+    print(low, high, centred_vias(low, high))
+    assert centred_vias(low, high) == vias

@@ -11,7 +11,9 @@ from angler.measure.bench import BenchError
 from angler.primitives import ResString
 from kit import signoff_log
 
-STRINGS = [cell for cell in designs.cells() if isinstance(cell, ResString)]
+from angler.benches import matched
+
+STRINGS = [cell for cell in designs.cells() if isinstance(cell, ResString) and matched(cell)]
 
 # res_xhigh_po in the kit's combined models (continuous/models_resistors.spice) at tt: the
 # body is 2000 ohm/sq over an effective length of l - 0.0592 um and an effective width of
@@ -121,6 +123,25 @@ def test_post_script_prints_kilohms(tmp_path, capsys):
     out = capsys.readouterr().out
     print(out)
     assert "r_unit_kohm = 14.0000" in out
+
+
+def test_one_unit_strings_are_left_off_the_bench():
+    """The design files hold a one-unit string; neither the deck nor the post script expects it."""
+    single = [cell for cell in designs.cells() if isinstance(cell, ResString) and cell.units == 1]
+    print([cell.name for cell in single])
+    assert single
+    deck = units_deck(designs.cells())
+    assert not any(cell.name in deck for cell in single)
+    assert all(f"units_result {cell.name} " in deck for cell in STRINGS)
+    assert not matched(single[0]) and matched(STRINGS[0])
+
+
+def test_post_script_fails_on_a_one_unit_string_in_the_log(tmp_path, capsys):
+    single = next(cell for cell in designs.cells() if isinstance(cell, ResString) and cell.units == 1)
+    text = "\n".join([line(cell.name, [1.4e4] * cell.units) for cell in STRINGS] + [line(single.name, [1.4e4])])
+    (tmp_path / "run.log").write_text(text + "\n")
+    assert units.main([str(tmp_path)]) == 1
+    print(capsys.readouterr().err)
 
 
 def test_committed_deck_is_current():

@@ -100,9 +100,10 @@ def test_garbled_cell_entry_fails(tmp_path, entry, reason):
 
 
 def test_laid_out_cells_need_their_entries(tmp_path, design):
-    print("the stage cells and their R+C requests")
+    print("the VCO's cells and their R+C requests")
     assert [(cell.name, ignore) for cell, ignore in design.layouts()] == [
-        ("vco_stage", ("vss",)), ("vco_stage_startup", ("vss",))]
+        ("vco_stage", ("vss",)), ("vco_stage_startup", ("vss",)), ("vco_latch", ()), ("vco_buffer", ()),
+        ("vco_bias", ())]
     original = vco.DESIGN.read_text()
     kept = re.sub(r"(?ms)^\[cells\.vco_stage_startup\]\n.*?(?=^\[|\Z)", "", original)
     with pytest.raises(DesignError, match="vco_stage_startup"):

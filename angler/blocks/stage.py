@@ -1,12 +1,9 @@
 # VCO stage layout
 
-from dataclasses import dataclass
-
+from angler.blocks.rows import PAD3, STRAP_HALF, TRACK_HALF, Island, Row, Wiring, stack
 from angler.primitives.base import DEVICES, TEMPLATES, Primitive
-from angler.primitives.diffpair import DIFF_REACH, DIFF_SPACING, NWELL_OVER_TAP, STRIPE_OFFSET, WELL_REACH_X, centred_vias
-from angler.primitives.guardring import tap_strip
-from angler.primitives.mirror import DEVICE_REACH_TOP
-from angler.primitives.wiring import RAIL_GAP, RAIL_HEIGHT, RAIL_PITCH, VIA, stripe
+from angler.primitives.diffpair import centred_vias
+from angler.primitives.wiring import VIA
 from angler.tcl import Script
 
 PORTS = ("ina", "inb", "outa", "outb", "vbp", "vbn", "vf", "vdd", "vss")
@@ -18,20 +15,12 @@ KIT = {polarity: spec["kit"] for polarity, spec in (("n", DEVICES["nfet_01v8"]),
 TRACK = {"outa": -240, "ina": -600, "pa": -760, "na": -900,
          "outb": 240, "inb": 600, "pb": 760, "nb": 900}
 STRAPS = {"vss": 420, "vdd": 1060}
-TRACK_HALF = 30
-STRAP_HALF = 50
 EDGE_MARGIN = 60
 TOP_MARGIN = 100
 
-VIA2 = 28               # half of a via2 tile
-PAD3 = 34               # metal 3 past a via2 centre
-STRIP_HALF = 60
 BUS = 80                # metal 2 bus height
 M2_OVER_VIA1 = 17
 
-# rows apart: alike wells, then an n-well region beside p-substrate
-GAP_ALIKE = 60
-GAP_WELLS = 100
 
 TOP_DOWN = ("cross_p", "switch_p", "switch_n", "cross_n", "varactor", "startup", "sink", "source")
 
@@ -44,78 +33,6 @@ def netlist(design, startup=False, loads=True):
     """One stage's schematic: with loads False, the varactor and MIM load are left out (sizing runs only)."""
     name = "vco_stage" + ("_startup" if startup else "") + ("" if loads else "_bare")
     return name, render("vco_stage.spice.j2", design, name=name, startup=startup, loads=loads)
-
-
-@dataclass(frozen=True)
-class Island:
-    name: str
-    drain: str
-    gate: str
-    source: str
-
-
-@dataclass(frozen=True)
-class Row:
-    """Single-finger kit devices in one row, mirrored about x = 0, tapped by a strip.
-
-    below and above are the rail levels under and over the row, nearest first, each a
-    tuple of nets whose spans do not overlap. The last level below is the row's own
-    rail, which lies over the tap strip.
-    """
-
-    device: str
-    w: float
-    l: float
-    islands: tuple
-    below: tuple
-    above: tuple
-    drains_out: bool = False
-
-    @property
-    def rail(self):
-        return DEVICES[self.device]["rail"]
-
-    def layout(self):
-        from angler.tcl import units
-
-        if self.below[-1] != (self.rail,):
-            raise ValueError(f"a row of {self.device} must end its rails below with its own rail, {self.rail}")
-        spec = DEVICES[self.device]
-        gate_half = units(self.l) // 2
-        pitch = 2 * (gate_half + DIFF_REACH) + DIFF_SPACING
-        count = len(self.islands)
-        centres = [(2 * index - count + 1) * pitch // 2 for index in range(count)]
-        half_w = units(self.w) // 2
-        diff_bottom = -half_w + spec["offset"]
-        diff_top = units(self.w) - half_w + spec["offset"]
-        pad = (diff_top + spec["pad"][0], diff_top + spec["pad"][1])
-        rails = {}
-        for index, level in enumerate(self.below):
-            top = diff_bottom - RAIL_GAP - index * RAIL_PITCH
-            for net in level:
-                rails[(net, "below")] = (top - RAIL_HEIGHT, top)
-        for index, level in enumerate(self.above):
-            bottom = pad[1] + RAIL_GAP + index * RAIL_PITCH
-            for net in level:
-                rails[(net, "above")] = (bottom, bottom + RAIL_HEIGHT)
-        reach_x = gate_half + DIFF_REACH + WELL_REACH_X
-        body = sum(rails[(self.rail, "below")]) // 2
-        strip = (centres[0] - reach_x, body - STRIP_HALF, centres[-1] + reach_x, body + STRIP_HALF)
-        grow = NWELL_OVER_TAP if self.rail == "vdd" else 0
-        highest = max(top for _, top in rails.values())
-        return {"centres": centres, "diff": (diff_bottom, diff_top), "pad": pad,
-                "stripe": gate_half + STRIPE_OFFSET, "rails": rails, "strip": strip,
-                "nwell": (strip[0] - grow, strip[1] - grow, strip[2] + grow, diff_top + DEVICE_REACH_TOP),
-                "box": (strip[0] - grow, strip[1] - grow, strip[2] + grow, max(highest, diff_top + DEVICE_REACH_TOP))}
-
-
-@dataclass(frozen=True)
-class Placed:
-    key: str
-    item: object
-    nets: dict
-    y: int
-    box: tuple
 
 
 class Stage(Primitive):
@@ -193,20 +110,7 @@ class Stage(Primitive):
             "source": (design.source_pair, {"ga": "vbp", "gb": "vbp", "da": "pa", "db": "pb",
                                             "s": "vdd", "vdd": "vdd"}),
         }
-        wells = {"cross_p": "n", "switch_p": "n", "source": "n"}
-        placed = {}
-        top = 0
-        previous = None
-        for key in TOP_DOWN:
-            item, nets = items[key]
-            box = item.layout()["box"]
-            if previous is not None:
-                top -= GAP_ALIKE if wells.get(previous) == wells.get(key) else GAP_WELLS
-            y = top - box[3]
-            placed[key] = Placed(key, item, nets, y, (box[0], box[1] + y, box[2], top))
-            top = box[1] + y
-            previous = key
-        return placed
+        return stack([(key, *items[key]) for key in TOP_DOWN])
 
     def half_width(self):
         return STRAPS["vdd"] + STRAP_HALF + EDGE_MARGIN
@@ -218,31 +122,9 @@ class Stage(Primitive):
         half = self.half_width()
         gds_dir = Path(gds_path).parent
         script = Script(self.name, subcell_gds=[gds_dir / f"{cell.name}.gds" for cell in self.subcells()])
-        reach = {}
-        supply = {"vdd": [], "vss": []}
-        labels = {}
-
-        def to_track(net, bottom, top, span):
-            """Carry a rail that spans span at its own height out to its track."""
-            track = TRACK[net]
-            script.paint("metal2", min(span[0], track - PAD3), bottom, max(span[1], track + PAD3), top)
-            middle = (bottom + top) // 2
-            script.paint("via2", track - VIA2, middle - VIA2, track + VIA2, middle + VIA2)
-            script.paint("metal3", track - PAD3, middle - PAD3, track + PAD3, middle + PAD3)
-            low, high = reach.get(net, (middle, middle))
-            reach[net] = (min(low, middle), max(high, middle))
-
-        def across(net, bottom, top, side=None):
-            """A supply rail across the stage onto both straps of its net, or out to the one on side."""
-            sides = (-1, 1) if side is None else (side,)
-            x1 = -half if -1 in sides else STRAPS[net] // 2
-            x2 = half if 1 in sides else -STRAPS[net] // 2
-            script.paint("metal2", x1, bottom, x2, top)
-            middle = (bottom + top) // 2
-            for sign in sides:
-                x = sign * STRAPS[net]
-                script.paint("via2", x - VIA2, middle - VIA2, x + VIA2, middle + VIA2)
-            supply[net].append(middle)
+        wiring = Wiring(script, TRACK, STRAPS, half)
+        to_track, across = wiring.to_track, wiring.across
+        reach, supply = wiring.reach, wiring.supply
 
         # library pairs: rails out to their tracks, supplies across, bias gates as buses
         buses = {}
@@ -269,7 +151,7 @@ class Stage(Primitive):
 
         # drawn rows
         for key, row in self.drawn().items():
-            labels.update(self.draw_row(script, row, placed[key].y, to_track, across))
+            wiring.draw_row(row, placed[key].y)
 
         # varactor: halves out to the output tracks, the strip onto vss, the gate bar up to its bus
         entry = placed["varactor"]
@@ -296,28 +178,18 @@ class Stage(Primitive):
 
         # supply straps down both sides, and the tracks of the ring and inner nets
         stage_top = placed["cross_p"].box[3] + TOP_MARGIN
-        for net, x in STRAPS.items():
-            low, high = min(supply[net]), max(supply[net]) + PAD3
-            if net == "vdd":
-                high = stage_top
-            for side in (-1, 1):
-                script.paint("metal3", side * x - STRAP_HALF, low - PAD3, side * x + STRAP_HALF, high)
+        wiring.straps_down(stage_top, to_top=("vdd",))
         for net in ("outa", "outb", "ina", "inb"):
             low, _ = reach[net]
             reach[net] = (low, stage_top - PAD3)
-        for first, second in (("outa", "outb"), ("ina", "inb"), ("pa", "pb"), ("na", "nb")):
-            span = (min(reach[first][0], reach[second][0]), max(reach[first][1], reach[second][1]))
-            reach[first] = reach[second] = span
-        for net, (low, high) in reach.items():
-            x = TRACK[net]
-            script.paint("metal3", x - TRACK_HALF, low - PAD3, x + TRACK_HALF, high + PAD3)
+        wiring.tracks_down((("outa", "outb"), ("ina", "inb"), ("pa", "pb"), ("na", "nb")))
 
         # inner nets named on their tracks and rails
         for net in ("pa", "pb", "na", "nb"):
             x = TRACK[net]
             middle = sum(reach[net]) // 2
             script.label(net, "metal3", x - TRACK_HALF, middle - TRACK_HALF, x + TRACK_HALF, middle + TRACK_HALF)
-        for net, box in labels.items():
+        for net, box in wiring.labels.items():
             script.label(net, "metal2", *box)
 
         # ports: ring nets and vdd at the top edge, buses and vss at the left edge
@@ -341,59 +213,3 @@ class Stage(Primitive):
 
         script.finish(mag_dir, gds_path)
         return script.text()
-
-    def draw_row(self, script, row, y0, to_track, across):
-        """Draw a row at y0 with its rails and tap strip; returns label boxes of its local nets."""
-        geometry = row.layout()
-        spec = DEVICES[row.device]
-        centres = geometry["centres"]
-        diff_bottom = geometry["diff"][0] + y0
-        pad_low = geometry["pad"][0] + y0
-        offset = geometry["stripe"]
-        rails = {key: (bottom + y0, top + y0) for key, (bottom, top) in geometry["rails"].items()}
-        spans = {}
-
-        # devices and their stripes, sources on the outside of each half
-        for island, x in zip(row.islands, centres):
-            script.gencell(spec["kit"], {
-                "w": row.w, "l": row.l, "nf": 1, "guard": 0,
-                "topc": 1, "botc": 0, "full_metal": 1,
-            }, x, y0)
-            left, right = (island.source, island.drain) if (x < 0) != row.drains_out else (island.drain, island.source)
-            stripe(script, x - offset, diff_bottom, rails[(left, "below")], spans, (left, "below"))
-            stripe(script, x + offset, diff_bottom, rails[(right, "below")], spans, (right, "below"))
-            stripe(script, x, pad_low, rails[(island.gate, "above")], spans, (island.gate, "above"))
-
-        # rails: supplies across the stage, or out to one side where they share their level,
-        # and ring nets out to their tracks
-        labels = {}
-        for (net, where), (bottom, top) in rails.items():
-            low, high = spans[(net, where)]
-            levels = row.below if where == "below" else row.above
-            alone = next(len(nets) == 1 for nets in levels if net in nets)
-            if net in STRAPS:
-                if net == row.rail and where == "below":
-                    x1, y1, x2, y2 = geometry["strip"]
-                    middle = (bottom + top) // 2
-                    for x in centred_vias(x1 + VIA + 60, x2 - VIA - 60):
-                        script.paint("via1", x - VIA, middle - VIA, x + VIA, middle + VIA)
-                if alone:
-                    across(net, bottom, top)
-                else:
-                    side = 1 if low > 0 else -1
-                    script.paint("metal2", low - VIA, bottom, high + VIA, top)
-                    across(net, bottom, top, side)
-            elif net in TRACK:
-                to_track(net, bottom, top, (low - VIA, high + VIA))
-            else:
-                script.paint("metal2", low - VIA, bottom, high + VIA, top)
-                labels[net] = (low - VIA, bottom, low + VIA, top)
-
-        # tap strip, and the n-well of a pfet row
-        x1, y1, x2, y2 = geometry["strip"]
-        tap_strip(script, spec["ring"], x1, y1 + y0, x2, y2 + y0)
-        if row.rail == "vdd":
-            nx1, ny1, nx2, ny2 = geometry["nwell"]
-            script.paint("nwell", nx1, ny1 + y0, nx2, ny2 + y0)
-        return labels
-

@@ -7,6 +7,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from angler.blocks import ring
+from angler.blocks.bias import Bias
+from angler.blocks.buffer import Buffer, Latch
 from angler.blocks.stage import KIT, Stage, netlist as stage_netlist, render
 from angler.primitives import DiffPair, MimArray, Mirror, ResString, Varactor
 
@@ -25,6 +27,9 @@ SECTIONS = {"dac": ("n_bottom", "n_total"),
             "route": ("layer", "width", "ratio", "lengths")}
 
 
+# the cells of the VCO that are laid out, and the stage cells among them, which the VCO
+# with its extracted stages replaces by their R+C netlists
+CELLS = ("vco_stage", "vco_stage_startup", "vco_latch", "vco_buffer", "vco_bias")
 LAID_OUT = ("vco_stage", "vco_stage_startup")
 RC_STAGES = "vco_rc_stages.spice"
 
@@ -57,8 +62,8 @@ class Design:
             if missing or extra:
                 raise DesignError(f"{path} [{section}]: missing {missing}, unknown {extra}")
         for name, entry in data.get("cells", {}).items():
-            if name not in LAID_OUT:
-                raise DesignError(f"{path} [cells.{name}]: no such VCO cell; the cells are {', '.join(LAID_OUT)}")
+            if name not in CELLS:
+                raise DesignError(f"{path} [cells.{name}]: no such VCO cell; the cells are {', '.join(CELLS)}")
             ignore = entry.get("rc_ignore") if isinstance(entry, dict) else None
             if set(entry) - {"rc_ignore"} or not isinstance(ignore, list) \
                     or not all(isinstance(net, str) for net in ignore):
@@ -163,8 +168,7 @@ class Design:
     def layouts(self):
         """Each VCO cell that is laid out, with the nets that its R+C extraction leaves out."""
         found = []
-        for startup in (False, True):
-            cell = Stage(self, startup)
+        for cell in (Stage(self, False), Stage(self, True), Latch(self), Buffer(self), Bias(self)):
             entry = self.data.get("cells", {}).get(cell.name)
             if entry is None:
                 raise DesignError(f"the VCO design file has no [cells.{cell.name}] entry")

@@ -56,21 +56,22 @@ def log_text(argv):
     return log.read_text()
 
 
-def expected_cells(kind, design_dir="designs", sizes=None):
-    """Names of the design files' cells of one primitive class, in file order.
+def expected_cells(kind, design_dir="designs", sizes=None, keep=None):
+    """Names of the design files' cells of one primitive class, in file order, those
+    that keep(cell) holds where keep is given.
 
     With sizes, a mapping of each name to sizes(cell), the count of values that
     its bench line must hold.
     """
     from angler.designs import cells
 
-    chosen = [cell for cell in cells(design_dir) if isinstance(cell, kind)]
+    chosen = [cell for cell in cells(design_dir) if isinstance(cell, kind) and (keep is None or keep(cell))]
     if sizes is None:
         return [cell.name for cell in chosen]
     return {cell.name: sizes(cell) for cell in chosen}
 
 
-def post(argv, label, kind, parse, figures, report, sizes=None):
+def post(argv, label, kind, parse, figures, report, sizes=None, keep=None):
     """Run a bench's post script: figures of the first cell of kind, printed by report.
 
     Returns the exit status, 1 on any log or design file that cannot be read.
@@ -78,7 +79,7 @@ def post(argv, label, kind, parse, figures, report, sizes=None):
     argv = sys.argv[1:] if argv is None else argv
     try:
         text = log_text(argv)
-        expected = expected_cells(kind, sizes=sizes)
+        expected = expected_cells(kind, sizes=sizes, keep=keep)
         if not expected:
             raise BenchError(f"no {kind.prefix} cell in the design files")
         result = figures(parse(text), expected, next(iter(expected)))

@@ -47,9 +47,10 @@ def report(result):
 
 
 def main(argv=None):
+    from angler.benches import matched
     from angler.primitives import ResString
 
-    return post(argv, "units", ResString, parse, figures, report, sizes=lambda cell: cell.units)
+    return post(argv, "units", ResString, parse, figures, report, sizes=lambda cell: cell.units, keep=matched)
 
 
 if __name__ == "__main__":

@@ -20,6 +20,7 @@ WELL_REACH_X = 40       # generator's n-well past a pfet's diffusion
 STRIP_HALF = 60         # tap strip under the body rail, 0.6 um high
 NWELL_OVER_TAP = 36     # n-well past an n-tap (0.18 um)
 STRIP_VIA_PITCH = 200
+VIA_PITCH_MIN = 86       # a via1 tile and the 0.17 um between two (via.2)
 
 
 @dataclass(frozen=True)
@@ -227,6 +228,9 @@ class DiffPair(FetCell):
 
 
 def centred_vias(low, high, pitch=STRIP_VIA_PITCH):
-    """Via centres from low to high at pitch or closer, spread evenly and with both ends."""
+    """Via centres from low to high at pitch or closer, spread evenly and with both ends;
+    one via in the middle where the two ends would lie closer than two vias may."""
+    if high - low < VIA_PITCH_MIN:
+        return [(low + high) // 2]
     count = max(2, -(-(high - low) // pitch) + 1)
     return [low + index * (high - low) // (count - 1) for index in range(count)]

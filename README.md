@@ -454,6 +454,24 @@ The same command runs a 200 ns transient of `vco_stage` on each netlist, `ina` a
 
 The picture is written by `doc/render_stage.py` (`make picture`) from `build/gds/vco_stage.gds`.
 
+### Layout of the bias and buffer cells
+
+The latch, the buffer and the bias chain are cells of their own, drawn by `angler/blocks/buffer.py` and `angler/blocks/bias.py` with the rows of `angler/blocks/rows.py` that the stage uses: single-finger kit devices in rows mirrored about the centre line, each row tapped by a strip under its body rail, wired on metal 2 rails and metal 3 tracks, with `vdd` and `vss` straps down both sides. The top block places them beside the stages without rings of their own, so each is signed off standing alone in `signoff/vco.toml` on the project's R+C netlist (`parasitics = "rc"` through `extracted`, with no net left out of the resistance network, as they hold no varactor).
+
+| cell | size | area | contents, from the top down | R+C netlist (reduced) |
+|---|---|---|---|---|
+| `vco_latch` | 11.50 x 30.62 um | 352.07 um2 | pfet keeper, pfet pull-up stacks, input inverters (pfet, nfet), nfet set and reset stacks, nfet keeper | 77 nodes, 221 resistors |
+| `vco_buffer` | 11.50 x 55.37 um | 636.70 um2 | the second and first output inverters (pfet rows, nfet rows) above a placed `vco_latch` | 113 nodes, 472 resistors |
+| `vco_bias` | 9.90 x 41.37 um | 409.56 um2 | `mirror_p_w2_l0p5_f2_r1_d1`, the 8/0.5 coarse pfet in an n-well of its own on its source, `resstring_w0p35_l0p8_n1_d1_p0p84` (degeneration), `resstring_w0p35_l2_n7_d1_p0p84` (floor), `mirror_n_w2_l0p5_f2_r1_d1` | 202 nodes, 1278 resistors |
+
+The areas are sign-off's figures and the netlist counts the title lines of `build/rc/`, both from the run of this change. The latch's devices, wells, taps, contacts and local interconnect are mirror images about the centre line, with `a`, `b`, `q` and `qb` on mirrored metal 3 tracks (`b` and `a` at -2.0 and 2.0 um, `q` and `qb` at -1.2 and 1.2 um), which `tests/test_vco_cells.py` checks on the built cell. `a` and `b` run the whole height of the latch, so a stage's outputs can reach them from below, and the buffer takes its inputs on the same tracks. The coarse pfet keeps its body on its source, so its n-well lies 1.30 um from the `vdd` well of the pfet mirror above it. The two resistor strings are library sizes signed off in `signoff/primitives.toml`; the units bench compares the units of strings of two or more, so the one-unit degeneration is on no bench there.
+
+| cell | signal pins (metal 3, top edge) | `vdd`, `vss` (metal 2, left edge) |
+|---|---|---|
+| `vco_latch` | `a`, `b`, `q`, `qb` | on their rails |
+| `vco_buffer` | `a`, `b` (the latch's tracks), `out` at 3.6 um | on their rails |
+| `vco_bias` | `vbp` at -1.2 um, `vbn` at 1.2 um, `vc` at 2.4 um | on their rails |
+
 ## Building
 
 `python -m angler build` writes, for each cell and each cell that it places, `build/tcl/CELL.tcl`, runs Magic on it in batch, and leaves `build/mag/`, `build/gds/CELL.gds` and `build/spice/CELL.spice`. A cell whose script equals the one of its last good build, and whose subcells were not drawn again, is reported as up to date and is not drawn. `python -m angler layout CELL` builds one cell. Magic's log of each cell is `build/tcl/CELL.magic.txt`, and a build that does not write its GDS or that prints an error stops with the cell's name.

@@ -40,7 +40,7 @@ cv-table: $(INSTALLED)
 # the longer mismatch run of the VCO, outside CI; the summary goes to build/mc/summary.md
 mc: layouts
 	@echo "== $(SAMPLES) mismatch samples of the VCO at tt"
-	signoff sim signoff/vco.toml kfmc --corner tt --schematic --samples $(SAMPLES) --out build/mc
+	signoff sim signoff/vco.toml kfmc --corner tt --samples $(SAMPLES) --out build/mc
 	$(PYTHON) -m angler.measure.vco_mc build/mc/spec/kfmc --out build/mc/summary.md
 
 # the VCO's buffer alone, driven by three shapes of differential input at each corner

@@ -5,14 +5,16 @@ import sys
 
 
 def check_all(check, designs):
-    """Run the enclosure check on every built cell whose design file declares a ring."""
+    """Run the enclosure check on every built cell whose design file declares a ring,
+    the VCO's cells among them."""
     status, checked = 0, 0
-    for record in designs.records():
-        if record.ring is None:
-            continue
+    rings = [(record.cell.name, record.ring) for record in designs.records() if record.ring is not None]
+    from angler.blocks import vco
+    if vco.DESIGN.is_file():
+        rings += sorted(vco.Design.load().rings().items())
+    for name, ring in rings:
         checked += 1
-        name = record.cell.name
-        status = check.main([f"build/gds/{name}.gds", name]) or status
+        status = check.main([f"build/gds/{name}.gds", name, "--ring", ring]) or status
     if not checked:
         print("check-enclosure: no design file declares a ring", file=sys.stderr)
         return 1

@@ -62,6 +62,14 @@ def declared_ring(name, design_dir="designs"):
     for record in records(design_dir):
         if record.cell.name == name:
             return record.ring
+
+    # a block's cells are declared in its own design file
+    from angler.blocks import vco
+    path = Path(design_dir) / vco.DESIGN.name if Path(design_dir).is_dir() else None
+    if path is not None and path.is_file():
+        design = vco.Design.load(path)
+        if name in vco.CELLS:
+            return design.rings().get(name)
     raise KeyError(f"no design file in {design_dir} describes {name}")
 
 

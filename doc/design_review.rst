@@ -24,7 +24,7 @@ First review
      - With only the pull-up current limited, each 0.1 V step of K_F follows C(vf) - C(vf - 0.6 V) of cap_var_lvt, and the largest step is 31 times the smallest at tt and 85 times at ff, against the factor of 3.75 that 8 to 30 MHz/V allows.
      - blocks kf_low and kf_high
      - Both edges current limited with equal currents, so each step follows C(vf) - C(vf - vdd), which is nearly flat from 0.6 to 1.3 V. A stage that trips near 1.1 V is the fallback.
-     - Built. Both edges of every side are current limited (8/0.5 pfet source and 4/0.5 nfet sink at 1.5 times the bias). ``tests/test_vco_sizing.py`` compares the sizing script's K_F steps from 0.5, 0.9 and 1.2 V with sign-off's schematic run at the 140 MHz code at tt and ff_1v98, within 25 %. In ``signoff run signoff/vco.toml`` of the change that drew the compact stage the kf rows held on the VCO with its extracted stages at all three CI corners, with every 0.1 V step at the three band codes between 12.27 and 22.75 MHz/V. The sizing script's steps at ff_1v98 are 29 to 31 % low there (the listed miss ``sizing_kf_at_ff``); at tt they lie within 19 %.
+     - Built. Both edges of every side are current limited (8/0.5 pfet source and 4/0.5 nfet sink at 1.5 times the bias). ``tests/test_vco_sizing.py`` compares the sizing script's K_F steps from 0.5, 0.9 and 1.2 V with sign-off's schematic run at the 140 MHz code at tt and ff_1v98, within 25 %. In ``signoff run signoff/vco.toml`` of the change that drew the compact stage the kf rows held on the VCO with its extracted stages at all three CI corners, with every 0.1 V step at the three band codes between 12.27 and 22.75 MHz/V. The sizing script's steps at ff_1v98 were 29 to 31 % low there; at tt they lay within 19 %. On the extracted VCO of the change that laid the block out whole the steps at ff_1v98 lie within 20 % and those at tt 30 to 62 % high (the listed miss ``sizing_on_block_wiring``).
    * - R3
      - Ratiometric DAC levels put code 63 near 0.5 V at ss and 1.62 V, where the ring stops. band_low finds no edge, the failed measure voids the run, and the other band rows fall with it.
      - blocks the band rows at ss_1v62
@@ -159,12 +159,12 @@ One reviewer who had no part in the plan read the statement of work, the locked 
      - Declaring the n-well ring of ``vco`` for the enclosure check puts every nfet, varactor, resistor and MIM unit outside it, so the check fails a good layout.
      - blocks ``make check`` and the guard_ring_removed fault
      - ``vco`` declares its p-tap block ring only, and the guard_ring_removed fault expects the "outside the ptap ring" line.
-     - The VCO top cell and the fault come with the VCO layout.
+     - Built: ``designs/vco.toml`` declares the p-tap ring of ``vco`` only, and ``make check-enclosure`` on the block of the change that laid the VCO out whole read "vco: ptap ring closed around 205 devices"; ``tests/test_vco_top.py`` checks that the same block without its ring fails with the "outside the ptap ring" line. The n-well ring round the PMOS region is not drawn, because every cell interleaves pfet and nfet rows (README, Layout of the block). The fault comes with the VCO faults.
    * - R21
      - A draft work item asked for an own bench of ``vco.area_um2`` and a test against Magic's box, a figure that sign-off takes from the layout itself.
      - a test of what sign-off checks
      - Dropped from the work item. The area row reads sign-off's figure, and ``python -m angler area`` prints each cell.
-     - The area row.
+     - The area row: 8004.9 um2 against at most 12 000 um2 in ``signoff run signoff/vco.toml`` of the change that laid the VCO out whole, and ``python -m angler area`` prints the block and each of its cells.
 
 Start-up from the stage inputs
 ------------------------------
@@ -204,7 +204,7 @@ The stage cells were signed off with about 29 fF of wiring on each output, and a
      - ``vco_stage`` is one column of library cells, each in its own ring, with its inputs and outputs on metal 3 tracks to the far edge. A ring of the extracted stages runs at 0.42 to 0.43 of the schematic's code-0 frequency and at about a quarter of its K_F, and with equal currents neither the current nor the code restores K_F over f.
      - blocks kf_low and band_high after extraction
      - The stage is drawn again with short output nets, within 12 fF of wiring a ring net, and re-centred on what is left.
-     - Built in the change after this review's: the compact stage, one column of rows tapped by strips with the output devices next to each other and the ring nets on short metal 3 tracks at the centre, 645.2 um2 a stage against 1961.2 um2. ``make stage`` of that change gave 18.2 to 27.4 fF of wiring a ring net, route included, against 54 to 65 fF; the 12 fF target is missed, and the README (Layout of the stages) says what limits it. In ``signoff run signoff/vco.toml`` of that change, on the VCO with its extracted stages and the route estimate, every VCO row but area and model_error was met at tt, ss_1v62 and ff_1v98, code 0 reading 261.5, 176.7 and 351.4 MHz and the least K_F step 12.27 MHz/V (ff_1v98) (README, VCO section, Results). The extracted items of the rows wait for the top cell.
+     - Built in the change after this review's: the compact stage, one column of rows tapped by strips with the output devices next to each other and the ring nets on short metal 3 tracks at the centre, 645.2 um2 a stage against 1961.2 um2. ``make stage`` of that change gave 18.2 to 27.4 fF of wiring a ring net, route included, against 54 to 65 fF; the 12 fF target is missed, and the README (Layout of the stages) says what limits it. In ``signoff run signoff/vco.toml`` of that change, on the VCO with its extracted stages and the route estimate, every VCO row but area and model_error was met at tt, ss_1v62 and ff_1v98, code 0 reading 261.5, 176.7 and 351.4 MHz and the least K_F step 12.27 MHz/V (ff_1v98) (README, VCO section, Results). On the extracted VCO of the change that laid the block out whole, code 0 read 205.4, 138.0 and 277.0 MHz at the three corners, so band_high misses at ss_1v62 until the design is re-centred on the block's wiring (README, VCO section, Results).
    * - R23
      - A ring net is one stage's output and the next stage's input. The AC run of the extracted stage read 12.78 fF on ``ina`` against 2.69 fF on the schematic, and 4.97 fF from ``outa`` to ``ina``, so a net carries about 39 fF of wiring and not the 28.8 fF of the output alone, and a coupling to a net that swings against it counts once where it acts about twice.
      - the wiring target cannot tell a good stage from a bad one
@@ -214,20 +214,20 @@ The stage cells were signed off with about 29 fF of wiring on each output, and a
      - Metal 3 over substrate is about 86 aF per um of a 0.3 um track, so a two-pitch hop adds about 6.5 fF at the stage's ratio of extracted to hand wiring. On a re-centred net of 22 to 26 fF that takes band_high at ss_1v62 and overlap at ff_1v98 away once the top cell is drawn.
      - band_high at ss and band_overlap at ff fail once the top cell is drawn
      - The VCO with its extracted stages carries an estimate of each hop's route on its ring nets, from the planned floor plan, the kit's capacitance per area and edge and the measured ratio. The estimate is compared once with the extracted top cell.
-     - Built: ``designs/vco.toml`` holds each hop's length (54.3 um for two pitches, 29.6 um for one), the estimate reads the kit's figures from ``sky130A.tech`` (``tests/test_vco_block.py`` checks it by hand at 85.7 aF/um times 1.55), and each ring net of ``build/spice/vco_rc_stages.spice`` carries 7.21 or 3.93 fF. The comparison with the top cell comes with the top cell.
+     - Built: ``designs/vco.toml`` holds each hop's length (54.3 um for two pitches, 29.6 um for one), the estimate reads the kit's figures from ``sky130A.tech`` (``tests/test_vco_block.py`` checks it by hand at 85.7 aF/um times 1.55), and each ring net of ``build/spice/vco_rc_stages.spice`` carries 7.21 or 3.93 fF. The change that laid the VCO out whole compared it with the block (README, Layout of the block, from ``python -m angler.measure.route``): the block's route is 13.1 to 19.9 fF a ring net against the estimate's 2.39 to 4.06 fF, and its net wiring 34.4 to 40.3 fF against 18.2 to 27.4 fF, 42 to 94 % more, because the estimate held no wiring for the latch and buffer inputs (8.9 to 12.8 fF a net) and the drawn routes are 24.5 to 41.0 um long against 16.7 to 28.4 um planned. In that change's sign-off run band_high read 138.0 MHz at ss_1v62, the failure that this finding foresaw.
    * - R25
      - The work item for the extracted rows named only the MIM load and the currents as knobs. With the MIM load at zero and the route lowering K_F, neither can restore kf_low, because the current moves f and not K_F over f.
      - kf_low cannot be restored there
      - The work item was filed again with the varactor (devices or width) and the stage wiring as knobs, and K_F is centred near 15 MHz/V after the route estimate.
-     - The sizing script counts each stage's net wiring as fixed load and the varactor by its gate area. The change that drew the compact stage re-centred on it with a 3/0.5 varactor a side and no MIM unit: the script gave K_F of 9.8 to 25.4 MHz/V over its 18 corners (10.7 to 19.5 at tt_1v80), and ``signoff run signoff/vco.toml`` of that change read 12.27 to 22.75 MHz/V over the three band codes at the three CI corners, with the supply current at 260.8 uA at tt (README, Sizing and Results). The re-centring on the top cell's wiring comes with the top cell.
+     - The sizing script counts each stage's net wiring as fixed load and the varactor by its gate area. The change that drew the compact stage re-centred on it with a 3/0.5 varactor a side and no MIM unit: the script gave K_F of 9.8 to 25.4 MHz/V over its 18 corners (10.7 to 19.5 at tt_1v80), and ``signoff run signoff/vco.toml`` of that change read 12.27 to 22.75 MHz/V over the three band codes at the three CI corners, with the supply current at 260.8 uA at tt (README, Sizing and Results). On the extracted VCO of the change that laid the block out whole, with no re-centring yet, the kf rows read 9.53 to 16.64 MHz/V at the three CI corners and the sizing script's steps at tt lay 30 to 62 % above sign-off's, because its wiring is the stages' and the route estimate's (the listed miss ``sizing_on_block_wiring``). The re-centring on the block's wiring is the next work item.
    * - R26
      - With the fixed load moved into the wiring, the schematic holds no wiring and runs about twice as fast with twice the K_F over f, so band_high and kf_low pass on the schematic whatever the layout does, and no item of CI judges the frequency rows on a netlist that resembles the block.
      - CI judges the VCO's frequency rows on no real netlist
      - Until the top cell lands, ``vco`` takes as its schematic the VCO with its extracted stages and the route estimate. The top-cell work item returns it to its schematic for LVS, with the block's R+C netlist as ``extracted``.
-     - Built: ``make`` writes ``build/spice/vco_rc_stages.spice`` and ``signoff/vco.toml`` names it as the schematic of ``vco``, so every VCO row is judged on it at tt, ss_1v62 and ff_1v98 in every sign-off run. The writer fails on a missing stage netlist or on ports that differ in name or order (``tests/test_vco_block.py``). In the sign-off run of this change band_high, band_low, band_overlap, kf_low and idd missed and stand pending with their figures, and kf_high, duty, startup and startup_latch were met (README, VCO section, Results).
+     - Built: ``make`` writes ``build/spice/vco_rc_stages.spice`` and ``signoff/vco.toml`` names it as the schematic of ``vco``, so every VCO row is judged on it at tt, ss_1v62 and ff_1v98 in every sign-off run. The writer fails on a missing stage netlist or on ports that differ in name or order (``tests/test_vco_block.py``). In the sign-off run of this change band_high, band_low, band_overlap, kf_low and idd missed and stand pending with their figures, and kf_high, duty, startup and startup_latch were met (README, VCO section, Results). The change that laid the VCO out whole returned ``vco`` to ``build/spice/vco.spice`` for LVS with ``build/rc/vco.spice`` as ``extracted``, and no sign-off item reads the netlist with the route estimate any longer; on the extracted VCO every row but band_high, band_low and model_error was met at the three CI corners.
    * - R27
      - A test that compares the sizing script with a run made outside ``make check`` finds no run on a clean clone, and a missing file must fail.
      - blocks the first done-when line
      - The comparison reads sign-off's own run of the VCO with its extracted stages, which ``make check`` makes before the tests.
-     - ``tests/test_vco_sizing.py`` reads sign-off's tune run: at tt f at the 140 MHz code (code 0, ``vf`` = 0.9 V) by the sizing script was 152.9 against 130.3 MHz and the K_F step from 0.9 V 6.46 against 5.60 MHz/V, within the 25 % bar, on the ``.ci/run`` of this change on a clean clone. With the compact stage the same test read 141.9 against 142.3 MHz at code 31 and 16.17 against 19.80 MHz/V, and the steps at ff_1v98 29 to 31 % low, the listed miss ``sizing_kf_at_ff``.
+     - ``tests/test_vco_sizing.py`` reads sign-off's tune run: at tt f at the 140 MHz code (code 0, ``vf`` = 0.9 V) by the sizing script was 152.9 against 130.3 MHz and the K_F step from 0.9 V 6.46 against 5.60 MHz/V, within the 25 % bar, on the ``.ci/run`` of this change on a clean clone. With the compact stage the same test read 141.9 against 142.3 MHz at code 31 and 16.17 against 19.80 MHz/V, and the steps at ff_1v98 29 to 31 % low. On the extracted VCO of the change that laid the block out whole it read 176.7 against 139.0 MHz at code 24 and the steps 30 to 62 % high at tt, the listed miss ``sizing_on_block_wiring``, with ff_1v98 within 20 %.
 

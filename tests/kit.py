@@ -52,3 +52,33 @@ def stand_in(folder, name, script):
     tool.write_text(script)
     tool.chmod(0o755)
     return f"{bin_dir}:{os.environ['PATH']}"
+
+
+def read_gds(path, name):
+    """The layout of a GDS file and its cell called name; a missing file or cell fails."""
+    import klayout.db as kdb
+
+    assert Path(path).is_file(), f"{path} is missing"
+    layout = kdb.Layout()
+    layout.read(str(path))
+    top = layout.cell(name)
+    assert top is not None, f"{path} holds no cell {name}"
+    return layout, top
+
+
+def port_labels(layout, top, names, layers):
+    """Layer name and position in nm of each label of names in the top cell, each exactly once
+    and on one of layers, a map of (layer, datatype) to layer name."""
+    found = {}
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        for shape in top.shapes(index).each():
+            if not shape.is_text() or shape.text.string not in names:
+                continue
+            name = shape.text.string
+            assert (info.layer, info.datatype) in layers, f"{name} on {info}"
+            assert name not in found, f"{name} is labelled twice"
+            found[name] = (layers[(info.layer, info.datatype)], shape.text.x, shape.text.y)
+    missing = [name for name in names if name not in found]
+    assert not missing, f"no label for {missing}"
+    return found

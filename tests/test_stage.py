@@ -1,7 +1,6 @@
 # VCO stage cells
 
 import re
-from pathlib import Path
 
 import pytest
 
@@ -9,6 +8,7 @@ from angler.blocks.stage import PORTS, Stage
 from angler.blocks.vco import Design
 from angler.build import build_all
 from angler.tcl import GRID_UM
+from kit import port_labels as kit_port_labels, read_gds as read
 
 DRAWING = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
@@ -70,32 +70,9 @@ def script_of(stage, folder):
     return stage.script(str(folder / "mag"), str(folder / "gds" / f"{stage.name}.gds"))
 
 
-def read(path, name):
-    import klayout.db as kdb
-
-    assert Path(path).is_file(), f"{path} is missing"
-    layout = kdb.Layout()
-    layout.read(str(path))
-    top = layout.cell(name)
-    assert top is not None, f"{path} holds no cell {name}"
-    return layout, top
-
-
 def port_labels(layout, top):
     """Layer and position in nm of each port label of the top cell, each exactly once."""
-    found = {}
-    for index in layout.layer_indexes():
-        info = layout.get_info(index)
-        for shape in top.shapes(index).each():
-            if not shape.is_text() or shape.text.string not in PORTS:
-                continue
-            name = shape.text.string
-            assert (info.layer, info.datatype) in LABEL_LAYERS, f"{name} on {info}"
-            assert name not in found, f"{name} is labelled twice"
-            found[name] = (LABEL_LAYERS[(info.layer, info.datatype)], shape.text.x, shape.text.y)
-    missing = [name for name in PORTS if name not in found]
-    assert not missing, f"no label for {missing}"
-    return found
+    return kit_port_labels(layout, top, PORTS, LABEL_LAYERS)
 
 
 def assert_mirrored(labels, left, right):

@@ -103,7 +103,7 @@ def test_laid_out_cells_need_their_entries(tmp_path, design):
     print("the VCO's cells and their R+C requests")
     assert [(cell.name, ignore) for cell, ignore in design.layouts()] == [
         ("vco_stage", ("vss",)), ("vco_stage_startup", ("vss",)), ("vco_latch", ()), ("vco_buffer", ()),
-        ("vco_bias", ())]
+        ("vco_bias", ()), ("vco", ("vss",))]
     original = vco.DESIGN.read_text()
     kept = re.sub(r"(?ms)^\[cells\.vco_stage_startup\]\n.*?(?=^\[|\Z)", "", original)
     with pytest.raises(DesignError, match="vco_stage_startup"):

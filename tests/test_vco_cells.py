@@ -1,7 +1,6 @@
 # VCO latch, buffer and bias cells, and the rows they are drawn from
 
 import re
-from pathlib import Path
 
 import pytest
 
@@ -10,6 +9,7 @@ from angler.blocks.buffer import BUFFER_PORTS, LATCH_PORTS, Buffer, Latch
 from angler.blocks.rows import GAP_ALIKE, WELL_SPACE, Island, Row, join_wells, stack
 from angler.blocks.vco import Design
 from angler.build import build_all
+from kit import port_labels as kit_port_labels, read_gds as read
 
 DRAWING = {"nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
            "li": (67, 20), "mcon": (67, 44)}
@@ -39,32 +39,9 @@ def built(cells, tmp_path_factory):
     return folder / "gds"
 
 
-def read(path, name):
-    import klayout.db as kdb
-
-    assert Path(path).is_file(), f"{path} is missing"
-    layout = kdb.Layout()
-    layout.read(str(path))
-    top = layout.cell(name)
-    assert top is not None, f"{path} holds no cell {name}"
-    return layout, top
-
-
 def port_labels(layout, top, names):
     """Layer and position in nm of each port label, each exactly once."""
-    found = {}
-    for index in layout.layer_indexes():
-        info = layout.get_info(index)
-        for shape in top.shapes(index).each():
-            if not shape.is_text() or shape.text.string not in names:
-                continue
-            name = shape.text.string
-            assert (info.layer, info.datatype) in LABEL_LAYERS, f"{name} on {info}"
-            assert name not in found, f"{name} is labelled twice"
-            found[name] = (LABEL_LAYERS[(info.layer, info.datatype)], shape.text.x, shape.text.y)
-    missing = [name for name in names if name not in found]
-    assert not missing, f"no label for {missing}"
-    return found
+    return kit_port_labels(layout, top, names, LABEL_LAYERS)
 
 
 def asymmetric_um2(layout, top, layer):

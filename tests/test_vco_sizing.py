@@ -110,7 +110,11 @@ def sized(design, corner, name):
     return MODELS[name]
 
 
-@pytest.mark.parametrize("corner, name", [("tt", "tt_1v80"), ("ff_1v98", "ff_1v98")])
+MISS_F = pytest.mark.xfail(strict=True, raises=AssertionError,
+                           reason="listed miss: sizing_on_block_wiring, 27 % high at tt")
+
+
+@pytest.mark.parametrize("corner, name", [pytest.param("tt", "tt_1v80", marks=MISS_F), ("ff_1v98", "ff_1v98")])
 def test_sizing_frequency_against_signoff(design, corner, name):
     print(f"sizing {name} and reading sign-off's run at {corner}")
     model = sized(design, corner, name)
@@ -120,13 +124,15 @@ def test_sizing_frequency_against_signoff(design, corner, name):
     assert model.frequency(code, 0.9) == pytest.approx(readings[(code, 0.9)], rel=0.25)
 
 
-MISS = pytest.mark.xfail(strict=True, reason="listed miss: sizing_kf_at_ff, 29 to 31 % low at ff_1v98")
+MISS = pytest.mark.xfail(strict=True, raises=AssertionError,
+                         reason="listed miss: sizing_on_block_wiring, the script's wiring is the stages' "
+                                "and the route estimate, not the extracted block's")
 
 
 @pytest.mark.parametrize("corner, name, index", [
-    ("tt", "tt_1v80", 0), ("tt", "tt_1v80", 4), ("tt", "tt_1v80", 7),
-    pytest.param("ff_1v98", "ff_1v98", 0, marks=MISS), pytest.param("ff_1v98", "ff_1v98", 4, marks=MISS),
-    pytest.param("ff_1v98", "ff_1v98", 7, marks=MISS)])
+    pytest.param("tt", "tt_1v80", 0, marks=MISS), pytest.param("tt", "tt_1v80", 4, marks=MISS),
+    pytest.param("tt", "tt_1v80", 7, marks=MISS),
+    ("ff_1v98", "ff_1v98", 0), ("ff_1v98", "ff_1v98", 4), ("ff_1v98", "ff_1v98", 7)])
 def test_sizing_kf_against_signoff(design, corner, name, index):
     model = sized(design, corner, name)
     readings, code = tune_readings(corner)
@@ -175,6 +181,8 @@ def supply_log(corner):
     return {name: float(value) for name, value in re.findall(r"^(\w+) = ([-\d.e+]+)$", text, re.M)}
 
 
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="listed miss: sizing_on_block_wiring, 20.1 % low on the extracted block")
 def test_supply_current_by_hand(design):
     """idd against C.V.f of every node and the buffer plus the bias branches, at the measured f."""
     figures = supply_log("tt")

@@ -75,6 +75,13 @@ class Bias(Primitive):
             top = box[1] + y
         return placed
 
+    def outline(self):
+        """The cell's box about its origin, in internal units, to the outer edge of its taps."""
+        placed = self.plan()
+        half = self.half_width()
+        return (-half, min(box[1] for _, _, box in placed.values()), half,
+                max(box[3] for _, _, box in placed.values()) + TOP_MARGIN)
+
     def half_width(self):
         widest = max(max(-box[0], box[2]) for _, _, box in self.plan().values())
         return max(widest, STRAPS["vdd"] + STRAP_HALF) + EDGE_MARGIN
@@ -127,6 +134,11 @@ class Bias(Primitive):
                     wiring.across(net, low, high)
                 else:
                     wiring.to_track(net, low, high, (x - reach, x + reach))
+            # the joints between units, inner nets of the bias, named on their pads
+            for index, (name, first, final, end) in enumerate(joints[1:-1], start=1):
+                bottom, top = geometry["pads"][end]
+                x = (active[first] + active[final]) // 2
+                script.label(f"{key}{index}", "metal1", x - VIA, bottom + y, x + VIA, top + y)
             # the ring onto vss, through its bottom band at both corners
             ring, origin = cell.guard()
             band = units(ring.width)
@@ -141,8 +153,10 @@ class Bias(Primitive):
             low, _ = wiring.reach[net]
             wiring.reach[net] = (low, top - PAD3)
         wiring.tracks_down()
-        for net, box in wiring.labels.items():
-            script.label(net, "metal2", *box)
+        # the coarse device's source, an inner net, named on its track
+        wiring.name_nets(("coarse",))
         ports(script, wiring, BIAS_PORTS, top)
+        # kept for the block that places this cell
+        self.wiring = wiring
         script.finish(mag_dir, gds_path)
         return script.text()

@@ -80,6 +80,11 @@ class Latch(Primitive):
     def plan(self, top=0):
         return stack([(key, row, {}) for key, row in self.rows()], top)
 
+    def outline(self):
+        """The cell's box about its origin, in internal units."""
+        half = half_width()
+        return (-half, min(entry.box[1] for entry in self.plan().values()) - TOP_MARGIN, half, TOP_MARGIN)
+
     def spice(self):
         return render("vco_latch.spice.j2", self.design)
 
@@ -105,9 +110,11 @@ class Latch(Primitive):
         for net in ("a", "b"):
             wiring.reach[net] = (bottom + PAD3, top - PAD3)
         wiring.tracks_down((("q", "qb"), ("a", "b"), ("an", "bn")))
-        for net, box in wiring.labels.items():
-            script.label(net, "metal2", *box)
+        # the input inverters' outputs, inner nets, named on their tracks
+        wiring.name_nets(("an", "bn"))
         ports(script, wiring, LATCH_PORTS, top)
+        # kept for the block that places this cell
+        self.wiring = wiring
         script.finish(mag_dir, gds_path)
         return script.text()
 
@@ -141,6 +148,19 @@ class Buffer(Primitive):
     def spice(self):
         return "\n".join([self.latch.spice(), render("vco_buffer.spice.j2", self.design)])
 
+    def frame(self):
+        """The inverter rows placed above the latch, the shift that lifts them clear of it,
+        and the cell's top edge, about an origin at the latch's top edge."""
+        placed = stack([(key, row, {}) for key, row in self.rows()], top=0)
+        bottom = min(entry.box[1] for entry in placed.values()) - 2 * TOP_MARGIN
+        shift = -bottom
+        top = max(entry.box[3] for entry in placed.values()) + shift + TOP_MARGIN
+        return placed, shift, top
+
+    def outline(self):
+        half = half_width()
+        return (-half, self.latch.outline()[1] - TOP_MARGIN, half, self.frame()[2])
+
     def script(self, mag_dir, gds_path):
         from pathlib import Path
 
@@ -151,13 +171,10 @@ class Buffer(Primitive):
         # the latch below, its top edge at y = 0, with its ports at that edge
         latch_top = 0
         script.place(self.latch.name, 0, latch_top - TOP_MARGIN)
-        placed = stack([(key, row, {}) for key, row in self.rows()], top=0)
-        bottom = min(entry.box[1] for entry in placed.values()) - 2 * TOP_MARGIN
-        shift = latch_top - bottom
+        placed, shift, top = self.frame()
         for entry in placed.values():
             wiring.draw_row(entry.item, entry.y + shift)
         join_wells(script, placed, shift)
-        top = max(entry.box[3] for entry in placed.values()) + shift + TOP_MARGIN
         for net in ("vdd", "vss"):
             wiring.supply[net].append(latch_top - PAD3)
         wiring.straps_down(top, to_top=("vdd",))
@@ -166,8 +183,10 @@ class Buffer(Primitive):
             low = wiring.reach[net][0] if net in wiring.reach else latch_top - PAD3
             wiring.reach[net] = (low, top - PAD3)
         wiring.tracks_down((("a", "b"),))
-        for net, box in wiring.labels.items():
-            script.label(net, "metal2", *box)
+        # the first inverter's output, an inner net, named on its track
+        wiring.name_nets(("drive1",))
         ports(script, wiring, BUFFER_PORTS, top)
+        # kept for the block that places this cell
+        self.wiring = wiring
         script.finish(mag_dir, gds_path)
         return script.text()

@@ -153,6 +153,7 @@ class Wiring:
         self.reach = {}
         self.supply = {net: [] for net in straps}
         self.labels = {}
+        self.edges = []         # (net, bottom, top, sides) of each supply rail that reaches an edge
 
     def to_track(self, net, bottom, top, span):
         """Carry a rail that spans span at its own height out to its track."""
@@ -177,6 +178,7 @@ class Wiring:
             x = sign * self.straps[net]
             script.paint("via2", x - VIA2, middle - VIA2, x + VIA2, middle + VIA2)
         self.supply[net].append(middle)
+        self.edges.append((net, bottom, top, sides))
 
     def tracks_down(self, pairs=()):
         """Paint every track over its reach; each pair of nets takes the span of both."""
@@ -187,6 +189,17 @@ class Wiring:
         for net, (low, high) in self.reach.items():
             x = self.tracks[net]
             self.script.paint("metal3", x - TRACK_HALF, low - PAD3, x + TRACK_HALF, high + PAD3)
+
+    def name_nets(self, tracked=()):
+        """Label each net of tracked on its track at the middle of its reach, and each local
+        net on its metal 2 rail, so that the nets that the schematic names keep their names."""
+        for net in tracked:
+            x, (low, high) = self.tracks[net], self.reach[net]
+            middle = (low + high) // 2
+            self.script.label(net, "metal3", x - TRACK_HALF, middle - TRACK_HALF, x + TRACK_HALF,
+                              middle + TRACK_HALF)
+        for net, box in self.labels.items():
+            self.script.label(net, "metal2", *box)
 
     def straps_down(self, top=None, to_top=()):
         """Paint the supply straps over the rails they reach, up to top for the nets in to_top."""

@@ -115,6 +115,12 @@ class Stage(Primitive):
     def half_width(self):
         return STRAPS["vdd"] + STRAP_HALF + EDGE_MARGIN
 
+    def outline(self):
+        """The cell's box about its origin, in internal units."""
+        placed = self.plan()
+        half = self.half_width()
+        return (-half, min(entry.box[1] for entry in placed.values()), half, placed["cross_p"].box[3] + TOP_MARGIN)
+
     def script(self, mag_dir, gds_path):
         from pathlib import Path
 
@@ -185,12 +191,7 @@ class Stage(Primitive):
         wiring.tracks_down((("outa", "outb"), ("ina", "inb"), ("pa", "pb"), ("na", "nb")))
 
         # inner nets named on their tracks and rails
-        for net in ("pa", "pb", "na", "nb"):
-            x = TRACK[net]
-            middle = sum(reach[net]) // 2
-            script.label(net, "metal3", x - TRACK_HALF, middle - TRACK_HALF, x + TRACK_HALF, middle + TRACK_HALF)
-        for net, box in wiring.labels.items():
-            script.label(net, "metal2", *box)
+        wiring.name_nets(("pa", "pb", "na", "nb"))
 
         # ports: ring nets and vdd at the top edge, buses and vss at the left edge
         for index, net in enumerate(PORTS, start=1):
@@ -211,5 +212,7 @@ class Stage(Primitive):
                 script.port(net, "metal2", -half, middle - BUS // 2, -half + 200, middle + BUS // 2,
                             use=use, index=index)
 
+        # kept for the block that places this cell
+        self.wiring, self.buses = wiring, buses
         script.finish(mag_dir, gds_path)
         return script.text()

@@ -1,0 +1,75 @@
+# Wiring of each ring net of the extracted VCO
+
+from pathlib import Path
+
+import pytest
+
+from angler.blocks import ring
+from angler.measure import route
+from angler.measure.route import RouteError, capacitors, net_wiring, partners
+
+NETS = [node.net for node in ring.nodes(4)]
+
+
+def test_partners_follow_the_schematic():
+    """a1 is stage 1's outa and stage 2's ina: it swings against b1 on both, b4 (stage 1's ina)
+    and a2 (stage 2's outa). a4 is stage 1's inb through the cross-wiring."""
+    found = partners()
+    print(found)
+    assert found["a1"] == {"b1", "b4", "a2"}
+    assert found["a4"] == {"b4", "a3", "b1"}
+    assert all(net not in others for net, others in found.items())
+    assert sorted(found) == sorted(NETS)
+
+
+def test_hand_sum():
+    # 1 fF to vss, 0.5 fF to b1 (antiphase, twice), 0.25 fF to a3 (once), 2 aF to vdd
+    text = "* test\nC0 a1 vss 1f\nC1 b1 a1 0.5f\nc2 a1 a3 0.25f\nC3 vdd a1 2a\nR0 a1 x 10\n"
+    found = net_wiring(capacitors(text), ["a1", "b1", "a3"], partners())
+    print(found)
+    assert found["a1"] == pytest.approx(1 + 2 * 0.5 + 0.25 + 0.002)
+    assert found["b1"] == pytest.approx(2 * 0.5)
+    assert found["a3"] == pytest.approx(0.25)
+
+
+@pytest.mark.parametrize("line", ["C0 a1 vss 1f", "C0 vss a1 1f"])
+def test_either_order_of_nodes(line):
+    assert net_wiring(capacitors(line + "\n"), ["a1"], {})["a1"] == pytest.approx(1.0)
+
+
+def test_garbled_netlist_fails():
+    """A capacitor line without a value, with an unknown unit or a word for its value, and a
+    netlist without capacitors."""
+    for line in ("C0 a1 vss", "C0 a1 vss 1x", "C0 a1 vss one"):
+        with pytest.raises(RouteError, match="no capacitor that this reader knows"):
+            capacitors(line + "\n")
+    for text in ("* nothing\nR0 a b 1\n", ""):
+        with pytest.raises(RouteError, match="holds no capacitor"):
+            capacitors(text)
+
+
+def test_a_net_without_capacitor_fails():
+    with pytest.raises(RouteError, match="no capacitor on b1"):
+        net_wiring(capacitors("C0 a1 vss 1f\n"), ["a1", "b1"], {})
+
+
+def test_missing_netlist_fails(tmp_path, capsys):
+    assert route.main([str(tmp_path / "none.spice")]) == 1
+    print(capsys.readouterr().err)
+
+
+def test_block_total_is_the_netlist_total():
+    """On the built block, the ring nets' couplings counted once add up with every other
+    capacitor to the netlist's total, a second sum over the same file."""
+    path = Path("build/rc/vco.spice")
+    if not path.is_file():
+        pytest.fail(f"{path} is missing; run make first")
+    caps = capacitors(path.read_text())
+    once = net_wiring(caps, NETS, {})
+    ring_nets = set(NETS)
+    inside = sum(value for first, second, value in caps if first in ring_nets and second in ring_nets) * 1e15
+    touching = sum(value for first, second, value in caps if first in ring_nets or second in ring_nets) * 1e15
+    print(f"ring nets: {sum(once.values()):.3f} fF counted per net, {touching:.3f} fF touching them, "
+          f"{inside:.3f} fF between two of them")
+    assert sum(once.values()) == pytest.approx(touching + inside, rel=1e-9)
+    assert all(value > 0 for value in once.values())

@@ -188,9 +188,9 @@ A guard ring is a closed band of tap, contacted through local interconnect to me
 
 ## VCO
 
-The VCO is a four-stage pseudo-differential ring. Each stage has two current-starved sides, one per output, and the last stage is cross-wired to the first. Its schematic is built from the library's cells, so it is the one that the layout matches. `designs/vco.toml` holds every parameter, and `make` writes the whole schematic to `build/spice/vco.spice`. The two stage cells are laid out and signed off standing alone.
+The VCO is a four-stage pseudo-differential ring. Each stage has two current-starved sides, one per output, and the last stage is cross-wired to the first. Its schematic is built from the library's cells, so it is the one that the layout matches. `designs/vco.toml` holds every parameter, and `make` writes the whole schematic to `build/spice/vco.spice`. The stage, latch, buffer and bias cells are laid out and signed off standing alone, and the top cell `vco` places them (see Layout of the block).
 
-The VCO as a whole is not laid out yet. Until it is, sign-off judges every VCO row on `build/spice/vco_rc_stages.spice`, which `make` writes: the schematic with each stage subcircuit replaced by that stage's R+C netlist from `build/rc/`, and one capacitor of the route estimate on each of the eight ring nets (see Layout of the stages). It is named as the schematic of `vco` in `signoff/vco.toml`, so the rows show as `ROW/schematic` items, and the extracted rows stand on the pending list. The writer fails, and `make` with it, where a stage's R+C netlist is missing or its ports differ in name or order from the schematic's. The route capacitors are ideal elements that stand in for wiring not yet drawn, and they leave with the top cell.
+Sign-off judges every VCO row on `build/rc/vco.spice`, the project's R+C netlist of the whole block (see The project's R+C extraction), which `signoff/vco.toml` names as the `extracted` netlist of `vco`; lvs matches the block's layout with `build/spice/vco.spice`. `make` still writes `build/spice/vco_rc_stages.spice`, the schematic with each stage subcircuit replaced by that stage's R+C netlist and one capacitor of the route estimate on each ring net, which judged the rows before the block was drawn. It is now read only by `make stage` as a second opinion, and its route capacitors are ideal elements that no sign-off item reads.
 
 | port | direction | function |
 |---|---|---|
@@ -278,7 +278,7 @@ floor_units: designs/vco.toml holds 7, the sizing proposes 3
 
 The varactor enters as its gate area over the table's one 2/0.5 device (1.5 for the 3/0.5 device), since the model's capacitance is close to proportional to the gate area at a fixed L. The design was re-centred on this table: with the MIM load at zero units, one 3/0.5 varactor a side in place of one 2/0.5 device, and the sources and sinks at their sizes, drawn in two fingers, K_F lies between 9.8 and 25.4 MHz/V over all 18 corners, 10.7 to 19.5 MHz/V at tt_1v80, and the supply current at the 140 MHz code is 265 uA at tt. The proposal (three floor units, n_total = 64) scores the band margins only and is not taken: the committed span of 128 keeps code 63 at 19.4 MHz and more, and the least code-0 frequency, 160.9 MHz at ss_1v62_m40, is a long-form corner that CI does not run (`vco_pvt`, pending).
 
-The sizing script and sign-off's run of the VCO with its extracted stages agree at tt within 0.3 % in f (141.9 against 142.3 MHz at code 31, `vf` = 0.9 V) and within 19 % in K_F (16.17 against 19.80 MHz/V for the step from 0.9 V, 16.83 against 18.90 from 0.5 V and 12.52 against 14.50 from 1.2 V). At ff_1v98 f at code 43 is 12.6 % low (124.4 against 142.3 MHz) and the steps 29 to 31 % low (13.85 against 20.10 MHz/V from 0.5 V), the listed miss `sizing_kf_at_ff`. `tests/test_vco_sizing.py` holds these at 25 % against sign-off's own run, which `make check` makes first (R27).
+The sizing script takes each ring net's wiring from `[wiring]` and the route estimate, so it describes the VCO with its extracted stages and not the block. On that netlist, in the change that drew the compact stage, it agreed at tt within 0.3 % in f (141.9 against 142.3 MHz at code 31, `vf` = 0.9 V) and within 19 % in K_F. Against sign-off's run of the extracted VCO of this change it reads f at tt 27 % high (176.7 against 139.0 MHz at code 24, `vf` = 0.9 V) and the K_F steps 30 to 62 % high (20.01 against 14.40 MHz/V for the step from 0.9 V, 20.78 against 12.80 from 0.5 V and 15.74 against 12.10 from 1.2 V), the listed miss `sizing_on_block_wiring`. At ff_1v98 f at code 38 is 10.6 % high (153.3 against 138.6 MHz) and the steps 11 to 20 % high (16.97 against 14.10 MHz/V from 0.5 V), within the bar, so the earlier miss at ff (29 to 31 % low on the VCO with its extracted stages) is gone. `tests/test_vco_sizing.py` holds these at 25 % against sign-off's own run, which `make check` makes first (R27).
 
 ### Benches
 
@@ -300,35 +300,36 @@ A start-up time runs from the end of the ramp, or from the start of the run for 
 
 The buffer-only bench (`python -m angler.measure.vco_buffer`, or `make buffer`) drives the latch and inverters of the schematic with two 140 MHz square waves half a period apart, 100 fF on `out`, in three shapes: slow rise (T/4) and fast fall (0.1 ns), fast rise and slow fall, and equal slopes of T/4 that cross at mid-rail, so that the inputs overlap high (R1, R12). `tests/test_vco_buffer.py` runs it at the three CI corners and requires 50 % within 1 point in every case.
 
-`make mc SAMPLES=300` runs the `kfmc` bench over 300 fixed-seed samples at tt outside CI (`signoff sim`, on the schematic until the VCO is laid out) and writes the K_F mean, its sigma with n - 1, sigma/mean and the duty range to `build/mc/summary.md`.
+`make mc SAMPLES=300` runs the `kfmc` bench over 300 fixed-seed samples at tt outside CI (`signoff sim` on the extracted VCO, the netlist that sign-off judges; not run in this change) and writes the K_F mean, its sigma with n - 1, sigma/mean and the duty range to `build/mc/summary.md`.
 
 Note that the band bench reads f(1.3 V) from f(0.5 V) at codes outside 160 to 220 MHz at 0.5 V, which holds where tuning falls with `vf`, so a code whose fine range exceeds 60 MHz outside that window could be left out of the pairs. A code that runs at 0.5 V and reads 0 at 1.3 V in the full pass fails the bench, since it would raise the overlap. A ring whose short pass holds no pair of codes that meets the band also fails the bench, and the message gives the highest and lowest readings of the short pass with their codes.
 
 ### Results
 
-Sign-off judges `vco` on the VCO with its extracted stages and the route estimate (above). The table gives each row on that netlist with the compact stage, from `signoff run signoff/vco.toml` of this change (under sign-off's ngspice settings, its `.spiceinit`), beside the same rows with the stage of the previous change, from that change's `.ci/run`. The margins that the work item for the compact stage set, because the route estimate can be wrong, are in the third column.
+Sign-off judges `vco` on the block's R+C netlist (above). The table gives each row on the extracted VCO, from `signoff run signoff/vco.toml` of this change (under sign-off's ngspice settings, its `.spiceinit`), beside the same rows on the VCO with its extracted stages and the route estimate, from `signoff run signoff/vco.toml` of the change that drew the compact stage.
 
-| row | limit | margin asked | compact stage tt | ss_1v62 | ff_1v98 | previous stage tt | ss_1v62 | ff_1v98 |
-|---|---|---|---|---|---|---|---|---|
-| band_high (MHz) | at least 160 | at least 176 | 261.5 | 176.7 | 351.4 | 0 (132.5) | 0 (86.0) | 185.7 |
-| band_low (MHz) | 1 to 120 | at most 108 | 28.5 | 21.4 | 41.4 | 0 (15.1) | 0 (11.1) | 22.6 |
-| band_overlap (MHz) | at least 0 | at least 1 | 7.21 | 8.45 | 5.77 | 2.49 | no pair | 1.06 |
-| kf_low (MHz/V) | at least 8 | at least 9.5 | 12.42 | 12.92 | 12.27 | 4.69 | 2.82 | 4.76 |
-| kf_high (MHz/V) | at most 30 | at most 25 | 22.54 | 21.48 | 22.75 | 6.10 | 3.94 | 7.33 |
-| idd (uA) | at most 400, tt | at most 320 | 260.8 | (225.2) | (328.0) | 411.9 | (247.3) | (489.7) |
-| duty_low (%) | at least 45 | at least 47 | 49.56 | 49.47 | 49.74 | 49.82 | 49.79 | 49.65 |
-| duty_high (%) | at most 55 | at most 53 | 49.72 | 49.51 | 49.82 | 49.91 | 49.79 | 49.76 |
-| startup (ns) | at most 200 | at most 100 | 5.79 | 8.08 | 4.51 | 3.51 | 9.38 | 2.72 |
-| startup_latch (ns) | at most 200 | at most 100 | 5.33 | 13.12 | 4.81 | 7.22 | 22.75 | 5.63 |
-| pushing (MHz/V), stretch | at most 50 | | 295.6 | 287.6 | 260.9 | 164.8 | 146.5 | 181.4 |
-| kf_spread, stretch, 30 samples | at most 5 % | | 7.03 % | | | 6.04 % | | |
-| codes nearest 120, 140, 160 MHz | | | 35, 31, 27 | 20, 13, 5 | 47, 43, 40 | 8, 0, 0 | 0, 0, 0 | 29, 22, 14 |
+| row | limit | extracted VCO tt | ss_1v62 | ff_1v98 | extracted stages tt | ss_1v62 | ff_1v98 |
+|---|---|---|---|---|---|---|---|
+| band_high (MHz) | at least 160 | 205.4 | **138.0** | 277.0 | 261.5 | 176.7 | 351.4 |
+| band_low (MHz) | 1 to 120 | 23.0 | **0** | 33.4 | 28.5 | 21.4 | 41.4 |
+| band_overlap (MHz) | at least 0 | 5.45 | 7.04 | 4.25 | 7.21 | 8.45 | 5.77 |
+| kf_low (MHz/V) | at least 8 | 10.70 | 9.53 | 10.05 | 12.42 | 12.92 | 12.27 |
+| kf_high (MHz/V) | at most 30 | 16.39 | 13.98 | 16.64 | 22.54 | 21.48 | 22.75 |
+| idd (uA) | at most 400, tt | 350.0 | | | 260.8 | | |
+| duty_low (%) | at least 45 | 49.02 | 48.80 | 49.20 | 49.56 | 49.47 | 49.74 |
+| duty_high (%) | at most 55 | 49.27 | 48.88 | 49.34 | 49.72 | 49.51 | 49.82 |
+| startup (ns) | at most 200 | 6.17 | 14.32 | 5.94 | 5.79 | 8.08 | 4.51 |
+| startup_latch (ns) | at most 200 | 11.65 | 15.27 | 10.82 | 5.33 | 13.12 | 4.81 |
+| area (um2) | at most 12 000 | 8004.9 | | | no layout | | |
+| pushing (MHz/V), stretch | at most 50 | 243.8 | 226.9 | 232.9 | 295.6 | 287.6 | 260.9 |
+| kf_spread, stretch, 30 samples | at most 5 % | 6.02 % | | | 7.03 % | | |
+| codes nearest 120, 140, 160 MHz | | 29, 24, 18 | 9, 0, 0 | 42, 38, 34 | 35, 31, 27 | 20, 13, 5 | 47, 43, 40 |
 
-With the compact stage every row but area and model_error is met at tt, ss_1v62 and ff_1v98, each with the margin asked. The least margin is band_high at ss_1v62, 176.7 MHz against the 176 MHz asked (16.7 MHz above the limit). These rows stand on the pending list only under their extracted items (`vco:spec:ROW`), so that CI holds each row on the VCO with its extracted stages from this change on; the extracted items stay pending until the top cell is laid out. The supply current at ss and ff is printed by the bench and judged only at tt. The figures in brackets for the previous stage are from one reach pass with longer windows, run outside CI, where the reach bench read 0 MHz.
+On the extracted VCO band_high and band_low miss at ss_1v62 and stay pending with these figures; every other row but model_error is met at the three CI corners, and their pending rows are gone, so CI holds them on the extracted VCO from this change on. Code 0 at ss_1v62 runs at 138.0 MHz, below the 160 MHz row, because each ring net carries 34.4 to 40.3 fF of wiring in the block against the 18.2 to 27.4 fF that the compact stage was centred on (Layout of the block). At code 63 and `vf` = 1.3 V the reach bench reads 0 MHz at ss_1v62: the ring runs there below the 20 MHz that its window reads, or stops; this change did not tell the two apart (the listed miss `slow_code_63`). The next work item re-centres on the block's wiring. The supply current rose from 260.8 to 350.0 uA at tt, because the 140 MHz code moved from 31 to 24, where the bias is higher, to charge the larger nodes at that frequency. The supply current at ss and ff is printed by the bench and judged only at tt.
 
-The worst start-up was from the latch state at ss_1v62 (code 20, phase 0). The pushing windows hold five crossings down to 40 MHz. f moves from 112.3 to 171.5 MHz at tt between 1.7 and 1.9 V, because `vc` follows the supply, so the coarse device's gate drive, vdd (1 - k/128), grows with it. The stretch row is far out of reach with a ratiometric `vc` and a pfet coarse device.
+The worst start-up on the extracted VCO was from the latch state at ss_1v62 (code 9, phase 0). The pushing windows hold five crossings down to 40 MHz. f moves from 114.2 to 162.9 MHz at tt between 1.7 and 1.9 V, because `vc` follows the supply, so the coarse device's gate drive, vdd (1 - k/128), grows with it. The stretch row is far out of reach with a ratiometric `vc` and a pfet coarse device.
 
-Over sign-off's 30 fixed-seed samples at tt, K_F at the nominal 140 MHz code had a mean of 18.46 MHz/V and a sigma of 1.297 MHz/V, 7.03 % of the mean (kf_spread, at most 5 %, a stretch row), and the duty at `out` ranged from 47.56 to 51.35 %. The sizing script's estimate from the varactor's mismatch terms alone is 5.2 %. On the schematic of an earlier change, before the wiring was counted, `make mc SAMPLES=300` had given 8.04 % over 300 samples against 4.71 % over sign-off's 30, so 30 samples can miss the spread by half.
+Over sign-off's 30 fixed-seed samples at tt on the extracted VCO, kf_spread (sigma/mean of K_F at the nominal 140 MHz code, a stretch row, at most 5 %) read 6.02 %, and the duty at `out` ranged from 48.10 to 50.49 %; on the VCO with its extracted stages they had read 7.03 % (mean 18.46 MHz/V, sigma 1.297 MHz/V) and 47.56 to 51.35 %. The sizing script's estimate from the varactor's mismatch terms alone is 5.2 %. On the schematic of an earlier change, before the wiring was counted, `make mc SAMPLES=300` had given 8.04 % over 300 samples against 4.71 % over sign-off's 30, so 30 samples can miss the spread by half.
 
 The buffer-only bench read (% at `out`, `tests/test_vco_buffer.py`):
 
@@ -338,7 +339,7 @@ The buffer-only bench read (% at `out`, `tests/test_vco_buffer.py`):
 | fast rise, slow fall | 49.82 | 49.72 | 50.05 |
 | equal slopes, crossing at mid-rail | 50.08 | 49.97 | 50.19 |
 
-Two figures were read a second way, in `tests/test_vco_sizing.py` against sign-off's own run. The supply current at tt, 260.8 uA at 142.3 MHz on the VCO with its extracted stages, against 265.4 uA from the sizing run's node charges, wiring included, times f plus its bias branches. The duty of `out` in the 140 MHz window against ngspice's `meas` of the same run, 49.721 against 49.719 % at tt, and the duty of `a4` sliced at 0.3 vdd, 53.714 against 53.714 %. The test holds them at 20 % and 0.05 points.
+Two figures were read a second way, in `tests/test_vco_sizing.py` against sign-off's own run. The supply current at tt, 350.0 uA at 139.0 MHz on the extracted VCO, against 279.6 uA from the sizing run's node charges, wiring included, times f plus its bias branches: 20.1 % low, past the test's 20 % bar, because the sizing script's wiring is the stages' and the route estimate and not the block's (the listed miss `sizing_on_block_wiring`; on the VCO with its extracted stages it was 260.8 against 265.4 uA). The duty of `out` in the 140 MHz window against ngspice's `meas` of the same run, 49.208 against 49.208 % at tt, and the duty of `a4` sliced at 0.3 vdd, 54.234 against 54.234 %, within the test's 0.05 points.
 
 The crossings below were run on the schematic of an earlier design (one 2/0.5 varactor and one MIM unit a side), before sign-off moved to the VCO with its extracted stages, and were not run again on the compact stage. The reach bench was run once outside CI at the long form's crossings (`signoff sim` with the long-form limits), and at three of them also with the kit's ngspice library (`libs.tech/ngspice`), which applies the res_xhigh_po temperature terms that the library loaded by sign-off drops (R15). Figures in MHz:
 
@@ -352,19 +353,19 @@ The crossings below were run on the schematic of an earlier design (one 2/0.5 va
 
 Every figure met band_high and band_low on that design. With n_total = 144, code 63 had read 127.9 MHz at ff, 1.98 V, 85 C with the kit's ngspice library (118.1 MHz with sign-off's), which is why the span was moved.
 
-The ngspice CPU time and the simulated time of each bench at each corner, printed by the benches as `cpu_s` and `simulated_ns` (one thread a run). The compact stage's figures are from `signoff run signoff/vco.toml` of this change, held to six cores of an eight-core machine that other simulation jobs shared; the previous stage's are from the `.ci/run` of the previous change, held to two cores with nothing else running.
+The ngspice CPU time and the simulated time of each bench at each corner, printed by the benches as `cpu_s` and `simulated_ns` (one thread a run). The extracted VCO's figures are from `signoff run signoff/vco.toml` of this change, and those of the VCO with its extracted stages from the run of the change that drew the compact stage; both were held to six cores of an eight-core machine that other simulation jobs shared.
 
-| bench | compact stage tt | ss_1v62 | ff_1v98 | previous stage tt | ss_1v62 | ff_1v98 |
+| bench | extracted VCO tt | ss_1v62 | ff_1v98 | extracted stages tt | ss_1v62 | ff_1v98 |
 |---|---|---|---|---|---|---|
-| `reach` | 19.9 s, 347 ns | 15.2 s, 347 ns | 26.2 s, 347 ns | 20.3 s, 347 ns | 19.6 s, 347 ns | 24.4 s, 347 ns |
-| `band` | 289.5 s, 3250 ns | 254.3 s, 4221 ns | 281.7 s, 2834 ns | 273.4 s, 2976 ns | failed | 498.5 s, 4069 ns |
-| `tune` (with the locating passes) | 161.8 s, 2105 ns | 145.4 s, 2268 ns | 194.4 s, 2130 ns | 159.5 s, 1671 ns | 104.9 s, 1258 ns | 283.6 s, 2200 ns |
-| `supply` | 21.9 s, 316 ns | 21.5 s, 322 ns | 24.6 s, 322 ns | 25.2 s, 236 ns | 15.5 s, 175 ns | 39.7 s, 322 ns |
-| `startup` | 51.8 s, 640 ns | 40.9 s, 640 ns | 76.8 s, 640 ns | 74.6 s, 640 ns | 31.6 s, 320 ns | 91.9 s, 640 ns |
-| `pushing` | 19.1 s, 293 ns | 24.6 s, 293 ns | 16.8 s, 293 ns | 40.8 s, 294 ns | 30.6 s, 303 ns | 34.9 s, 293 ns |
-| `kfmc`, 30 samples | 474.5 s, 5557 ns | | | 907.6 s, 5938 ns | | |
+| `reach` | 44.7 s, 347 ns | 32.5 s, 347 ns | 45.1 s, 347 ns | 19.9 s, 347 ns | 15.2 s, 347 ns | 26.2 s, 347 ns |
+| `band` | 574.6 s, 3879 ns | 397.1 s, 3218 ns | 544.6 s, 3161 ns | 289.5 s, 3250 ns | 254.3 s, 4221 ns | 281.7 s, 2834 ns |
+| `tune` (with the locating passes) | 324.7 s, 2200 ns | 226.2 s, 1666 ns | 344.4 s, 2144 ns | 161.8 s, 2105 ns | 145.4 s, 2268 ns | 194.4 s, 2130 ns |
+| `supply` | 47.6 s, 322 ns | 27.3 s, 235 ns | 47.3 s, 325 ns | 21.9 s, 316 ns | 21.5 s, 322 ns | 24.6 s, 322 ns |
+| `startup` | 89.8 s, 640 ns | 72.3 s, 640 ns | 116.7 s, 640 ns | 51.8 s, 640 ns | 40.9 s, 640 ns | 76.8 s, 640 ns |
+| `pushing` | 40.3 s, 293 ns | 46.7 s, 294 ns | 37.0 s, 293 ns | 19.1 s, 293 ns | 24.6 s, 293 ns | 16.8 s, 293 ns |
+| `kfmc`, 30 samples | 1183.8 s, 5746 ns | | | 474.5 s, 5557 ns | | |
 
-With the compact stage that is about 2160 s of CPU for 27 us of transient, against about 2680 s for 22 us with the previous stage (the band bench at ss_1v62 not counted there). The VCO's sign-off spec group took 409 s of wall time in that run.
+On the extracted VCO that is about 4240 s of CPU for 28 us of transient, against about 2160 s for 27 us on the VCO with its extracted stages, 1.96 times as much; per simulated ns the benches at tt took 1.6 (`band`) to 2.4 (`kfmc`) times as long. The VCO's sign-off spec group took 796 s of wall time in this change's run, against 409 s.
 
 ### Layout of the stages
 
@@ -424,7 +425,7 @@ The `vss` strap between each output and its input takes the coupling between the
 | `vco_stage` | 2.71 fF | 2.89 fF | 13.21 fF | 13.15 fF |
 | `vco_stage_startup` | 2.70 fF | 2.88 fF | 20.68 fF | 20.21 fF |
 
-The route between stages is estimated for the floor plan that the top cell will draw (R24): the stages in the order 1, 4, 2, 3 along a row at their 11.7 um pitch, each ring net a 0.3 um metal 3 track in a channel above them. A hop spans one or two pitches plus 5 um of risers, and `designs/vco.toml` holds each hop's length under `[route]`. The estimate is the length times the kit's metal 3 capacitance to substrate per area and per edge (12.37 aF/um2 and 40.99 aF/um, both edges, 85.7 aF/um, read from the nominal extraction of `sky130A.tech`), times 1.67, the ratio of extracted to hand wiring of `vco_stage`'s `outa` (1.665 in the run of this change), which stands for the coupling that the hand sum leaves out. Each ring net then carries:
+Before the block was drawn, the route between stages was estimated for its planned floor plan (R24): the stages in the order 1, 4, 2, 3 along a row at their 11.7 um pitch, each ring net a 0.3 um metal 3 track in a channel above them. A hop spans one or two pitches plus 5 um of risers, and `designs/vco.toml` holds each hop's length under `[route]`. The estimate is the length times the kit's metal 3 capacitance to substrate per area and per edge (12.37 aF/um2 and 40.99 aF/um, both edges, 85.7 aF/um, read from the nominal extraction of `sky130A.tech`), times 1.67, the ratio of extracted to hand wiring of `vco_stage`'s `outa` (1.665 in the run of this change), which stands for the coupling that the hand sum leaves out. Each ring net then carries:
 
 | net | output | next input | output (fF) | input (fF) | hop | route (fF) | net wiring (fF) |
 |---|---|---|---|---|---|---|---|
@@ -460,17 +461,54 @@ The latch, the buffer and the bias chain are cells of their own, drawn by `angle
 
 | cell | size | area | contents, from the top down | R+C netlist (reduced) |
 |---|---|---|---|---|
-| `vco_latch` | 11.50 x 30.62 um | 352.07 um2 | pfet keeper, pfet pull-up stacks, input inverters (pfet, nfet), nfet set and reset stacks, nfet keeper | 77 nodes, 221 resistors |
-| `vco_buffer` | 11.50 x 55.37 um | 636.70 um2 | the second and first output inverters (pfet rows, nfet rows) above a placed `vco_latch` | 113 nodes, 472 resistors |
-| `vco_bias` | 9.90 x 41.37 um | 409.56 um2 | `mirror_p_w2_l0p5_f2_r1_d1`, the 8/0.5 coarse pfet in an n-well of its own on its source, `resstring_w0p35_l0p8_n1_d1_p0p84` (degeneration), `resstring_w0p35_l2_n7_d1_p0p84` (floor), `mirror_n_w2_l0p5_f2_r1_d1` | 202 nodes, 1278 resistors |
+| `vco_latch` | 11.50 x 30.62 um | 352.07 um2 | pfet keeper, pfet pull-up stacks, input inverters (pfet, nfet), nfet set and reset stacks, nfet keeper | 79 nodes, 223 resistors |
+| `vco_buffer` | 11.50 x 55.37 um | 636.70 um2 | the second and first output inverters (pfet rows, nfet rows) above a placed `vco_latch` | 114 nodes, 473 resistors |
+| `vco_bias` | 9.90 x 41.37 um | 409.56 um2 | `mirror_p_w2_l0p5_f2_r1_d1`, the 8/0.5 coarse pfet in an n-well of its own on its source, `resstring_w0p35_l0p8_n1_d1_p0p84` (degeneration), `resstring_w0p35_l2_n7_d1_p0p84` (floor), `mirror_n_w2_l0p5_f2_r1_d1` | 205 nodes, 1282 resistors |
 
-The areas are sign-off's figures and the netlist counts the title lines of `build/rc/`, both from the run of this change. The latch's devices, wells, taps, contacts and local interconnect are mirror images about the centre line, with `a`, `b`, `q` and `qb` on mirrored metal 3 tracks (`b` and `a` at -2.0 and 2.0 um, `q` and `qb` at -1.2 and 1.2 um), which `tests/test_vco_cells.py` checks on the built cell. `a` and `b` run the whole height of the latch, so a stage's outputs can reach them from below, and the buffer takes its inputs on the same tracks. The coarse pfet keeps its body on its source, so its n-well lies 1.30 um from the `vdd` well of the pfet mirror above it. The two resistor strings are library sizes signed off in `signoff/primitives.toml`; the units bench compares the units of strings of two or more, so the one-unit degeneration is on no bench there.
+The areas are sign-off's figures and the netlist counts the title lines of `build/rc/`, both from the run of this change. The latch's devices, wells, taps, contacts and local interconnect are mirror images about the centre line, with `a`, `b`, `q` and `qb` on mirrored metal 3 tracks (`b` and `a` at -2.0 and 2.0 um, `q` and `qb` at -1.2 and 1.2 um), which `tests/test_vco_cells.py` checks on the built cell. `a` and `b` run the whole height of the latch, so a stage's outputs can reach them from below, and the buffer takes its inputs on the same tracks. The coarse pfet keeps its body on its source, so its n-well lies 1.30 um from the `vdd` well of the pfet mirror above it. The two resistor strings are library sizes signed off in `signoff/primitives.toml`; the units bench compares the units of strings of two or more, so the one-unit degeneration is on no bench there. Each cell labels the inner nets that its schematic names (the latch `an`, `bn` and the stack midpoints, the buffer `drive1`, the bias `coarse` and the joints `floor1` to `floor6` of its floor string), so that the block can name them again under their flat names.
 
 | cell | signal pins (metal 3, top edge) | `vdd`, `vss` (metal 2, left edge) |
 |---|---|---|
 | `vco_latch` | `a`, `b`, `q`, `qb` | on their rails |
 | `vco_buffer` | `a`, `b` (the latch's tracks), `out` at 3.6 um | on their rails |
 | `vco_bias` | `vbp` at -1.2 um, `vbn` at 1.2 um, `vc` at 2.4 um | on their rails |
+
+### Layout of the block
+
+`vco` is drawn by `angler/blocks/vco.py` (class `Block`) from the cells above, each placed once where the schematic puts it, so the layout hierarchy is the schematic's. It takes 65.90 x 121.47 um, 8004.9 um2 (sign-off's `vco.area_um2` in the run of this change, against at most 12 000 um2), and `python -m angler area` prints it with each of its cells.
+
+| part | place |
+|---|---|
+| stages | one row in the order 1, 4, 2, 3 at one stage width (11.70 um) apart, so that their `vbp`, `vbn`, `vf`, `vdd` and `vss` rails abut; stages 1 and 2 are `vco_stage_startup` |
+| channel | the 7 um between the row and the latch row, one metal 2 slot for each ring net at a 0.8 um pitch, with metal 3 risers up from the stage ports and down from the latch row |
+| latch row | a `vco_latch` above stages 1, 2 and 3 as their dummy loads and `vco_buffer` above stage 4, their inputs on the latch's tracks, each above the stage that drives it |
+| bias | `vco_bias` at the left end, beyond a gap of five metal 3 lines (`vbn`, `vbp`, `vf`, `vss`, `vdd`) with metal 2 stubs to the rails and buses at the row's left edge; `vbp` and `vbn` come out of the bias's top edge and over to their lines in the channel's height |
+| supplies | `vdd` and `vss` on the 1 um metal 3 lines of the gap, the stages' `vdd` straps carried up into those of the latch or buffer above, the latch row's rails joined across, and the ring onto `vss` through its bottom and top bands |
+| ring | `guardring_ptap_64p45x120p02_w0p6`, a library size signed off standing alone in `signoff/primitives.toml`, 1 um clear of every cell |
+| ports | `vdd`, `vss`, `vc`, `vf` and `out` on metal 3 straps, labelled at their top ends, 0.5 um above the buffer's top edge and 1 um inside the ring |
+
+Every stage-to-stage pair spans at most two stage positions: the hops 1 to 2 and 3 to 4 span two, 2 to 3 and the cross-wired 4 to 1 one. Both nets of each pair run on metal 2 slots and metal 3 risers, and the shorter net's slot is drawn on past its last tap until the two are of one centre-line length (risers and slot): 40.2 um for `a1` and `b1`, 26.9 um for `a2` and `b2`, 41.0 um for `a3` and `b3` and 24.5 um for `a4` and `b4`, which `tests/test_vco_top.py` checks on the drawn routes.
+
+`designs/vco.toml` declares the p-tap ring of `vco` for the enclosure check, and `make check-enclosure` reads "vco: ptap ring closed around 205 devices". The plan's n-well ring round the PMOS region is not drawn: every cell of the block interleaves pfet and nfet rows (a stage has pfets at its top and bottom, nfets between), so no region holds the PMOS alone, and the library's n-well ring fills its whole inside with n-well. Each pfet row sits in its own n-well, tapped to `vdd` along its length by the row's strip. That part of the plan is open, and it is not on the pending list, whose rows this change may only drop or narrow.
+
+The top cell labels every net that the schematic names inside a placed cell under its flat name (`x1_pa`, `xdummy1_pullmid`, `xbuffer_xlatch_setmid`, `xbias_floor3` and so on, 54 in all), the ring nets `a1` to `b4` on their slots, `vbp` and `vbn` on their lines, and the dummy latches' outputs as `dummyq1` to `dummyqb3`, so that the R+C netlist keeps each of them as a named node (R17). `tests/test_vco_top.py` compares the labels with the nets that the schematic names.
+
+The block is extracted by the project's R+C route with `vss` left out of the resistance network. In the build of this change Magic's network of 4776 nodes and 6959 resistors was reduced to 765 nodes and 2514 resistors. In `signoff run signoff/vco.toml` of this change lvs matched 205 devices and the 5 ports, pex read 736 fF of wiring with 2514 resistors, and drc was clean but for the licon.16 marks on the eight varactor gates, which stand on the pending list with a `tool:` row as in the stage cells.
+
+The route estimate against the block (R24), from `python -m angler.measure.route` on the block's R+C netlist of this change. The block's net wiring is every capacitor on the net in `build/rc/vco.spice`, a coupling to a net that swings against it counted twice as `make stage` counts it, and its route is that less the two port figures of `designs/vco.toml`:
+
+| net | output (fF) | input (fF) | route estimate (fF) | route in the block (fF) | net wiring estimate (fF) | net wiring in the block (fF) | departure |
+|---|---|---|---|---|---|---|---|
+| `a1` | 20.68 | 2.70 | 4.06 | 16.22 | 27.44 | 39.60 | +44.3 % |
+| `b1` | 20.21 | 2.88 | 4.06 | 17.23 | 27.15 | 40.32 | +48.5 % |
+| `a2` | 20.68 | 2.71 | 2.39 | 13.09 | 25.78 | 36.48 | +41.5 % |
+| `b2` | 20.21 | 2.89 | 2.39 | 14.29 | 25.49 | 37.39 | +46.7 % |
+| `a3` | 13.21 | 2.71 | 4.06 | 19.88 | 19.98 | 35.80 | +79.1 % |
+| `b3` | 13.15 | 2.89 | 4.06 | 19.80 | 20.10 | 35.84 | +78.3 % |
+| `a4` | 13.21 | 2.88 | 2.39 | 18.30 | 18.48 | 34.39 | +86.1 % |
+| `b4` | 13.15 | 2.70 | 2.39 | 19.59 | 18.24 | 35.44 | +94.3 % |
+
+Every net departs from the estimate by more than the 30 % past which the work item asks for the cause, and there are two causes, read off the netlists. First, the estimate held no wiring for the latch and buffer inputs on each net, and their own R+C netlists carry 8.9 and 9.2 fF on `a` and `b` of `vco_latch` and 11.9 and 12.8 fF on those of `vco_buffer`, counted the same way: the latch's input tracks run 25 um down its rows to reach the channel. Second, the routes are longer than planned: the plan took one or two pitches and 5 um of risers (16.7 and 28.4 um), and the drawn nets with the riser to the latch row and the slot drawn on to equal length take 24.5 to 41.0 um, on metal 2 slots that cross the other nets' risers. Less the latch or buffer input, the route in the block is 4.2 to 11.0 fF against the estimate's 2.39 to 4.06 fF. `tests/test_route.py` checks the sum by hand on a small netlist, in both orders of a capacitor's nodes, and fails on a garbled or missing netlist and on a ring net without a capacitor.
 
 ## Building
 
@@ -547,10 +585,14 @@ Magic's network holds a node at every tile boundary. Before the netlist is writt
 | cell | raw network | reduced | sign-off's own netlist |
 |---|---|---|---|
 | `diffpair_p_w2_l0p15_f1_ab_d1` (with `vdd` in the network) | 477 nodes, 736 resistors | 25 nodes, 48 resistors | 50 nodes, 183 resistors |
-| `vco_stage` | 1647 nodes, 2583 resistors | 83 nodes, 246 resistors | |
-| `vco_stage_startup` | 1663 nodes, 2597 resistors | 95 nodes, 250 resistors | |
+| `vco_stage` | 669 nodes, 992 resistors | 95 nodes, 342 resistors | |
+| `vco_stage_startup` | 685 nodes, 1006 resistors | 107 nodes, 356 resistors | |
+| `vco_latch` | 458 nodes, 649 resistors | 79 nodes, 223 resistors | |
+| `vco_buffer` | 548 nodes, 774 resistors | 114 nodes, 473 resistors | |
+| `vco_bias` | 1770 nodes, 2784 resistors | 205 nodes, 1282 resistors | |
+| `vco` | 4776 nodes, 6959 resistors | 765 nodes, 2514 resistors | |
 
-In `tests/test_network.py` the reduced pair cell has the resistance of the raw network between each port and each device terminal of its net within 1e-6 %, and an 8 ns transient of the cell gives the same drain edge times to 0.001 ps. The stage figures are from `python -m angler build` of this change.
+In `tests/test_network.py` the reduced pair cell has the resistance of the raw network between each port and each device terminal of its net within 1e-6 %, and an 8 ns transient of the cell gives the same drain edge times to 0.001 ps. The cell and block figures are the title lines of the netlists that `python -m angler build` of this change wrote.
 
 When Magic exits non-zero or writes no netlist, when the ports differ from the schematic's, when a port outside `rc_ignore` has no resistor, or when a label names no net of the netlist, the build prints the cell's name and the reason, removes any older netlist of that cell and goes on. Sign-off's pex then fails on that cell, while lvs still judges its layout. A planted fault that shorts `vf` to `vss` must reach lvs even where it stops this extraction.
 
@@ -560,8 +602,12 @@ Sign-off's pex read these netlists as follows in `signoff run` of this change:
 |---|---|---|
 | `varactor_w2_l0p5_n1_d1` | 4 | 3.276 fF |
 | `varactor_w2_l0p5_n2_d1` | 10 | 7.778 fF |
-| `vco_stage` | 246 | 135.5 fF |
-| `vco_stage_startup` | 250 | 144.5 fF |
+| `vco_stage` | 342 | 92.0 fF |
+| `vco_stage_startup` | 356 | 104.3 fF |
+| `vco_latch` | 223 | 50.7 fF |
+| `vco_buffer` | 473 | 77.8 fF |
+| `vco_bias` | 1282 | 46.9 fF |
+| `vco` | 2514 | 736.0 fF |
 
 Each varactor has about 285 ohm of gate contact on `vf`. At the 1 MHz of the `cv` bench this resistance changes nothing that the bench prints, so varactor_match and `c_half_ff` read the same on the R+C netlist as on the C-only one, to the last printed digit.
 

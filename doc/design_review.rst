@@ -44,7 +44,7 @@ First review
      - Full 64-code sweeps at two vf values and three corners, K_F, start-up, 30 samples and two spec faults add up to 39 us of transient, 72 CPU minutes on a schematic and several times that on an RC netlist.
      - blocks the 60 min CI limit
      - A short pass locates the band and only the codes that meet it are measured, the mismatch rows share one set of runs, and band_high and band_low sit in a two-point reach bench. The budget is 15 us of extracted transient per CI run.
-     - Partly built. The band bench locates the band with a short pass and measures only the pairs that it selects, reach holds two points, and each bench steps vc and vf inside one transient a pass. The codes that the supply, start-up, pushing and mismatch benches need are located once a corner and shared through a file. On the schematic the VCO benches of one sign-off took about 1680 s of ngspice CPU for 26 us of transient, 30 mismatch samples included, with other jobs on the machine (the README's VCO section, for the change that added the supply and start-up benches). CI's time for that change is in its closing note. That is already more than the 15 us budget for the extracted VCO, so the speed work is still open. The primitives alone take 66 s of CI (``.ci/run`` on a clean clone of the change that added the pair and the varactor, with an empty HOME, held to two cores with taskset). With ``vco`` judged on the VCO with its extracted stages, its benches took about 2680 s of ngspice CPU for 22 us of transient, and the ``.ci/run`` of the change that made it took 1604 s on two cores (README, VCO section, Results).
+     - Partly built. The band bench locates the band with a short pass and measures only the pairs that it selects, reach holds two points, and each bench steps vc and vf inside one transient a pass. The codes that the supply, start-up, pushing and mismatch benches need are located once a corner and shared through a file. On the schematic the VCO benches of one sign-off took about 1680 s of ngspice CPU for 26 us of transient, 30 mismatch samples included, with other jobs on the machine (the README's VCO section, for the change that added the supply and start-up benches). CI's time for that change is in its closing note. That is already more than the 15 us budget for the extracted VCO, so the speed work is still open. The primitives alone take 66 s of CI (``.ci/run`` on a clean clone of the change that added the pair and the varactor, with an empty HOME, held to two cores with taskset). With ``vco`` judged on the VCO with its extracted stages, its benches took about 2680 s of ngspice CPU for 22 us of transient, and the ``.ci/run`` of the change that made it took 1604 s on two cores (README, VCO section, Results). On the extracted VCO of the change that laid the block out whole, the benches took about 4240 s of ngspice CPU for 28 us of transient on six shared cores, 1.96 times the VCO with its extracted stages, and that change's ``.ci/run`` took 3126 s on two cores while other runs shared the machine; ``reach`` at tt took 2.58 times the schematic's CPU time (35.9 against 13.9 s for 347 ns). A design with four times the bias current in the stages (band_high attempt 2, README, VCO section, Results) took 5445 s and was not committed for that reason.
    * - R7
      - ``make`` wrote Magic's LEF over the committed one, so the rebuilt check compared a file with itself, and rewrote the committed VCO design with the sizing script's proposal.
      - blocks vco:rebuilt and dac:rebuilt
@@ -219,7 +219,7 @@ The stage cells were signed off with about 29 fF of wiring on each output, and a
      - The work item for the extracted rows named only the MIM load and the currents as knobs. With the MIM load at zero and the route lowering K_F, neither can restore kf_low, because the current moves f and not K_F over f.
      - kf_low cannot be restored there
      - The work item was filed again with the varactor (devices or width) and the stage wiring as knobs, and K_F is centred near 15 MHz/V after the route estimate.
-     - The sizing script counts each stage's net wiring as fixed load and the varactor by its gate area. The change that drew the compact stage re-centred on it with a 3/0.5 varactor a side and no MIM unit: the script gave K_F of 9.8 to 25.4 MHz/V over its 18 corners (10.7 to 19.5 at tt_1v80), and ``signoff run signoff/vco.toml`` of that change read 12.27 to 22.75 MHz/V over the three band codes at the three CI corners, with the supply current at 260.8 uA at tt (README, Sizing and Results). On the extracted VCO of the change that laid the block out whole, with no re-centring yet, the kf rows read 9.53 to 16.64 MHz/V at the three CI corners and the sizing script's steps at tt lay 30 to 62 % above sign-off's, because its wiring is the stages' and the route estimate's (the listed miss ``sizing_on_block_wiring``). The re-centring on the block's wiring is the next work item.
+     - The sizing script counts each stage's net wiring as fixed load and the varactor by its gate area. The change that drew the compact stage re-centred on it with a 3/0.5 varactor a side and no MIM unit: the script gave K_F of 9.8 to 25.4 MHz/V over its 18 corners (10.7 to 19.5 at tt_1v80), and ``signoff run signoff/vco.toml`` of that change read 12.27 to 22.75 MHz/V over the three band codes at the three CI corners, with the supply current at 260.8 uA at tt (README, Sizing and Results). On the extracted VCO of the change that laid the block out whole, with no re-centring yet, the kf rows read 9.53 to 16.64 MHz/V at the three CI corners and the sizing script's steps at tt lay 30 to 62 % above sign-off's, because its wiring is the stages' and the route estimate's (the listed miss ``sizing_on_block_wiring``). The re-centring on the block's wiring is the next work item. With the extracted block's route of each net entered as ``[extracted] route`` in ``designs/vco.toml``, the sizing script reads f at tt within 2.7 % of sign-off's extracted run (142.8 against 139.0 MHz at code 24) and the K_F step from 0.9 V within 9 % (13.11 against 14.40 MHz/V) (README, Sizing).
    * - R26
      - With the fixed load moved into the wiring, the schematic holds no wiring and runs about twice as fast with twice the K_F over f, so band_high and kf_low pass on the schematic whatever the layout does, and no item of CI judges the frequency rows on a netlist that resembles the block.
      - CI judges the VCO's frequency rows on no real netlist

@@ -73,3 +73,22 @@ def test_block_total_is_the_netlist_total():
           f"{inside:.3f} fF between two of them")
     assert sum(once.values()) == pytest.approx(touching + inside, rel=1e-9)
     assert all(value > 0 for value in once.values())
+
+
+def test_design_holds_the_block_s_route():
+    """designs/vco.toml's [extracted] route is what the built block gives, to its two decimals."""
+    from angler.blocks.vco import Design
+
+    path = Path("build/rc/vco.spice")
+    if not path.is_file():
+        pytest.fail(f"{path} is missing; run make first")
+    design = Design.load()
+    rows = route.table(design, path.read_text())
+    print(route.design_line(rows))
+    for row in rows:
+        assert design["extracted"]["route"][row["net"]] == pytest.approx(row["route_block"], abs=0.006)
+
+
+def test_design_line_reads_back():
+    rows = [{"net": "a1", "route_block": 16.224}, {"net": "b1", "route_block": 17.2349}]
+    assert route.design_line(rows) == "route = {a1 = 16.22, b1 = 17.23}"

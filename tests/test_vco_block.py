@@ -200,7 +200,8 @@ def test_route_estimate_by_hand(design, tmp_path):
 
 
 def test_net_wiring_adds_output_input_and_route(design):
-    routes = ring.route(design, vco.STAGES)
+    """The route of each net is the extracted block's, from the design file."""
+    routes = design["extracted"]["route"]
     nets = design.node_wiring()
     ports = design["wiring"]
     assert nets["a1"] == pytest.approx(ports["vco_stage_startup"]["outa"] + ports["vco_stage_startup"]["ina"] + routes["a1"])
@@ -209,6 +210,9 @@ def test_net_wiring_adds_output_input_and_route(design):
 
 
 @pytest.mark.parametrize("old, new, reason", [
+    ("route = {a1 = 16.22,", "route = {a9 = 16.22,", r"\[extracted\] route"),
+    ("b4 = 19.59}", 'b4 = "19.59"}', r"\[extracted\] route"),
+    ("b4 = 19.59}", "b4 = -1.0}", r"\[extracted\] route"),
     ("vco_stage = {ina", "vco_stage = {inc", "wiring"),
     ("outb = 13.15", 'outb = "13.15"', "wiring"),
     ('layer = "metal3"', 'layer = "poly"', "layer"),

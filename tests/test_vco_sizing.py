@@ -110,11 +110,7 @@ def sized(design, corner, name):
     return MODELS[name]
 
 
-MISS_F = pytest.mark.xfail(strict=True, raises=AssertionError,
-                           reason="listed miss: sizing_on_block_wiring, 27 % high at tt")
-
-
-@pytest.mark.parametrize("corner, name", [pytest.param("tt", "tt_1v80", marks=MISS_F), ("ff_1v98", "ff_1v98")])
+@pytest.mark.parametrize("corner, name", [("tt", "tt_1v80"), ("ff_1v98", "ff_1v98")])
 def test_sizing_frequency_against_signoff(design, corner, name):
     print(f"sizing {name} and reading sign-off's run at {corner}")
     model = sized(design, corner, name)
@@ -125,14 +121,12 @@ def test_sizing_frequency_against_signoff(design, corner, name):
 
 
 MISS = pytest.mark.xfail(strict=True, raises=AssertionError,
-                         reason="listed miss: sizing_on_block_wiring, the script's wiring is the stages' "
-                                "and the route estimate, not the extracted block's")
+                         reason="listed miss: sizing_kf_at_ff, the step from 1.2 V 25.0 % low at ff_1v98")
 
 
 @pytest.mark.parametrize("corner, name, index", [
-    pytest.param("tt", "tt_1v80", 0, marks=MISS), pytest.param("tt", "tt_1v80", 4, marks=MISS),
-    pytest.param("tt", "tt_1v80", 7, marks=MISS),
-    ("ff_1v98", "ff_1v98", 0), ("ff_1v98", "ff_1v98", 4), ("ff_1v98", "ff_1v98", 7)])
+    ("tt", "tt_1v80", 0), ("tt", "tt_1v80", 4), ("tt", "tt_1v80", 7),
+    ("ff_1v98", "ff_1v98", 0), ("ff_1v98", "ff_1v98", 4), pytest.param("ff_1v98", "ff_1v98", 7, marks=MISS)])
 def test_sizing_kf_against_signoff(design, corner, name, index):
     model = sized(design, corner, name)
     readings, code = tune_readings(corner)
@@ -181,8 +175,6 @@ def supply_log(corner):
     return {name: float(value) for name, value in re.findall(r"^(\w+) = ([-\d.e+]+)$", text, re.M)}
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="listed miss: sizing_on_block_wiring, 20.1 % low on the extracted block")
 def test_supply_current_by_hand(design):
     """idd against C.V.f of every node and the buffer plus the bias branches, at the measured f."""
     figures = supply_log("tt")

@@ -114,13 +114,14 @@ def variant(index, startup_stages):
     return "vco_stage_startup" if index in startup_stages else "vco_stage"
 
 
-def node_wiring(ports, design, stages, startup_stages, path=None):
-    """Wiring of each ring net (fF): the driving output, the next input and the route.
+def node_wiring(ports, design, stages, startup_stages, routes=None):
+    """Wiring of each ring net (fF): the driving output, the next input and the route, as the
+    extracted block has it ([extracted] route of the design) unless routes are given.
 
     ports holds each stage variant's port figures with the antiphase couplings already
     counted twice, as make stage gives them and designs/vco.toml holds them.
     """
-    routes = route(design, stages, path)
+    routes = design["extracted"]["route"] if routes is None else routes
     found = {}
     for node in nodes(stages):
         found[node.net] = (ports[variant(node.driver, startup_stages)][node.output]

@@ -28,7 +28,8 @@ SECTIONS = {"dac": ("n_bottom", "n_total"),
             "bias": ("coarse", "degeneration", "floor", "mirror_n", "mirror_p"),
             "buffer": ("latch", "latch_p", "latch_inverter", "keeper", "inverters"),
             "wiring": ("vco_stage", "vco_stage_startup"),
-            "route": ("layer", "width", "ratio", "lengths")}
+            "route": ("layer", "width", "ratio", "lengths"),
+            "extracted": ("route",)}
 
 
 # the cells of the VCO that are laid out, and the stage cells among them, which the VCO
@@ -88,6 +89,12 @@ class Design:
                     or not all(number(value) for value in ports.values()):
                 raise DesignError(f"[wiring] {name} must give a figure in fF for each of "
                                   f"{', '.join(ring.SIGNALS)}, and nothing else")
+        measured = self.data["extracted"]["route"]
+        wanted = sorted(node.net for node in ring.nodes(STAGES))
+        if not isinstance(measured, dict) or sorted(measured) != wanted \
+                or not all(number(value) and value >= 0 for value in measured.values()):
+            raise DesignError(f"[extracted] route must give a figure in fF for each of {', '.join(wanted)}, "
+                              f"and nothing else")
         plan = self.data["route"]
         if plan["layer"] not in ring.LAYERS:
             raise DesignError(f"[route] layer {plan['layer']!r} is no metal of {', '.join(ring.LAYERS)}")
@@ -186,13 +193,14 @@ class Design:
         """The guard ring that each VCO cell declares for the enclosure check, by cell name."""
         return {name: entry["ring"] for name, entry in self.data.get("cells", {}).items() if "ring" in entry}
 
-    def node_wiring(self, tech=None):
-        """Wiring of each ring net in fF: driving output, next input and route estimate."""
-        return ring.node_wiring(self["wiring"], self, STAGES, STARTUP_STAGES, tech)
+    def node_wiring(self):
+        """Wiring of each ring net in fF: driving output, next input and the net's route in
+        the extracted block."""
+        return ring.node_wiring(self["wiring"], self, STAGES, STARTUP_STAGES)
 
-    def stage_wiring(self, tech=None):
+    def stage_wiring(self):
         """Mean wiring of the two output nets of each stage (fF), by stage number."""
-        nets = self.node_wiring(tech)
+        nets = self.node_wiring()
         return {index: (nets[f"a{index}"] + nets[f"b{index}"]) / 2 for index in range(1, STAGES + 1)}
 
     def level(self, code, vdd):

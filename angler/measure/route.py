@@ -65,16 +65,20 @@ def table(design, text, tech=None):
     the block's net wiring, and the block's route (its net wiring less the two ports)."""
     ports = design["wiring"]
     routes = ring.route(design, STAGES, tech)
-    estimate = design.node_wiring(tech)
     block = net_wiring(capacitors(text), [node.net for node in ring.nodes(STAGES)], partners())
     rows = []
     for node in ring.nodes(STAGES):
         output = ports[ring.variant(node.driver, STARTUP_STAGES)][node.output]
         into = ports[ring.variant(node.load, STARTUP_STAGES)][node.input]
         rows.append({"net": node.net, "output": output, "input": into, "route_estimate": routes[node.net],
-                     "estimate": estimate[node.net], "block": block[node.net],
+                     "estimate": output + into + routes[node.net], "block": block[node.net],
                      "route_block": block[node.net] - output - into})
     return rows
+
+
+def design_line(rows):
+    """The [extracted] route entry of designs/vco.toml that the rows give."""
+    return "route = {" + ", ".join(f"{row['net']} = {row['route_block']:.2f}" for row in rows) + "}"
 
 
 def report(rows):
@@ -102,6 +106,9 @@ def main(argv=None):
         print(f"route: {error}", file=sys.stderr)
         return 1
     print("\n".join(report(rows)))
+    print()
+    print("[extracted]")
+    print(design_line(rows))
     return 0
 
 

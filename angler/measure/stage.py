@@ -334,9 +334,12 @@ def port_figures(wired):
 
 
 def ring_nodes(figures, design):
-    """Wiring of each ring net (F) from measured port figures (F) and the design's route."""
+    """Wiring of each ring net (F) from measured port figures (F) and the route estimate, which
+    the VCO with its extracted stages carries."""
     ports = {name: {port: value * 1e15 for port, value in found.items()} for name, found in figures.items()}
-    return {net: value * 1e-15 for net, value in ring.node_wiring(ports, design, STAGES, STARTUP_STAGES).items()}
+    routes = ring.route(design, STAGES)
+    return {net: value * 1e-15
+            for net, value in ring.node_wiring(ports, design, STAGES, STARTUP_STAGES, routes).items()}
 
 
 def departures(figures, committed, limit=CURRENT):

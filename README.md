@@ -278,7 +278,7 @@ floor_units: designs/vco.toml holds 7, the sizing proposes 3
 
 The varactor enters as its gate area over the table's one 2/0.5 device (1.5 for the 3/0.5 device), since the model's capacitance is close to proportional to the gate area at a fixed L. The design was re-centred on this table: with the MIM load at zero units, one 3/0.5 varactor a side in place of one 2/0.5 device, and the sources and sinks at their sizes, drawn in two fingers, K_F lies between 9.8 and 25.4 MHz/V over all 18 corners, 10.7 to 19.5 MHz/V at tt_1v80, and the supply current at the 140 MHz code is 265 uA at tt. The proposal (three floor units, n_total = 64) scores the band margins only and is not taken: the committed span of 128 keeps code 63 at 19.4 MHz and more, and the least code-0 frequency, 160.9 MHz at ss_1v62_m40, is a long-form corner that CI does not run (`vco_pvt`, pending).
 
-The sizing script takes each ring net's wiring from `[wiring]` and the route estimate, so it describes the VCO with its extracted stages and not the block. On that netlist, in the change that drew the compact stage, it agreed at tt within 0.3 % in f (141.9 against 142.3 MHz at code 31, `vf` = 0.9 V) and within 19 % in K_F. Against sign-off's run of the extracted VCO of this change it reads f at tt 27 % high (176.7 against 139.0 MHz at code 24, `vf` = 0.9 V) and the K_F steps 30 to 62 % high (20.01 against 14.40 MHz/V for the step from 0.9 V, 20.78 against 12.80 from 0.5 V and 15.74 against 12.10 from 1.2 V), the listed miss `sizing_on_block_wiring`. At ff_1v98 f at code 38 is 10.6 % high (153.3 against 138.6 MHz) and the steps 11 to 20 % high (16.97 against 14.10 MHz/V from 0.5 V), within the bar, so the earlier miss at ff (29 to 31 % low on the VCO with its extracted stages) is gone. `tests/test_vco_sizing.py` holds these at 25 % against sign-off's own run, which `make check` makes first (R27).
+The sizing script takes each ring net's wiring as the two port figures of `[wiring]` and the net's route in the extracted block, `[extracted] route` of `designs/vco.toml`, which `python -m angler.measure.route` prints from `build/rc/vco.spice` and `tests/test_route.py` holds to the built block; the route estimate of `[route]` now feeds only `build/spice/vco_rc_stages.spice`. Against sign-off's run of the extracted VCO (the `.ci/run` of the change that laid the block out whole, on the same layout) it reads f at tt within 2.7 % (142.8 against 139.0 MHz at code 24, `vf` = 0.9 V) and the K_F steps within 14 % (13.11 against 14.40 MHz/V for the step from 0.9 V, 13.37 against 12.80 from 0.5 V and 10.43 against 12.10 from 1.2 V). At ff_1v98 f at code 38 is 9.2 % low (125.8 against 138.6 MHz) and the steps 19 to 25.0 % low (8.62 against 11.50 MHz/V from 1.2 V, just past the bar), the listed miss `sizing_kf_at_ff`. Before the block's wiring was entered, the script read f at tt 27 % high and the steps 30 to 62 % high against the same run. `tests/test_vco_sizing.py` holds these at 25 % against sign-off's own run, which `make check` makes first (R27).
 
 ### Benches
 
@@ -325,7 +325,19 @@ Sign-off judges `vco` on the block's R+C netlist (above). The table gives each r
 | kf_spread, stretch, 30 samples | at most 5 % | 6.02 % | | | 7.03 % | | |
 | codes nearest 120, 140, 160 MHz | | 29, 24, 18 | 9, 0, 0 | 42, 38, 34 | 35, 31, 27 | 20, 13, 5 | 47, 43, 40 |
 
-On the extracted VCO band_high and band_low miss at ss_1v62 and stay pending with these figures; every other row but model_error is met at the three CI corners, and their pending rows are gone, so CI holds them on the extracted VCO from this change on. Code 0 at ss_1v62 runs at 138.0 MHz, below the 160 MHz row, because each ring net carries 34.4 to 40.3 fF of wiring in the block against the 18.2 to 27.4 fF that the compact stage was centred on (Layout of the block). At code 63 and `vf` = 1.3 V the reach bench reads 0 MHz at ss_1v62: the ring runs there below the 20 MHz that its window reads, or stops; this change did not tell the two apart (the listed miss `slow_code_63`). The next work item re-centres on the block's wiring. The supply current rose from 260.8 to 350.0 uA at tt, because the 140 MHz code moved from 31 to 24, where the bias is higher, to charge the larger nodes at that frequency. The supply current at ss and ff is printed by the bench and judged only at tt.
+On the extracted VCO band_high and band_low miss at ss_1v62 and stay pending with these figures; every other row but model_error is met at the three CI corners, and their pending rows are gone, so CI holds them on the extracted VCO from this change on. Code 0 at ss_1v62 runs at 138.0 MHz, below the 160 MHz row, because each ring net carries 34.4 to 40.3 fF of wiring in the block against the 18.2 to 27.4 fF that the compact stage was centred on (Layout of the block). At code 63 and `vf` = 1.3 V the reach bench reads 0 MHz at ss_1v62: the ring runs there below the 20 MHz that its window reads, or stops; this change did not tell the two apart (the listed miss `slow_code_63`). The next work item re-centres on the block's wiring (attempts below). The supply current rose from 260.8 to 350.0 uA at tt, because the 140 MHz code moved from 31 to 24, where the bias is higher, to charge the larger nodes at that frequency. The supply current at ss and ff is printed by the bench and judged only at tt.
+
+Attempts at band_high on the extracted VCO, each on the block's R+C netlist at the three CI corners (figures in MHz, code 0 and `vf` = 0.5 V, then code 63 and `vf` = 1.3 V):
+
+| attempt | what was changed | run | band_high tt, ss_1v62, ff_1v98 | band_low tt, ss_1v62, ff_1v98 |
+|---|---|---|---|---|
+| 0 | nothing: the committed design, bias diodes 2/0.5 (stage devices twice the diodes) | `signoff run` of the change that laid the block out whole | 205.4, 138.0, 277.0 | 23.0, 0, 33.4 |
+| 1 | both bias diodes 1.5/0.5 (stage devices 2.67 times the diodes) | `signoff sim signoff/vco.toml reach` | 221.2, 149.0, 297.2 | 29.1, 21.3, 43.2 |
+| 2 | both bias diodes 1/0.5 (four times) | `signoff run signoff/vco.toml` | 234.4, 158.4, 314.5 | 39.3, 28.4, 59.1 |
+
+Attempt 2 met every other row but model_error at the three corners (band_overlap 3.94, 6.21 and 2.88 MHz, kf_low 10.19, 10.59 and 10.02 MHz/V, kf_high 16.80, 16.15 and 17.08 MHz/V, idd 311.9 uA at tt, startup 11.8, 21.5 and 9.1 ns, startup_latch 11.8, 15.2 and 10.4 ns), and band_low with it, but its benches took 5445 s of ngspice CPU against 4243 s for attempt 0, both on six cores of this machine while a `.ci/run` shared it, because the band codes moved up at ss_1v62, and the `.ci/run` of attempt 0's layout already took 3126 s of the 60 minutes on two cores. It was not committed: the design stays at attempt 0 until the benches are made faster (R6). Doubling the ratio of stage to diode raised code 0 at ss_1v62 by only 15 %, so there the stage's own source and switch devices, with 1.62 V across them, limit the edge current, not the bias; the knobs left are less wiring (the latch and buffer inputs, 8.9 to 12.8 fF a net, and the start-up row, about 7 fF on each output of stages 1 and 2) and stronger stage devices, both layout changes not made here.
+
+On one bench the extracted VCO took 2.58 times the schematic's ngspice CPU time: `reach` at tt, 35.9 s against 13.9 s for the same 347 ns (`signoff sim signoff/vco.toml reach --corner tt`, with and without `--schematic`). The schematic reads 552.7 MHz at code 0 there, against 205.4 MHz extracted.
 
 The worst start-up on the extracted VCO was from the latch state at ss_1v62 (code 9, phase 0). The pushing windows hold five crossings down to 40 MHz. f moves from 114.2 to 162.9 MHz at tt between 1.7 and 1.9 V, because `vc` follows the supply, so the coarse device's gate drive, vdd (1 - k/128), grows with it. The stretch row is far out of reach with a ratiometric `vc` and a pfet coarse device.
 
@@ -339,7 +351,7 @@ The buffer-only bench read (% at `out`, `tests/test_vco_buffer.py`):
 | fast rise, slow fall | 49.82 | 49.72 | 50.05 |
 | equal slopes, crossing at mid-rail | 50.08 | 49.97 | 50.19 |
 
-Two figures were read a second way, in `tests/test_vco_sizing.py` against sign-off's own run. The supply current at tt, 350.0 uA at 139.0 MHz on the extracted VCO, against 279.6 uA from the sizing run's node charges, wiring included, times f plus its bias branches: 20.1 % low, past the test's 20 % bar, because the sizing script's wiring is the stages' and the route estimate and not the block's (the listed miss `sizing_on_block_wiring`; on the VCO with its extracted stages it was 260.8 against 265.4 uA). The duty of `out` in the 140 MHz window against ngspice's `meas` of the same run, 49.208 against 49.208 % at tt, and the duty of `a4` sliced at 0.3 vdd, 54.234 against 54.234 %, within the test's 0.05 points.
+Two figures were read a second way, in `tests/test_vco_sizing.py` against sign-off's own run. The supply current at tt, 350.0 uA at 139.0 MHz on the extracted VCO, against 307.8 uA from the sizing run's node charges, the block's wiring included, times f plus its bias branches (12 % low, within the test's 20 %). The duty of `out` in the 140 MHz window against ngspice's `meas` of the same run, 49.208 against 49.208 % at tt, and the duty of `a4` sliced at 0.3 vdd, 54.234 against 54.234 %, within the test's 0.05 points.
 
 The crossings below were run on the schematic of an earlier design (one 2/0.5 varactor and one MIM unit a side), before sign-off moved to the VCO with its extracted stages, and were not run again on the compact stage. The reach bench was run once outside CI at the long form's crossings (`signoff sim` with the long-form limits), and at three of them also with the kit's ngspice library (`libs.tech/ngspice`), which applies the res_xhigh_po temperature terms that the library loaded by sign-off drops (R15). Figures in MHz:
 

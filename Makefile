@@ -11,7 +11,7 @@ CONFIGS := primitives vco
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all layouts area bench cv-table check test signoff pending check-enclosure mc buffer stage picture clean
+.PHONY: all layouts area bench cv-table check test signoff pending check-enclosure mc buffer stage picture plots clean
 
 all: layouts area
 
@@ -54,6 +54,12 @@ stage: layouts
 # rewrite the committed picture of the plain stage
 picture: layouts
 	$(PYTHON) doc/render_stage.py
+
+# rewrite the committed tuning curves (doc/vco_curves.csv) and their plots from the last
+# sign-off run of the VCO in build/signoff/vco, outside CI
+plots: $(INSTALLED)
+	$(PYTHON) -m angler.measure.vco_curves --jobs $(JOBS)
+	$(PYTHON) doc/plot_vco.py
 
 check-enclosure: $(INSTALLED)
 	@echo "== guard-ring enclosure of every cell that declares a ring"

@@ -29,11 +29,13 @@ INNER = ("pa", "pb", "na", "nb")
 STARTUP_INNER = ("startmid", "dummymid")
 TARGET_MHZ = 140.0
 
-# Read at 100 kHz and again a decade up. At the held bias the switch channels reach pa and
-# na through some MOhm, so their share of an output falls off between 1 and 30 MHz, and at
-# 1 and 10 MHz the two readings lay 0.47 % apart. Below 1 MHz they agree within 0.1 %. The
-# wiring resistance matters only above 1 GHz.
-LOW_HZ = 1e5
+# Read at 10 kHz and again a decade up. At the held bias the switch channels reach pa and
+# na through some MOhm, so their share of an output falls off at high frequency: with the
+# 8/0.5 source and 4/0.5 sink the readings at 1 and 10 MHz lay 0.47 % apart, and with the
+# 12/0.5 source and 6/0.5 sink those at 100 kHz and 1 MHz lay 0.70 % apart (outa of
+# vco_stage at vbp = vdd - 0.7 V and vbn = 0.7 V). The wiring resistance matters only above
+# 1 GHz.
+LOW_HZ = 1e4
 AGREEMENT = 0.005
 MIRROR = 0.02
 HAND_FACTOR = 2.0

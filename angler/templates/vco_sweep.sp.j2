@@ -5,7 +5,9 @@
 * Gear, more Newton steps a time point and 10 GOhm from every node to ground: without
 * them, near code 0 at ff, cap_var_lvt's cosh overflowed and the inner node of the
 * degeneration resistor stopped the transient. The shunt draws under 0.2 nA a node.
-.options num_threads=1 method=gear itl4=100 rshunt=1e10
+* KLU solves the R+C network's matrix in half the CPU time of ngspice's default sparse
+* solver and gave the same reach readings to 0.001 MHz at tt.
+.options klu num_threads=1 method=gear itl4=100 rshunt=1e10
 
 vsupply vdd 0 {{ supply }}
 vcode vc 0 {{ vc }}

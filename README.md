@@ -74,7 +74,7 @@ The gates are brought to two metal2 rails above the row, and the sources, drains
 | `diffpair_p_w8_l0p5_f1_ab_cs_d1` | pfet_01v8 | 8/0.5 | 1 | interdigitated, joined sources | 20 uA |
 | `diffpair_n_w4_l0p5_f1_ab_cs_d1` | nfet_01v8 | 4/0.5 | 1 | interdigitated, joined sources | 20 uA |
 
-The 1/0.15 nfet and 2/0.15 pfet cells are the switch sizes of the VCO stage, and the 8/0.5 pfet and 4/0.5 nfet cells its sources and sinks.
+The 1/0.15 nfet and 2/0.15 pfet cells are the switch sizes of the VCO stage. The 8/0.5 pfet and 4/0.5 nfet cells were its sources and sinks before the stage was made compact; they stay in the library, which signs them off.
 
 With `strip = true` the cell has no guard ring of its own: a tap strip (p-tap for nfet_01v8, n-tap in the cell's n-well for pfet_01v8) lies under the body rail and is contacted to it along its length, and the drains face outward, so that in a stage they lie next to the output tracks at the cell's sides. `_st` in a cell name marks such a cell. The VCO stage places these cells inside its own rows, and each is signed off standing alone:
 
@@ -82,8 +82,8 @@ With `strip = true` the cell has no guard ring of its own: a tap strip (p-tap fo
 |---|---|---|---|---|---|
 | `diffpair_p_w2_l0p15_f1_ab_d1_st` | pfet_01v8 | 2/0.15 | 1 | interdigitated | 34.42 um2 |
 | `diffpair_n_w1_l0p15_f1_ab_d1_st` | nfet_01v8 | 1/0.15 | 1 | interdigitated | 28.73 um2 |
-| `diffpair_p_w8_l0p5_f2_ab_cs_d1_st` | pfet_01v8 | 8/0.5 | 2 | interdigitated, joined sources | 77.03 um2 |
-| `diffpair_n_w4_l0p5_f2_ab_cs_d1_st` | nfet_01v8 | 4/0.5 | 2 | interdigitated, joined sources | 58.13 um2 |
+| `diffpair_p_w12_l0p5_f2_ab_cs_d1_st` | pfet_01v8 | 12/0.5 | 2 | interdigitated, joined sources | 94.31 um2 |
+| `diffpair_n_w6_l0p5_f2_ab_cs_d1_st` | nfet_01v8 | 6/0.5 | 2 | interdigitated, joined sources | 66.66 um2 |
 
 ### Varactor pair
 
@@ -215,15 +215,15 @@ The committed sizes (W/L in um, a side):
 
 | device | size | device | size |
 |---|---|---|---|
-| source | 8/0.5 pfet in two fingers | switch | 2/0.15 pfet, 1/0.15 nfet |
-| sink | 4/0.5 nfet in two fingers | cross-coupled pair | 0.42/1 pfet and nfet |
+| source | 12/0.5 pfet in two fingers | switch | 2/0.15 pfet, 1/0.15 nfet |
+| sink | 6/0.5 nfet in two fingers | cross-coupled pair | 0.42/1 pfet and nfet |
 | varactor | 3/0.5 cap_var_lvt, one a side | fixed load | none (zero 2.6 x 2.6 um cap_mim_m3_1 units) |
 | start-up pair | 4/0.15 nfet, two in series | coarse device | 8/0.5 pfet, body on its source |
 | degeneration | one 0.35 x 0.8 um res_xhigh_po unit | floor | seven 0.35 x 2 um units |
 | bias mirrors | 2/0.5 at 1:1, nfet and pfet | DAC span | n_bottom = 0, n_total = 128 |
 | latch stacks | 1/0.15 nfet, 3/0.15 pfet | output inverters | 0.84/1.68 and 2.52/6.3 (nfet/pfet, L 0.15) |
 
-The stage devices are twice the bias diodes, so each side carries 1.5 times the bias current on both edges. Both edges are current limited, so the period follows the charge that a node takes over its whole swing and K_F stays close to constant over `vf` (R2).
+The stage devices are three times the bias diodes, so each side carries 2.25 times the bias current on both edges (twice the diodes and 1.5 times the current before the block was re-centred on its own wiring; see Results). Both edges are current limited, so the period follows the charge that a node takes over its whole swing and K_F stays close to constant over `vf` (R2).
 
 The start-up pair pulls `outa` low only while both outputs of its stage are high. One of its gates is the output that it pulls, so it weakens as that output falls. A long, narrow pair (0.42/1) and a 1/0.15 pair held `outa` of stage 1 near 1.0 V against the 8/0.5 source at code 0, and the ring stayed in its common-mode latch state at all three CI corners. The 4/0.15 pair leaves it within 10 ns. In normal operation the two outputs of a stage cross between 0.59 and 0.88 V (tt, code 36), where the pair conducts a little, which moves the 140 MHz point by about one code.
 
@@ -237,52 +237,52 @@ The resistors are ideal elements in the sizing run, set from the kit's units. Aw
 
 The table gives f at code 0 (`vf` = 0.5 V) and code 63 (`vf` = 1.3 V), the codes nearest 120, 140 and 160 MHz at `vf` = 0.9 V, the least and greatest K_F over every 0.1 V step at those codes, the least ratio of fine range to coarse step over the in-band codes (which must be at least 1.3), the supply current at the 140 MHz code, and the least side current at code 63 over the current of one cross-coupled device at full drive. Below it come the spread of the code-0 frequency over the corners and sigma(K_F)/K_F from the varactor's mismatch terms, averaged over the eight nodes. The script writes its proposal to `build/sizing/vco.toml`, never to `designs/`: the floor, the MIM units and the DAC span that centre K_F nearest 15 MHz/V at tt and give the band rows their greatest least margin over all 18 corners. `--check` lists where `designs/vco.toml` departs from it.
 
-`python -m angler size vco --check` on the committed design, with the wiring of the compact stage cells (`[wiring]` and `[route]` of `designs/vco.toml`, 18.2 to 27.4 fF a ring net), gave (f in MHz, K_F in MHz/V, I140 in uA):
+`python -m angler size vco --check` on the committed design, with each ring net's wiring as the block's (the port figures of `[wiring]` and the route of `[extracted]` in `designs/vco.toml`, 34.4 to 40.3 fF a ring net), gave in this change (f in MHz, K_F in MHz/V, I140 in uA):
 
 ```
 corner       curve      R  f0 0.5V f63 1.3V codes 120/140/160  K_F min..max fine/step  I140 uA  latch
-tt_1v62      tt     1.000    231.0     29.9          25/21/16   11.3..22.7       2.81    223.3   0.22
-tt_1v80      tt     1.000    293.3     33.6          35/31/27   10.7..19.5       2.23    264.8   0.23
-tt_1v98      tt     1.000    344.4     40.6          43/39/35   10.0..16.9       1.84    310.4   0.27
-ss_1v62      ss     1.000    213.2     28.1          23/18/13   11.5..20.6       2.90    212.2   0.23
-ss_1v80      ss     1.000    272.9     31.8          34/29/25   10.8..17.7       2.26    245.2   0.24
-ss_1v98      ss     1.000    323.1     38.2          42/38/34   10.2..15.3       1.82    277.9   0.27
-ff_1v62      ff     1.000    249.8     31.9          28/23/19   11.0..24.5       2.67    245.4   0.23
-ff_1v80      ff     1.000    313.5     35.8          37/33/29   10.3..20.9       2.08    290.7   0.24
-ff_1v98      ff     1.000    365.4     43.7          44/40/37    9.8..17.6       1.83    355.0   0.28
-sf_1v62      ss     1.000    221.3     34.7          23/19/14   11.6..20.0       2.57    225.2   0.23
-sf_1v80      ss     1.000    290.5     37.2          34/30/26   10.8..17.1       2.03    267.2   0.24
-sf_1v98      ss     1.000    350.8     41.5          42/38/35    9.8..14.8       1.62    322.7   0.25
-fs_1v62      ff     1.000    234.0     25.8          27/22/18   11.2..25.4       2.95    229.8   0.21
-fs_1v80      ff     1.000    289.7     31.5          37/33/29   10.2..21.6       2.45    257.3   0.24
-fs_1v98      ff     1.000    334.7     42.0          44/40/36    9.8..19.0       1.97    305.0   0.30
-ss_1v62_m40  ss     1.188    160.9     19.4             9/4/0   11.8..20.3       3.17    217.5   0.11
-ff_1v98_85   ff     0.875    389.0     66.1          51/48/44   10.3..17.8       1.86    360.2   0.53
-ff_1v62_85   ff     0.875    281.2     40.9          37/33/29   11.2..23.6       2.53    248.1   0.37
-code-0 frequency spread over the corners: 2.42 (160.9 to 389.0 MHz)
+tt_1v62      tt     1.000    251.8     34.2          28/24/20    9.0..18.1       2.08    245.2   0.30
+tt_1v80      tt     1.000    321.6     39.3          39/35/31    8.3..15.8       1.70    281.9   0.32
+tt_1v98      tt     1.000    379.6     48.4          47/43/40    8.1..13.5       1.39    332.5   0.37
+ss_1v62      ss     1.000    231.1     31.4          26/21/17    9.1..16.3       2.12    234.3   0.31
+ss_1v80      ss     1.000    297.3     37.0          37/33/29    8.8..14.2       1.70    261.8   0.33
+ss_1v98      ss     1.000    353.1     45.3          45/41/38    8.5..12.5       1.36    309.4   0.38
+ff_1v62      ff     1.000    274.4     37.0          31/27/23    8.8..19.7       2.01    259.8   0.31
+ff_1v80      ff     1.000    346.9     42.3          41/37/34    8.1..16.6       1.61    309.2   0.33
+ff_1v98      ff     1.000    406.8     52.3          48/45/42    7.9..14.3       1.35    364.7   0.39
+sf_1v62      ss     1.000    241.1     39.7          26/22/18    9.3..15.8       1.90    246.9   0.33
+sf_1v80      ss     1.000    317.4     43.7          37/33/30    8.8..13.6       1.50    293.2   0.33
+sf_1v98      ss     1.000    383.9     49.4          45/42/39    8.1..11.9       1.21    341.7   0.36
+fs_1v62      ff     1.000    255.1     29.1          30/26/22    8.8..20.4       2.17    244.4   0.28
+fs_1v80      ff     1.000    318.4     36.5          40/37/33    8.2..17.6       1.80    274.1   0.32
+fs_1v98      ff     1.000    370.6     49.9          48/45/41    7.8..15.4       1.48    315.5   0.41
+ss_1v62_m40  ss     1.188    176.6     20.9            12/8/3    9.4..16.6       2.27    234.9   0.15
+ff_1v98_85   ff     0.875    429.8     80.7          56/52/49    8.0..14.6       1.38    389.5   0.75
+ff_1v62_85   ff     0.875    307.2     48.5          41/37/33    8.8..19.2       1.98    264.4   0.52
+code-0 frequency spread over the corners: 2.43 (176.6 to 429.8 MHz)
 sigma(K_F)/K_F from the varactor mismatch terms: 5.2 %
 R: resistor factor applied for temperature; curve: C-V table column used; latch: least side current at code 63 over the cross-coupled device current
-tt_1v80 K_F steps at code 35 (120 MHz):  14.6  14.9  14.8  14.5  14.0  13.2  11.9  10.7
-tt_1v80 K_F steps at code 31 (140 MHz):  16.8  17.2  17.1  16.7  16.2  15.2  13.9  12.5
-tt_1v80 K_F steps at code 27 (160 MHz):  19.1  19.5  19.4  19.0  18.4  17.4  15.9  14.4
-ss_1v62 K_F steps at code 23 (120 MHz):  14.0  15.2  15.6  15.5  15.0  14.2  12.9  11.5
-ss_1v62 K_F steps at code 18 (140 MHz):  16.3  17.7  18.1  18.0  17.5  16.6  15.1  13.5
-ss_1v62 K_F steps at code 13 (160 MHz):  18.5  20.2  20.6  20.4  19.9  18.9  17.3  15.5
-ff_1v98 K_F steps at code 44 (120 MHz):  13.3  13.2  13.0  12.7  12.3  11.6  10.7   9.8
-ff_1v98 K_F steps at code 40 (140 MHz):  15.7  15.6  15.4  15.0  14.5  13.8  12.7  11.7
-ff_1v98 K_F steps at code 37 (160 MHz):  17.6  17.5  17.2  16.9  16.3  15.5  14.3  13.2
+tt_1v80 K_F steps at code 39 (120 MHz):  11.5  11.8  11.8  11.6  11.2  10.5   9.4   8.3
+tt_1v80 K_F steps at code 35 (140 MHz):  13.5  13.8  13.8  13.5  13.1  12.4  11.2   9.9
+tt_1v80 K_F steps at code 31 (160 MHz):  15.4  15.8  15.8  15.5  15.1  14.2  12.9  11.6
+ss_1v62 K_F steps at code 26 (120 MHz):  11.1  12.1  12.5  12.4  12.1  11.4  10.3   9.1
+ss_1v62 K_F steps at code 21 (140 MHz):  13.0  14.2  14.6  14.6  14.2  13.5  12.3  10.9
+ss_1v62 K_F steps at code 17 (160 MHz):  14.5  15.9  16.3  16.3  15.9  15.1  13.8  12.3
+ff_1v98 K_F steps at code 48 (120 MHz):  10.9  10.9  10.8  10.6  10.2   9.6   8.7   7.9
+ff_1v98 K_F steps at code 45 (140 MHz):  12.6  12.6  12.4  12.2  11.8  11.1  10.1   9.2
+ff_1v98 K_F steps at code 42 (160 MHz):  14.3  14.3  14.1  13.8  13.4  12.6  11.5  10.5
 wrote build/sizing/vco.toml
 n_total: designs/vco.toml holds 128, the sizing proposes 64
-floor_units: designs/vco.toml holds 7, the sizing proposes 3
+floor_units: designs/vco.toml holds 7, the sizing proposes 4
 ```
 
-The varactor enters as its gate area over the table's one 2/0.5 device (1.5 for the 3/0.5 device), since the model's capacitance is close to proportional to the gate area at a fixed L. The design was re-centred on this table: with the MIM load at zero units, one 3/0.5 varactor a side in place of one 2/0.5 device, and the sources and sinks at their sizes, drawn in two fingers, K_F lies between 9.8 and 25.4 MHz/V over all 18 corners, 10.7 to 19.5 MHz/V at tt_1v80, and the supply current at the 140 MHz code is 265 uA at tt. The proposal (three floor units, n_total = 64) scores the band margins only and is not taken: the committed span of 128 keeps code 63 at 19.4 MHz and more, and the least code-0 frequency, 160.9 MHz at ss_1v62_m40, is a long-form corner that CI does not run (`vco_pvt`, pending).
+The varactor enters as its gate area over the table's one 2/0.5 device (1.5 for the 3/0.5 device), since the model's capacitance is close to proportional to the gate area at a fixed L. The design was first centred on the stages' own wiring: with the MIM load at zero units, one 3/0.5 varactor a side in place of one 2/0.5 device, and an 8/0.5 source and 4/0.5 sink in two fingers. It was re-centred on the block's wiring in this change by the source and sink alone, now 12/0.5 and 6/0.5 (Results, attempt 3). With them the script gives K_F of 7.8 to 20.4 MHz/V over all 18 corners, 8.3 to 15.8 MHz/V at tt_1v80, and 262 to 309 uA at the 140 MHz code at 1.8 V (234 to 390 uA over the 18 corners). Below 8 MHz/V lie only ff_1v98 (7.9) and fs_1v98 (7.8), at code 48 and the step from 1.2 V, where the script reads the steps at ff_1v98 about 30 % below sign-off's extracted run (the listed miss `sizing_kf_at_ff`). The proposal (four floor units, n_total = 64) scores the band margins only and is not taken: the committed span of 128 keeps code 63 at 20.9 MHz and more, and the least code-0 frequency, 176.6 MHz at ss_1v62_m40, is a long-form corner that CI does not run (`vco_pvt`, pending).
 
-The sizing script takes each ring net's wiring as the two port figures of `[wiring]` and the net's route in the extracted block, `[extracted] route` of `designs/vco.toml`, which `python -m angler.measure.route` prints from `build/rc/vco.spice` and `tests/test_route.py` holds to the built block; the route estimate of `[route]` now feeds only `build/spice/vco_rc_stages.spice`. Against sign-off's run of the extracted VCO (the `.ci/run` of the change that laid the block out whole, on the same layout) it reads f at tt within 2.7 % (142.8 against 139.0 MHz at code 24, `vf` = 0.9 V) and the K_F steps within 14 % (13.11 against 14.40 MHz/V for the step from 0.9 V, 13.37 against 12.80 from 0.5 V and 10.43 against 12.10 from 1.2 V). At ff_1v98 f at code 38 is 9.2 % low (125.8 against 138.6 MHz) and the steps 19 to 25.0 % low (8.62 against 11.50 MHz/V from 1.2 V, just past the bar), the listed miss `sizing_kf_at_ff`. Before the block's wiring was entered, the script read f at tt 27 % high and the steps 30 to 62 % high against the same run. `tests/test_vco_sizing.py` holds these at 25 % against sign-off's own run, which `make check` makes first (R27).
+The sizing script takes each ring net's wiring as the two port figures of `[wiring]` and the net's route in the extracted block, `[extracted] route` of `designs/vco.toml`, which `python -m angler.measure.route` prints from `build/rc/vco.spice` and `tests/test_route.py` holds to the built block; the route estimate of `[route]` now feeds only `build/spice/vco_rc_stages.spice`. Against `signoff run signoff/vco.toml` of this change on the extracted VCO it reads f at tt within 2.3 % (135.1 against 138.2 MHz at code 36, `vf` = 0.9 V) and the K_F steps within 22 % (12.65 against 15.20 MHz/V for the step from 0.9 V, 12.98 against 13.70 from 0.5 V and 9.53 against 12.20 from 1.2 V). At ff_1v98 f at code 48 is 13.6 % low (119.6 against 138.5 MHz) and the steps 30.5 to 32.1 % low (10.93 against 15.80, 10.21 against 14.70 and 7.88 against 11.60 MHz/V), past the 25 % bar, the listed miss `sizing_kf_at_ff`. On the 8/0.5 source and 4/0.5 sink the same comparison read f at tt within 2.7 % and the steps at ff_1v98 19 to 25.0 % low. `tests/test_vco_sizing.py` holds these at 25 % against sign-off's own run, which `make check` makes first (R27).
 
 ### Benches
 
-The three benches are sign-off commands (`python -m angler.measure.vco_bench reach|band|tune`), because `band` and `tune` choose their second pass from their first. Each pass is one transient in which `vc` and `vf` step (1 ns edges) through a list of codes and levels, starting from a set differential state, with 100 fF on `out`. `vc` is set to the level that the DAC will give at each code. Every frequency is the mean interval between interpolated rising crossings of vdd/2 at `out` in a fixed window, and a window with fewer than five rising crossings reads 0 MHz (R13), which is a measured result, not a failed measure. The window of each step of a full pass holds five periods and a half of margin at the slowest frequency that the step can take, so a ring slower than that reads 0 and fails its row rather than passing it. Any ngspice error fails the pass, except that a run stopped by an overflow of cap_var_lvt's cosh is made once more with the largest time step halved to 0.05 ns. One of 300 mismatch samples at tt needed that (sample 292 of `make mc`), and the second run went through. The decks use gear integration, allow 100 Newton iterations a time point (`itl4`) and put 10 GOhm from every node to ground (`rshunt`, under 0.2 nA a node), because at ff, near code 0, the default settings drove the cap_var_lvt model's cosh out of range and the inner node of the degeneration resistor to a timestep too small under sign-off's ngspice settings.
+The three benches are sign-off commands (`python -m angler.measure.vco_bench reach|band|tune`), because `band` and `tune` choose their second pass from their first. Each pass is one transient in which `vc` and `vf` step (1 ns edges) through a list of codes and levels, starting from a set differential state, with 100 fF on `out`. `vc` is set to the level that the DAC will give at each code. Every frequency is the mean interval between interpolated rising crossings of vdd/2 at `out` in a fixed window, and a window with fewer than five rising crossings reads 0 MHz (R13), which is a measured result, not a failed measure. The window of each step of a full pass holds five periods and a half of margin at the slowest frequency that the step can take, so a ring slower than that reads 0 and fails its row rather than passing it. Any ngspice error fails the pass, except that a run stopped by an overflow of cap_var_lvt's cosh is made once more with the largest time step halved to 0.05 ns. One of 300 mismatch samples at tt needed that (sample 292 of `make mc`), and the second run went through. The decks solve with ngspice's KLU solver (`.options klu`, half the CPU time of the default solver on the extracted VCO, Results), use gear integration, allow 100 Newton iterations a time point (`itl4`) and put 10 GOhm from every node to ground (`rshunt`, under 0.2 nA a node), because at ff, near code 0, the default settings drove the cap_var_lvt model's cosh out of range and the inner node of the degeneration resistor to a timestep too small under sign-off's ngspice settings.
 
 | bench | passes | figures |
 |---|---|---|
@@ -306,42 +306,51 @@ Note that the band bench reads f(1.3 V) from f(0.5 V) at codes outside 160 to 22
 
 ### Results
 
-Sign-off judges `vco` on the block's R+C netlist (above). The table gives each row on the extracted VCO, from `signoff run signoff/vco.toml` of this change (under sign-off's ngspice settings, its `.spiceinit`), beside the same rows on the VCO with its extracted stages and the route estimate, from `signoff run signoff/vco.toml` of the change that drew the compact stage.
+Sign-off judges `vco` on the block's R+C netlist (above). The table gives each row on the extracted VCO, from `signoff run signoff/vco.toml` of this change (the change that re-centred the VCO on the block's wiring, run on 2026-12-23 under sign-off's ngspice settings, its `.spiceinit`), beside the same rows on the schematic, from `signoff sim signoff/vco.toml BENCH --schematic` of the same design, one bench at a time at the three corners. The schematic holds no wiring, so it runs two to three times as fast with about twice the K_F (R26); it is judged by no sign-off item.
 
-| row | limit | extracted VCO tt | ss_1v62 | ff_1v98 | extracted stages tt | ss_1v62 | ff_1v98 |
+| row | limit | extracted tt | ss_1v62 | ff_1v98 | schematic tt | ss_1v62 | ff_1v98 |
 |---|---|---|---|---|---|---|---|
-| band_high (MHz) | at least 160 | 205.4 | **138.0** | 277.0 | 261.5 | 176.7 | 351.4 |
-| band_low (MHz) | 1 to 120 | 23.0 | **0** | 33.4 | 28.5 | 21.4 | 41.4 |
-| band_overlap (MHz) | at least 0 | 5.45 | 7.04 | 4.25 | 7.21 | 8.45 | 5.77 |
-| kf_low (MHz/V) | at least 8 | 10.70 | 9.53 | 10.05 | 12.42 | 12.92 | 12.27 |
-| kf_high (MHz/V) | at most 30 | 16.39 | 13.98 | 16.64 | 22.54 | 21.48 | 22.75 |
-| idd (uA) | at most 400, tt | 350.0 | | | 260.8 | | |
-| duty_low (%) | at least 45 | 49.02 | 48.80 | 49.20 | 49.56 | 49.47 | 49.74 |
-| duty_high (%) | at most 55 | 49.27 | 48.88 | 49.34 | 49.72 | 49.51 | 49.82 |
-| startup (ns) | at most 200 | 6.17 | 14.32 | 5.94 | 5.79 | 8.08 | 4.51 |
-| startup_latch (ns) | at most 200 | 11.65 | 15.27 | 10.82 | 5.33 | 13.12 | 4.81 |
-| area (um2) | at most 12 000 | 8004.9 | | | no layout | | |
-| pushing (MHz/V), stretch | at most 50 | 243.8 | 226.9 | 232.9 | 295.6 | 287.6 | 260.9 |
-| kf_spread, stretch, 30 samples | at most 5 % | 6.02 % | | | 7.03 % | | |
-| codes nearest 120, 140, 160 MHz | | 29, 24, 18 | 9, 0, 0 | 42, 38, 34 | 35, 31, 27 | 20, 13, 5 | 47, 43, 40 |
+| band_high (MHz) | at least 160 | 258.9 | 176.1 | 345.1 | 732.0 | 503.3 | 966.4 |
+| band_low (MHz) | 1 to 120 | 35.8 | 25.4 | 54.2 | 78.4 | 58.4 | 114.4 |
+| band_overlap (MHz) | at least 0 | 4.45 | 5.83 | 3.24 | 16.70 | 16.89 | not measured |
+| kf_low (MHz/V) | at least 8 | 10.32 | 10.85 | 10.19 | 19.87 | 23.05 | not measured |
+| kf_high (MHz/V) | at most 30 | 17.08 | 16.57 | 17.58 | 47.47 | 48.42 | not measured |
+| idd (uA) | at most 400, tt | 318.8 | | | 164.2 | | |
+| duty_low (%) | at least 45 | 49.07 | 48.61 | 49.19 | 49.73 | 49.20 | not measured |
+| duty_high (%) | at most 55 | 49.29 | 48.78 | 49.37 | 49.82 | 49.44 | not measured |
+| startup (ns) | at most 200 | 13.43 | 15.62 | 10.25 | 19.56 | 25.45 | not measured |
+| startup_latch (ns) | at most 200 | 11.72 | 17.53 | 10.63 | 10.33 | 11.24 | not measured |
+| area (um2) | at most 12 000 | 8202.6 | | | | | |
+| pushing (MHz/V), stretch | at most 50 | 317.2 | 281.6 | 262.1 | 433.4 | 703.6 | not measured |
+| kf_spread, stretch, 30 samples | at most 5 % | 6.35 % | | | 6.06 % | | |
+| codes nearest 120, 140, 160 MHz | | 40, 36, 32 | 23, 17, 8 | 51, 48, 45 | 54, 51, 49 | 42, 39, 37 | |
 
-On the extracted VCO band_high and band_low miss at ss_1v62 and stay pending with these figures; every other row but model_error is met at the three CI corners, and their pending rows are gone, so CI holds them on the extracted VCO from this change on. Code 0 at ss_1v62 runs at 138.0 MHz, below the 160 MHz row, because each ring net carries 34.4 to 40.3 fF of wiring in the block against the 18.2 to 27.4 fF that the compact stage was centred on (Layout of the block). At code 63 and `vf` = 1.3 V the reach bench reads 0 MHz at ss_1v62: the ring runs there below the 20 MHz that its window reads, or stops; this change did not tell the two apart (the listed miss `slow_code_63`). The next work item re-centres on the block's wiring (attempts below). The supply current rose from 260.8 to 350.0 uA at tt, because the 140 MHz code moved from 31 to 24, where the bias is higher, to charge the larger nodes at that frequency. The supply current at ss and ff is printed by the bench and judged only at tt.
+Every binding row of the VCO but model_error is met on the extracted VCO at the three CI corners, so band_high and band_low leave the pending list with this change. The least margins are band_high 16.1 MHz at ss_1v62 (10 %), band_low 24.4 MHz above its 1 MHz floor at ss_1v62 and 65.8 MHz under its ceiling at ff_1v98, band_overlap 3.24 MHz at ff_1v98, kf_low 2.19 MHz/V at ff_1v98, kf_high 12.42 MHz/V at ff_1v98, idd 81.2 uA, duty 3.61 points at ss_1v62, and startup and startup_latch more than 180 ns. On the schematic kf_high misses at tt and ss_1v62, which sign-off does not judge, because without wiring the varactor is a larger share of each node. At ff_1v98 every schematic bench but `reach` stopped in its first pass: ngspice overflowed cap_var_lvt's cosh near code 0, where the schematic runs near 966 MHz, and again with the largest step halved, and gave up with "timestep too small" on the inner node of the degeneration resistor. The same stop, without KLU, came 30 ns into the first pass of the supply bench. The extracted VCO, which sign-off judges, ran every bench at ff_1v98.
+
+The mismatch samples on the extracted VCO read K_F 14.27 MHz/V on average with sigma 0.906 MHz/V (kf_spread 6.35 %), and the duty at `out` 47.51 to 50.82 %. The supply current at ss_1v62 and ff_1v98, which the bench prints and sign-off judges only at tt, was 284.4 and 392.0 uA.
+
+![f against vf at the codes nearest 120, 140 and 160 MHz, extracted VCO, three corners](doc/vco_f_vf.png)
+
+![f against the DAC code at vf = 0.5 and 1.3 V, extracted VCO, three corners](doc/vco_f_code.png)
+
+Both plots are of the extracted VCO in the sign-off run above. The f against `vf` curves are the tune bench's own readings at its three codes a corner. The f against code curves (`make plots`, `python -m angler.measure.vco_curves` on that run's headers and netlists, 32.4 us of transient outside CI) read every code at `vf` = 0.5 and 1.3 V: the band bench's short pass, then codes below 100 MHz again in windows of five crossings down to 0.7 of an estimate from their neighbours and from the reach bench's code 63, then any code that still read 0 in a window down to 10 MHz. `doc/vco_curves.csv` holds the readings, with the line of the run that made them, and `doc/plot_vco.py` draws both plots from it with KLayout. `tests/test_vco_curves.py` holds the curves to the sign-off run that `make check` makes: code 0 at 0.5 V and code 63 at 1.3 V within 1 % of the reach bench (258.93 against 258.91, 176.77 against 176.11 and 344.66 against 345.11 MHz at code 0), the `vf` curves equal to the tune bench's readings, and every curve falling with the code. The curves flatten above code 55 at ss_1v62 and tt, where the floor string carries the current.
 
 Attempts at band_high on the extracted VCO, each on the block's R+C netlist at the three CI corners (figures in MHz, code 0 and `vf` = 0.5 V, then code 63 and `vf` = 1.3 V):
 
 | attempt | what was changed | run | band_high tt, ss_1v62, ff_1v98 | band_low tt, ss_1v62, ff_1v98 |
 |---|---|---|---|---|
-| 0 | nothing: the committed design, bias diodes 2/0.5 (stage devices twice the diodes) | `signoff run` of the change that laid the block out whole | 205.4, 138.0, 277.0 | 23.0, 0, 33.4 |
+| 0 | nothing: the design of the change that laid the block out whole, 8/0.5 source and 4/0.5 sink, bias diodes 2/0.5 (stage devices twice the diodes) | `signoff run` of that change | 205.4, 138.0, 277.0 | 23.0, 0, 33.4 |
 | 1 | both bias diodes 1.5/0.5 (stage devices 2.67 times the diodes) | `signoff sim signoff/vco.toml reach` | 221.2, 149.0, 297.2 | 29.1, 21.3, 43.2 |
 | 2 | both bias diodes 1/0.5 (four times) | `signoff run signoff/vco.toml` | 234.4, 158.4, 314.5 | 39.3, 28.4, 59.1 |
+| 3, committed | diodes back at 2/0.5; stage source 12/0.5 and sink 6/0.5 in two fingers (three times the diodes), each stage 3 um taller | `signoff run signoff/vco.toml` of this change | 258.9, 176.1, 345.1 | 35.8, 25.4, 54.2 |
 
-Attempt 2 met every other row but model_error at the three corners (band_overlap 3.94, 6.21 and 2.88 MHz, kf_low 10.19, 10.59 and 10.02 MHz/V, kf_high 16.80, 16.15 and 17.08 MHz/V, idd 311.9 uA at tt, startup 11.8, 21.5 and 9.1 ns, startup_latch 11.8, 15.2 and 10.4 ns), and band_low with it, but its benches took 5445 s of ngspice CPU against 4243 s for attempt 0, both on six cores of this machine while a `.ci/run` shared it, because the band codes moved up at ss_1v62, and the `.ci/run` of attempt 0's layout already took 3126 s of the 60 minutes on two cores. It was not committed: the design stays at attempt 0 until the benches are made faster (R6). Doubling the ratio of stage to diode raised code 0 at ss_1v62 by only 15 %, so there the stage's own source and switch devices, with 1.62 V across them, limit the edge current, not the bias; the knobs left are less wiring (the latch and buffer inputs, 8.9 to 12.8 fF a net, and the start-up row, about 7 fF on each output of stages 1 and 2) and stronger stage devices, both layout changes not made here.
+Attempt 2 met every other row but model_error at the three corners (band_overlap 3.94, 6.21 and 2.88 MHz, kf_low 10.19, 10.59 and 10.02 MHz/V, kf_high 16.80, 16.15 and 17.08 MHz/V, idd 311.9 uA at tt, startup 11.8, 21.5 and 9.1 ns, startup_latch 11.8, 15.2 and 10.4 ns), and band_low with it, but its benches took 5445 s of ngspice CPU against 4243 s for attempt 0, both on six cores of this machine while a `.ci/run` shared it, because the band codes moved up at ss_1v62, and the `.ci/run` of attempt 0's layout already took 3126 s of the 60 minutes on two cores. It was not committed. Doubling the ratio of stage to diode raised code 0 at ss_1v62 by only 15 %: a smaller diode raises each stage device's current density with its current, and at 1.62 V the source's larger overdrive leaves the switches less headroom. Before attempt 3 the widths were scaled in a copy of the block's R+C netlist (outside sign-off, reach at ss_1v62 only, not committed): code 0 read 138.5 MHz as drawn, 144.7 with the latch inputs halved, 156.5 with both switches doubled, 175.9 with source and sink 1.5 times as wide and 200.6 with both doubled. Wider stage devices carry more current at the same density, so they raise f where a smaller diode does not. Attempt 3 takes the 1.5 times, which the layout then gave to 0.2 MHz (176.1 MHz). It also moves the 140 MHz code at tt from 24 to 36, where the bias is lower, so the supply current falls from 350.0 to 318.8 uA at tt. Its benches took about 1960 s of ngspice CPU, half of attempt 0's, because the bench decks now use ngspice's KLU solver (below).
 
-On one bench the extracted VCO took 2.58 times the schematic's ngspice CPU time: `reach` at tt, 35.9 s against 13.9 s for the same 347 ns (`signoff sim signoff/vco.toml reach --corner tt`, with and without `--schematic`). The schematic reads 552.7 MHz at code 0 there, against 205.4 MHz extracted.
+Every VCO bench deck sets `.options klu`, ngspice's KLU sparse solver, in place of its default one. On the extracted VCO of the change before, `reach` at tt took 18.7 s with it against 35.9 s without, and read the same frequencies to 0.001 MHz (258.91 and 23.00 MHz there; the full sign-off run of that design with KLU read every row within 0.14 MHz/V of the run without it). On one bench of this change the extracted VCO took 1.16 times the schematic's ngspice CPU time: `reach` at tt, 18.0 s against 15.5 s for the same 347 ns (`signoff sim signoff/vco.toml reach --corner tt`, with and without `--schematic`, both with KLU). The schematic runs at 732.0 MHz at code 0 there, against 258.9 MHz extracted, so it takes 2.8 times as many periods in the same time; before KLU the same comparison read 2.58 times (35.9 against 13.9 s).
 
-The worst start-up on the extracted VCO was from the latch state at ss_1v62 (code 9, phase 0). The pushing windows hold five crossings down to 40 MHz. f moves from 114.2 to 162.9 MHz at tt between 1.7 and 1.9 V, because `vc` follows the supply, so the coarse device's gate drive, vdd (1 - k/128), grows with it. The stretch row is far out of reach with a ratiometric `vc` and a pfet coarse device.
+The worst start-up on the extracted VCO was from the latch state at ss_1v62 (code 0, phase 0). The pushing windows hold five crossings down to 40 MHz. f moves from 106.3 to 169.7 MHz at tt between 1.7 and 1.9 V, because `vc` follows the supply, so the coarse device's gate drive, vdd (1 - k/128), grows with it. The stretch row is far out of reach with a ratiometric `vc` and a pfet coarse device.
 
-Over sign-off's 30 fixed-seed samples at tt on the extracted VCO, kf_spread (sigma/mean of K_F at the nominal 140 MHz code, a stretch row, at most 5 %) read 6.02 %, and the duty at `out` ranged from 48.10 to 50.49 %; on the VCO with its extracted stages they had read 7.03 % (mean 18.46 MHz/V, sigma 1.297 MHz/V) and 47.56 to 51.35 %. The sizing script's estimate from the varactor's mismatch terms alone is 5.2 %. On the schematic of an earlier change, before the wiring was counted, `make mc SAMPLES=300` had given 8.04 % over 300 samples against 4.71 % over sign-off's 30, so 30 samples can miss the spread by half.
+Over sign-off's 30 fixed-seed samples at tt on the extracted VCO, kf_spread (sigma/mean of K_F at the nominal 140 MHz code, a stretch row, at most 5 %) read 6.35 % (mean 14.27 MHz/V, sigma 0.906 MHz/V), and the duty at `out` ranged from 47.51 to 50.82 %; with the 8/0.5 source of the change before they read 6.02 % and 48.10 to 50.49 %, and on the VCO with its extracted stages 7.03 % (mean 18.46 MHz/V, sigma 1.297 MHz/V) and 47.56 to 51.35 %. The sizing script's estimate from the varactor's mismatch terms alone is 5.2 %. On the schematic of an earlier change, before the wiring was counted, `make mc SAMPLES=300` had given 8.04 % over 300 samples against 4.71 % over sign-off's 30, so 30 samples can miss the spread by half.
 
 The buffer-only bench read (% at `out`, `tests/test_vco_buffer.py`):
 
@@ -351,7 +360,7 @@ The buffer-only bench read (% at `out`, `tests/test_vco_buffer.py`):
 | fast rise, slow fall | 49.82 | 49.72 | 50.05 |
 | equal slopes, crossing at mid-rail | 50.08 | 49.97 | 50.19 |
 
-Two figures were read a second way, in `tests/test_vco_sizing.py` against sign-off's own run. The supply current at tt, 350.0 uA at 139.0 MHz on the extracted VCO, against 307.8 uA from the sizing run's node charges, the block's wiring included, times f plus its bias branches (12 % low, within the test's 20 %). The duty of `out` in the 140 MHz window against ngspice's `meas` of the same run, 49.208 against 49.208 % at tt, and the duty of `a4` sliced at 0.3 vdd, 54.234 against 54.234 %, within the test's 0.05 points.
+Two figures were read a second way, in `tests/test_vco_sizing.py` against sign-off's own run. The supply current at tt, 318.8 uA at 138.2 MHz (code 36) on the extracted VCO, against 276.0 uA from the sizing run's node charges, the block's wiring included, times f plus its bias branches (13.4 % low, within the test's 20 %). The duty of `out` in the 140 MHz window against ngspice's `meas` of the same run, 49.180 against 49.181 % at tt, and the duty of `a4` sliced at 0.3 vdd, 54.276 against 54.276 %, within the test's 0.05 points.
 
 The crossings below were run on the schematic of an earlier design (one 2/0.5 varactor and one MIM unit a side), before sign-off moved to the VCO with its extracted stages, and were not run again on the compact stage. The reach bench was run once outside CI at the long form's crossings (`signoff sim` with the long-form limits), and at three of them also with the kit's ngspice library (`libs.tech/ngspice`), which applies the res_xhigh_po temperature terms that the library loaded by sign-off drops (R15). Figures in MHz:
 
@@ -365,19 +374,19 @@ The crossings below were run on the schematic of an earlier design (one 2/0.5 va
 
 Every figure met band_high and band_low on that design. With n_total = 144, code 63 had read 127.9 MHz at ff, 1.98 V, 85 C with the kit's ngspice library (118.1 MHz with sign-off's), which is why the span was moved.
 
-The ngspice CPU time and the simulated time of each bench at each corner, printed by the benches as `cpu_s` and `simulated_ns` (one thread a run). The extracted VCO's figures are from `signoff run signoff/vco.toml` of this change, and those of the VCO with its extracted stages from the run of the change that drew the compact stage; both were held to six cores of an eight-core machine that other simulation jobs shared.
+The ngspice CPU time and the simulated time of each bench at each corner, printed by the benches as `cpu_s` and `simulated_ns` (one thread a run, KLU in every deck). The extracted VCO's figures are from `signoff run signoff/vco.toml` of this change, held to six cores of an eight-core machine; in it the first bench at a corner to need the located codes runs the locating passes and the others read them. The schematic's are from the `signoff sim ... --schematic` runs of the same design, one bench a run on one core each, so each bench there ran its own locating passes. At ff_1v98 the schematic benches but `reach` stopped on the cosh overflow (above).
 
-| bench | extracted VCO tt | ss_1v62 | ff_1v98 | extracted stages tt | ss_1v62 | ff_1v98 |
+| bench | extracted tt | ss_1v62 | ff_1v98 | schematic tt | ss_1v62 | ff_1v98 |
 |---|---|---|---|---|---|---|
-| `reach` | 44.7 s, 347 ns | 32.5 s, 347 ns | 45.1 s, 347 ns | 19.9 s, 347 ns | 15.2 s, 347 ns | 26.2 s, 347 ns |
-| `band` | 574.6 s, 3879 ns | 397.1 s, 3218 ns | 544.6 s, 3161 ns | 289.5 s, 3250 ns | 254.3 s, 4221 ns | 281.7 s, 2834 ns |
-| `tune` (with the locating passes) | 324.7 s, 2200 ns | 226.2 s, 1666 ns | 344.4 s, 2144 ns | 161.8 s, 2105 ns | 145.4 s, 2268 ns | 194.4 s, 2130 ns |
-| `supply` | 47.6 s, 322 ns | 27.3 s, 235 ns | 47.3 s, 325 ns | 21.9 s, 316 ns | 21.5 s, 322 ns | 24.6 s, 322 ns |
-| `startup` | 89.8 s, 640 ns | 72.3 s, 640 ns | 116.7 s, 640 ns | 51.8 s, 640 ns | 40.9 s, 640 ns | 76.8 s, 640 ns |
-| `pushing` | 40.3 s, 293 ns | 46.7 s, 294 ns | 37.0 s, 293 ns | 19.1 s, 293 ns | 24.6 s, 293 ns | 16.8 s, 293 ns |
-| `kfmc`, 30 samples | 1183.8 s, 5746 ns | | | 474.5 s, 5557 ns | | |
+| `reach` | 18.0 s, 347 ns | 17.3 s, 347 ns | 23.9 s, 347 ns | 15.5 s, 347 ns | 13.4 s, 347 ns | 23.0 s, 347 ns |
+| `band` | 222.2 s, 3171 ns | 265.0 s, 4369 ns | 246.5 s, 2718 ns | 188.8 s, 2686 ns | 124.4 s, 2691 ns | stopped |
+| `tune` | 143.4 s, 2144 ns | 133.1 s, 2258 ns | 166.1 s, 2142 ns | 106.2 s, 2117 ns | 93.1 s, 2111 ns | stopped |
+| `supply` | 23.5 s, 325 ns | 23.6 s, 319 ns | 31.0 s, 324 ns | 72.8 s, 986 ns | 48.3 s, 984 ns | stopped |
+| `startup` | 52.2 s, 640 ns | 45.8 s, 640 ns | 73.2 s, 640 ns | 95.4 s, 1307 ns | 62.6 s, 1307 ns | stopped |
+| `pushing` | 21.4 s, 293 ns | 25.3 s, 293 ns | 20.1 s, 293 ns | 56.8 s, 960 ns | 48.1 s, 960 ns | stopped |
+| `kfmc`, 30 samples | 410.7 s, 5707 ns | | | 272.7 s, 5557 ns | | |
 
-On the extracted VCO that is about 4240 s of CPU for 28 us of transient, against about 2160 s for 27 us on the VCO with its extracted stages, 1.96 times as much; per simulated ns the benches at tt took 1.6 (`band`) to 2.4 (`kfmc`) times as long. The VCO's sign-off spec group took 796 s of wall time in this change's run, against 409 s.
+On the extracted VCO that is about 1960 s of CPU for 27.3 us of transient, against about 4240 s for 28 us on the extracted VCO of the change before, without KLU. The VCO's sign-off spec group took 368 s of wall time on six cores in this change's run, against 796 s. CI's time is given in the closing note of each change; `.ci/run` runs the whole sign-off on two cores.
 
 ### Layout of the stages
 
@@ -385,12 +394,12 @@ Each stage variant is one cell, drawn by `angler/blocks/stage.py` from the libra
 
 | cell | size | area | devices | R+C netlist |
 |---|---|---|---|---|
-| `vco_stage` | 11.70 x 55.15 um | 645.2 um2 | 26 | 95 nodes, 342 resistors |
-| `vco_stage_startup` | 11.70 x 55.15 um | 645.2 um2 | 30 | 107 nodes, 356 resistors |
+| `vco_stage` | 11.70 x 58.15 um | 680.3 um2 | 26 | 95 nodes, 342 resistors |
+| `vco_stage_startup` | 11.70 x 58.15 um | 680.3 um2 | 30 | 107 nodes, 356 resistors |
 
-The target was at most 1 000 um2 a stage, and each stage takes 645.2 um2 (sign-off's `vco_stage.area_um2` in the run of this change). The earlier stage, a column of library cells each in its own ring, took 1961.2 um2.
+The target was at most 1 000 um2 a stage, and each stage takes 680.3 um2 (sign-off's `vco_stage.area_um2` in the run of this change; 645.2 um2 with the 8/0.5 source and 4/0.5 sink of the change that drew it). The earlier stage, a column of library cells each in its own ring, took 1961.2 um2.
 
-The cell is one column of rows with side a on the left, each row mirrored about the centre line and tapped by a strip under its body rail, with no ring inside the stage. From the top down it holds the cross-coupled pfets (0.42/1), the pfet switch pair (`diffpair_p_w2_l0p15_f1_ab_d1_st`), the nfet switch pair (`diffpair_n_w1_l0p15_f1_ab_d1_st`), the cross-coupled nfets, the varactor (`varactor_w3_l0p5_n1_d0_st`), the start-up row, the sink pair (`diffpair_n_w4_l0p5_f2_ab_cs_d1_st`) and the source pair (`diffpair_p_w8_l0p5_f2_ab_cs_d1_st`). So the devices on each output (both switch drains, the cross-coupled pair and the varactor half) lie in the top 25 um, next to each other, and the bias devices, which only the inner nets `pa`, `pb`, `na` and `nb` reach, lie below. The cross-coupled rows and the start-up row are drawn by the block with the kit's device generators. The start-up row holds the series pair and its off dummy (four 4/0.15 nfets), and `vco_stage` leaves its place empty, so that both cells have one outline and one set of pins. There is no MIM load: `designs/vco.toml` sets its units to 0, and the stage refuses a design with units.
+The cell is one column of rows with side a on the left, each row mirrored about the centre line and tapped by a strip under its body rail, with no ring inside the stage. From the top down it holds the cross-coupled pfets (0.42/1), the pfet switch pair (`diffpair_p_w2_l0p15_f1_ab_d1_st`), the nfet switch pair (`diffpair_n_w1_l0p15_f1_ab_d1_st`), the cross-coupled nfets, the varactor (`varactor_w3_l0p5_n1_d0_st`), the start-up row, the sink pair (`diffpair_n_w6_l0p5_f2_ab_cs_d1_st`) and the source pair (`diffpair_p_w12_l0p5_f2_ab_cs_d1_st`). So the devices on each output (both switch drains, the cross-coupled pair and the varactor half) lie in the top 25 um, next to each other, and the bias devices, which only the inner nets `pa`, `pb`, `na` and `nb` reach, lie below. The cross-coupled rows and the start-up row are drawn by the block with the kit's device generators. The start-up row holds the series pair and its off dummy (four 4/0.15 nfets), and `vco_stage` leaves its place empty, so that both cells have one outline and one set of pins. There is no MIM load: `designs/vco.toml` sets its units to 0, and the stage refuses a design with units.
 
 The ring nets run on metal 3 tracks near the centre line: `outa` and `outb` at x = -1.2 and 1.2 um, `ina` and `inb` at -3.0 and 3.0 um, with a `vss` strap at -2.1 and 2.1 um between each output and its input, so that the two, which swing against each other, do not run side by side. The inner nets have tracks of their own further out, and `vdd` straps run down both edges. The buses `vbp`, `vbn` and `vf` cross the cell on metal 2 and reach both edges.
 
@@ -406,49 +415,49 @@ Every input and output leaves at the top edge, which faces the channel of the pl
 
 The devices, wells, taps, contacts and local interconnect are mirror images about the vertical centre line. The metals are not, because the library pairs, the varactor and the cross-coupled rows put the rails of side a and side b at different heights, and the via pads on the metal 3 tracks sit at those heights. `tests/test_stage.py` records the difference on each layer (38.8 um2 of metal 2, 6.1 um2 of metal 1 and 0.60 um2 of metal 3 in `vco_stage`), and `tests/MISSES.rst` lists it.
 
-`signoff run signoff/vco.toml` signs off each cell standing alone on the project's R+C netlist. In the run of this change lvs matched 26 and 30 devices with their nine pins, pex read 92.0 fF and 104.3 fF of wiring with 342 and 356 resistors, and drc was clean but for the licon.16 marks that Magic's full rules put on the two varactor gates, as in the varactor cells, which stand on the pending list with a `tool:` row. Every library cell that the stage places passed drc (the same licon.16 row aside), lvs and pex standing alone in `signoff run signoff/primitives.toml` of this change.
+`signoff run signoff/vco.toml` signs off each cell standing alone on the project's R+C netlist. In the run of this change lvs matched 26 and 30 devices with their nine pins, pex read 99.0 fF and 111.4 fF of wiring with 342 and 356 resistors, and drc was clean but for the licon.16 marks that Magic's full rules put on the two varactor gates, as in the varactor cells, which stand on the pending list with a `tool:` row. Every library cell that the stage places passed drc (the same licon.16 row aside), lvs and pex standing alone in `signoff run signoff/primitives.toml` of this change.
 
-`make stage` (`python -m angler.measure.stage --out build/stage`) measures both stages at tt, with vdd = 1.8 V, `vf` = 0.9 V, `vbp` and `vbn` at the VCO schematic's bias for the code nearest 140 MHz (code 44, 0.609 V and 0.846 V), and both outputs and both inputs held at 0.9 V. Each of `ina`, `inb`, `outa` and `outb` in turn carries 1 V of AC at 100 kHz with every other port at AC ground. The port's capacitance is Im(I)/(2 pi f) of the current into its own source, and its coupling to each other port that of the current into that port's source. Every reading agrees with the one at 1 MHz within 0.5 % of the driven port. The inner nets are set by their labelled names (`.nodeset v(xstage.pa)` and so on), and a log that reports a node that does not exist, or an element line that ngspice could not read and left out, fails the run. The wiring is the extracted figure less the schematic's. In the run of this change:
+`make stage` (`python -m angler.measure.stage --out build/stage`) measures both stages at tt, with vdd = 1.8 V, `vf` = 0.9 V, `vbp` and `vbn` at the VCO schematic's bias for the code nearest 140 MHz (code 51, 0.656 V and 0.810 V), and both outputs and both inputs held at 0.9 V. Each of `ina`, `inb`, `outa` and `outb` in turn carries 1 V of AC at 10 kHz with every other port at AC ground. The port's capacitance is Im(I)/(2 pi f) of the current into its own source, and its coupling to each other port that of the current into that port's source. Every reading agrees with the one at 100 kHz within 0.5 % of the driven port; with the 12/0.5 source the readings at 100 kHz and 1 MHz lay up to 0.70 % apart, because the switch channels reach the larger source drains through some MOhm. The inner nets are set by their labelled names (`.nodeset v(xstage.pa)` and so on), and a log that reports a node that does not exist, or an element line that ngspice could not read and left out, fails the run. The wiring is the extracted figure less the schematic's. In the run of this change:
 
 | cell | port | schematic | extracted | wiring | hand sum to substrate |
 |---|---|---|---|---|---|
-| `vco_stage` | `ina` | 2.58 fF | 5.56 fF | 2.98 fF | 2.65 fF |
-| `vco_stage` | `inb` | 2.58 fF | 5.78 fF | 3.20 fF | 2.78 fF |
-| `vco_stage` | `outa` | 8.98 fF | 20.65 fF | 11.67 fF | 7.01 fF |
-| `vco_stage` | `outb` | 8.98 fF | 20.63 fF | 11.65 fF | 7.07 fF |
-| `vco_stage_startup` | `ina` | 2.58 fF | 5.56 fF | 2.98 fF | 2.65 fF |
-| `vco_stage_startup` | `inb` | 2.58 fF | 5.78 fF | 3.20 fF | 2.78 fF |
-| `vco_stage_startup` | `outa` | 12.36 fF | 29.66 fF | 17.31 fF | 9.68 fF |
-| `vco_stage_startup` | `outb` | 16.74 fF | 33.61 fF | 16.88 fF | 9.71 fF |
+| `vco_stage` | `ina` | 2.62 fF | 5.62 fF | 2.99 fF | 2.65 fF |
+| `vco_stage` | `inb` | 2.62 fF | 5.83 fF | 3.21 fF | 2.78 fF |
+| `vco_stage` | `outa` | 9.09 fF | 20.81 fF | 11.72 fF | 7.01 fF |
+| `vco_stage` | `outb` | 9.09 fF | 20.80 fF | 11.70 fF | 7.07 fF |
+| `vco_stage_startup` | `ina` | 2.62 fF | 5.62 fF | 2.99 fF | 2.65 fF |
+| `vco_stage_startup` | `inb` | 2.62 fF | 5.83 fF | 3.21 fF | 2.78 fF |
+| `vco_stage_startup` | `outa` | 12.47 fF | 29.83 fF | 17.36 fF | 9.68 fF |
+| `vco_stage_startup` | `outb` | 16.85 fF | 33.78 fF | 16.93 fF | 9.71 fF |
 
-The outputs of `vco_stage` lie 0.10 % apart, within the 2 % that `tests/test_stage_measure.py` requires. Those of `vco_stage_startup` lie 13.3 % apart, and 35 % apart on the schematic, because the start-up pair puts a gate on `outb` that its off dummy does not mirror. That case is listed in `tests/MISSES.rst`. The hand sum takes each wiring layer's area and edge length on the net from Magic's `.ext` node line, times the layer's capacitance to substrate per area and per length in the kit's Magic tech file (metal 3, for example, 12.37 aF/um2 and 40.99 aF/um). It holds no coupling to other nets, and it lies a factor of 1.67 below the wiring figure of `vco_stage`'s `outa`.
+The outputs of `vco_stage` lie 0.08 % apart, within the 2 % that `tests/test_stage_measure.py` requires. Those of `vco_stage_startup` lie 13.3 % apart, and 35 % apart on the schematic, because the start-up pair puts a gate on `outb` that its off dummy does not mirror. That case is listed in `tests/MISSES.rst`. The hand sum takes each wiring layer's area and edge length on the net from Magic's `.ext` node line, times the layer's capacitance to substrate per area and per length in the kit's Magic tech file (metal 3, for example, 12.37 aF/um2 and 40.99 aF/um). It holds no coupling to other nets, and it lies a factor of 1.67 below the wiring figure of `vco_stage`'s `outa`.
 
 The couplings that matter in the ring are those between nets that swing against each other. As wiring, in fF, the mean of the two directions:
 
 | cell | `outa`-`outb` | `outa`-`ina` | `outb`-`inb` | `ina`-`inb` | `outa`-`inb` |
 |---|---|---|---|---|---|
-| `vco_stage` | 1.94 | -0.40 | -0.43 | 0.12 | 0.13 |
-| `vco_stage_startup` | 3.78 | -0.41 | -0.45 | 0.12 | 0.13 |
+| `vco_stage` | 1.93 | -0.44 | -0.47 | 0.12 | 0.11 |
+| `vco_stage_startup` | 3.77 | -0.45 | -0.48 | 0.12 | 0.12 |
 
-The `vss` strap between each output and its input takes the coupling between them from 4.27 fF in the earlier stage to below zero: the extracted netlist holds less capacitance between the two nets than the schematic does, which this change did not look into further. A ring net is one stage's output and the next stage's input (R23). A coupling to a net of the same stage that swings against the port (for `outa`, `outb` and `ina`; for `ina`, `inb` and `outa`) moves twice the charge of the same coupling to AC ground, so each port's figure in the ring is its wiring with those couplings counted once more. Couplings to `vdd`, `vss`, `vbp`, `vbn` and `vf` count once, as those nets are AC ground in the ring. The largest of them on `outa` of `vco_stage` are 5.46 fF to `vss` and 2.85 fF to `vdd`, and 10.58 fF to `vss` on the start-up stage's `outa`. `designs/vco.toml` holds the port figures under `[wiring]`, and `make stage` fails where they lie more than 0.2 fF from the measured ones.
+The `vss` strap between each output and its input takes the coupling between them from 4.27 fF in the earlier stage to below zero: the extracted netlist holds less capacitance between the two nets than the schematic does, which this change did not look into further. A ring net is one stage's output and the next stage's input (R23). A coupling to a net of the same stage that swings against the port (for `outa`, `outb` and `ina`; for `ina`, `inb` and `outa`) moves twice the charge of the same coupling to AC ground, so each port's figure in the ring is its wiring with those couplings counted once more. Couplings to `vdd`, `vss`, `vbp`, `vbn` and `vf` count once, as those nets are AC ground in the ring. The largest of them on `outa` of `vco_stage` are 5.49 fF to `vss` and 2.88 fF to `vdd`, and 10.61 fF to `vss` on the start-up stage's `outa`. `designs/vco.toml` holds the port figures under `[wiring]`, and `make stage` fails where they lie more than 0.2 fF from the measured ones.
 
 | cell | `ina` | `inb` | `outa` | `outb` |
 |---|---|---|---|---|
-| `vco_stage` | 2.71 fF | 2.89 fF | 13.21 fF | 13.15 fF |
-| `vco_stage_startup` | 2.70 fF | 2.88 fF | 20.68 fF | 20.21 fF |
+| `vco_stage` | 2.67 fF | 2.86 fF | 13.21 fF | 13.16 fF |
+| `vco_stage_startup` | 2.66 fF | 2.85 fF | 20.68 fF | 20.22 fF |
 
-Before the block was drawn, the route between stages was estimated for its planned floor plan (R24): the stages in the order 1, 4, 2, 3 along a row at their 11.7 um pitch, each ring net a 0.3 um metal 3 track in a channel above them. A hop spans one or two pitches plus 5 um of risers, and `designs/vco.toml` holds each hop's length under `[route]`. The estimate is the length times the kit's metal 3 capacitance to substrate per area and per edge (12.37 aF/um2 and 40.99 aF/um, both edges, 85.7 aF/um, read from the nominal extraction of `sky130A.tech`), times 1.67, the ratio of extracted to hand wiring of `vco_stage`'s `outa` (1.665 in the run of this change), which stands for the coupling that the hand sum leaves out. Each ring net then carries:
+Before the block was drawn, the route between stages was estimated for its planned floor plan (R24): the stages in the order 1, 4, 2, 3 along a row at their 11.7 um pitch, each ring net a 0.3 um metal 3 track in a channel above them. A hop spans one or two pitches plus 5 um of risers, and `designs/vco.toml` holds each hop's length under `[route]`. The estimate is the length times the kit's metal 3 capacitance to substrate per area and per edge (12.37 aF/um2 and 40.99 aF/um, both edges, 85.7 aF/um, read from the nominal extraction of `sky130A.tech`), times 1.67, the ratio of extracted to hand wiring of `vco_stage`'s `outa` (1.673 in the run of this change), which stands for the coupling that the hand sum leaves out. Each ring net then carries:
 
 | net | output | next input | output (fF) | input (fF) | hop | route (fF) | net wiring (fF) |
 |---|---|---|---|---|---|---|---|
-| `a1` | x1 `outa` | x2 `ina` | 20.68 | 2.70 | 28.4 um | 4.06 | 27.44 |
-| `b1` | x1 `outb` | x2 `inb` | 20.21 | 2.88 | 28.4 um | 4.06 | 27.15 |
-| `a2` | x2 `outa` | x3 `ina` | 20.68 | 2.71 | 16.7 um | 2.39 | 25.78 |
-| `b2` | x2 `outb` | x3 `inb` | 20.21 | 2.89 | 16.7 um | 2.39 | 25.49 |
-| `a3` | x3 `outa` | x4 `ina` | 13.21 | 2.71 | 28.4 um | 4.06 | 19.98 |
-| `b3` | x3 `outb` | x4 `inb` | 13.15 | 2.89 | 28.4 um | 4.06 | 20.11 |
-| `a4` | x4 `outa` | x1 `inb` | 13.21 | 2.88 | 16.7 um | 2.39 | 18.48 |
-| `b4` | x4 `outb` | x1 `ina` | 13.15 | 2.70 | 16.7 um | 2.39 | 18.24 |
+| `a1` | x1 `outa` | x2 `ina` | 20.68 | 2.66 | 28.4 um | 4.06 | 27.41 |
+| `b1` | x1 `outb` | x2 `inb` | 20.22 | 2.85 | 28.4 um | 4.06 | 27.13 |
+| `a2` | x2 `outa` | x3 `ina` | 20.68 | 2.67 | 16.7 um | 2.39 | 25.74 |
+| `b2` | x2 `outb` | x3 `inb` | 20.22 | 2.86 | 16.7 um | 2.39 | 25.47 |
+| `a3` | x3 `outa` | x4 `ina` | 13.21 | 2.67 | 28.4 um | 4.06 | 19.94 |
+| `b3` | x3 `outb` | x4 `inb` | 13.16 | 2.86 | 28.4 um | 4.06 | 20.08 |
+| `a4` | x4 `outa` | x1 `inb` | 13.21 | 2.85 | 16.7 um | 2.39 | 18.45 |
+| `b4` | x4 `outb` | x1 `ina` | 13.16 | 2.66 | 16.7 um | 2.39 | 18.21 |
 
 That is 18.2 to 27.4 fF of wiring a net, against the earlier stage's 54 to 65 fF and the target of at most 12 fF, which is missed. What limits it: the output port alone carries 13.2 fF in `vco_stage` and 20.7 fF in `vco_stage_startup`, of which 5.5 fF (10.6 fF on the start-up stage) is coupling to `vss` and 2.9 fF to `vdd`: the metal 2 rails of the switch and cross-coupled rows that the output's stripes reach, the tap strips beneath them and the `vss` shield strap beside the output track. The start-up row adds about 7 fF to each output of stages 1 and 2, because its rails and the output tracks run past the varactor down to it, and the coupling between the two outputs, counted twice, adds 3.9 to 7.6 fF. A `vss` shield strap down the centre between `outa` and `outb` was tried while drawing the stage and gave no net gain on the ring nets, and was taken out again.
 
@@ -456,12 +465,12 @@ As a second opinion, `make stage` also runs the VCO at tt twice in one pass each
 
 | code | `vf` | extracted stages | ideal capacitors | departure |
 |---|---|---|---|---|
-| 0 | 0.5 V | 261.52 MHz | 275.08 MHz | +5.2 % |
-| 31 | 0.9 V | 142.36 MHz | 138.23 MHz | -2.9 % |
+| 0 | 0.5 V | 329.87 MHz | 358.94 MHz | +8.8 % |
+| 41 | 0.9 V | 142.35 MHz | 135.26 MHz | -5.0 % |
 
 So the net figures, counted this way, account for what the extracted stages do to the ring, within the 10 % that `make stage` requires.
 
-The same command runs a 200 ns transient of `vco_stage` on each netlist, `ina` and `inb` driven by complementary 140 MHz pulses with 100 ps edges and 10 fF on each output, on one ngspice thread. The extracted run took 1.60 times the schematic's analysis CPU time (3.19 s against 1.99 s, the least of three runs of each, 10365 time points both) in the run of this change, on a machine that other jobs shared. The extracted rising delay of `outa` is 1.29 times the schematic's (921.1 to 1192.4 ps) and the falling one 1.25 times, where the output's capacitance with its load grows 1.61 times, so the command's check that the delays grow with the capacitance fails (listed in `tests/MISSES.rst`), and `make stage` exits 1 with it and with the start-up stage's output match.
+The same command runs a 200 ns transient of `vco_stage` on each netlist, `ina` and `inb` driven by complementary 140 MHz pulses with 100 ps edges and 10 fF on each output, on one ngspice thread. The extracted run took 1.52 times the schematic's analysis CPU time (2.95 s against 1.94 s, the least of three runs of each, 10365 time points both) in the run of this change, on a machine that other jobs shared. The extracted rising delay of `outa` is 1.23 times the schematic's (899.3 to 1107.5 ps) and the falling one 1.21 times, where the output's capacitance with its load grows 1.61 times, so the command's check that the delays grow with the capacitance fails (listed in `tests/MISSES.rst`), and `make stage` exits 1 with it and with the start-up stage's output match.
 
 ![vco_stage, rendered from its GDS](doc/vco_stage.png)
 
@@ -487,7 +496,7 @@ The areas are sign-off's figures and the netlist counts the title lines of `buil
 
 ### Layout of the block
 
-`vco` is drawn by `angler/blocks/vco.py` (class `Block`) from the cells above, each placed once where the schematic puts it, so the layout hierarchy is the schematic's. It takes 65.90 x 121.47 um, 8004.9 um2 (sign-off's `vco.area_um2` in the run of this change, against at most 12 000 um2), and `python -m angler area` prints it with each of its cells.
+`vco` is drawn by `angler/blocks/vco.py` (class `Block`) from the cells above, each placed once where the schematic puts it, so the layout hierarchy is the schematic's. It takes 65.90 x 124.47 um, 8202.6 um2 (sign-off's `vco.area_um2` in the run of this change, against at most 12 000 um2), and `python -m angler area` prints it with each of its cells.
 
 | part | place |
 |---|---|
@@ -496,7 +505,7 @@ The areas are sign-off's figures and the netlist counts the title lines of `buil
 | latch row | a `vco_latch` above stages 1, 2 and 3 as their dummy loads and `vco_buffer` above stage 4, their inputs on the latch's tracks, each above the stage that drives it |
 | bias | `vco_bias` at the left end, beyond a gap of five metal 3 lines (`vbn`, `vbp`, `vf`, `vss`, `vdd`) with metal 2 stubs to the rails and buses at the row's left edge; `vbp` and `vbn` come out of the bias's top edge and over to their lines in the channel's height |
 | supplies | `vdd` and `vss` on the 1 um metal 3 lines of the gap, the stages' `vdd` straps carried up into those of the latch or buffer above, the latch row's rails joined across, and the ring onto `vss` through its bottom and top bands |
-| ring | `guardring_ptap_64p45x120p02_w0p6`, a library size signed off standing alone in `signoff/primitives.toml`, 1 um clear of every cell |
+| ring | `guardring_ptap_64p45x123p02_w0p6`, a library size signed off standing alone in `signoff/primitives.toml`, 1 um clear of every cell |
 | ports | `vdd`, `vss`, `vc`, `vf` and `out` on metal 3 straps, labelled at their top ends, 0.5 um above the buffer's top edge and 1 um inside the ring |
 
 Every stage-to-stage pair spans at most two stage positions: the hops 1 to 2 and 3 to 4 span two, 2 to 3 and the cross-wired 4 to 1 one. Both nets of each pair run on metal 2 slots and metal 3 risers, and the shorter net's slot is drawn on past its last tap until the two are of one centre-line length (risers and slot): 40.2 um for `a1` and `b1`, 26.9 um for `a2` and `b2`, 41.0 um for `a3` and `b3` and 24.5 um for `a4` and `b4`, which `tests/test_vco_top.py` checks on the drawn routes.
@@ -505,20 +514,20 @@ Every stage-to-stage pair spans at most two stage positions: the hops 1 to 2 and
 
 The top cell labels every net that the schematic names inside a placed cell under its flat name (`x1_pa`, `xdummy1_pullmid`, `xbuffer_xlatch_setmid`, `xbias_floor3` and so on, 54 in all), the ring nets `a1` to `b4` on their slots, `vbp` and `vbn` on their lines, and the dummy latches' outputs as `dummyq1` to `dummyqb3`, so that the R+C netlist keeps each of them as a named node (R17). `tests/test_vco_top.py` compares the labels with the nets that the schematic names.
 
-The block is extracted by the project's R+C route with `vss` left out of the resistance network. In the build of this change Magic's network of 4776 nodes and 6959 resistors was reduced to 765 nodes and 2514 resistors. In `signoff run signoff/vco.toml` of this change lvs matched 205 devices and the 5 ports, pex read 736 fF of wiring with 2514 resistors, and drc was clean but for the licon.16 marks on the eight varactor gates, which stand on the pending list with a `tool:` row as in the stage cells.
+The block is extracted by the project's R+C route with `vss` left out of the resistance network. In the build of this change Magic's network of 5144 nodes and 7551 resistors was reduced to 765 nodes and 2514 resistors. In `signoff run signoff/vco.toml` of this change lvs matched 205 devices and the 5 ports, pex read 764 fF of wiring with 2514 resistors, and drc was clean but for the licon.16 marks on the eight varactor gates, which stand on the pending list with a `tool:` row as in the stage cells.
 
 The route estimate against the block (R24), from `python -m angler.measure.route` on the block's R+C netlist of this change. The block's net wiring is every capacitor on the net in `build/rc/vco.spice`, a coupling to a net that swings against it counted twice as `make stage` counts it, and its route is that less the two port figures of `designs/vco.toml`:
 
 | net | output (fF) | input (fF) | route estimate (fF) | route in the block (fF) | net wiring estimate (fF) | net wiring in the block (fF) | departure |
 |---|---|---|---|---|---|---|---|
-| `a1` | 20.68 | 2.70 | 4.06 | 16.22 | 27.44 | 39.60 | +44.3 % |
-| `b1` | 20.21 | 2.88 | 4.06 | 17.23 | 27.15 | 40.32 | +48.5 % |
-| `a2` | 20.68 | 2.71 | 2.39 | 13.09 | 25.78 | 36.48 | +41.5 % |
-| `b2` | 20.21 | 2.89 | 2.39 | 14.29 | 25.49 | 37.39 | +46.7 % |
-| `a3` | 13.21 | 2.71 | 4.06 | 19.88 | 19.98 | 35.80 | +79.1 % |
-| `b3` | 13.15 | 2.89 | 4.06 | 19.80 | 20.10 | 35.84 | +78.3 % |
-| `a4` | 13.21 | 2.88 | 2.39 | 18.30 | 18.48 | 34.39 | +86.1 % |
-| `b4` | 13.15 | 2.70 | 2.39 | 19.59 | 18.24 | 35.44 | +94.3 % |
+| `a1` | 20.68 | 2.66 | 4.06 | 16.26 | 27.40 | 39.60 | +44.5 % |
+| `b1` | 20.22 | 2.85 | 4.06 | 17.25 | 27.13 | 40.32 | +48.6 % |
+| `a2` | 20.68 | 2.67 | 2.39 | 13.13 | 25.74 | 36.48 | +41.7 % |
+| `b2` | 20.22 | 2.86 | 2.39 | 14.31 | 25.47 | 37.39 | +46.8 % |
+| `a3` | 13.21 | 2.67 | 4.06 | 19.92 | 19.94 | 35.80 | +79.5 % |
+| `b3` | 13.16 | 2.86 | 4.06 | 19.82 | 20.08 | 35.84 | +78.4 % |
+| `a4` | 13.21 | 2.85 | 2.39 | 18.33 | 18.45 | 34.39 | +86.4 % |
+| `b4` | 13.16 | 2.66 | 2.39 | 19.62 | 18.21 | 35.44 | +94.6 % |
 
 Every net departs from the estimate by more than the 30 % past which the work item asks for the cause, and there are two causes, read off the netlists. First, the estimate held no wiring for the latch and buffer inputs on each net, and their own R+C netlists carry 8.9 and 9.2 fF on `a` and `b` of `vco_latch` and 11.9 and 12.8 fF on those of `vco_buffer`, counted the same way: the latch's input tracks run 25 um down its rows to reach the channel. Second, the routes are longer than planned: the plan took one or two pitches and 5 um of risers (16.7 and 28.4 um), and the drawn nets with the riser to the latch row and the slot drawn on to equal length take 24.5 to 41.0 um, on metal 2 slots that cross the other nets' risers. Less the latch or buffer input, the route in the block is 4.2 to 11.0 fF against the estimate's 2.39 to 4.06 fF. `tests/test_route.py` checks the sum by hand on a small netlist, in both orders of a capacitor's nodes, and fails on a garbled or missing netlist and on a ring net without a capacitor.
 

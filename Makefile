@@ -11,7 +11,7 @@ CONFIGS := primitives vco
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all layouts area bench cv-table check test signoff pending check-enclosure mc buffer stage picture plots clean
+.PHONY: all layouts area bench cv-table check test signoff pending check-enclosure check-duplicates lef mc buffer stage picture plots clean
 
 all: layouts area
 
@@ -32,6 +32,11 @@ area: layouts
 # rewrite the generated bench decks after a change to designs/
 bench: $(INSTALLED)
 	$(PYTHON) -m angler bench
+
+# copy the LEF abstracts that make has written under build/lef/ into lef/ for a commit;
+# make itself never writes into lef/
+lef: layouts
+	cp build/lef/*.lef lef/
 
 # rewrite the committed C-V table of one 2/0.5 varactor half
 cv-table: $(INSTALLED)
@@ -65,6 +70,10 @@ check-enclosure: $(INSTALLED)
 	@echo "== guard-ring enclosure of every cell that declares a ring"
 	$(PYTHON) -m angler check-enclosure --all
 
+check-duplicates: $(INSTALLED)
+	@echo "== no two cells of one built GDS alike"
+	$(PYTHON) -m angler check-duplicates build/gds/*.gds
+
 signoff: $(INSTALLED)
 	@for config in $(CONFIGS); do \
 		echo "== signoff run signoff/$$config.toml"; \
@@ -84,6 +93,7 @@ check: all
 	@status=0; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory check-enclosure || status=1; \
+	$(MAKE) --no-print-directory check-duplicates || status=1; \
 	$(MAKE) --no-print-directory test || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status

@@ -31,6 +31,7 @@ def main(argv=None):
     commands.add_parser("bench", help="write the bench decks from the design files")
     commands.add_parser("area", help="print the area of every built cell")
     commands.add_parser("check-enclosure", help="GDS CELL [--ring ptap|nwell] [--designs PATH], or --all")
+    commands.add_parser("check-duplicates", help="GDS [GDS ...]: fail where two cells hold the same geometry")
     commands.add_parser("size", help="vco [--check] [--jobs N]: size the VCO by C.V/I at every corner")
     argv = sys.argv[1:] if argv is None else argv
 
@@ -42,6 +43,10 @@ def main(argv=None):
         if argv[1:] == ["--all"]:
             return check_all(check, designs)
         return check.main(argv[1:])
+
+    if argv[:1] == ["check-duplicates"]:
+        from angler.checks import duplicates
+        return duplicates.main(argv[1:])
 
     # the sizing script parses its own arguments
     if argv[:2] == ["size", "vco"]:

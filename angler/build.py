@@ -39,10 +39,18 @@ def write_spice(cell, build="build"):
     return path
 
 
+def lef_path(cell, gds):
+    """Where Magic writes the LEF abstract of a cell handed over as a macro (build/lef/), or None."""
+    if not getattr(cell, "handover", False):
+        return None
+    return Path(gds).parent.parent / "lef" / f"{cell.name}.lef"
+
+
 def current(cell, script, tcl, gds, mag):
     """True where the last build ran this exact script and left its views."""
+    lef = lef_path(cell, gds)
     return (tcl.is_file() and tcl.read_text() == script and gds.is_file()
-            and (mag / f"{cell.name}.mag").is_file())
+            and (mag / f"{cell.name}.mag").is_file() and (lef is None or lef.is_file()))
 
 
 def layout(cell, build="build", force=False):
@@ -54,13 +62,16 @@ def layout(cell, build="build", force=False):
     tcl = build / "tcl" / f"{cell.name}.tcl"
     mag = build / "mag"
     gds = build / "gds" / f"{cell.name}.gds"
-    for folder in (tcl.parent, mag, gds.parent):
+    lef = lef_path(cell, gds)
+    for folder in (tcl.parent, mag, gds.parent) + (() if lef is None else (lef.parent,)):
         folder.mkdir(parents=True, exist_ok=True)
     script = cell.script(str(mag), str(gds))
     if not force and current(cell, script, tcl, gds, mag):
         return False
     tcl.write_text(script)
     gds.unlink(missing_ok=True)
+    if lef is not None:
+        lef.unlink(missing_ok=True)
 
     # drop the GDS of a failed run, so that the next build does not take it as current
     log = build / "tcl" / f"{cell.name}.magic.txt"
@@ -72,6 +83,8 @@ def layout(cell, build="build", force=False):
         text = log.read_text()
         if result.returncode != 0 or "BBOX" not in text or not gds.is_file():
             raise RuntimeError(f"Magic failed on {cell.name}; see {log}")
+        if lef is not None and not lef.is_file():
+            raise RuntimeError(f"Magic wrote no LEF of {cell.name}; see {log}")
         for line in text.splitlines():
             if line.startswith("Error") or "Invalid" in line:
                 raise RuntimeError(f"Magic reported '{line.strip()}' on {cell.name}; see {log}")

@@ -73,7 +73,9 @@ class Script:
         self.lines.append(f"port use {use}")
         self.lines.append("port class inout")
 
-    def finish(self, mag_dir, gds_path):
+    def finish(self, mag_dir, gds_path, lef_path=None):
+        """Save the cell, write its GDS and, for a cell handed over as a macro, its LEF
+        abstract, with every layer but the pins hidden under obstructions."""
         self.lines += [
             "select top cell",
             f"puts \"BBOX [box values]\"",
@@ -81,8 +83,10 @@ class Script:
             f"save {self.cell}",
             "writeall force",
             f"gds write {gds_path}",
-            "quit -noprompt",
         ]
+        if lef_path is not None:
+            self.lines.append(f"lef write {lef_path} -hide")
+        self.lines.append("quit -noprompt")
 
     def text(self):
         return "\n".join(self.lines) + "\n"

@@ -34,7 +34,7 @@ First review
      - Halving the varactor width removes only about 10 % of the node load, so K_F falls to about 0.55 of its value, and a design with a least K_F of 15.5 MHz/V ends at 8.5 MHz/V. A 1.5 um varactor cannot be halved, because the generator raises 0.75 um to 1 um.
      - blocks the faults check
      - Varactors at least 2 um wide, and a least K_F of 14 MHz/V or less at some CI corner, which a K_F centred near 15 MHz/V gives.
-     - Partly built. The varactor primitive refuses W under 2 um (``tests/test_varactor.py``). The varactor_half_width fault, which must fail spec:kf_low, comes with the VCO layout.
+     - Built. The committed varactor is one 3/0.5 device a side and the least K_F of the extracted VCO is 10.19 MHz/V (ff_1v98) in the change that re-centred it on the block's wiring. The ``varactor_half_width`` fault (``tests/faults/varactor_half_width.patch``, 1.5/0.5, nothing else re-sized) is caught by spec:kf_low: in a trial of the fault alone on the same design, kf_low read 5.687 MHz/V at ff_1v98, 3 values from 5.687 to 5.776 MHz/V over the CI corners, about 0.55 of the design's, as the finding expected. In ``signoff run signoff/vco.toml`` of the change that added the VCO's faults, on the same design, it read 5.708 MHz/V at ff_1v98 (5.708 to 5.776 MHz/V over the three corners).
    * - R5
      - The code-0 frequency spreads by a factor near 3 between ss at -40 C and ff at 1.98 V (res_xhigh_po 1.61, MIM 1.35, coarse overdrive up to 1.58), which makes the coarse step at ff near 5.8 MHz against a budget of 3.84 MHz.
      - costs margin on band_overlap at ff
@@ -49,7 +49,7 @@ First review
      - ``make`` wrote Magic's LEF over the committed one, so the rebuilt check compared a file with itself, and rewrote the committed VCO design with the sizing script's proposal.
      - blocks vco:rebuilt and dac:rebuilt
      - Magic writes ``build/lef/``, ``make lef`` copies into ``lef/`` for a commit, and the sizing script writes under ``build/`` with a ``--check`` mode.
-     - Partly built. ``make`` writes only under ``build/``, and the generated bench decks and the C-V table are rewritten only by ``make bench`` and ``make cv-table``, with tests that the committed files are current. The rebuilt checks of the VCO and DAC come with their LEF.
+     - Partly built. ``make`` writes only under ``build/``, and the generated bench decks and the C-V table are rewritten only by ``make bench`` and ``make cv-table``, with tests that the committed files are current. Magic writes ``build/lef/vco.lef`` when ``make`` draws ``vco``, ``make lef`` copies it into ``lef/``, and ``signoff/vco.toml`` has a ``[[rebuilt]]`` entry comparing ``lef/*.lef`` with ``build/lef/*.lef`` and names ``lef/vco.lef`` for the lef check. ``tests/test_clean_make.py`` runs ``make`` on a clean clone and finds every tracked file unchanged and the built LEF equal to the committed one. The DAC's rebuilt check comes with its LEF.
    * - R8
      - A 2/0.36 varactor on each node gives about 8 % sigma/mean of K_F after averaging over eight nodes, and 5 % needs about 11 fF of swing per node, which puts the ring near 240 to 490 uA against the 400 uA row.
      - costs margin on the kf_spread stretch row
@@ -124,7 +124,7 @@ One reviewer who had no part in the architecture read the statement of work, the
      - A strap from ``vf`` to ``vss`` merges the two nets. The project's R+C step then either leaves ``vf`` without a resistor or runs extresist on the net of every varactor's substrate pin, and stops the build, which sign-off counts as no catch.
      - vf_short counts as no catch
      - A failed R+C extraction is reported with the cell's name and leaves no netlist, but never stops the layout and schematic build.
-     - ``tests/test_rc.py`` (a failed extraction leaves the other cells built). The vf_short fault comes with the VCO layout.
+     - ``tests/test_rc.py`` (a failed extraction leaves the other cells built). The ``vf_short`` fault (``tests/faults/vf_short.patch``, a metal 3 strap from the ``vf`` line to the ``vss`` line in the VCO's layout generator) is caught by lvs: in a trial of the fault, the copy's build drew every cell and wrote every schematic, the R+C step of ``vco`` failed (Magic died on SIGSEGV on the merged net) and left the other cells' netlists, and lvs of ``vco`` read "the ports vss and vf are shorted (that net is the substrate's)". In ``signoff run signoff/vco.toml`` of the change that added the VCO's faults lvs caught it again with the same message.
 
 Fourth review
 -------------
@@ -149,7 +149,7 @@ One reviewer who had no part in the plan read the statement of work, the locked 
      - The varactor_half_width copy halves the VCO's 2/0.5 varactor to 1 um, and the varactor primitive refuses a width below 2 um, so the copy's build stops before anything is drawn.
      - the fault counts as no catch
      - The primitive accepts the kit generator's floor of 1 um, and a unit test holds the committed varactor at 2 um or more and on the 0.02 um grid.
-     - The fault comes with the VCO layout.
+     - Built. The varactor primitive takes widths down to 1 um and refuses 0.98 um (``tests/test_varactor.py``), which also holds the VCO's committed varactor at 2 um or more and on the 0.02 um grid and builds its half (1.5 um). ``tests/test_vco_faults.py`` writes the netlists and Tcl of the patched copy without Magic, and the fault's copy built and was caught (R4).
    * - R19
      - The 2/0.15 pfet pair cell, eight instances toggled at 140 MHz for 200 ns. Magic's raw network has 736 resistors, and the route wrote it as it was. Analysis took 2.1 s on the schematic, 11.6 s on sign-off's reduced netlist and 73.1 s on the project's, 35 times the schematic, which puts the 15 us CI budget of extracted transient over five CPU hours.
      - breaks the 60 min CI limit
@@ -159,7 +159,7 @@ One reviewer who had no part in the plan read the statement of work, the locked 
      - Declaring the n-well ring of ``vco`` for the enclosure check puts every nfet, varactor, resistor and MIM unit outside it, so the check fails a good layout.
      - blocks ``make check`` and the guard_ring_removed fault
      - ``vco`` declares its p-tap block ring only, and the guard_ring_removed fault expects the "outside the ptap ring" line.
-     - Built: ``designs/vco.toml`` declares the p-tap ring of ``vco`` only, and ``make check-enclosure`` on the block of the change that laid the VCO out whole read "vco: ptap ring closed around 205 devices"; ``tests/test_vco_top.py`` checks that the same block without its ring fails with the "outside the ptap ring" line. The n-well ring round the PMOS region is not drawn, because every cell interleaves pfet and nfet rows (README, Layout of the block). The fault comes with the VCO faults.
+     - Built: ``designs/vco.toml`` declares the p-tap ring of ``vco`` only, and ``make check-enclosure`` on the block of the change that laid the VCO out whole read "vco: ptap ring closed around 205 devices"; ``tests/test_vco_top.py`` checks that the same block without its ring fails with the "outside the ptap ring" line. The n-well ring round the PMOS region is not drawn, because every cell interleaves pfet and nfet rows (README, Layout of the block). The fault comes with the VCO faults. The ``guard_ring_removed`` fault (``tests/faults/guard_ring_removed.patch``, the ring's placement left out of the generator) runs ``make check-enclosure`` on the copy, which exited 2 with the "outside the ptap ring" line in a trial of the fault. In ``signoff run signoff/vco.toml`` of the change that added the VCO's faults the command again exited 2 with that line.
    * - R21
      - A draft work item asked for an own bench of ``vco.area_um2`` and a test against Magic's box, a figure that sign-off takes from the layout itself.
      - a test of what sign-off checks

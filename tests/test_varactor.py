@@ -8,6 +8,7 @@ import klayout.db as kdb
 import pytest
 
 from angler import designs
+from angler.blocks.vco import Design
 from angler.primitives import Varactor
 from kit import built_layers
 
@@ -60,7 +61,7 @@ def test_netlist_pins_and_dummies():
 
 
 @pytest.mark.parametrize("arguments", [
-    (1.5, 0.5, 1, 1),
+    (0.98, 0.5, 1, 1),
     (2.0, 0.18, 1, 1),
     (2.005, 0.5, 1, 1),
     (2.0, 0.505, 1, 1),
@@ -71,6 +72,22 @@ def test_netlist_pins_and_dummies():
 def test_varactor_refuses_bad_parameters(arguments):
     with pytest.raises(ValueError):
         Varactor(*arguments)
+
+
+def test_kit_floor_accepted():
+    # the varactor_half_width fault halves the VCO's 3/0.5 device to 1.5 um (R18)
+    assert Varactor(1.0, 0.5, 1, 0, strip=True).name == "varactor_w1_l0p5_n1_d0_st"
+    assert Varactor(1.5, 0.5, 1, 0, strip=True).name == "varactor_w1p5_l0p5_n1_d0_st"
+
+
+def test_committed_vco_varactor_can_be_halved():
+    # the committed width is 2 um or more and on the 0.02 um grid, so its half is a drawable
+    # device on the 0.01 um grid and at or above the kit's floor
+    varactor = Design.load()["stage"]["varactor"]
+    print(f"VCO varactor {varactor['w']}/{varactor['l']}, half {varactor['w'] / 2}")
+    assert varactor["w"] >= 2.0
+    assert round(varactor["w"] * 100) % 2 == 0 and abs(varactor["w"] * 100 - round(varactor["w"] * 100)) < 1e-9
+    Varactor(varactor["w"] / 2, varactor["l"], varactor["devices"], 0, strip=True)
 
 
 def test_name():

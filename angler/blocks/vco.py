@@ -7,6 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from angler.blocks import ring
+from angler.build import lef_path
 from angler.blocks.bias import TRACK as BIAS_TRACK, Bias
 from angler.blocks.buffer import TRACK as LATCH_TRACK, Buffer, Latch, half_width as latch_half
 from angler.blocks.rows import PAD3, STRAP_HALF, TRACK_HALF, VIA2
@@ -347,6 +348,7 @@ class Block(Primitive):
 
     name = "vco"
     ring = "ptap"
+    handover = True     # Magic writes its LEF abstract beside the GDS (build/lef/vco.lef)
 
     def __init__(self, design):
         self.design = design
@@ -631,7 +633,7 @@ class Block(Primitive):
         clash = metal2_clash(metal2)
         if clash:
             raise ValueError(f"the VCO's metal 2 of {clash[0]} and {clash[1]} lie closer than {M2_SPACE} units")
-        script.finish(mag_dir, gds_path)
+        script.finish(mag_dir, gds_path, lef_path(self, gds_path))
         return script.text()
 
 

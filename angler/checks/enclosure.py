@@ -8,6 +8,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from angler import designs
+from angler.checks.gds import read_layout
 
 NWELL = (64, 20)
 DIFF = (65, 20)
@@ -21,7 +22,6 @@ RPM = (86, 20)
 URPM = (79, 20)
 
 RINGS = ("ptap", "nwell")
-GDS_HEADER = b"\x00\x06\x00\x02"
 
 
 class EnclosureError(Exception):
@@ -60,21 +60,7 @@ def declared(cell, design_dir):
 
 def load(gds_path, cell):
     path = Path(gds_path)
-    if not path.is_file():
-        raise EnclosureError(f"{path} does not exist")
-
-    # Check the GDS header first, because KLayout guesses the format from the content
-    # and could take a text file for one of its text formats.
-    with open(path, "rb") as handle:
-        if handle.read(4) != GDS_HEADER:
-            raise EnclosureError(f"{path} is not a GDS file")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        reason = str(error).splitlines()[0] if str(error) else "no reason given"
-        raise EnclosureError(f"cannot read {path}: {reason}") from None
-
+    layout = read_layout(path, EnclosureError)
     top = layout.cell(cell)
     if top is None:
         raise EnclosureError(f"{path} holds no cell {cell}")

@@ -50,8 +50,9 @@ class Varactor(Ringed):
     rail = "vss"
 
     def __post_init__(self):
-        if self.w < 2.0:
-            raise ValueError("varactor W must be 2 um or more, so that halving it is a real change")
+        if self.w < 1.0:
+            raise ValueError("varactor W must be 1 um or more, the kit generator's floor (it raises a "
+                             "narrower gate to 1 um)")
         if self.l < 0.36:
             raise ValueError("varactor L must be 0.36 um or more, where the generator keeps the gate pad on the gate")
         for value in (self.w, self.l):

@@ -98,7 +98,7 @@ A varactor cell holds two halves of sky130_fd_pr__cap_var_lvt devices under a co
 
 | parameter | effect |
 |---|---|
-| `w` | width of each device in um (along y, as the kit draws it), 2 um or more so that halving it is a real change |
+| `w` | width of each device in um (along y, as the kit draws it), 1 um or more, the kit generator's floor; the VCO's own is 2 um or more, so that its half is still a device (R18) |
 | `l` | length of each device in um, 0.36 um or more, where the generator keeps the gate pad on the gate |
 | `devices` | devices in each half |
 | `dummies` | dummy devices at each end |
@@ -636,13 +636,25 @@ To try Magic's own R+C extraction again, for example after a Magic update, repla
 
 ## Planted faults
 
-Each fault that the specification names is a patch under `tests/faults/` and a `[[fault]]` entry of the sign-off configuration of the part it tests. Sign-off applies the patch to a copy of the project, runs the entry's build there and requires the named check to fail, and every `signoff run` does this.
+Each fault that the specification names is a patch under `tests/faults/` and a `[[fault]]` entry of the sign-off configuration of the part it tests. Sign-off applies the patch to a copy of the project, runs the entry's build there and requires the named check to fail, and every `signoff run` does this. A spec fault reruns only the benches of its row in the copy. The build commands are the project's incremental build, but in the copy every cell is drawn again, because each Tcl script holds the absolute path of its build folder (about 20 s a fault on six cores). In `signoff run signoff/vco.toml` of this change the four VCO faults took 500 s of wall time on six cores that a `.ci/run` shared. `tests/test_vco_faults.py` applies each VCO patch to a copy of the sources and writes every VCO cell's netlist and Tcl script there without Magic, so that a patch the design refuses shows before sign-off runs; it also checks that each patch says in its first line that it is a deliberate test bug, and that it changes only what it names.
 
-| fault | patch | must fail | caught in the last run by |
-|---|---|---|---|
-| `poly_res_spacing` | the 8-unit string's pitch cut from 0.84 to 0.54 um in `designs/primitives.toml`, which leaves 0.19 um between units, with the new cell name carried into the sign-off configuration and the `units` bench | `drc` | the kit's KLayout deck, poly.2 (0.21 um), at 9 places |
+| fault | patch | build | must fail | caught in the last run by |
+|---|---|---|---|---|
+| `poly_res_spacing` | the 8-unit string's pitch cut from 0.84 to 0.54 um in `designs/primitives.toml`, which leaves 0.19 um between units, with the new cell name carried into the sign-off configuration and the `units` bench | `python3 -m angler build` | `drc` | the kit's KLayout deck, poly.2 (0.21 um), at 9 places |
+| `varactor_half_width` | the VCO's varactor 3/0.5 to 1.5/0.5 in `designs/vco.toml`, nothing else re-sized | `python3 -m angler build` (the varactor, the stages, the block and their R+C netlists) | `spec:kf_low` | kf_low: 5.708 MHz/V at ff_1v98, 5.708 to 5.776 MHz/V over the three corners (the design reads 10.19 MHz/V at least) |
+| `vc_mirror_shrunk` | the bias chain's coarse pfet on `vc` 8/0.5 to 1/0.5 in `designs/vco.toml` | `python3 -m angler build` (the bias and the block) | `spec:band_high` | band_high: 111.66 MHz at ss_1v62, 111.66 to 236.95 MHz over the three corners |
+| `vf_short` | a metal 3 strap across the gap from the `vf` line to the `vss` line in `angler/blocks/vco.py` | `python3 -m angler layout vco` | `lvs` | lvs of `vco`: "the ports vss and vf are shorted (that net is the substrate's)" |
+| `guard_ring_removed` | the p-tap ring's placement left out of `angler/blocks/vco.py`, while `designs/vco.toml` still declares it | `python3 -m angler layout vco` | `make check-enclosure`, "outside the ptap ring" | the enclosure check, exit 2, with that line |
 
-The other faults are added with the VCO and stand on the pending list.
+The varactor primitive takes widths down to 1 um, the kit generator's floor, so that the halved copy builds; `tests/test_varactor.py` holds the VCO's own varactor at 2 um or more and on the 0.02 um grid (R18). The coarse device of `vc_mirror_shrunk` is the first round width that loses 120 MHz at ss_1v62: in a copy of the extracted block's netlist with the device scaled, code 0 at `vf` = 0.5 V read 142.6 MHz at 2/0.5 and 113.1 MHz at 1/0.5 (the drawn design reads 176.1 MHz).
+
+## LEF abstract
+
+The VCO is handed over as a macro. When `make` draws `vco`, Magic writes `build/lef/vco.lef` from the same layout (`lef write -hide`: the five pins on their metal 3 straps, every other shape under obstructions). `make lef` copies it into `lef/vco.lef` for a commit, and `make` never writes into `lef/` (R7). Sign-off's `lef` check reads `lef/vco.lef` against the layout (size 65.91 by 124.48 um, 5 pins, no metal outside a pin or obstruction in this change's run), and its `rebuilt` check compares `lef/*.lef` with `build/lef/*.lef`, so a layout change without `make lef` fails CI. `tests/test_clean_make.py` runs `make` on a clean clone of the repository and finds every tracked file unchanged and the built LEF equal to the committed one.
+
+## Duplicate-cell check
+
+No cell is drawn twice. `python -m angler check-duplicates GDS ...` (`make check-duplicates` over every GDS in `build/gds/`, which `make check` runs) merges each cell's shapes, its subcells' included, layer by layer, moves them so that the lower left corner of the cell's box lies at the origin, and fails where two cells of one GDS then cover the same area on every layer under different names. Labels are not compared, and a cell without shapes is left out. In this change it read every built GDS, 42 drawn cells in `vco.gds` among them, and found no two alike. `tests/test_duplicates.py` builds two equal cells under two names at different offsets (which fail, in both orders), the same pair with one shape moved by 10 nm (which passes), and a missing, a text and a truncated GDS (which fail).
 
 ## Tests
 

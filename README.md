@@ -333,7 +333,7 @@ The mismatch samples on the extracted VCO read K_F 14.27 MHz/V on average with s
 
 ![f against the DAC code at vf = 0.5 and 1.3 V, extracted VCO, three corners](doc/vco_f_code.png)
 
-Both plots are of the extracted VCO in the sign-off run above. The f against `vf` curves are the tune bench's own readings at its three codes a corner. The f against code curves (`make plots`, `python -m angler.measure.vco_curves` on that run's headers and netlists, 32.4 us of transient outside CI) read every code at `vf` = 0.5 and 1.3 V: the band bench's short pass, then codes below 100 MHz again in windows of five crossings down to 0.7 of an estimate from their neighbours and from the reach bench's code 63, then any code that still read 0 in a window down to 10 MHz. `doc/vco_curves.csv` holds the readings, with the line of the run that made them, and `doc/plot_vco.py` draws both plots from it with KLayout. `tests/test_vco_curves.py` holds the curves to the sign-off run that `make check` makes: code 0 at 0.5 V and code 63 at 1.3 V within 1 % of the reach bench (258.93 against 258.91, 176.77 against 176.11 and 344.66 against 345.11 MHz at code 0), the `vf` curves equal to the tune bench's readings, and every curve falling with the code. The curves flatten above code 55 at ss_1v62 and tt, where the floor string carries the current.
+Both plots are of the extracted VCO in the sign-off run above. The f against `vf` curves are the tune bench's own readings at its three codes a corner. The f against code curves (`make plots`, `python -m angler.measure.vco_curves` on that run's headers and netlists, 32.4 us of transient outside CI) read every code at `vf` = 0.5 and 1.3 V: the band bench's short pass, then codes below 100 MHz again in windows of five crossings down to 0.7 of an estimate from their neighbours and from the reach bench's code 63, then any code that still read 0 in a window down to 10 MHz. `doc/vco_curves.csv` holds the readings, with the line of the run that made them, and `doc/plot_vco.py` draws both plots from it with KLayout. `tests/test_vco_curves.py` holds the curves to the sign-off run that `make check` makes: code 0 at 0.5 V and code 63 at 1.3 V within 1 % of the reach bench (258.93 against 258.91, 176.77 against 176.11 and 344.66 against 345.11 MHz at code 0), the `vf` curves within 0.2 MHz of the tune bench's readings (three sign-off runs of the same netlist read the same point 0.05 MHz apart: 153.19, 153.17 and 153.14 MHz at ss_1v62, code 8, 1.3 V), and every curve falling with the code. The curves flatten above code 55 at ss_1v62 and tt, where the floor string carries the current.
 
 Attempts at band_high on the extracted VCO, each on the block's R+C netlist at the three CI corners (figures in MHz, code 0 and `vf` = 0.5 V, then code 63 and `vf` = 1.3 V):
 

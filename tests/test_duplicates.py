@@ -50,10 +50,11 @@ def test_one_shape_moved_passes(tmp_path, capsys):
 def test_labels_are_not_geometry(tmp_path):
     layout = kdb.Layout()
     layout.dbu = 0.001
-    for name, label in (("cell_a", "oa"), ("cell_b", "ob")):
+    # one label inside the shapes, one far outside them, which must not move the box
+    for name, label, where in (("cell_a", "oa", (100, 100)), ("cell_b", "ob", (-9000, 7000))):
         cell = layout.create_cell(name)
         drawing(cell, layout)
-        cell.shapes(layout.layer(*METAL1)).insert(kdb.Text(label, kdb.Trans(100, 100)))
+        cell.shapes(layout.layer(*METAL1)).insert(kdb.Text(label, kdb.Trans(*where)))
     empty = [layout.create_cell(name) for name in ("spare_a", "spare_b")]
     path = tmp_path / "labels.gds"
     layout.write(str(path))

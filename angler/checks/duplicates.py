@@ -32,26 +32,27 @@ def load(path):
 
 
 def geometry(layout, cell):
-    """Each layer's merged shapes of the cell, its subcells' included, moved to a common
-    origin; None for a cell with no shape."""
-    box = cell.bbox()
-    if box.empty():
-        return None
-    shift = kdb.Trans(-box.left, -box.bottom)
+    """Each layer's merged shapes of the cell, its subcells' included, moved so that the lower
+    left corner of their box lies at the origin, and that box's size; None for a cell with no
+    shape. Labels take no part, not even in the box."""
     layers = {}
     for index in layout.layer_indexes():
         region = kdb.Region(cell.begin_shapes_rec(index))
-        if region.is_empty():
-            continue
-        info = layout.get_info(index)
-        layers[(info.layer, info.datatype)] = region.merged().transformed(shift)
-    return layers or None
+        if not region.is_empty():
+            info = layout.get_info(index)
+            layers[(info.layer, info.datatype)] = region.merged()
+    if not layers:
+        return None
+    box = kdb.Box()
+    for region in layers.values():
+        box += region.bbox()
+    shift = kdb.Trans(-box.left, -box.bottom)
+    return {layer: region.transformed(shift) for layer, region in layers.items()}, (box.width(), box.height())
 
 
-def key(layers, box):
+def key(layers, size):
     """A cheap fingerprint of a cell's geometry: its size and each layer's area and piece count."""
-    return (box.width(), box.height(),
-            tuple(sorted((layer, region.area(), region.count()) for layer, region in layers.items())))
+    return (size, tuple(sorted((layer, region.area(), region.count()) for layer, region in layers.items())))
 
 
 def same(first, second):
@@ -64,9 +65,10 @@ def duplicates(layout):
     """Pairs of cell names that hold the same geometry, and the number of cells compared."""
     drawn = []
     for cell in layout.each_cell():
-        layers = geometry(layout, cell)
-        if layers is not None:
-            drawn.append((cell.name, key(layers, cell.bbox()), layers))
+        found = geometry(layout, cell)
+        if found is not None:
+            layers, size = found
+            drawn.append((cell.name, key(layers, size), layers))
     found = []
     for index, (name, fingerprint, layers) in enumerate(drawn):
         for other, other_print, other_layers in drawn[index + 1:]:

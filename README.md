@@ -654,7 +654,7 @@ The VCO is handed over as a macro. When `make` draws `vco`, Magic writes `build/
 
 ## Duplicate-cell check
 
-No cell is drawn twice. `python -m angler check-duplicates GDS ...` (`make check-duplicates` over every GDS in `build/gds/`, which `make check` runs) merges each cell's shapes, its subcells' included, layer by layer, moves them so that the lower left corner of the cell's box lies at the origin, and fails where two cells of one GDS then cover the same area on every layer under different names. Labels are not compared, and a cell without shapes is left out. In this change it read every built GDS, 42 drawn cells in `vco.gds` among them, and found no two alike. `tests/test_duplicates.py` builds two equal cells under two names at different offsets (which fail, in both orders), the same pair with one shape moved by 10 nm (which passes), and a missing, a text and a truncated GDS (which fail).
+No cell is drawn twice. `python -m angler check-duplicates GDS ...` (`make check-duplicates` over every GDS in `build/gds/`, which `make check` runs) merges each cell's shapes, its subcells' included, layer by layer, moves them so that the lower left corner of the cell's box lies at the origin, and fails where two cells of one GDS then cover the same area on every layer under different names. Labels are not compared and do not move a cell's box, and a cell without shapes is left out. In this change it read every built GDS, 42 drawn cells in `vco.gds` among them, and found no two alike. `tests/test_duplicates.py` builds two equal cells under two names at different offsets (which fail, in both orders), the same pair with one shape moved by 10 nm (which passes), two cells alike but for their labels, one of them far outside the shapes (which fail), and a missing, a text and a truncated GDS (which fail).
 
 ## Tests
 

@@ -33,6 +33,7 @@ FAILING = [
     ("nwell_clipped", "nwell", "not closed"),
     ("ptap_outside", "ptap", "outside the ptap ring"),
     ("ptap_half", "ptap", "outside the ptap ring"),
+    ("res_rpm_outside", "ptap", "outside the ptap ring"),
     ("res_urpm_outside", "ptap", "outside the ptap ring"),
     ("capm_past_edge", "ptap", "outside the ptap ring"),
     ("cap2m_outside", "ptap", "outside the ptap ring"),

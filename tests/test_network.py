@@ -368,3 +368,13 @@ def test_garbled_netlist_fails(text, reason):
 def test_garbled_ratio_fails(ratio):
     with pytest.raises(ValueError, match="ratio"):
         reduce(STAR, ratio=ratio)
+
+
+@pytest.mark.parametrize("second", ["* a comment", "", "   "], ids=["comment", "blank", "spaces"])
+def test_continuation_after_a_comment_or_blank_second_line(second):
+    """The + line joins the device line above it, not the comment or blank line before that."""
+    text = f"* title\n{second}\nR1 a b\n+ 10k\nC1 b 0 1f\n"
+    found = statements(text)
+    print([fields for _, fields in found])
+    assert [fields for _, fields in found] == [[], [], ["R1", "a", "b", "10k"], ["C1", "b", "0", "1f"]]
+    assert len(found[2][0]) == 2

@@ -92,3 +92,36 @@ def test_design_holds_the_block_s_route():
 def test_design_line_reads_back():
     rows = [{"net": "a1", "route_block": 16.224}, {"net": "b1", "route_block": 17.2349}]
     assert route.design_line(rows) == "route = {a1 = 16.22, b1 = 17.23}"
+
+
+@pytest.mark.parametrize("field, farads", [("2p", 2e-12), ("2n", 2e-9), ("2e-15", 2e-15), ("2f", 2e-15),
+                                           ("2a", 2e-18)])
+def test_each_unit_read_to_farads(field, farads):
+    found = capacitors(f"C0 a1 vss {field}\n")
+    print(f"{field}: {found[0][2]:g} F")
+    assert found[0][2] == pytest.approx(farads, rel=1e-12, abs=0)
+
+
+def test_table_row_by_hand(monkeypatch):
+    """A 13 fF output, a 3 fF input and a 4 fF route estimate make a 20 fF estimate; a net of
+    30 fF in the block then holds 14 fF of route."""
+    ports = {"ina": 3.0, "inb": 3.0, "outa": 13.0, "outb": 13.0}
+    design = {"wiring": {"vco_stage": ports, "vco_stage_startup": ports}}
+    monkeypatch.setattr(route.ring, "route", lambda *args: {net: 4.0 for net in NETS})
+    text = "".join(f"C{index} {net} vss 30f\n" for index, net in enumerate(NETS))
+    rows = route.table(design, text)
+    print(rows[0])
+    assert [row["net"] for row in rows] == NETS
+    for row in rows:
+        assert row["estimate"] == pytest.approx(20.0)
+        assert row["block"] == pytest.approx(30.0)
+        assert row["route_block"] == pytest.approx(14.0)
+
+
+def test_report_departure_by_hand():
+    """39.6 fF in the block against a 27.44 fF estimate is 44.3 % above it."""
+    row = {"net": "a1", "output": 13.0, "input": 3.0, "route_estimate": 11.44, "route_block": 23.6,
+           "estimate": 27.44, "block": 39.6}
+    line = route.report([row])[-1]
+    print(line)
+    assert line.endswith("| 27.44 | 39.60 | +44.3 % |")

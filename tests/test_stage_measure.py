@@ -346,6 +346,18 @@ def test_unusable_ext_fails(text):
         measure.hand_wiring(text, "outa")
 
 
+@pytest.mark.parametrize("position", [7 + 2 * 18, 8 + 2 * 20], ids=["area of class 18", "perimeter of class 20"])
+def test_negative_value_on_a_node_line_fails(position):
+    text = ext_text(areas={20: 40000, 18: 80000}, perimeters={20: 800, 18: 1200})
+    fields = text.splitlines()[-1].split()
+    assert float(fields[position]) > 0
+    fields[position] = "-" + fields[position]
+    text = "\n".join(text.splitlines()[:-1] + [" ".join(fields)]) + "\n"
+    print(text.splitlines()[-1])
+    with pytest.raises(BenchError, match="negative"):
+        measure.hand_wiring(text, "outa")
+
+
 @pytest.mark.parametrize("first, second", [(10.0, 19.9), (19.9, 10.0)])
 def test_figures_within_factor_pass(first, second):
     assert measure.within_factor(first, second) == pytest.approx(1.99)
@@ -375,6 +387,24 @@ def test_delays_grow_with_capacitance(extracted):
 def test_leading_or_unexplained_delay_fails(extracted):
     with pytest.raises(BenchError, match="delay"):
         measure.lagging({"outa rise": 1.0}, {"outa rise": extracted}, {"outa": 1.7}, "stage")
+
+
+def test_rising_and_falling_edges_of_a_known_waveform():
+    """A 30 % duty square wave with 0.1 ns edges: rises at k P + 0.05 ns, falls 0.3 P later."""
+    period = measure.PERIOD_NS
+    time, value = [], []
+    for cycle in range(28):
+        start = cycle * period
+        time += [start, start + 0.1, start + 0.3 * period, start + 0.3 * period + 0.1]
+        value += [0.0, measure.VDD, measure.VDD, 0.0]
+    found = measure.edges([moment * 1e-9 for moment in time], value, "square")
+    rises = [(cycle * period + 0.05) * 1e-9 for cycle in range(28) if cycle * period + 0.05 > measure.SETTLE_NS]
+    falls = [(cycle * period + 0.3 * period + 0.05) * 1e-9 for cycle in range(28)
+             if cycle * period + 0.3 * period + 0.05 > measure.SETTLE_NS]
+    print(f"{len(found['rise'])} rises from {found['rise'][0]:.4g} s, "
+          f"{len(found['fall'])} falls from {found['fall'][0]:.4g} s")
+    assert found["rise"] == pytest.approx(rises, abs=1e-15)
+    assert found["fall"] == pytest.approx(falls, abs=1e-15)
 
 
 def test_unequal_edge_counts_fail():

@@ -34,6 +34,16 @@ def test_estimate_fills_gaps_and_tail():
     assert set(curves.estimates({code: 0.0 for code in curves.CODES}, 20.0).values()) == {20.0}
 
 
+def test_stopped_code_takes_the_nearest_running_code_above():
+    """Codes 10 and 11 run, 12 reads 0, 13 and 40 run: code 12 takes code 13's reading."""
+    readings = {code: 0.0 for code in curves.CODES}
+    readings.update({10: 150.0, 11: 148.0, 13: 144.0, 40: 60.0})
+    guess = curves.estimates(readings, 20.0)
+    print(f"code 12: {guess[12]} MHz")
+    assert guess[12] == 144.0
+    assert guess[20] == 60.0
+
+
 def test_figure_missing_or_garbled_fails():
     assert curves.figure("f_low_mhz = 25.412\ncpu_s = 1\n", "f_low_mhz") == 25.412
     with pytest.raises(BenchError):

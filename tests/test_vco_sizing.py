@@ -80,6 +80,77 @@ def test_departures_name_each_changed_value(design):
     assert len(found) == 1 and found[0].startswith("n_total")
 
 
+def test_charge_not_positive_on_one_edge_fails():
+    charge = {"plain_up": 2e-14, "plain_down": 1.9e-14, "startup_up": 2.2e-14, "startup_down": -1e-15,
+              "buffer": 5e-14, "dummy": 3e-15, "plain_up_half": 1e-14, "plain_down_half": 0.9e-14,
+              "startup_up_half": 1.1e-14, "startup_down_half": -0.5e-15}
+    print("a start-up stage's fall may draw no charge from its driver")
+    sizing.positive(charge, "ff_1v98")
+    for name in ("plain_down", "buffer", "startup_up_half"):
+        for value in (0.0, -1e-15):
+            print(f"{name} at {value:g} C")
+            with pytest.raises(sizing.SizingError, match="not positive"):
+                sizing.positive(dict(charge, **{name: value}), "ff_1v98")
+    with pytest.raises(sizing.SizingError, match="not positive"):
+        sizing.positive({}, "ff_1v98")
+
+
+class StandIn:
+    """f = 200 MHz - 2 MHz a code - (9 + 2 mim) MHz/V times vf."""
+
+    def __init__(self, run, table, design, floor_units, mim_units, n_bottom, n_total):
+        self.slope = 9.0 + 2.0 * mim_units
+
+    def frequency(self, code, vf):
+        return 200.0 - 2.0 * code - self.slope * vf
+
+    def nearest(self, target, vf=sizing.VF_MID):
+        return min(range(64), key=lambda code: abs(self.frequency(code, vf) - target))
+
+
+class StandInDesign(dict):
+    floor = type("Floor", (), {"units": 6})()
+
+
+def test_proposal_kf_by_hand(monkeypatch):
+    """The stand-in's K_F is 9 + 2 mim MHz/V, so 3 MIM units give 15 MHz/V."""
+    monkeypatch.setattr(sizing, "Model", StandIn)
+    monkeypatch.setattr(sizing, "score", lambda *args: 0.1)
+    run = type("Run", (), {"corner": named("tt_1v80")})()
+    design = StandInDesign(dac={"n_bottom": 0, "n_total": 128})
+    proposal = sizing.propose([run], None, design)
+    model = StandIn(run, None, design, 6, 3, 0, 128)
+    code = model.nearest(140.0)
+    by_hand = (model.frequency(code, 0.5) - model.frequency(code, 1.3)) / 0.8
+    print(f"code {code}: K_F {proposal['kf']:.3f} MHz/V proposed, {by_hand:.3f} MHz/V by hand")
+    assert proposal["mim_units"] == 3
+    assert proposal["kf"] == pytest.approx(15.0) and by_hand == pytest.approx(15.0)
+
+
+@pytest.mark.parametrize("field, garbled", [("n_bottom = ", "n_bottom: "), ("n_total = ", "n_total: "),
+                                            ("load = {", "load = ["), ("floor = {", "floor = [")])
+def test_proposal_with_a_field_missing_fails(monkeypatch, tmp_path, field, garbled):
+    text = sizing.block.DESIGN.read_text()
+    assert text.count(field) == 1, f"designs/vco.toml holds {field!r} {text.count(field)} times"
+    path = tmp_path / "vco.toml"
+    path.write_text(text.replace(field, garbled))
+    monkeypatch.setattr(sizing.block, "DESIGN", path)
+    proposal = {"n_bottom": 0, "n_total": 128, "mim_units": 0, "floor_units": 6, "margin": 0.1, "kf": 15.0}
+    with pytest.raises(sizing.SizingError, match=re.escape(field.replace("{", "\\{"))) as error:
+        sizing.proposal_text(None, proposal)
+    print(error.value)
+
+
+def test_proposal_of_the_committed_design_reads_back(design):
+    dac = design["dac"]
+    proposal = {"n_bottom": dac["n_bottom"], "n_total": dac["n_total"],
+                "mim_units": design["stage"]["load"]["units"], "floor_units": design.floor.units,
+                "margin": 0.1, "kf": 15.0}
+    text = sizing.proposal_text(design, proposal)
+    print(text.splitlines()[1])
+    assert text.splitlines()[2:] == sizing.block.DESIGN.read_text().splitlines()[1:]
+
+
 # Sign-off judges vco on the VCO with its extracted stages and the route estimate until the
 # top cell is laid out, so these tests compare the sizing with that netlist.
 def signoff_log(bench, corner):

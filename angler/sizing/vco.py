@@ -346,15 +346,20 @@ def simulate(design, corner):
     halves = numbers(output, "sizing_half", 4)
     charge.update({"plain_up_half": -halves[0], "plain_down_half": halves[1],
                    "startup_up_half": -halves[2], "startup_down_half": halves[3]})
-    # The start-up pair sinks current while both outputs are high, so at a fast corner the fall
-    # of a start-up stage's output can draw less from its driver than the node holds, or none.
-    driven = {name: value for name, value in charge.items() if not name.startswith("startup_down")}
-    if min(driven.values()) <= 0:
-        raise SizingError(f"sizing run at {corner.name} measured a charge that is not positive: {charge}")
+    positive(charge, corner.name)
     mim_unit = -numbers(output, "sizing_mim", 1)[0]
     units = tuple(numbers(output, "sizing_units", 2))
     print(f"sized {corner.name}", flush=True)
     return Run(corner, vc, up, down, supply, cross, charge, mim_unit, units, switches)
+
+
+def positive(charge, corner_name):
+    """Fails where a driven edge's charge is not positive."""
+    # The start-up pair sinks current while both outputs are high, so at a fast corner the fall
+    # of a start-up stage's output can draw less from its driver than the node holds, or none.
+    driven = {name: value for name, value in charge.items() if not name.startswith("startup_down")}
+    if not driven or min(driven.values()) <= 0:
+        raise SizingError(f"sizing run at {corner_name} measured a charge that is not positive: {charge}")
 
 
 CHARGES = {}
@@ -542,17 +547,21 @@ def score(runs, table, design, floor_units, mim_units, n_bottom, n_total):
     return min(margins)
 
 
+def span_kf(model, code):
+    """K_F (MHz/V) of one code over the whole vf span."""
+    return (model.frequency(code, VF_LOW) - model.frequency(code, VF_HIGH)) / (VF_HIGH - VF_LOW)
+
+
 def propose(runs, table, design):
     """Floor, MIM units and DAC span: K_F nearest 15 MHz/V at the 140 MHz code at tt, then band margin."""
     typical = next(run for run in runs if run.corner.name == "tt_1v80")
     dac = design["dac"]
-    best_mim, best_error = None, math.inf
+    best_mim, best_kf, best_error = None, math.nan, math.inf
     for mim_units in MIM_UNITS:
         model = Model(typical, table, design, design.floor.units, mim_units, dac["n_bottom"], dac["n_total"])
-        code = model.nearest(140.0)
-        kf = (model.frequency(code, VF_LOW) - model.frequency(code, VF_HIGH)) / (VF_HIGH - VF_LOW)
+        kf = span_kf(model, model.nearest(140.0))
         if abs(kf - 15.0) < best_error:
-            best_mim, best_error = mim_units, abs(kf - 15.0)
+            best_mim, best_kf, best_error = mim_units, kf, abs(kf - 15.0)
     best = None
     for floor_units in FLOOR_UNITS:
         for n_bottom in range(0, 24, 4):
@@ -561,7 +570,7 @@ def propose(runs, table, design):
                 if best is None or margin > best[0]:
                     best = (margin, floor_units, n_bottom, n_total)
     return {"mim_units": best_mim, "floor_units": best[1], "n_bottom": best[2], "n_total": best[3],
-            "margin": best[0]}
+            "margin": best[0], "kf": best_kf}
 
 
 def table_lines(results, runs, design):
@@ -607,7 +616,8 @@ def proposal_text(design, proposal):
         if count != 1:
             raise SizingError(f"cannot find '{pattern}' in {block.DESIGN}")
     first, rest = text.split("\n", 1)
-    return f"{first}\n# Proposal of python -m angler size vco, band margin {100 * proposal['margin']:.1f} %.\n{rest}"
+    return (f"{first}\n# Proposal of python -m angler size vco, band margin {100 * proposal['margin']:.1f} %, "
+            f"K_F {proposal['kf']:.1f} MHz/V at the 140 MHz code at tt.\n{rest}")
 
 
 def departures(design, proposal):

@@ -2,7 +2,7 @@
 
 Angler is a layout-primitive library for sky130A and, built from it, the oscillator and coarse-control DAC of a SAW gas-sensor readout. Each primitive is a Python class that draws one cell through a Magic 8.3 Tcl script with the kit's own device generators, renders the cell's SPICE netlist from a Jinja2 template and reports the cell's bounding-box area. One parameter set gives one cell name, so a block that uses a primitive twice places the same cell.
 
-This release holds the current mirror with dummies, the pseudo-differential pair, the varactor pair, the resistor string, the MIM array, the two guard rings, and the schematic of the VCO with its sizing script and its frequency, supply, duty, start-up, pushing and mismatch benches. The VCO layout and the DAC are not built yet, and each stands on the pending list (`signoff/pending`).
+This release holds the current mirror with dummies, the pseudo-differential pair, the varactor pair, the resistor string, the MIM array and the two guard rings, each signed off alone. It also holds the VCO, laid out whole inside one p-tap ring and signed off on its R+C netlist at tt, ss_1v62 and ff_1v98, with its sizing script, its frequency, supply, duty, start-up, pushing and mismatch benches, its four planted faults and its LEF. Not yet built are the VCO's run at all 20 corners, the DAC, the VCO's Verilog-A model and the two datasheets. Each of them stands on the pending list (`signoff/pending`), which `make check` prints.
 
 ## Setting up
 

@@ -11,7 +11,7 @@ CONFIGS := primitives vco
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all layouts area bench cv-table check test signoff pending check-enclosure check-duplicates lef mc buffer stage picture plots clean
+.PHONY: all layouts area bench cv-table check test signoff pending check-enclosure check-duplicates lef mc buffer stage picture plots characterise clean
 
 all: layouts area
 
@@ -65,6 +65,10 @@ picture: layouts
 plots: $(INSTALLED)
 	$(PYTHON) -m angler.measure.vco_curves --jobs $(JOBS)
 	$(PYTHON) doc/plot_vco.py
+
+# sign-off's long form of the VCO at every corner, outside CI; writes doc/vco_pvt.md
+characterise: all
+	$(PYTHON) -m angler.measure.long_form
 
 check-enclosure: $(INSTALLED)
 	@echo "== guard-ring enclosure of every cell that declares a ring"

@@ -206,8 +206,9 @@ def square(time, freq_mhz, duty, vdd=1.8):
     return np.where((time / period) % 1.0 < duty, vdd, 0.0)
 
 
-def fake_transient(shape, log):
-    """A stand-in for one transient: out at each step's (MHz, % duty) from shape, 150 uA drawn."""
+def fake_transient(shape, log, phase=0.0):
+    """A stand-in for one transient: out at each step's (MHz, % duty) from shape, started phase
+    periods late, 150 uA drawn."""
 
     def transient(steps, design, environment, bench, label, probes=("v(out)",), measures=()):
         windows, start = [], 0.0
@@ -219,7 +220,7 @@ def fake_transient(shape, log):
         for step, (begin, end) in zip(steps, windows):
             inside = (time >= begin - step.settle * 1e-9) & (time <= end + 1e-9)
             freq, duty = shape(step)
-            out[inside] = square(time[inside], freq, duty / 100)
+            out[inside] = square(time[inside] + phase * 1e-6 / freq, freq, duty / 100)
         vectors = [out, np.full(time.size, -150e-6), out][:len(probes)]
         return time, vectors, windows, log
 
@@ -242,14 +243,31 @@ def test_supply_picks_worst_duty_in_both_orders(design, monkeypatch, duties):
     assert float(lines["idd_ua"]) == pytest.approx(150.0)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: slow_code_63, a ring below 20 MHz at code 63 reads 0 MHz")
 def test_reach_reads_a_slow_running_code_63(design, monkeypatch):
-    # 15 MHz at code 63 meets band_low (1 to 120 MHz), and the reach window holds five crossings down to 20 MHz only
+    # 15 MHz at code 63 meets band_low (1 to 120 MHz), and the reach window holds five crossings down to it
     monkeypatch.setattr(vco_bench, "transient", fake_transient(lambda step: (170.0 if step.code == 0 else 15.0, 50.0), ""))
     lines = dict(line.split(" = ") for line in vco_bench.reach(design, ENVIRONMENT))
     print(lines)
     assert float(lines["f_high_mhz"]) == pytest.approx(170.0, rel=1e-3)
     assert float(lines["f_low_mhz"]) == pytest.approx(15.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("phase", [0.0, 0.1, 0.35, 0.5, 0.75, 0.95])
+def test_reach_reads_seventeen_megahertz_at_every_start_phase(design, monkeypatch, phase):
+    monkeypatch.setattr(vco_bench, "transient",
+                        fake_transient(lambda step: (170.0 if step.code == 0 else 17.0, 50.0), "", phase))
+    lines = dict(line.split(" = ") for line in vco_bench.reach(design, ENVIRONMENT))
+    print(f"start {phase:.2f} of a period late: {lines}")
+    assert float(lines["f_low_mhz"]) == pytest.approx(17.0, rel=1e-3)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: slow_code_63, a ring below 15 MHz at code 63 reads 0 MHz")
+def test_reach_reads_a_ring_at_ten_megahertz(design, monkeypatch):
+    # 10 MHz at code 63 meets band_low, but the reach window holds five crossings down to 15 MHz only
+    monkeypatch.setattr(vco_bench, "transient", fake_transient(lambda step: (170.0 if step.code == 0 else 10.0, 50.0), ""))
+    lines = dict(line.split(" = ") for line in vco_bench.reach(design, ENVIRONMENT))
+    print(lines)
+    assert float(lines["f_low_mhz"]) == pytest.approx(10.0, rel=1e-3)
 
 
 def test_reach_of_a_ring_at_twenty_megahertz(design, monkeypatch):

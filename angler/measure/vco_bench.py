@@ -3,6 +3,7 @@
 import fcntl
 import hashlib
 import json
+import math
 import os
 import re
 import resource
@@ -26,6 +27,7 @@ SHORT_LEAST = 2
 SHORT = (3.0, 20.0)     # settle and window of a short-pass step (ns): two crossings down to 100 MHz
 SLOWEST_MHZ = 60.0      # a full window still holds five crossings at this frequency
 RESTART_NS = 30.0       # settle after a code that read 0 in the short pass
+REACH_SLOWEST_MHZ = 15.0  # the code-63 window holds five crossings down to this at every start phase
 VF_LOW, VF_MID, VF_HIGH = 0.5, 0.9, 1.3
 TUNE_VF = [round(0.5 + 0.1 * index, 1) for index in range(9)]
 TARGETS = (120.0, 140.0, 160.0)
@@ -181,7 +183,7 @@ def settle(short_mhz):
 
 
 def reach(design, environment):
-    steps = [Step(0, VF_LOW, 5.0, full_window(150.0, 1.0)), Step(63, VF_HIGH, RESTART_NS, 5.5e3 / 20.0)]
+    steps = [Step(0, VF_LOW, 5.0, full_window(150.0, 1.0)), Step(63, VF_HIGH, RESTART_NS, 5.5e3 / REACH_SLOWEST_MHZ)]
     high, low = simulate(steps, design, environment, "reach", "full", LEAST)
     return [f"f_high_mhz = {high:.3f}", f"f_low_mhz = {low:.3f}"]
 
@@ -462,8 +464,70 @@ def kfmc(design, environment):
             f"duty_min_pct = {low:.3f}", f"duty_max_pct = {high:.3f}", f"code_140mhz = {code}"]
 
 
+UNIT_DECK = """* res_xhigh_po units of the VCO bias at {corner}
+.include {header}
+.include {netlist}
+
+vfloor floor 0 1
+xfloor floor 0 0 {floor}
+vdegeneration degeneration 0 1
+xdegeneration degeneration 0 0 {degeneration}
+
+.control
+op
+let floor_ohm = -1 / i(vfloor)
+let degeneration_ohm = -1 / i(vdegeneration)
+echo unit_ohm $&floor_ohm $&degeneration_ohm
+.endc
+.end
+"""
+RESISTOR = re.compile(r"^x\S*\s+\S+\s+\S+\s+\S+\s+(sky130_fd_pr__res_xhigh_po\S*)\s+(.*?)\s*$", re.IGNORECASE)
+
+
+def resistor_unit(text, length):
+    """The model and parameters of the netlist's first res_xhigh_po of one length (um)."""
+    for line in text.splitlines():
+        match = RESISTOR.match(line)
+        found = re.search(r"(?:^|\s)l=(\S+)", match.group(2)) if match else None
+        if found and found.group(1).replace(".", "", 1).isdigit() and float(found.group(1)) == length:
+            return f"{match.group(1)} {match.group(2)}"
+    raise BenchError(f"the netlist holds no res_xhigh_po of length {length:g} um")
+
+
+def units(design, environment):
+    """One unit of the floor string and one of the degeneration, as the netlist draws them,
+    1 V across each, at the corner's models."""
+    netlist = Path(environment["SIGNOFF_NETLIST"])
+    text = netlist.read_text()
+    deck_text = UNIT_DECK.format(corner=environment["SIGNOFF_CORNER"], header=environment["SIGNOFF_HEADER"],
+                                 netlist=netlist, floor=resistor_unit(text, design.floor.l),
+                                 degeneration=resistor_unit(text, design.degeneration.l))
+    folder = Path(environment["SIGNOFF_DIR"]) / "units"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(deck_text)
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / "deck.log").write_text(log)
+    if result.returncode != 0 or re.search(r"\berror\b", log, re.IGNORECASE):
+        raise BenchError(f"ngspice failed on the units run; see {folder / 'deck.log'}")
+    return unit_lines(log)
+
+
+def unit_lines(log):
+    found = re.findall(r"^unit_ohm (\S+) (\S+)\s*$", log, re.MULTILINE)
+    if len(found) != 1:
+        raise BenchError(f"the units run printed {len(found)} unit_ohm lines, not one")
+    try:
+        floor, degeneration = (float(value) for value in found[0])
+    except ValueError:
+        raise BenchError(f"unparsed unit_ohm line: {' '.join(found[0])}") from None
+    if not all(math.isfinite(value) and value > 0 for value in (floor, degeneration)):
+        raise BenchError(f"the units run read {floor} and {degeneration} ohm")
+    return [f"floor_unit_ohm = {floor:.2f}", f"degeneration_unit_ohm = {degeneration:.2f}"]
+
+
 BENCHES = {"reach": reach, "band": band, "tune": tune, "supply": supply, "startup": startup,
-           "pushing": pushing, "kfmc": kfmc}
+           "pushing": pushing, "kfmc": kfmc, "units": units}
 ENVIRONMENT = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER")
 
 

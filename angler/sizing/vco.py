@@ -102,8 +102,37 @@ def header(corner):
     return "\n".join(lines) + "\n"
 
 
+def card(corner):
+    """tc1, tc2 and tnom of the body and of the head of res_xhigh_po, and the corner's sheet
+    resistance and head factor, from the combined library's model card."""
+    root = Path(os.environ.get("PDK_ROOT", "")) / LIBRARY / "continuous"
+    models = (root / "models_resistors.spice").read_text()
+    body = re.search(r"\.model resbody r tc1 = \{(-?[\d.]+e-?\d+)([-+][\d.]+e-?\d+)\*sw_sky130_fd_pr__res_xhigh_po_rs\}"
+                     r" tc2 = ([-\d.e]+) tnom = ([\d.]+)", models)
+    head = re.search(r"\.model reshead r tc1 = ([-\d.e]+) tc2 = ([-\d.e]+) tnom = ([\d.]+)", models)
+    parameters = (root / f"parameters_res_{corner.res}.spice").read_text()
+    sheet = re.search(r"sw_sky130_fd_pr__res_xhigh_po_rs = \{([\d.]+)\+corner_factor\*([-\d.]+)\}", parameters)
+    head_res = re.search(r"sw_poly_head_res = \{([\d.]+)\+corner_factor\*([-\d.]+)\}", parameters)
+    if not (body and head and sheet and head_res):
+        raise SizingError("cannot read tc1 and tc2 of res_xhigh_po from the model card")
+    rs = float(sheet.group(1)) + float(sheet.group(2))
+    return {"body": (float(body.group(1)) + float(body.group(2)) * rs, float(body.group(3)), float(body.group(4))),
+            "head": tuple(float(value) for value in head.groups()),
+            "rs": rs, "head_res": float(head_res.group(1)) + float(head_res.group(2))}
+
+
+def ratio(coefficients, temp):
+    """R(temp) / R(27 C) of one .model card's tc1, tc2 and tnom."""
+    tc1, tc2, tnom = coefficients
+
+    def scale(at):
+        return 1 + tc1 * (at - tnom) + tc2 * (at - tnom) ** 2
+
+    return scale(temp) / scale(MODEL_TEMP)
+
+
 def temperature_factor(corner):
-    """res_xhigh_po at the corner's temperature over its 27 C value, from the model card.
+    """res_xhigh_po's body at the corner's temperature over its 27 C value, from the model card.
 
     The combined library holds the resistor at its 27 C value, so the sizing applies
     the body's tc1 and tc2 itself. The body coefficients are applied to the whole unit,
@@ -111,22 +140,21 @@ def temperature_factor(corner):
     """
     if corner.temp == MODEL_TEMP:
         return 1.0
-    root = Path(os.environ.get("PDK_ROOT", "")) / LIBRARY / "continuous"
-    card = (root / "models_resistors.spice").read_text()
-    found = re.search(r"\.model resbody r tc1 = \{(-?[\d.]+e-?\d+)([-+][\d.]+e-?\d+)\*sw_sky130_fd_pr__res_xhigh_po_rs\}"
-                      r" tc2 = ([-\d.e]+) tnom = ([\d.]+)", card)
-    sheet = re.search(r"sw_sky130_fd_pr__res_xhigh_po_rs = \{([\d.]+)\+corner_factor\*([-\d.]+)\}",
-                      (root / f"parameters_res_{corner.res}.spice").read_text())
-    if not found or not sheet:
-        raise SizingError("cannot read tc1 and tc2 of res_xhigh_po from the model card")
-    rs = float(sheet.group(1)) + float(sheet.group(2))
-    tc1 = float(found.group(1)) + float(found.group(2)) * rs
-    tc2, tnom = float(found.group(3)), float(found.group(4))
+    return ratio(card(corner)["body"], corner.temp)
 
-    def scale(temp):
-        return 1 + tc1 * (temp - tnom) + tc2 * (temp - tnom) ** 2
 
-    return scale(corner.temp) / scale(MODEL_TEMP)
+def temperature_params(corner):
+    """Sheet and head parameters of res_xhigh_po that put every unit at the corner's temperature.
+
+    A plain .param after the library's own is left out by ngspice, which evaluates the
+    library's definitions, with their GAUSS term, after every plain one. Each value is
+    therefore written in the library's own form, GAUSS term included.
+    """
+    found = card(corner)
+    sheet = found["rs"] * ratio(found["body"], corner.temp)
+    head = found["head_res"] * ratio(found["head"], corner.temp)
+    return {"sw_sky130_fd_pr__res_xhigh_po_rs": f"{{{sheet:.1f}+process_mc_factor*MC_PR_SWITCH*GAUSS(0,0.04,1)}}",
+            "sw_poly_head_res": f"{{{head:.4f}+process_mc_factor*MC_PR_SWITCH*GAUSS(0,0.025,1)}}"}
 
 
 DECK = """* VCO sizing run at {corner}

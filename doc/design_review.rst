@@ -231,3 +231,38 @@ The stage cells were signed off with about 29 fF of wiring on each output, and a
      - The comparison reads sign-off's own run of the VCO with its extracted stages, which ``make check`` makes before the tests.
      - ``tests/test_vco_sizing.py`` reads sign-off's tune run: at tt f at the 140 MHz code (code 0, ``vf`` = 0.9 V) by the sizing script was 152.9 against 130.3 MHz and the K_F step from 0.9 V 6.46 against 5.60 MHz/V, within the 25 % bar, on the ``.ci/run`` of this change on a clean clone. With the compact stage the same test read 141.9 against 142.3 MHz at code 31 and 16.17 against 19.80 MHz/V, and the steps at ff_1v98 29 to 31 % low. On the extracted VCO of the change that laid the block out whole it read 176.7 against 139.0 MHz at code 24 and the steps 30 to 62 % high at tt, the listed miss ``sizing_on_block_wiring``, with ff_1v98 within 20 %. In the sign-off run of the change that re-centred the VCO on the block's wiring it read 135.1 against 138.2 MHz at code 36 and 12.65 against 15.20 MHz/V at tt, within the bar, and the steps at ff_1v98 30.5 to 32.1 % low, the listed miss ``sizing_kf_at_ff``.
 
+
+Sixth review
+------------
+
+The VCO had been signed off on its extracted block at tt, ss_1v62 and ff_1v98, so the long form was run first: a configuration with the block's R+C netlist, the locked ``vco_pvt`` limits and the CI benches but ``kfmc``, at all 20 corners (Design review of the plan, Sixth review). Its reach bench read 157.76 MHz at code 0 and ``vf`` = 0.5 V at ss_1v62_m40. One reviewer who had no part in the plan then read the statement of work, the plan, the earlier findings, the locked limits and the project as built, ran short ngspice cases on the extracted cells and compiled a small model with OpenVAF, and showed four faults. The plan and the work items were changed. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 16 27 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R28
+     - Sign-off's reach deck on the extracted block reads 157.76 MHz at code 0 and ``vf`` = 0.5 V at ss_1v62_m40, against at least 160 MHz, with the resistors at their 27 C value, and less with them at -40 C. The sizing script put this corner at 176.6 MHz. Code 63 there read about 20 MHz, and the reach window held five rising crossings at every start phase only above 18.2 MHz.
+     - blocks band_high in the long form
+     - The long form judges the three crossings away from 27 C again with the bias resistors at their temperature. The reach window at code 63 reads a running ring down to 15 MHz. The VCO is re-centred so that code 0 reaches at least 168 MHz at ss_1v62_m40 and at least 160 MHz with the resistors at -40 C, and the sizing script is held to sign-off's reach at code 0.
+     - Built in the change that added the long form: ``signoff/vco_pvt.toml`` with the corners ss_1v62_m40_rtemp, ff_1v98_85_rtemp and ff_1v62_85_rtemp, whose ``params`` set the resistor's sheet and head parameters (``tests/test_vco_pvt.py`` reads a floor unit within 0.5 % of the body's ratio at each), and the reach window of 367 ns at code 63 (``tests/test_vco_bench.py`` reads a 15 MHz and a 17 MHz waveform at six start phases). ``make characterise`` of that design (``doc/vco_pvt.md``) read band_high 157.76 MHz at ss_1v62_m40 and 149.99 MHz at ss_1v62_m40_rtemp, which stand on the pending list. The re-centring is the next work item.
+   * - R29
+     - A model of the planned form, the phase integrated by ``ddt`` on an internal node, compiled with OpenVAF and run with the VCO decks' options (``klu``, ``gear``, ``rshunt`` = 1e10, ``.ic`` without ``uic``), held ``out`` still and read 0 MHz: in the DC solution the shunt carries the whole source current, and the phase node never advances.
+     - blocks model_error
+     - The model holds the phase node at zero in the DC solution (``analysis("static")``).
+     - Not built yet: the Verilog-A model's work item holds a test that compiles the model and runs one point with the benches' options, a patched copy without the hold that must fail it, and model_error at the three CI corners.
+   * - R30
+     - ``rshunt`` = 1e10 at every inner node of a 128-unit string lowers the DAC's level by 0.67 LSB at tt and by 2.0 LSB at ss_1v62_m40 and code 63, because the string carries about 1.2 uA.
+     - distorts every DAC figure and the DAC-to-VCO check
+     - No DAC deck sets ``rshunt``. The run of the DAC driving the VCO reads ``vc`` within 0.05 LSB of ``vdd`` k / 128 before it compares frequencies.
+     - Not built yet: the DAC schematic and benches' work item holds a unit test that no DAC deck sets ``rshunt`` below 1e14 ohm, and the ``vc`` check of the DAC-to-VCO run.
+   * - R31
+     - The DAC budget counted 64 units, but the VCO's levels need 128 units and two dummies, and the tree and decoder at the project's density take about 3 000 um2, so the DAC comes to about 4 000 um2.
+     - misses the DAC area target by about a third
+     - The budget is 3 500 um2 with the string at 128 units and two dummies and an NMOS-only tree drawn as shared-drain pairs; a switch is widened only where the settle time at a corner's highest band code asks for it.
+     - Not built yet: the DAC layout's work item, judged by sign-off's ``dac.area_um2`` and the settle figures.

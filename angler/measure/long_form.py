@@ -88,11 +88,18 @@ def spec_items(report):
         raise LongFormError("the report has no spec section") from None
 
 
-def corner_table(found, units, corners):
+def named_corners(limits=LIMITS):
+    """The corners of each row that the specification holds at fewer than all of them."""
+    with open(limits, "rb") as handle:
+        return {entry["name"]: entry["corners"] for entry in tomllib.load(handle).get("spec", [])
+                if "corners" in entry}
+
+
+def corner_table(found, units, corners, limits=LIMITS):
     """Every row that sign-off judges at each corner, one line a corner."""
     rows = [row for row in found if any(corner in found[row] for corner in corners)]
-    missing = [(row, corner) for row in rows for corner in corners
-               if corner not in found[row] and len(found[row]) > 1]
+    fewer = named_corners(limits)
+    missing = [(row, corner) for row in rows for corner in fewer.get(row, corners) if corner not in found[row]]
     if missing:
         row, corner = missing[0]
         raise LongFormError(f"{row} has no figure at {corner} ({len(missing)} figures missing)")

@@ -286,7 +286,7 @@ The three benches are sign-off commands (`python -m angler.measure.vco_bench rea
 
 | bench | passes | figures |
 |---|---|---|
-| `reach` | code 0 at `vf` = 0.5 V, then code 63 at 1.3 V in a 275 ns window (five crossings down to 20 MHz) | `f_high_mhz`, `f_low_mhz` |
+| `reach` | code 0 at `vf` = 0.5 V, then code 63 at 1.3 V in a 367 ns window (five crossings at every start phase down to 15 MHz) | `f_high_mhz`, `f_low_mhz` |
 | `band` | a short pass of every code at 0.5 V with windows of two crossings at 100 MHz, 1.3 V on the codes that read between 160 and 220 MHz, then both codes of every adjacent pair whose joint span meets 120 to 160 MHz in full (R14) | `overlap_mhz`, the least f(k+1, 0.5 V) - f(k, 1.3 V) over those pairs |
 | `tune` | the shared locating passes, then 0.5 to 1.3 V in 0.1 V steps at the codes nearest 120, 140 and 160 MHz | `kf_min_mhz_per_v`, `kf_max_mhz_per_v`, `monotonic`, the three codes |
 | `supply` | the three band codes at 0.9 V, each for ten periods and a half of margin | `idd_ua` at the 140 MHz code, `duty_min_pct`, `duty_max_pct`, and ngspice's own `meas` reading of the duty of `out` and of `a4` sliced at 0.3 vdd in the 140 MHz window |
@@ -387,6 +387,31 @@ The ngspice CPU time and the simulated time of each bench at each corner, printe
 | `kfmc`, 30 samples | 410.7 s, 5707 ns | | | 272.7 s, 5557 ns | | |
 
 On the extracted VCO that is about 1960 s of CPU for 27.3 us of transient, against about 4240 s for 28 us on the extracted VCO of the change before, without KLU. The VCO's sign-off spec group took 368 s of wall time on six cores in this change's run, against 796 s. CI's time is given in the closing note of each change; `.ci/run` runs the whole sign-off on two cores.
+
+### Long form
+
+`make characterise` (outside CI) runs sign-off's long form, `signoff/vco_pvt.toml`: the block on its R+C netlist, the locked limits of `vco_pvt` at their 20 corners, and the CI benches but `kfmc`. It writes [the long-form document](doc/vco_pvt.md), sign-off's table and every row at every corner, with the commit, the start, the time and the cores of the run. The run recorded there, of commit e39bcfe, whose circuits and layouts this change keeps, took 39.5 minutes on six cores of this machine, with 235.7 minutes of CPU time, so about two hours on two cores.
+
+The combined library that sign-off loads holds res_xhigh_po at its 27 C value (the listed miss `res_xhigh_po_follows_temperature`). Its model card gives the body a tc1 of -1.47e-3 - 5e-7 rs and a tc2 of 2.7e-6, and the head a tc1 of -4.3e-4 and a tc2 of -1.3e-5 (tnom 25 C). The long form therefore runs each crossing away from 27 C a second time, as a corner of the project's own named with `_rtemp`, whose `params` set the sheet resistance `sw_sky130_fd_pr__res_xhigh_po_rs` and the head factor `sw_poly_head_res` to their values at that temperature (`temperature_params` in `angler/sizing/vco.py`). A plain `.param` after the library's own is left out, because ngspice evaluates the library's definitions, which carry a GAUSS term, after every plain one, so each value keeps that term. This route reaches every resistor of sign-off's netlist. The `units` bench reads one floor unit (0.35 x 2 um) and one degeneration unit (0.35 x 0.8 um) as the netlist draws them. Run with `signoff sim` on this change, at ss_1v62_m40_rtemp the floor unit read 19 727.6 ohm against 16 651.3 ohm at ss_1v62_m40 (1.185 times, the body's ratio 1.188), and at ff_1v98_85_rtemp 10 774 against 12 308 ohm (0.875 times). `tests/test_vco_pvt.py` runs the bench at the three scaled corners and holds the floor unit within 0.5 % of the body's ratio, and runs one unit with a plain `.param` to show that it is left out. Sign-off itself runs the `units` bench only under `signoff sim`, because no row reads it.
+
+In that run every row but band_high held at all 23 corners. The worst corner of each row and its margin:
+
+| row | limit | worst | corner | margin |
+|---|---|---|---|---|
+| band_high (MHz) | at least 160 | 149.99 | ss_1v62_m40_rtemp | -10.01, missed |
+| band_high, sign-off's corners only | at least 160 | 157.76 | ss_1v62_m40 | -2.24, missed |
+| band_low (MHz) | 1 to 120 | 17.25 to 94.27 | ss_1v62_m40_rtemp, ff_1v98_85_rtemp | 16.25 and 25.73 |
+| band_overlap (MHz) | at least 0 | 1.95 | sf_1v98 | 1.95 |
+| kf_low (MHz/V) | at least 8 | 8.41 | sf_1v98 | 0.41 |
+| kf_high (MHz/V) | at most 30 | 21.56 | ff_1v62 | 8.44 |
+| idd (uA) | at most 400, tt_1v80 | 318.8 | tt_1v80 | 81.2 |
+| duty_low, duty_high (%) | 45 to 55 | 47.80 to 49.57 | ss_1v62_m40, ff_1v62_85_rtemp | 2.80 |
+| startup (ns) | at most 200 | 20.77 | sf_1v62 | 179.2 |
+| startup_latch (ns) | at most 200 | 17.53 | ss_1v62 | 182.5 |
+| area (um2) | at most 12 000 | 8202.6 | | 3797.4 |
+| pushing (MHz/V), stretch | at most 50 | 351.4 | ff_1v62 | missed |
+
+With the resistors at their temperature code 0 at ss_1v62_m40 falls by 4.9 % (157.76 to 149.99 MHz) and code 63 at ff_1v98_85 rises by 12.7 % (83.66 to 94.27 MHz). The code-63 reading of 17.25 MHz at ss_1v62_m40_rtemp lies below the 18.2 MHz that the reach window held at every start phase before this change. The window now holds five crossings at every phase down to 15 MHz, 92 ns more of transient a corner, and `tests/test_vco_bench.py` reads 15 and 17 MHz at six start phases. band_high stands on the pending list with its figures, and the re-centring for the slow cold corner is the next work item.
 
 ### Layout of the stages
 

@@ -4,6 +4,7 @@ import math
 import re
 from pathlib import Path
 
+import numpy
 import pytest
 
 from angler.blocks.vco import STAGES, STARTUP_STAGES, Design
@@ -155,7 +156,10 @@ def test_proposal_of_the_committed_design_reads_back(design):
 # top cell is laid out, so these tests compare the sizing with that netlist.
 def signoff_log(bench, corner):
     path = SIGNOFF / bench / corner / "command.log"
-    assert path.is_file(), "run sign-off on the VCO first (make check does)"
+
+    # fail rather than assert, so that a missing log is no expected failure of a listed miss
+    if not path.is_file():
+        pytest.fail(f"no {path}; run sign-off on the VCO first (make check does)")
     return path.read_text()
 
 
@@ -181,7 +185,7 @@ def sized(design, corner, name):
     return MODELS[name]
 
 
-@pytest.mark.parametrize("corner, name", [("tt", "tt_1v80"), ("ff_1v98", "ff_1v98")])
+@pytest.mark.parametrize("corner, name", [("tt", "tt_1v80"), ("ss_1v62", "ss_1v62"), ("ff_1v98", "ff_1v98")])
 def test_sizing_frequency_against_signoff(design, corner, name):
     print(f"sizing {name} and reading sign-off's run at {corner}")
     model = sized(design, corner, name)
@@ -191,8 +195,32 @@ def test_sizing_frequency_against_signoff(design, corner, name):
     assert model.frequency(code, 0.9) == pytest.approx(readings[(code, 0.9)], rel=0.25)
 
 
+def reach_reading(corner):
+    """f (MHz) of sign-off's reach bench at code 0 and vf = 0.5 V."""
+    found = re.findall(r"^f_high_mhz = ([\d.]+)$", signoff_log("reach", corner), re.M)
+    if len(found) != 1:
+        pytest.fail(f"sign-off's reach log at {corner} holds {len(found)} f_high_mhz lines, expected one")
+    return float(found[0])
+
+
+CODE_0_MISS = pytest.mark.xfail(strict=True, raises=AssertionError,
+                                reason="listed miss: sizing_code_0_at_ss, 197.4 against 176.1 MHz, 12.1 % high")
+
+
+@pytest.mark.parametrize("corner, name", [("tt", "tt_1v80"), pytest.param("ss_1v62", "ss_1v62", marks=CODE_0_MISS),
+                                          ("ff_1v98", "ff_1v98")])
+def test_sizing_code_0_against_reach(design, corner, name):
+    print(f"sizing {name} and reading sign-off's reach run at {corner}")
+    model = sized(design, corner, name)
+    predicted = model.frequency(0, sizing.VF_LOW)
+    measured = reach_reading(corner)
+    print(f"{corner} code 0 at {sizing.VF_LOW} V: sizing {predicted:.1f}, sign-off {measured:.1f} MHz "
+          f"({100 * (predicted / measured - 1):+.1f} %)")
+    assert predicted == pytest.approx(measured, rel=0.10)
+
+
 MISS = pytest.mark.xfail(strict=True, raises=AssertionError,
-                         reason="listed miss: sizing_kf_at_ff, the steps at ff_1v98 30.5 to 32.1 % low")
+                         reason="listed miss: sizing_kf_at_ff, the steps at ff_1v98 32.0 to 33.9 % low")
 
 
 @pytest.mark.parametrize("corner, name, index", [
@@ -229,16 +257,17 @@ def test_stage_delay_by_hand(design):
     wiring = sum(design.node_wiring().values()) / (2 * STAGES)
     capacitance = (mim + varactor + 8.3 * gate_area + wiring) * 1e-15
 
-    # edge current of that code from the sizing run's bias sweep
-    run = sizing.simulate(design, named("tt_1v80"))
+    # edge current of that code: each side through its switch, held on, into a mid-rail output,
+    # read from the sizing run's sweep at the DAC's level
+    run = sized(design, "tt", "tt_1v80").run
     dac = design["dac"]
-    model = sizing.Model(run, cv.load(), design, design.floor.units, stage["load"]["units"],
-                         dac["n_bottom"], dac["n_total"])
-    up, down = model.currents(code)
-    current = 2 / (1 / up + 1 / down)
+    level = 1.8 * (dac["n_bottom"] + code) / dac["n_total"]
+    push = numpy.interp(level, run.vc, run.push[design.floor.units])
+    pull = numpy.interp(level, run.vc, run.pull[design.floor.units])
+    current = 2 / (1 / push + 1 / pull)
     by_hand = capacitance * 1.8 / 2 / current
-    print(f"stage delay at code {code}: {by_hand * 1e12:.0f} ps by hand with {wiring:.1f} fF of wiring, "
-          f"{signoff_delay * 1e12:.0f} ps in sign-off's run")
+    print(f"stage delay at code {code}: {by_hand * 1e12:.0f} ps by hand with {wiring:.1f} fF of wiring and "
+          f"{current * 1e6:.1f} uA, {signoff_delay * 1e12:.0f} ps in sign-off's run")
     assert by_hand == pytest.approx(signoff_delay, rel=0.4)
 
 

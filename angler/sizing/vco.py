@@ -178,6 +178,19 @@ vdownb downb 0 {{vdd/2}}
 xcross cross cross 0 0 {kit_n} w={cross_w} l={cross_l}
 vcross cross 0 {{vdd}}
 
+* each side as the ring has it, switch held on, output at mid-rail
+* The pull-up side has a supply of its own, so that the bias chain's supply current stays as it was.
+vpushsupply pushsupply 0 {{vdd}}
+xpushsource vbp vbp pushinner pushinnerb pushsupply pushsupply {source}
+xpushswitch 0 0 push pushb pushinner pushinnerb pushsupply {switch_pair_p}
+vpush push 0 {{vdd/2}}
+vpushb pushb 0 {{vdd/2}}
+vpullgate pullgate 0 {{vdd}}
+xpullswitch pullgate pullgate pull pullb pullinner pullinnerb 0 {switch_pair_n}
+xpullsink vbn vbn pullinner pullinnerb 0 0 {sink}
+vpull pull 0 {{vdd/2}}
+vpullb pullb 0 {{vdd/2}}
+
 * each switch alone, drain at mid-rail, gate drive swept
 vdrive drive 0 0
 xswitchn switchn drive 0 0 {kit_n} w={switch_n_w} l={switch_n_l}
@@ -252,7 +265,9 @@ foreach count {floor_counts}
   let up = i(vup)
   let down = -i(vdown)
   let supply = -i(vsupply)
-  wrdata sweep_$count up down supply
+  let push = i(vpush)
+  let pull = -i(vpull)
+  wrdata sweep_$count up down supply push pull
 end
 tran 5p 11n
 meas tran charge_plain_up integ i(vdrivea) from=0.5n to=5.5n
@@ -284,6 +299,7 @@ def deck(design, corner):
         coarse_w=bias["coarse"]["w"], coarse_l=bias["coarse"]["l"],
         mirror_n=design.mirror_n.name, mirror_p=design.mirror_p.name,
         source=design.source_pair.name, sink=design.sink_pair.name,
+        switch_pair_p=design.switch_p.name, switch_pair_n=design.switch_n.name,
         cross_w=stage["cross_n"]["w"], cross_l=stage["cross_n"]["l"],
         switch_n_w=stage["switch_n"]["w"], switch_n_l=stage["switch_n"]["l"],
         switch_p_w=stage["switch_p"]["w"], switch_p_l=stage["switch_p"]["l"],
@@ -318,9 +334,11 @@ class Run:
 
     corner: Corner
     vc: numpy.ndarray
-    up: dict            # floor units -> side pull-up current against vc (A)
+    up: dict            # floor units -> source current, drain at mid-rail, against vc (A)
     down: dict
     supply: dict        # bias chain supply current against vc (A), replica branches included
+    push: dict          # floor units -> source and switch into a mid-rail output, against vc (A)
+    pull: dict
     cross: float        # cross-coupled device current at full gate drive (A)
     charge: dict        # charge per transition and per period (C)
     mim_unit: float     # one MIM unit (F)
@@ -351,17 +369,18 @@ def simulate(design, corner):
         output = run.stdout + run.stderr
         if run.returncode != 0 or re.search(r"\berror\b", output, re.IGNORECASE):
             raise SizingError(f"ngspice failed at {corner.name}: {output[-600:]}")
-        up, down, supply = {}, {}, {}
+        up, down, supply, push, pull = {}, {}, {}, {}, {}
         vc = None
         for count in FLOOR_UNITS:
             path = Path(folder, f"sweep_{count}")
             if not path.is_file():
                 raise SizingError(f"sizing run at {corner.name} wrote no sweep for {count} floor units")
             data = numpy.loadtxt(path)
-            if data.ndim != 2 or data.shape[0] != SWEEP_POINTS or data.shape[1] != 6:
+            if data.ndim != 2 or data.shape[0] != SWEEP_POINTS or data.shape[1] != 10:
                 raise SizingError(f"sweep for {count} floor units at {corner.name} is garbled")
             vc = data[:, 0]
             up[count], down[count], supply[count] = data[:, 1], data[:, 3], data[:, 5]
+            push[count], pull[count] = data[:, 7], data[:, 9]
         path = Path(folder, "switches")
         data = numpy.loadtxt(path) if path.is_file() else None
         if data is None or data.ndim != 2 or data.shape != (SWEEP_POINTS, 4):
@@ -378,7 +397,7 @@ def simulate(design, corner):
     mim_unit = -numbers(output, "sizing_mim", 1)[0]
     units = tuple(numbers(output, "sizing_units", 2))
     print(f"sized {corner.name}", flush=True)
-    return Run(corner, vc, up, down, supply, cross, charge, mim_unit, units, switches)
+    return Run(corner, vc, up, down, supply, push, pull, cross, charge, mim_unit, units, switches)
 
 
 def positive(charge, corner_name):
@@ -444,10 +463,15 @@ class Model:
         return self.run.corner.vdd * (self.n_bottom + code) / self.n_total
 
     def currents(self, code):
+        """What each side drives through its switch, held on, into a mid-rail output (A).
+
+        Near code 0 the ring leaves the source and sink a few hundred mV, out of
+        saturation, so their current with the drain at mid-rail overstates the edge.
+        """
         vc = self.level(code)
-        up = float(numpy.interp(vc, self.run.vc, self.run.up[self.floor_units]))
-        down = float(numpy.interp(vc, self.run.vc, self.run.down[self.floor_units]))
-        return up, down
+        push = float(numpy.interp(vc, self.run.vc, self.run.push[self.floor_units]))
+        pull = float(numpy.interp(vc, self.run.vc, self.run.pull[self.floor_units]))
+        return push, pull
 
     def charges(self, vf):
         """Charge of one output net over its swing for each edge, by stage (C)."""
@@ -470,9 +494,9 @@ class Model:
     def delay(self, charge_half, input_ramp, edge, opposing, polarity):
         """Time from the input's mid-rail crossing to the output's, for one output edge.
 
-        The input ramps linearly over input_ramp. Each side carries the lesser of its
-        starved current and what its switch passes at the input's level, and the output
-        moves on the difference until it has taken charge_half.
+        The input ramps linearly over input_ramp. Each side carries the lesser of what it
+        drives with its switch held on and what its switch alone passes at the input's
+        level, and the output moves on the difference until it has taken charge_half.
         """
         vdd = self.run.corner.vdd
         far = "n" if polarity == "p" else "p"
@@ -503,10 +527,9 @@ class Model:
         f = (self.frequency(code, vf) if f_mhz is None else f_mhz) * 1e6
         vc = self.level(code)
         bias = float(numpy.interp(vc, self.run.vc, self.run.supply[self.floor_units]))
-        up, _ = self.currents(code)
 
         # replica branches of the sizing deck are not part of the VCO
-        replica = 2 * up
+        replica = 2 * float(numpy.interp(vc, self.run.vc, self.run.up[self.floor_units]))
         charge = self.run.charge
         ring = sum(rise for rise, _ in self.charges(vf)) * 2
         outer = charge["buffer"] + (block.STAGES - 1) * charge["dummy"]

@@ -231,7 +231,7 @@ The latch drives `q` and `qb` both ways. With nfet stacks alone, each rising edg
 
 ### Sizing
 
-`python -m angler size vco` sizes the VCO by C·V/I at the 15 process and supply corners and at the crossings `ss_1v62_m40`, `ff_1v98_85` and `ff_1v62_85`. At each corner one ngspice run (single-threaded) sweeps the bias chain over `vc` with a replica source and sink held at mid-rail, sweeps each switch alone, measures the charge that each output of both stage variants takes from each rail to mid-rail and over the whole swing with its bias off and its real loads in place, and reads one MIM unit. The varactor's charge over the swing comes from the committed C-V table (`doc/varactor_cv.csv`), which holds tt, ss and ff: sf takes the ss curve and fs the ff curve, as the table's `curve` column says. The fixed load of each stage's outputs is its MIM units and its wiring: the mean of its two ring nets as `designs/vco.toml` gives them (output, next input and route estimate, below). Each output delay is then the time that the net current of its side takes to bring the charge from the rail to mid-rail while the input ramps, where each side carries the lesser of its starved current and what its switch passes at the input's level. Eight delays make a period.
+`python -m angler size vco` sizes the VCO by C·V/I at the 15 process and supply corners and at the crossings `ss_1v62_m40`, `ff_1v98_85` and `ff_1v62_85`. At each corner one ngspice run (single-threaded) sweeps the bias chain over `vc` with a replica source and sink held at mid-rail and a replica of each side, source or sink and its switch held on, driving an output held at mid-rail, sweeps each switch alone, measures the charge that each output of both stage variants takes from each rail to mid-rail and over the whole swing with its bias off and its real loads in place, and reads one MIM unit. The varactor's charge over the swing comes from the committed C-V table (`doc/varactor_cv.csv`), which holds tt, ss and ff: sf takes the ss curve and fs the ff curve, as the table's `curve` column says. The fixed load of each stage's outputs is its MIM units and its wiring: the mean of its two ring nets as `designs/vco.toml` gives them (output, next input and route estimate, below). Each output delay is then the time that the net current of its side takes to bring the charge from the rail to mid-rail while the input ramps, where each side carries the lesser of what its replica drives and what its switch alone passes at the input's level. The side's replica, not the source or sink alone, sets the edge current because near code 0 the switch leaves the source and sink only a few hundred mV in the ring, out of saturation. In a run of the extracted block at tt and code 0 the source's drain sat 0.25 V below vdd as its output crossed mid-rail, where the source alone at mid-rail would carry 182 uA and the side replica carries 148 uA. Eight delays make a period.
 
 The resistors are ideal elements in the sizing run, set from the kit's units. Away from 27 C the script scales them by the model card's tc1 and tc2 for the res_xhigh_po body, because the library that sign-off loads holds them at their 27 C value (R15), and the table gives the factor it applied.
 
@@ -241,44 +241,44 @@ The table gives f at code 0 (`vf` = 0.5 V) and code 63 (`vf` = 1.3 V), the codes
 
 ```
 corner       curve      R  f0 0.5V f63 1.3V codes 120/140/160  K_F min..max fine/step  I140 uA  latch
-tt_1v62      tt     1.000    251.8     34.2          28/24/20    9.0..18.1       2.08    245.2   0.30
-tt_1v80      tt     1.000    321.6     39.3          39/35/31    8.3..15.8       1.70    281.9   0.32
-tt_1v98      tt     1.000    379.6     48.4          47/43/40    8.1..13.5       1.39    332.5   0.37
-ss_1v62      ss     1.000    231.1     31.4          26/21/17    9.1..16.3       2.12    234.3   0.31
-ss_1v80      ss     1.000    297.3     37.0          37/33/29    8.8..14.2       1.70    261.8   0.33
-ss_1v98      ss     1.000    353.1     45.3          45/41/38    8.5..12.5       1.36    309.4   0.38
-ff_1v62      ff     1.000    274.4     37.0          31/27/23    8.8..19.7       2.01    259.8   0.31
-ff_1v80      ff     1.000    346.9     42.3          41/37/34    8.1..16.6       1.61    309.2   0.33
-ff_1v98      ff     1.000    406.8     52.3          48/45/42    7.9..14.3       1.35    364.7   0.39
-sf_1v62      ss     1.000    241.1     39.7          26/22/18    9.3..15.8       1.90    246.9   0.33
-sf_1v80      ss     1.000    317.4     43.7          37/33/30    8.8..13.6       1.50    293.2   0.33
-sf_1v98      ss     1.000    383.9     49.4          45/42/39    8.1..11.9       1.21    341.7   0.36
-fs_1v62      ff     1.000    255.1     29.1          30/26/22    8.8..20.4       2.17    244.4   0.28
-fs_1v80      ff     1.000    318.4     36.5          40/37/33    8.2..17.6       1.80    274.1   0.32
-fs_1v98      ff     1.000    370.6     49.9          48/45/41    7.8..15.4       1.48    315.5   0.41
-ss_1v62_m40  ss     1.188    176.6     20.9            12/8/3    9.4..16.6       2.27    234.9   0.15
-ff_1v98_85   ff     0.875    429.8     80.7          56/52/49    8.0..14.6       1.38    389.5   0.75
-ff_1v62_85   ff     0.875    307.2     48.5          41/37/33    8.8..19.2       1.98    264.4   0.52
-code-0 frequency spread over the corners: 2.43 (176.6 to 429.8 MHz)
+tt_1v62      tt     1.000    220.2     33.4          27/23/18    9.0..18.1       2.22    245.1   0.30
+tt_1v80      tt     1.000    277.1     38.6          38/34/30    8.4..15.7       1.73    285.0   0.31
+tt_1v98      tt     1.000    324.0     47.6          46/42/39    8.2..13.6       1.41    338.4   0.37
+ss_1v62      ss     1.000    197.4     30.6          24/19/14    9.3..16.4       2.29    238.7   0.30
+ss_1v80      ss     1.000    252.1     36.2          36/32/27    8.9..14.4       1.80    263.5   0.32
+ss_1v98      ss     1.000    298.8     44.5          44/41/37    8.6..12.5       1.43    301.9   0.37
+ff_1v62      ff     1.000    242.3     36.2          30/26/22    8.9..19.4       2.06    261.4   0.30
+ff_1v80      ff     1.000    298.8     41.6          40/36/33    8.2..16.6       1.64    313.7   0.32
+ff_1v98      ff     1.000    343.3     51.5          47/44/41    8.1..14.4       1.37    372.5   0.38
+sf_1v62      ss     1.000    207.4     38.6          25/20/15    9.2..16.2       2.05    253.3   0.31
+sf_1v80      ss     1.000    266.7     42.7          36/32/29    8.9..13.6       1.58    295.4   0.32
+sf_1v98      ss     1.000    316.3     48.5          45/41/38    7.9..12.0       1.28    347.3   0.35
+fs_1v62      ff     1.000    225.0     28.6          29/25/20    8.9..20.2       2.31    245.0   0.28
+fs_1v80      ff     1.000    279.4     36.0          40/36/32    8.0..17.5       1.89    277.8   0.32
+fs_1v98      ff     1.000    324.6     49.2          47/44/40    8.0..15.5       1.55    321.8   0.41
+ss_1v62_m40  ss     1.188    159.6     20.2            11/5/0    9.2..16.3       2.63    241.4   0.15
+ff_1v98_85   ff     0.875    348.3     79.2          55/52/49    8.2..14.1       1.42    380.8   0.74
+ff_1v62_85   ff     0.875    259.7     47.6          40/36/32    8.9..19.0       2.08    266.7   0.51
+code-0 frequency spread over the corners: 2.18 (159.6 to 348.3 MHz)
 sigma(K_F)/K_F from the varactor mismatch terms: 5.2 %
 R: resistor factor applied for temperature; curve: C-V table column used; latch: least side current at code 63 over the cross-coupled device current
-tt_1v80 K_F steps at code 39 (120 MHz):  11.5  11.8  11.8  11.6  11.2  10.5   9.4   8.3
-tt_1v80 K_F steps at code 35 (140 MHz):  13.5  13.8  13.8  13.5  13.1  12.4  11.2   9.9
-tt_1v80 K_F steps at code 31 (160 MHz):  15.4  15.8  15.8  15.5  15.1  14.2  12.9  11.6
-ss_1v62 K_F steps at code 26 (120 MHz):  11.1  12.1  12.5  12.4  12.1  11.4  10.3   9.1
-ss_1v62 K_F steps at code 21 (140 MHz):  13.0  14.2  14.6  14.6  14.2  13.5  12.3  10.9
-ss_1v62 K_F steps at code 17 (160 MHz):  14.5  15.9  16.3  16.3  15.9  15.1  13.8  12.3
-ff_1v98 K_F steps at code 48 (120 MHz):  10.9  10.9  10.8  10.6  10.2   9.6   8.7   7.9
-ff_1v98 K_F steps at code 45 (140 MHz):  12.6  12.6  12.4  12.2  11.8  11.1  10.1   9.2
-ff_1v98 K_F steps at code 42 (160 MHz):  14.3  14.3  14.1  13.8  13.4  12.6  11.5  10.5
+tt_1v80 K_F steps at code 38 (120 MHz):  11.7  12.0  11.9  11.7  11.3  10.6   9.6   8.4
+tt_1v80 K_F steps at code 34 (140 MHz):  13.5  13.8  13.8  13.6  13.2  12.4  11.2  10.0
+tt_1v80 K_F steps at code 30 (160 MHz):  15.3  15.7  15.7  15.4  15.0  14.1  12.8  11.5
+ss_1v62 K_F steps at code 24 (120 MHz):  11.3  12.4  12.7  12.7  12.4  11.7  10.6   9.3
+ss_1v62 K_F steps at code 19 (140 MHz):  13.0  14.2  14.6  14.6  14.2  13.5  12.3  10.9
+ss_1v62 K_F steps at code 14 (160 MHz):  14.6  15.9  16.4  16.3  16.0  15.2  13.8  12.3
+ff_1v98 K_F steps at code 47 (120 MHz):  11.2  11.2  11.0  10.8  10.5   9.8   8.9   8.1
+ff_1v98 K_F steps at code 44 (140 MHz):  12.8  12.8  12.6  12.4  12.0  11.2  10.2   9.3
+ff_1v98 K_F steps at code 41 (160 MHz):  14.4  14.4  14.2  13.9  13.5  12.7  11.6  10.6
 wrote build/sizing/vco.toml
 n_total: designs/vco.toml holds 128, the sizing proposes 64
 floor_units: designs/vco.toml holds 7, the sizing proposes 4
 ```
 
-The varactor enters as its gate area over the table's one 2/0.5 device (1.5 for the 3/0.5 device), since the model's capacitance is close to proportional to the gate area at a fixed L. The design was first centred on the stages' own wiring: with the MIM load at zero units, one 3/0.5 varactor a side in place of one 2/0.5 device, and an 8/0.5 source and 4/0.5 sink in two fingers. It was re-centred on the block's wiring in this change by the source and sink alone, now 12/0.5 and 6/0.5 (Results, attempt 3). With them the script gives K_F of 7.8 to 20.4 MHz/V over all 18 corners, 8.3 to 15.8 MHz/V at tt_1v80, and 262 to 309 uA at the 140 MHz code at 1.8 V (234 to 390 uA over the 18 corners). Below 8 MHz/V lie only ff_1v98 (7.9) and fs_1v98 (7.8), at code 48 and the step from 1.2 V, where the script reads the steps at ff_1v98 about 30 % below sign-off's extracted run (the listed miss `sizing_kf_at_ff`). The proposal (four floor units, n_total = 64) scores the band margins only and is not taken: the committed span of 128 keeps code 63 at 20.9 MHz and more, and the least code-0 frequency, 176.6 MHz at ss_1v62_m40, is a long-form corner that CI does not run (`vco_pvt`, pending).
+The varactor enters as its gate area over the table's one 2/0.5 device (1.5 for the 3/0.5 device), since the model's capacitance is close to proportional to the gate area at a fixed L. The design was first centred on the stages' own wiring: with the MIM load at zero units, one 3/0.5 varactor a side in place of one 2/0.5 device, and an 8/0.5 source and 4/0.5 sink in two fingers. It was re-centred on the block's wiring in this change by the source and sink alone, now 12/0.5 and 6/0.5 (Results, attempt 3). With them the script gives K_F of 7.9 to 20.2 MHz/V over all 18 corners, 8.4 to 15.7 MHz/V at tt_1v80, and 263 to 314 uA at the 140 MHz code at 1.8 V (239 to 381 uA over the 18 corners). Below 8 MHz/V lies only sf_1v98 (7.9). The script reads the steps at ff_1v98 about a third below sign-off's extracted run (the listed miss `sizing_kf_at_ff`). The proposal (four floor units, n_total = 64) scores the band margins only and is not taken: the committed span of 128 keeps code 63 at 20.2 MHz and more. The least code-0 frequency, 159.6 MHz at ss_1v62_m40, lies below band_high's 160 MHz, as in sign-off's long form on the extracted block (149.99 MHz at `ss_1v62_m40_rtemp`, `doc/vco_pvt.md`). Over the long form's 18 corners the script's code-0 frequency lies 0.5 % below to 12.1 % above that run's, where with the source and sink alone as the edge current it lay 17.7 to 31.2 % above.
 
-The sizing script takes each ring net's wiring as the two port figures of `[wiring]` and the net's route in the extracted block, `[extracted] route` of `designs/vco.toml`, which `python -m angler.measure.route` prints from `build/rc/vco.spice` and `tests/test_route.py` holds to the built block; the route estimate of `[route]` now feeds only `build/spice/vco_rc_stages.spice`. Against `signoff run signoff/vco.toml` of this change on the extracted VCO it reads f at tt within 2.3 % (135.1 against 138.2 MHz at code 36, `vf` = 0.9 V) and the K_F steps within 22 % (12.65 against 15.20 MHz/V for the step from 0.9 V, 12.98 against 13.70 from 0.5 V and 9.53 against 12.20 from 1.2 V). At ff_1v98 f at code 48 is 13.6 % low (119.6 against 138.5 MHz) and the steps 30.5 to 32.1 % low (10.93 against 15.80, 10.21 against 14.70 and 7.88 against 11.60 MHz/V), past the 25 % bar, the listed miss `sizing_kf_at_ff`. On the 8/0.5 source and 4/0.5 sink the same comparison read f at tt within 2.7 % and the steps at ff_1v98 19 to 25.0 % low. `tests/test_vco_sizing.py` holds these at 25 % against sign-off's own run, which `make check` makes first (R27).
+The sizing script takes each ring net's wiring as the two port figures of `[wiring]` and the net's route in the extracted block, `[extracted] route` of `designs/vco.toml`, which `python -m angler.measure.route` prints from `build/rc/vco.spice` and `tests/test_route.py` holds to the built block; the route estimate of `[route]` now feeds only `build/spice/vco_rc_stages.spice`. Against `signoff run signoff/vco.toml --only spec` of this change on the extracted VCO it reads f at code 0 and `vf` = 0.5 V 7.0 % high at tt (277.1 against 258.9 MHz from the reach bench), 12.1 % high at ss_1v62 (197.4 against 176.1 MHz, the listed miss `sizing_code_0_at_ss`) and 0.5 % low at ff_1v98 (343.3 against 345.1 MHz). With the source and sink alone as the edge current it had read 24.2, 31.2 and 17.9 % high there. At the 140 MHz code and `vf` = 0.9 V it reads f 5.4 % low at tt (130.7 against 138.2 MHz at code 36), 5.7 % high at ss_1v62 (148.4 against 140.4 MHz at code 17) and 15.9 % low at ff_1v98 (116.5 against 138.5 MHz at code 48). The K_F steps at tt lie within 24.6 % (12.25 against 15.20 MHz/V for the step from 0.9 V, 12.58 against 13.70 from 0.5 V and 9.20 against 12.20 from 1.2 V), and those at ff_1v98 are 32.0 to 33.9 % low (10.67 against 15.70, 9.96 against 14.70 and 7.67 against 11.60 MHz/V), past the 25 % bar, the listed miss `sizing_kf_at_ff`. The schematic VCO with each ring net's wiring as one lumped capacitor, run once outside CI at tt, read 276.2 MHz at code 0 and 131.8 MHz at code 36, within 1 % of the script, so at tt the rest of the gap lies between that lumped load and the extracted block. On the 8/0.5 source and 4/0.5 sink, with the source and sink alone as the edge current, the 140 MHz comparison read f at tt within 2.7 % and the steps at ff_1v98 19 to 25.0 % low. `tests/test_vco_sizing.py` holds f and the steps at the 140 MHz code to 25 % and f at code 0 to 10 % against sign-off's own run, which `make check` makes first (R27).
 
 ### Benches
 

@@ -16,8 +16,8 @@ x2 vf a2 b2 0 varactor_w2_l0p5_n2_d1
 vwella2 a2 0 {vdd / 2}
 vwellb2 b2 0 {vdd / 2}
 
-* varactor_w3_l0p5_n1_d0_st
-x3 vf a3 b3 0 varactor_w3_l0p5_n1_d0_st
+* varactor_w3p5_l0p5_n1_d0_st
+x3 vf a3 b3 0 varactor_w3p5_l0p5_n1_d0_st
 vwella3 a3 0 {vdd / 2}
 vwellb3 b3 0 {vdd / 2}
 
@@ -31,6 +31,6 @@ let capb2 = imag(i(vwellb2)) / (2 * pi * 1e6)
 echo cv_result varactor_w2_l0p5_n2_d1 $&capa2 $&capb2
 let capa3 = imag(i(vwella3)) / (2 * pi * 1e6)
 let capb3 = imag(i(vwellb3)) / (2 * pi * 1e6)
-echo cv_result varactor_w3_l0p5_n1_d0_st $&capa3 $&capb3
+echo cv_result varactor_w3p5_l0p5_n1_d0_st $&capa3 $&capb3
 .endc
 .end

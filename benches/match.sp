@@ -62,17 +62,17 @@ x8 gate8 gate8 da8 db8 0 0 0 diffpair_n_w1_l0p15_f1_ab_d1_st
 vda8 mid da8 0
 vdb8 mid db8 0
 
-* diffpair_p_w12_l0p5_f2_ab_cs_d1_st, 20 uA a side
+* diffpair_p_w15_l0p5_f2_ab_cs_d1_st, 20 uA a side
 iref9 gate9 0 10u
-xref9 gate9 gate9 vdd vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.5
-x9 gate9 gate9 da9 db9 vdd vdd diffpair_p_w12_l0p5_f2_ab_cs_d1_st
+xref9 gate9 gate9 vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.5
+x9 gate9 gate9 da9 db9 vdd vdd diffpair_p_w15_l0p5_f2_ab_cs_d1_st
 vda9 mid da9 0
 vdb9 mid db9 0
 
-* diffpair_n_w6_l0p5_f2_ab_cs_d1_st, 20 uA a side
+* diffpair_n_w7p5_l0p5_f2_ab_cs_d1_st, 20 uA a side
 iref10 vdd gate10 10u
-xref10 gate10 gate10 0 0 sky130_fd_pr__nfet_01v8 w=3.0 l=0.5
-x10 gate10 gate10 da10 db10 0 0 diffpair_n_w6_l0p5_f2_ab_cs_d1_st
+xref10 gate10 gate10 0 0 sky130_fd_pr__nfet_01v8 w=3.75 l=0.5
+x10 gate10 gate10 da10 db10 0 0 diffpair_n_w7p5_l0p5_f2_ab_cs_d1_st
 vda10 mid da10 0
 vdb10 mid db10 0
 
@@ -122,11 +122,11 @@ let ida9 = -i(vda9)
 let idb9 = -i(vdb9)
 let vg9 = v(gate9)
 let vd9 = v(mid)
-echo match_result diffpair_p_w12_l0p5_f2_ab_cs_d1_st $&ida9 $&idb9 $&vg9 $&vd9
+echo match_result diffpair_p_w15_l0p5_f2_ab_cs_d1_st $&ida9 $&idb9 $&vg9 $&vd9
 let ida10 = i(vda10)
 let idb10 = i(vdb10)
 let vg10 = v(gate10)
 let vd10 = v(mid)
-echo match_result diffpair_n_w6_l0p5_f2_ab_cs_d1_st $&ida10 $&idb10 $&vg10 $&vd10
+echo match_result diffpair_n_w7p5_l0p5_f2_ab_cs_d1_st $&ida10 $&idb10 $&vg10 $&vd10
 .endc
 .end

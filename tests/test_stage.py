@@ -23,13 +23,13 @@ LABEL_LAYERS = {(67, 5): "li", (68, 5): "metal1", (69, 5): "metal2", (70, 5): "m
 
 # library cells without their own ring, at their signed-off sizes, as listed in the README,
 # from the top of the stage down
-LIBRARY = ["diffpair_p_w12_l0p5_f2_ab_cs_d1_st", "diffpair_p_w2_l0p15_f1_ab_d1_st",
-           "diffpair_n_w1_l0p15_f1_ab_d1_st", "diffpair_n_w6_l0p5_f2_ab_cs_d1_st",
-           "varactor_w3_l0p5_n1_d0_st"]
+LIBRARY = ["diffpair_p_w15_l0p5_f2_ab_cs_d1_st", "diffpair_p_w2_l0p15_f1_ab_d1_st",
+           "diffpair_n_w1_l0p15_f1_ab_d1_st", "diffpair_n_w7p5_l0p5_f2_ab_cs_d1_st",
+           "varactor_w3p5_l0p5_n1_d0_st"]
 
 # pins and area from the README's stage tables (sign-off's area figure)
 TRACK_NM = {"outb": 1200, "inb": 3000}
-AREA_UM2 = 680.3
+AREA_UM2 = 712.47
 AREA_TOLERANCE_UM2 = 0.05
 MIRROR_NM = 5
 

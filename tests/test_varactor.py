@@ -75,9 +75,10 @@ def test_varactor_refuses_bad_parameters(arguments):
 
 
 def test_kit_floor_accepted():
-    # the varactor_half_width fault halves the VCO's 3/0.5 device to 1.5 um (R18)
+    # the varactor_half_width fault halves the VCO's 3.5/0.5 device to 1.75 um (R18)
     assert Varactor(1.0, 0.5, 1, 0, strip=True).name == "varactor_w1_l0p5_n1_d0_st"
     assert Varactor(1.5, 0.5, 1, 0, strip=True).name == "varactor_w1p5_l0p5_n1_d0_st"
+    assert Varactor(1.75, 0.5, 1, 0, strip=True).name == "varactor_w1p75_l0p5_n1_d0_st"
 
 
 def test_committed_vco_varactor_can_be_halved():

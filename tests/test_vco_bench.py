@@ -357,8 +357,9 @@ def test_nominal_header_switches_mismatch_off(environment):
 
 NGSPICE = """#!/bin/sh
 # stand-in for ngspice: {behaviour}
-if grep -q "^tran .* 0 0.05n" deck.sp; then short=1; else short=0; fi
-if [ "{behaviour}" = "cosh once" ] && [ $short = 1 ] || [ "{behaviour}" = "fine" ]; then
+step=$(sed -n 's/^tran .* 0 \\(.*\\)n$/\\1/p' deck.sp)
+case "{behaviour}:$step" in fine:*|"cosh once:0.05"|"cosh once:0.02"|"cosh twice:0.02") ok=1;; *) ok=0;; esac
+if [ $ok = 1 ]; then
   printf '0 0\\n1e-9 1\\n' > out.txt
   exit 0
 fi
@@ -368,15 +369,18 @@ exit 1
 """
 
 
-@pytest.mark.parametrize("behaviour, runs", [("fine", 1), ("cosh once", 2)])
-def test_run_again_after_a_cosh_overflow(environment, monkeypatch, behaviour, runs):
+@pytest.mark.parametrize("behaviour, runs, step", [("fine", 1, ""), ("cosh once", 2, " 0 0.05n"),
+                                                   ("cosh twice", 3, " 0 0.02n")])
+def test_run_again_after_a_cosh_overflow(environment, monkeypatch, behaviour, runs, step):
     monkeypatch.setenv("PATH", stand_in(environment["SIGNOFF_DIR"], "ngspice", NGSPICE.format(behaviour=behaviour)))
     text = "* deck\n.control\ntran 0.1n 50n\nwrdata out.txt v(out)\n.endc\n"
     time, (value,), _ = vco_bench.run(text, environment, "kfmc", "fine", 1)
+    print(f"{behaviour}: {runs} runs, last step '{step}'")
     assert list(value) == [0.0, 1.0]
     folder = Path(environment["SIGNOFF_DIR"]) / "fine"
-    assert (folder / "deck_first.log").exists() == (runs == 2)
-    assert ("tran 0.1n 50n 0 0.05n" in (folder / "deck.sp").read_text()) == (runs == 2)
+    assert (folder / "deck_first.log").exists() == (runs >= 2)
+    assert (folder / "deck_second.log").exists() == (runs == 3)
+    assert f"tran 0.1n 50n{step}\n" in (folder / "deck.sp").read_text()
 
 
 @pytest.mark.parametrize("behaviour", ["cosh always", "other error"])
@@ -384,6 +388,13 @@ def test_failed_run_fails(environment, monkeypatch, behaviour):
     monkeypatch.setenv("PATH", stand_in(environment["SIGNOFF_DIR"], "ngspice", NGSPICE.format(behaviour=behaviour)))
     with pytest.raises(BenchError):
         vco_bench.run("* deck\n.control\ntran 0.1n 50n uic\n.endc\n", environment, "startup", "ramp", 1)
+
+
+def test_deck_without_one_tran_line_fails():
+    with pytest.raises(BenchError):
+        vco_bench.shorter_step("* deck\n.control\nop\n.endc\n", 0.05)
+    with pytest.raises(BenchError):
+        vco_bench.shorter_step("tran 0.1n 50n\ntran 0.1n 60n\n", 0.05)
 
 
 def test_kfmc_reads_the_average_gain(design, monkeypatch, environment):

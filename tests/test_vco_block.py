@@ -210,11 +210,11 @@ def test_net_wiring_adds_output_input_and_route(design):
 
 
 @pytest.mark.parametrize("old, new, reason", [
-    ("route = {a1 = 16.26,", "route = {a9 = 16.26,", r"\[extracted\] route"),
-    ("b4 = 19.62}", 'b4 = "19.62"}', r"\[extracted\] route"),
-    ("b4 = 19.62}", "b4 = -1.0}", r"\[extracted\] route"),
+    ("route = {a1 = 16.48,", "route = {a9 = 16.48,", r"\[extracted\] route"),
+    ("b4 = 19.84}", 'b4 = "19.84"}', r"\[extracted\] route"),
+    ("b4 = 19.84}", "b4 = -1.0}", r"\[extracted\] route"),
     ("vco_stage = {ina", "vco_stage = {inc", "wiring"),
-    ("outb = 13.16", 'outb = "13.16"', "wiring"),
+    ("outb = 13.39", 'outb = "13.39"', "wiring"),
     ('layer = "metal3"', 'layer = "poly"', "layer"),
     ("ratio = 1.67", "ratio = 0", "ratio"),
     ("lengths = [28.4, 16.7, 28.4, 16.7]", "lengths = [28.4, 16.7, 28.4]", "lengths"),

@@ -215,3 +215,17 @@ def test_missing_cell_or_file_or_label_fails(built, tmp_path):
     top.shapes(layout.layer(70, 5)).insert(kdb.Text("a", kdb.Trans(0, 0)))
     with pytest.raises(AssertionError, match="twice"):
         port_labels(layout, top, ("a",))
+
+
+@pytest.mark.parametrize("units, refused", [(8, True), (9, False)])
+def test_bias_refuses_a_floor_with_both_ends_on_one_side(tmp_path, units, refused):
+    # an even floor string ends where it starts, under the vdd bus, which shorted vdd to vbn
+    design = Design.load()
+    design["bias"]["floor"]["units"] = units
+    print(f"floor of {units} units")
+    script = lambda: Bias(design).script(str(tmp_path / "mag"), str(tmp_path / "gds" / "vco_bias.gds"))
+    if refused:
+        with pytest.raises(ValueError, match="both ends"):
+            script()
+    else:
+        assert "vco_bias" in script()

@@ -52,7 +52,7 @@ def test_figure_missing_or_garbled_fails():
         curves.figure("f_low_mhz = many\n", "f_low_mhz")
 
 
-def test_environment_needs_header_netlist_and_vdd(tmp_path):
+def test_environment_needs_header_netlist_and_vdd(tmp_path, monkeypatch):
     folder = tmp_path / "spec" / "reach" / "tt"
     folder.mkdir(parents=True)
     with pytest.raises(BenchError, match="missing"):
@@ -64,6 +64,12 @@ def test_environment_needs_header_netlist_and_vdd(tmp_path):
     (folder / "header.spice").write_text(".temp 27\n.param vdd=1.62\n")
     env = curves.environment(tmp_path, "tt", tmp_path / "out")
     assert env["SIGNOFF_VDD"] == "1.62" and env["SIGNOFF_DIR"] == str(tmp_path / "out" / "tt")
+
+    # a run named by a relative path still gives includes that a deck in its own folder finds
+    monkeypatch.chdir(tmp_path)
+    env = curves.environment(Path("."), "tt", tmp_path / "out")
+    print(f"header {env['SIGNOFF_HEADER']}")
+    assert env["SIGNOFF_HEADER"] == str(folder / "header.spice") and Path(env["SIGNOFF_NETLIST"]).is_absolute()
 
 
 def test_stopped_floor_fails():

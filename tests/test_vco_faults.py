@@ -64,8 +64,8 @@ def test_patch_says_it_is_a_test_bug(fault):
 
 def test_varactor_half_width_builds(tmp_path, clean):
     views = patched(tmp_path, "varactor_half_width")
-    assert "varactor_w1p5_l0p5_n1_d0_st.tcl" in views and "varactor_w1p5_l0p5_n1_d0_st.tcl" not in clean
-    assert "w=1.5 l=0.5" in views["vco_stage.spice"] and "w=3.0 l=0.5" in clean["vco_stage.spice"]
+    assert "varactor_w1p75_l0p5_n1_d0_st.tcl" in views and "varactor_w1p75_l0p5_n1_d0_st.tcl" not in clean
+    assert "w=1.75 l=0.5" in views["vco_stage.spice"] and "w=3.5 l=0.5" in clean["vco_stage.spice"]
     # nothing else is re-sized: the bias and the buffer are the clean ones
     assert views["vco_bias.tcl"] == clean["vco_bias.tcl"] and views["vco_buffer.tcl"] == clean["vco_buffer.tcl"]
 

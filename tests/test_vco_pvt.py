@@ -15,8 +15,8 @@ CONFIG = Path("signoff/vco_pvt.toml")
 SCALED = [f"{name}_rtemp" for name in sizing.CROSSINGS]
 
 
-def config():
-    with open(CONFIG, "rb") as handle:
+def config(path=CONFIG):
+    with open(path, "rb") as handle:
         return tomllib.load(handle)
 
 
@@ -33,11 +33,12 @@ def unit_figures(corner, out):
     return {key: float(value) for key, value in re.findall(r"^(\w+_unit_ohm) = (\S+)$", log.read_text(), re.M)}
 
 
-@pytest.mark.parametrize("name", SCALED)
-def test_scaled_corner_copies_its_crossing(name):
-    corner = next(entry for entry in config()["corner"] if entry["name"] == name)
+@pytest.mark.parametrize("path, name", [(CONFIG, name) for name in SCALED]
+                         + [(Path("signoff/vco.toml"), "ss_1v62_m40_rtemp")])
+def test_scaled_corner_copies_its_crossing(path, name):
+    corner = next(entry for entry in config(path)["corner"] if entry["name"] == name)
     base = named(name.removesuffix("_rtemp"))
-    print(f"{name}: {corner['params']}")
+    print(f"{path} {name}: {corner['params']}")
     assert (corner["process"], corner["vdd"], corner["temp"], corner["res"], corner["cap"]) == \
         (base.process, base.vdd, base.temp, base.res, base.cap)
     assert corner["params"] == sizing.temperature_params(base)
@@ -94,3 +95,4 @@ def test_netlist_without_the_unit_fails():
     for length in (0.8, 20.0):
         with pytest.raises(BenchError, match="no res_xhigh_po"):
             vco_bench.resistor_unit(text, length)
+

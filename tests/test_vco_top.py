@@ -11,7 +11,7 @@ from angler.build import build_all
 from kit import port_labels as kit_port_labels, read_gds as read
 
 # sign-off's area figure of the block, as the README gives it
-AREA_UM2 = 8202.6
+AREA_UM2 = 8383.8
 AREA_TOLERANCE_UM2 = 0.05
 LABEL_LAYERS = {(69, 5): "metal2", (70, 5): "metal3"}
 

@@ -121,6 +121,11 @@ class Bias(Primitive):
             geometry = cell.layout()
             active = geometry["centres"][cell.dummies:cell.dummies + cell.units]
             joints = cell.joints()
+
+            # refuse a string whose two ends share a side, since the vdd bus would cross the other end
+            if joints[0][3] == joints[-1][3]:
+                raise ValueError(f"{key} string {cell.name} has both ends at its {joints[0][3]}, where the "
+                                 "vdd bus would short its far end; give it an odd number of units")
             for (name, first, final, end), net in ((joints[0], "vdd"), (joints[-1], last)):
                 bottom, top = geometry["pads"][end]
                 middle = (bottom + top) // 2 + y

@@ -27,6 +27,8 @@ SHORT_LEAST = 2
 SHORT = (3.0, 20.0)     # settle and window of a short-pass step (ns): two crossings down to 100 MHz
 SLOWEST_MHZ = 60.0      # a full window still holds five crossings at this frequency
 RESTART_NS = 30.0       # settle after a code that read 0 in the short pass
+RETRY_STEPS_NS = (STEP_NS / 2, STEP_NS / 5)
+RETRY_LOGS = ("deck_first.log", "deck_second.log")
 REACH_SLOWEST_MHZ = 15.0  # the code-63 window holds five crossings down to this at every start phase
 VF_LOW, VF_MID, VF_HIGH = 0.5, 0.9, 1.3
 TUNE_VF = [round(0.5 + 0.1 * index, 1) for index in range(9)]
@@ -116,11 +118,12 @@ def deck(steps, design, environment, bench, label, probes=("v(out)",), measures=
     return text, windows
 
 
-def run(text, environment, bench, label, count, retry=False):
+def run(text, environment, bench, label, count, tries=0):
     """Run one deck in a folder of its own and read its count probes."""
     folder = Path(environment["SIGNOFF_DIR"]) / label
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(text)
+    deck = text if not tries else shorter_step(text, RETRY_STEPS_NS[tries - 1])
+    (folder / "deck.sp").write_text(deck)
     (folder / "out.txt").unlink(missing_ok=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
@@ -131,17 +134,25 @@ def run(text, environment, bench, label, count, retry=False):
     failed = result.returncode != 0 or re.search(r"\berror\b", log, re.IGNORECASE)
 
     # cap_var_lvt's model can overflow its cosh on a long time step (one mismatch sample in 300
-    # at tt); the run is made once more with the largest step halved
-    if failed and "out of range for cosh" in log and not retry:
+    # at tt, and the schematic at tt with the 15/0.5 source); the run is made again with the
+    # largest step cut, first to half the print step and then to a fifth of it
+    if failed and "out of range for cosh" in log and tries < len(RETRY_STEPS_NS):
         print(f"{bench}: {label} stopped on cap_var_lvt's cosh; running it again with a step of "
-              f"{STEP_NS / 2:g} ns at most", flush=True)
-        (folder / "deck.log").rename(folder / "deck_first.log")
-        text = re.sub(r"^tran (\S+) (\S+)( uic)?$", rf"tran \1 \2 0 {STEP_NS / 2:g}n\3", text, flags=re.MULTILINE)
-        return run(text, environment, bench, label, count, retry=True)
+              f"{RETRY_STEPS_NS[tries]:g} ns at most", flush=True)
+        (folder / "deck.log").rename(folder / RETRY_LOGS[tries])
+        return run(text, environment, bench, label, count, tries + 1)
     if failed:
         raise BenchError(f"ngspice failed on the {label} run; see {folder / 'deck.log'}")
     time, vectors = read_vectors(folder / "out.txt", count)
     return time, vectors, log
+
+
+def shorter_step(text, step_ns):
+    """The deck with the largest time step of its transient set to step_ns."""
+    deck, found = re.subn(r"^tran (\S+) (\S+)( uic)?$", rf"tran \1 \2 0 {step_ns:g}n\3", text, flags=re.MULTILINE)
+    if found != 1:
+        raise BenchError(f"the deck holds {found} tran lines where one was expected")
+    return deck
 
 
 def transient(steps, design, environment, bench, label, probes=("v(out)",), measures=()):

@@ -50,7 +50,9 @@ def environment(run, corner, out):
     found = re.search(r"^\.param vdd=(\S+)\s*$", header.read_text(), re.MULTILINE)
     if not found:
         raise BenchError(f"{header} sets no vdd")
-    return {"SIGNOFF_DIR": str(out / corner), "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
+    # the decks run in folders of their own, so the includes must not be relative
+    return {"SIGNOFF_DIR": str(out / corner), "SIGNOFF_HEADER": str(header.resolve()),
+            "SIGNOFF_NETLIST": str(netlist.resolve()),
             "SIGNOFF_VDD": found.group(1), "SIGNOFF_CORNER": corner}
 
 

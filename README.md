@@ -82,8 +82,8 @@ With `strip = true` the cell has no guard ring of its own: a tap strip (p-tap fo
 |---|---|---|---|---|---|
 | `diffpair_p_w2_l0p15_f1_ab_d1_st` | pfet_01v8 | 2/0.15 | 1 | interdigitated | 34.42 um2 |
 | `diffpair_n_w1_l0p15_f1_ab_d1_st` | nfet_01v8 | 1/0.15 | 1 | interdigitated | 28.73 um2 |
-| `diffpair_p_w12_l0p5_f2_ab_cs_d1_st` | pfet_01v8 | 12/0.5 | 2 | interdigitated, joined sources | 94.31 um2 |
-| `diffpair_n_w6_l0p5_f2_ab_cs_d1_st` | nfet_01v8 | 6/0.5 | 2 | interdigitated, joined sources | 66.66 um2 |
+| `diffpair_p_w15_l0p5_f2_ab_cs_d1_st` | pfet_01v8 | 15/0.5 | 2 | interdigitated, joined sources | 107.27 um2 |
+| `diffpair_n_w7p5_l0p5_f2_ab_cs_d1_st` | nfet_01v8 | 7.5/0.5 | 2 | interdigitated, joined sources | 73.06 um2 |
 
 ### Varactor pair
 
@@ -111,9 +111,9 @@ Magic's extraction puts the third pin of each varactor on the substrate, not on 
 |---|---|---|---|---|---|
 | `varactor_w2_l0p5_n1_d1` | 2/0.5 | 1 | 1 | 91.87 um2 | 9.65 fF |
 | `varactor_w2_l0p5_n2_d1` | 2/0.5 | 2 | 1 | 133.78 um2 | 19.36 fF |
-| `varactor_w3_l0p5_n1_d0_st` | 3/0.5 | 1 | 0 | 32.76 um2 | 13.91 fF |
+| `varactor_w3p5_l0p5_n1_d0_st` | 3.5/0.5 | 1 | 0 | 35.35 um2 | 16.05 fF |
 
-With `strip = true` (`_st` in the name) the cell has no ring of its own: a p-tap strip below the rails, with the `vss` port on it, takes its place. `varactor_w3_l0p5_n1_d0_st` is the VCO stage load, placed inside the stage's rows. The half capacitance of the new cell is from the cv bench (`benches/cv.sp`, gate 0.9 V above wells at vdd/2) of `signoff run signoff/primitives.toml` in this change, on its extracted netlist.
+With `strip = true` (`_st` in the name) the cell has no ring of its own: a p-tap strip below the rails, with the `vss` port on it, takes its place. `varactor_w3p5_l0p5_n1_d0_st` is the VCO stage load, placed inside the stage's rows. The half capacitance of the new cell is from the cv bench (`benches/cv.sp`, gate 0.9 V above wells at vdd/2) of `signoff run signoff/primitives.toml` in this change, on its extracted netlist.
 
 `doc/varactor_cv.csv` holds the capacitance of one 2/0.5 half against `vf` - node from -1.8 V to +1.8 V in 0.1 V steps at tt, ss and ff, from an AC run at 1 MHz on the schematic with the kit model. `make cv-table` rewrites it in a few seconds, and `angler.sizing.varactor.load()` reads it for the VCO sizing. A unit test checks that the committed table equals a fresh run.
 
@@ -215,15 +215,15 @@ The committed sizes (W/L in um, a side):
 
 | device | size | device | size |
 |---|---|---|---|
-| source | 12/0.5 pfet in two fingers | switch | 2/0.15 pfet, 1/0.15 nfet |
-| sink | 6/0.5 nfet in two fingers | cross-coupled pair | 0.42/1 pfet and nfet |
-| varactor | 3/0.5 cap_var_lvt, one a side | fixed load | none (zero 2.6 x 2.6 um cap_mim_m3_1 units) |
+| source | 15/0.5 pfet in two fingers | switch | 2/0.15 pfet, 1/0.15 nfet |
+| sink | 7.5/0.5 nfet in two fingers | cross-coupled pair | 0.42/1 pfet and nfet |
+| varactor | 3.5/0.5 cap_var_lvt, one a side | fixed load | none (zero 2.6 x 2.6 um cap_mim_m3_1 units) |
 | start-up pair | 4/0.15 nfet, two in series | coarse device | 8/0.5 pfet, body on its source |
 | degeneration | one 0.35 x 0.8 um res_xhigh_po unit | floor | seven 0.35 x 2 um units |
 | bias mirrors | 2/0.5 at 1:1, nfet and pfet | DAC span | n_bottom = 0, n_total = 128 |
 | latch stacks | 1/0.15 nfet, 3/0.15 pfet | output inverters | 0.84/1.68 and 2.52/6.3 (nfet/pfet, L 0.15) |
 
-The stage devices are three times the bias diodes, so each side carries 2.25 times the bias current on both edges (twice the diodes and 1.5 times the current before the block was re-centred on its own wiring; see Results). Both edges are current limited, so the period follows the charge that a node takes over its whole swing and K_F stays close to constant over `vf` (R2).
+The stage devices are 3.75 times the bias diodes, and each side carries 1.25 times the current of the 12/0.5 source and 6/0.5 sink that it had before the re-centring for the slow cold corner, which were three times the diodes at 2.25 times the bias current (see Results). Both edges are current limited, so the period follows the charge that a node takes over its whole swing and K_F stays close to constant over `vf` (R2).
 
 The start-up pair pulls `outa` low only while both outputs of its stage are high. One of its gates is the output that it pulls, so it weakens as that output falls. A long, narrow pair (0.42/1) and a 1/0.15 pair held `outa` of stage 1 near 1.0 V against the 8/0.5 source at code 0, and the ring stayed in its common-mode latch state at all three CI corners. The 4/0.15 pair leaves it within 10 ns. In normal operation the two outputs of a stage cross between 0.59 and 0.88 V (tt, code 36), where the pair conducts a little, which moves the 140 MHz point by about one code.
 
@@ -237,48 +237,56 @@ The resistors are ideal elements in the sizing run, set from the kit's units. Aw
 
 The table gives f at code 0 (`vf` = 0.5 V) and code 63 (`vf` = 1.3 V), the codes nearest 120, 140 and 160 MHz at `vf` = 0.9 V, the least and greatest K_F over every 0.1 V step at those codes, the least ratio of fine range to coarse step over the in-band codes (which must be at least 1.3), the supply current at the 140 MHz code, and the least side current at code 63 over the current of one cross-coupled device at full drive. Below it come the spread of the code-0 frequency over the corners and sigma(K_F)/K_F from the varactor's mismatch terms, averaged over the eight nodes. The script writes its proposal to `build/sizing/vco.toml`, never to `designs/`: the floor, the MIM units and the DAC span that centre K_F nearest 15 MHz/V at tt and give the band rows their greatest least margin over all 18 corners. `--check` lists where `designs/vco.toml` departs from it.
 
-`python -m angler size vco --check` on the committed design, with each ring net's wiring as the block's (the port figures of `[wiring]` and the route of `[extracted]` in `designs/vco.toml`, 34.4 to 40.3 fF a ring net), gave in this change (f in MHz, K_F in MHz/V, I140 in uA):
+`python -m angler size vco --check` on the committed design, with each ring net's wiring as the block's (the port figures of `[wiring]` and the route of `[extracted]` in `designs/vco.toml`, 34.7 to 40.6 fF a ring net), gave in this change (f in MHz, K_F in MHz/V, I140 in uA):
 
 ```
 corner       curve      R  f0 0.5V f63 1.3V codes 120/140/160  K_F min..max fine/step  I140 uA  latch
-tt_1v62      tt     1.000    220.2     33.4          27/23/18    9.0..18.1       2.22    245.1   0.30
-tt_1v80      tt     1.000    277.1     38.6          38/34/30    8.4..15.7       1.73    285.0   0.31
-tt_1v98      tt     1.000    324.0     47.6          46/42/39    8.2..13.6       1.41    338.4   0.37
-ss_1v62      ss     1.000    197.4     30.6          24/19/14    9.3..16.4       2.29    238.7   0.30
-ss_1v80      ss     1.000    252.1     36.2          36/32/27    8.9..14.4       1.80    263.5   0.32
-ss_1v98      ss     1.000    298.8     44.5          44/41/37    8.6..12.5       1.43    301.9   0.37
-ff_1v62      ff     1.000    242.3     36.2          30/26/22    8.9..19.4       2.06    261.4   0.30
-ff_1v80      ff     1.000    298.8     41.6          40/36/33    8.2..16.6       1.64    313.7   0.32
-ff_1v98      ff     1.000    343.3     51.5          47/44/41    8.1..14.4       1.37    372.5   0.38
-sf_1v62      ss     1.000    207.4     38.6          25/20/15    9.2..16.2       2.05    253.3   0.31
-sf_1v80      ss     1.000    266.7     42.7          36/32/29    8.9..13.6       1.58    295.4   0.32
-sf_1v98      ss     1.000    316.3     48.5          45/41/38    7.9..12.0       1.28    347.3   0.35
-fs_1v62      ff     1.000    225.0     28.6          29/25/20    8.9..20.2       2.31    245.0   0.28
-fs_1v80      ff     1.000    279.4     36.0          40/36/32    8.0..17.5       1.89    277.8   0.32
-fs_1v98      ff     1.000    324.6     49.2          47/44/40    8.0..15.5       1.55    321.8   0.41
-ss_1v62_m40  ss     1.188    159.6     20.2            11/5/0    9.2..16.3       2.63    241.4   0.15
-ff_1v98_85   ff     0.875    348.3     79.2          55/52/49    8.2..14.1       1.42    380.8   0.74
-ff_1v62_85   ff     0.875    259.7     47.6          40/36/32    8.9..19.0       2.08    266.7   0.51
-code-0 frequency spread over the corners: 2.18 (159.6 to 348.3 MHz)
-sigma(K_F)/K_F from the varactor mismatch terms: 5.2 %
+tt_1v62      tt     1.000    241.8     39.3          31/27/23    9.8..21.2       2.26    243.4   0.35
+tt_1v80      tt     1.000    301.2     46.2          42/38/35    9.2..18.2       1.86    281.2   0.38
+tt_1v98      tt     1.000    349.7     57.5          50/47/44    9.1..15.6       1.53    319.0   0.44
+ss_1v62      ss     1.000    216.3     35.8          29/24/20   10.1..19.0       2.33    232.2   0.36
+ss_1v80      ss     1.000    273.8     43.1          40/36/32   10.0..16.9       1.86    261.1   0.38
+ss_1v98      ss     1.000    322.5     53.6          48/45/42   10.0..14.5       1.50    297.8   0.45
+ff_1v62      ff     1.000    265.5     43.0          34/30/26    9.5..23.2       2.17    257.5   0.36
+ff_1v80      ff     1.000    323.4     49.9          44/41/37    8.7..19.8       1.76    295.2   0.39
+ff_1v98      ff     1.000    368.8     62.3          51/48/45    8.8..17.1       1.45    366.1   0.46
+sf_1v62      ss     1.000    228.9     45.9          29/25/21   10.3..18.6       2.12    245.2   0.38
+sf_1v80      ss     1.000    290.2     51.8          40/37/33   10.0..16.2       1.68    281.1   0.39
+sf_1v98      ss     1.000    341.4     59.1          49/45/42    9.2..14.3       1.37    343.0   0.42
+fs_1v62      ff     1.000    246.5     33.3          33/29/25    9.5..23.6       2.40    241.8   0.33
+fs_1v80      ff     1.000    303.9     42.5          43/40/36    8.9..20.9       1.92    272.4   0.38
+fs_1v98      ff     1.000    351.6     58.8          51/48/45    8.6..17.8       1.60    315.4   0.49
+ss_1v62_m40  ss     1.188    182.0     23.4           15/11/5   10.5..19.8       2.49    232.4   0.17
+ff_1v98_85   ff     0.875    370.9     96.1          59/56/53    9.0..16.8       1.57    376.8   0.90
+ff_1v62_85   ff     0.875    280.0     56.9          44/40/36    9.6..22.6       2.22    263.5   0.61
+code-0 frequency spread over the corners: 2.04 (182.0 to 370.9 MHz)
+sigma(K_F)/K_F from the varactor mismatch terms: 4.8 %
 R: resistor factor applied for temperature; curve: C-V table column used; latch: least side current at code 63 over the cross-coupled device current
-tt_1v80 K_F steps at code 38 (120 MHz):  11.7  12.0  11.9  11.7  11.3  10.6   9.6   8.4
-tt_1v80 K_F steps at code 34 (140 MHz):  13.5  13.8  13.8  13.6  13.2  12.4  11.2  10.0
-tt_1v80 K_F steps at code 30 (160 MHz):  15.3  15.7  15.7  15.4  15.0  14.1  12.8  11.5
-ss_1v62 K_F steps at code 24 (120 MHz):  11.3  12.4  12.7  12.7  12.4  11.7  10.6   9.3
-ss_1v62 K_F steps at code 19 (140 MHz):  13.0  14.2  14.6  14.6  14.2  13.5  12.3  10.9
-ss_1v62 K_F steps at code 14 (160 MHz):  14.6  15.9  16.4  16.3  16.0  15.2  13.8  12.3
-ff_1v98 K_F steps at code 47 (120 MHz):  11.2  11.2  11.0  10.8  10.5   9.8   8.9   8.1
-ff_1v98 K_F steps at code 44 (140 MHz):  12.8  12.8  12.6  12.4  12.0  11.2  10.2   9.3
-ff_1v98 K_F steps at code 41 (160 MHz):  14.4  14.4  14.2  13.9  13.5  12.7  11.6  10.6
+tt_1v80 K_F steps at code 42 (120 MHz):  13.6  13.9  13.8  13.6  13.1  12.1  10.7   9.2
+tt_1v80 K_F steps at code 38 (140 MHz):  16.0  16.4  16.3  15.9  15.4  14.3  12.7  11.1
+tt_1v80 K_F steps at code 35 (160 MHz):  17.8  18.2  18.1  17.8  17.1  16.0  14.3  12.6
+ss_1v62 K_F steps at code 29 (120 MHz):  13.0  14.2  14.5  14.4  14.0  13.1  11.7  10.1
+ss_1v62 K_F steps at code 24 (140 MHz):  15.3  16.7  17.1  17.0  16.5  15.6  14.0  12.2
+ss_1v62 K_F steps at code 20 (160 MHz):  17.0  18.6  19.0  18.9  18.4  17.4  15.7  13.8
+ff_1v98 K_F steps at code 51 (120 MHz):  13.0  12.9  12.7  12.4  11.9  11.1   9.9   8.8
+ff_1v98 K_F steps at code 48 (140 MHz):  15.0  14.9  14.7  14.4  13.8  12.9  11.5  10.3
+ff_1v98 K_F steps at code 45 (160 MHz):  17.1  17.0  16.8  16.4  15.8  14.7  13.2  11.8
 wrote build/sizing/vco.toml
 n_total: designs/vco.toml holds 128, the sizing proposes 64
-floor_units: designs/vco.toml holds 7, the sizing proposes 4
+floor_units: designs/vco.toml holds 7, the sizing proposes 5
 ```
 
-The varactor enters as its gate area over the table's one 2/0.5 device (1.5 for the 3/0.5 device), since the model's capacitance is close to proportional to the gate area at a fixed L. The design was first centred on the stages' own wiring: with the MIM load at zero units, one 3/0.5 varactor a side in place of one 2/0.5 device, and an 8/0.5 source and 4/0.5 sink in two fingers. It was re-centred on the block's wiring in this change by the source and sink alone, now 12/0.5 and 6/0.5 (Results, attempt 3). With them the script gives K_F of 7.9 to 20.2 MHz/V over all 18 corners, 8.4 to 15.7 MHz/V at tt_1v80, and 263 to 314 uA at the 140 MHz code at 1.8 V (239 to 381 uA over the 18 corners). Below 8 MHz/V lies only sf_1v98 (7.9). The script reads the steps at ff_1v98 about a third below sign-off's extracted run (the listed miss `sizing_kf_at_ff`). The proposal (four floor units, n_total = 64) scores the band margins only and is not taken: the committed span of 128 keeps code 63 at 20.2 MHz and more. The least code-0 frequency, 159.6 MHz at ss_1v62_m40, lies below band_high's 160 MHz, as in sign-off's long form on the extracted block (149.99 MHz at `ss_1v62_m40_rtemp`, `doc/vco_pvt.md`). Over the long form's 18 corners the script's code-0 frequency lies 0.5 % below to 12.1 % above that run's, where with the source and sink alone as the edge current it lay 17.7 to 31.2 % above.
+The varactor enters as its gate area over the table's one 2/0.5 device (1.75 for the 3.5/0.5 device), since the model's capacitance is close to proportional to the gate area at a fixed L. The design was first centred on the stages' own wiring, with the MIM load at zero units, one 3/0.5 varactor a side and an 8/0.5 source and 4/0.5 sink in two fingers. It was re-centred on the block's wiring by the source and sink alone (12/0.5 and 6/0.5, Results, attempt 3), and for the slow cold corner in this change by the source, the sink and the varactor (15/0.5, 7.5/0.5 and 3.5/0.5, attempt 5). With them the script gives K_F of 8.6 to 23.6 MHz/V over all 18 corners, 9.2 to 18.2 MHz/V at tt_1v80, and 281 uA at the 140 MHz code at tt_1v80 (232 to 377 uA over the 18 corners). The proposal (five floor units, n_total = 64) scores the band margins only and is not taken: the committed span of 128 keeps code 63 at 23.4 MHz and more. The least code-0 frequency is 182.0 MHz at ss_1v62_m40, where the long form's sign-off run reads 171.88 MHz on the extracted block (5.9 % below the script).
 
-The sizing script takes each ring net's wiring as the two port figures of `[wiring]` and the net's route in the extracted block, `[extracted] route` of `designs/vco.toml`, which `python -m angler.measure.route` prints from `build/rc/vco.spice` and `tests/test_route.py` holds to the built block; the route estimate of `[route]` now feeds only `build/spice/vco_rc_stages.spice`. Against `signoff run signoff/vco.toml --only spec` of this change on the extracted VCO it reads f at code 0 and `vf` = 0.5 V 7.0 % high at tt (277.1 against 258.9 MHz from the reach bench), 12.1 % high at ss_1v62 (197.4 against 176.1 MHz, the listed miss `sizing_code_0_at_ss`) and 0.5 % low at ff_1v98 (343.3 against 345.1 MHz). With the source and sink alone as the edge current it had read 24.2, 31.2 and 17.9 % high there. At the 140 MHz code and `vf` = 0.9 V it reads f 5.4 % low at tt (130.7 against 138.2 MHz at code 36), 5.7 % high at ss_1v62 (148.4 against 140.4 MHz at code 17) and 15.9 % low at ff_1v98 (116.5 against 138.5 MHz at code 48). The K_F steps at tt lie within 24.6 % (12.25 against 15.20 MHz/V for the step from 0.9 V, 12.58 against 13.70 from 0.5 V and 9.20 against 12.20 from 1.2 V), and those at ff_1v98 are 32.0 to 33.9 % low (10.67 against 15.70, 9.96 against 14.70 and 7.67 against 11.60 MHz/V), past the 25 % bar, the listed miss `sizing_kf_at_ff`. The schematic VCO with each ring net's wiring as one lumped capacitor, run once outside CI at tt, read 276.2 MHz at code 0 and 131.8 MHz at code 36, within 1 % of the script, so at tt the rest of the gap lies between that lumped load and the extracted block. On the 8/0.5 source and 4/0.5 sink, with the source and sink alone as the edge current, the 140 MHz comparison read f at tt within 2.7 % and the steps at ff_1v98 19 to 25.0 % low. `tests/test_vco_sizing.py` holds f and the steps at the 140 MHz code to 25 % and f at code 0 to 10 % against sign-off's own run, which `make check` makes first (R27).
+The sizing script takes each ring net's wiring as the two port figures of `[wiring]` and the net's route in the extracted block, `[extracted] route` of `designs/vco.toml`, which `python -m angler.measure.route` prints from `build/rc/vco.spice` and `tests/test_route.py` holds to the built block; the route estimate of `[route]` now feeds only `build/spice/vco_rc_stages.spice`. The edge current of each side is that of a replica of the side, source or sink and its switch held on, driving an output held at mid-rail. Near code 0 the switch leaves the source and sink only a few hundred mV in the ring, out of saturation: in a run of the extracted block with the 12/0.5 source at tt and code 0, the source's drain sat 0.25 V below vdd as its output crossed mid-rail, where the source alone would carry 182 uA and the side replica carries 148 uA. Against `signoff run signoff/vco.toml` of this change on the extracted VCO the script reads:
+
+| corner | f, code 0, `vf` = 0.5 V | f, 140 MHz code, 0.9 V | K_F steps from 0.5, 0.9 and 1.2 V at the 140 MHz code |
+|---|---|---|---|
+| tt | 301.2 against 275.7 MHz, +9.2 % | 130.9 against 137.7 MHz at code 40, -4.9 % | 14.83, 14.21 and 10.17 against 17.90, 17.90 and 14.00 MHz/V, 17.2 to 27.4 % low |
+| ss_1v62 | 216.3 against 189.5 MHz, +14.2 % | 146.0 against 138.3 MHz at code 23, +5.6 % | not compared |
+| ff_1v98 | 368.8 against 363.4 MHz, +1.5 % | 121.3 against 142.9 MHz at code 51, -15.1 % | 12.99, 11.93 and 8.76 against 20.20, 19.00 and 13.10 MHz/V, 33.1 to 37.2 % low |
+
+`tests/test_vco_sizing.py` holds f at code 0 to 10 %, and f and the K_F steps at the 140 MHz code to 25 %, against sign-off's own run, which `make check` makes first (R27). Three points miss and stay as listed misses with both figures: code 0 at ss_1v62 (`sizing_code_0_at_ss`), the steps at ff_1v98 (`sizing_kf_at_ff`) and the step from 1.2 V at tt (`sizing_kf_top_step`). With the 12/0.5 source and the source and sink alone as the edge current, code 0 had read 24.2, 31.2 and 17.9 % high at tt, ss_1v62 and ff_1v98. The schematic VCO with each ring net's wiring as one lumped capacitor, run once outside CI on the 12/0.5 source at tt, read 276.2 MHz at code 0 and 131.8 MHz at code 36, within 1 % of the script then, so the rest of the gap at tt lies between that lumped load and the extracted block.
 
 ### Benches
 
@@ -306,34 +314,34 @@ Note that the band bench reads f(1.3 V) from f(0.5 V) at codes outside 160 to 22
 
 ### Results
 
-Sign-off judges `vco` on the block's R+C netlist (above). The table gives each row on the extracted VCO, from `signoff run signoff/vco.toml` of this change (the change that re-centred the VCO on the block's wiring, run on 2026-12-23 under sign-off's ngspice settings, its `.spiceinit`), beside the same rows on the schematic, from `signoff sim signoff/vco.toml BENCH --schematic` of the same design, one bench at a time at the three corners. The schematic holds no wiring, so it runs two to three times as fast with about twice the K_F (R26); it is judged by no sign-off item.
+Sign-off judges `vco` on the block's R+C netlist (above). The table gives each row on the extracted VCO from `signoff run signoff/vco.toml` of this change (the re-centring for the slow cold corner, run on 2026-12-24 under sign-off's ngspice settings, its `.spiceinit`), with sf_1v98 as a fifth corner in that run (it was then left to the long form, below). Beside it are the same rows on the schematic, from `signoff sim signoff/vco.toml BENCH --schematic` of the same design, one bench at a time at tt and ss_1v62. The schematic holds no wiring, so it runs about three times as fast with more than twice the K_F (R26). It is judged by no sign-off item.
 
-| row | limit | extracted tt | ss_1v62 | ff_1v98 | schematic tt | ss_1v62 | ff_1v98 |
-|---|---|---|---|---|---|---|---|
-| band_high (MHz) | at least 160 | 258.9 | 176.1 | 345.1 | 732.0 | 503.3 | 966.4 |
-| band_low (MHz) | 1 to 120 | 35.8 | 25.4 | 54.2 | 78.4 | 58.4 | 114.4 |
-| band_overlap (MHz) | at least 0 | 4.45 | 5.83 | 3.24 | 16.70 | 16.89 | not measured |
-| kf_low (MHz/V) | at least 8 | 10.32 | 10.85 | 10.19 | 19.87 | 23.05 | not measured |
-| kf_high (MHz/V) | at most 30 | 17.08 | 16.57 | 17.58 | 47.47 | 48.42 | not measured |
-| idd (uA) | at most 400, tt | 318.8 | | | 164.2 | | |
-| duty_low (%) | at least 45 | 49.07 | 48.61 | 49.19 | 49.73 | 49.20 | not measured |
-| duty_high (%) | at most 55 | 49.29 | 48.78 | 49.37 | 49.82 | 49.44 | not measured |
-| startup (ns) | at most 200 | 13.43 | 15.62 | 10.25 | 19.56 | 25.45 | not measured |
-| startup_latch (ns) | at most 200 | 11.72 | 17.53 | 10.63 | 10.33 | 11.24 | not measured |
-| area (um2) | at most 12 000 | 8202.6 | | | | | |
-| pushing (MHz/V), stretch | at most 50 | 317.2 | 281.6 | 262.1 | 433.4 | 703.6 | not measured |
-| kf_spread, stretch, 30 samples | at most 5 % | 6.35 % | | | 6.06 % | | |
-| codes nearest 120, 140, 160 MHz | | 40, 36, 32 | 23, 17, 8 | 51, 48, 45 | 54, 51, 49 | 42, 39, 37 | |
+| row | limit | extracted tt | ss_1v62 | ff_1v98 | ss_1v62_m40_rtemp | sf_1v98 | schematic tt | ss_1v62 |
+|---|---|---|---|---|---|---|---|---|
+| band_high (MHz) | at least 160 | 275.7 | 189.5 | 363.4 | 165.3 | 326.5 | 813.3 | 560.1 |
+| band_low (MHz) | 1 to 120 | 43.9 | 30.4 | 67.9 | 20.1 | 61.9 | 96.3 | 69.5 |
+| band_overlap (MHz) | at least 0 | 5.74 | 7.13 | 4.83 | 7.35 | 3.47 | 23.75 | 21.75 |
+| kf_low (MHz/V) | at least 8 | 12.05 | 13.18 | 11.54 | 13.21 | 11.25 | 22.14 | 26.82 |
+| kf_high (MHz/V) | at most 30 | 20.94 | 19.39 | 21.85 | 20.17 | 17.72 | 55.06 | 54.74 |
+| idd (uA) | at most 400, tt | 311.4 | | | | | 160.2 | |
+| duty_low (%) | at least 45 | 49.07 | 48.58 | 49.13 | 47.70 | 49.25 | 49.65 | 49.28 |
+| duty_high (%) | at most 55 | 49.30 | 48.74 | 49.42 | 47.99 | 49.45 | 49.88 | 49.39 |
+| startup (ns) | at most 200 | 25.48 | 18.26 | 21.39 | 24.00 | 22.39 | 24.95 | 31.71 |
+| startup_latch (ns) | at most 200 | 11.46 | 24.77 | 10.33 | 16.36 | 10.80 | 10.38 | 280, not settled |
+| area (um2) | at most 12 000 | 8383.8 | | | | | | |
+| pushing (MHz/V), stretch | at most 50 | 343.7 | 305.0 | 265.7 | 334.5 | 250.4 | 387.7 | 775.4 |
+| kf_spread, stretch, 30 samples | at most 5 % | 5.39 % | | | | | not run | |
+| codes nearest 120, 140, 160 MHz | | 43, 40, 36 | 28, 23, 16 | 54, 51, 49 | 14, 9, 0 | 51, 48, 45 | 59, 55, 53 | 45, 43, 41 |
 
-Every binding row of the VCO but model_error is met on the extracted VCO at the three CI corners, so band_high and band_low leave the pending list with this change. The least margins are band_high 16.1 MHz at ss_1v62 (10 %), band_low 24.4 MHz above its 1 MHz floor at ss_1v62 and 65.8 MHz under its ceiling at ff_1v98, band_overlap 3.24 MHz at ff_1v98, kf_low 2.19 MHz/V at ff_1v98, kf_high 12.42 MHz/V at ff_1v98, idd 81.2 uA, duty 3.61 points at ss_1v62, and startup and startup_latch more than 180 ns. On the schematic kf_high misses at tt and ss_1v62, which sign-off does not judge, because without wiring the varactor is a larger share of each node. At ff_1v98 every schematic bench but `reach` stopped in its first pass: ngspice overflowed cap_var_lvt's cosh near code 0, where the schematic runs near 966 MHz, and again with the largest step halved, and gave up with "timestep too small" on the inner node of the degeneration resistor. The same stop, without KLU, came 30 ns into the first pass of the supply bench. The extracted VCO, which sign-off judges, ran every bench at ff_1v98.
+Every binding row of the VCO but model_error is met on the extracted VCO at the five corners of that run. The least margins are band_high 5.3 MHz at ss_1v62_m40_rtemp (3.3 %), band_low 19.1 MHz above its 1 MHz floor there and 52.1 MHz under its ceiling at ff_1v98, band_overlap 3.47 MHz at sf_1v98, kf_low 3.25 MHz/V at sf_1v98, kf_high 8.15 MHz/V at ff_1v98, idd 88.6 uA, duty 2.70 points at ss_1v62_m40_rtemp, and startup and startup_latch more than 170 ns. On the schematic kf_high misses at both corners, which sign-off does not judge, because without wiring the varactor is a larger share of each node. At ss_1v62 the schematic did not leave the common-mode latch state at code 0 within the bench's 280 ns, where the extracted VCO left it in 24.77 ns (17.53 ns with the 12/0.5 source and 6/0.5 sink). So the start-up pair has less margin at that corner than before, on the schematic most. The cause was not looked into, and the start-up pair was not re-sized in this change.
 
-The mismatch samples on the extracted VCO read K_F 14.27 MHz/V on average with sigma 0.906 MHz/V (kf_spread 6.35 %), and the duty at `out` 47.51 to 50.82 %. The supply current at ss_1v62 and ff_1v98, which the bench prints and sign-off judges only at tt, was 284.4 and 392.0 uA.
+The mismatch samples on the extracted VCO read K_F 17.32 MHz/V on average with sigma 0.934 MHz/V (kf_spread 5.39 %, against 6.35 % before this change), and the duty at `out` 47.13 to 51.00 %. K_F at the 140 MHz code at tt is 17.25 MHz/V from 0.5 to 1.3 V (145.03 to 131.23 MHz at code 40), against 15.20 MHz/V for the step from 0.9 V before this change. The supply current at ss_1v62 and ff_1v98, which the bench prints and sign-off judges only at tt, was 272.1 and 396.0 uA.
 
 ![f against vf at the codes nearest 120, 140 and 160 MHz, extracted VCO, three corners](doc/vco_f_vf.png)
 
 ![f against the DAC code at vf = 0.5 and 1.3 V, extracted VCO, three corners](doc/vco_f_code.png)
 
-Both plots are of the extracted VCO in the sign-off run above. The f against `vf` curves are the tune bench's own readings at its three codes a corner. The f against code curves (`make plots`, `python -m angler.measure.vco_curves` on that run's headers and netlists, 32.4 us of transient outside CI) read every code at `vf` = 0.5 and 1.3 V: the band bench's short pass, then codes below 100 MHz again in windows of five crossings down to 0.7 of an estimate from their neighbours and from the reach bench's code 63, then any code that still read 0 in a window down to 10 MHz. `doc/vco_curves.csv` holds the readings, with the line of the run that made them, and `doc/plot_vco.py` draws both plots from it with KLayout. `tests/test_vco_curves.py` holds the curves to the sign-off run that `make check` makes: code 0 at 0.5 V and code 63 at 1.3 V within 1 % of the reach bench (258.93 against 258.91, 176.77 against 176.11 and 344.66 against 345.11 MHz at code 0), the `vf` curves within 0.2 MHz of the tune bench's readings (three sign-off runs of the same netlist read the same point 0.05 MHz apart: 153.19, 153.17 and 153.14 MHz at ss_1v62, code 8, 1.3 V), and every curve falling with the code. The curves flatten above code 55 at ss_1v62 and tt, where the floor string carries the current.
+Both plots are of the extracted VCO in the sign-off run above. The f against `vf` curves are the tune bench's own readings at its three codes a corner. The f against code curves (`make plots`, `python -m angler.measure.vco_curves` on that run's headers and netlists, 32.4 us of transient outside CI) read every code at `vf` = 0.5 and 1.3 V: the band bench's short pass, then codes below 100 MHz again in windows of five crossings down to 0.7 of an estimate from their neighbours and from the reach bench's code 63, then any code that still read 0 in a window down to 10 MHz. `doc/vco_curves.csv` holds the readings, with the line of the run that made them, and `doc/plot_vco.py` draws both plots from it with KLayout. `tests/test_vco_curves.py` holds the curves to the sign-off run that `make check` makes: code 0 at 0.5 V and code 63 at 1.3 V within 1 % of the reach bench (275.71 against 275.71, 190.18 against 189.51 and 362.96 against 363.41 MHz at code 0 at tt, ss_1v62 and ff_1v98), the `vf` curves within 0.2 MHz of the tune bench's readings (three sign-off runs of the same netlist read the same point 0.05 MHz apart: 153.19, 153.17 and 153.14 MHz at ss_1v62, code 8, 1.3 V), and every curve falling with the code. The curves flatten above code 55 at ss_1v62 and tt, where the floor string carries the current.
 
 Attempts at band_high on the extracted VCO, each on the block's R+C netlist at the three CI corners (figures in MHz, code 0 and `vf` = 0.5 V, then code 63 and `vf` = 1.3 V):
 
@@ -345,6 +353,17 @@ Attempts at band_high on the extracted VCO, each on the block's R+C netlist at t
 | 3, committed | diodes back at 2/0.5; stage source 12/0.5 and sink 6/0.5 in two fingers (three times the diodes), each stage 3 um taller | `signoff run signoff/vco.toml` of this change | 258.9, 176.1, 345.1 | 35.8, 25.4, 54.2 |
 
 Attempt 2 met every other row but model_error at the three corners (band_overlap 3.94, 6.21 and 2.88 MHz, kf_low 10.19, 10.59 and 10.02 MHz/V, kf_high 16.80, 16.15 and 17.08 MHz/V, idd 311.9 uA at tt, startup 11.8, 21.5 and 9.1 ns, startup_latch 11.8, 15.2 and 10.4 ns), and band_low with it, but its benches took 5445 s of ngspice CPU against 4243 s for attempt 0, both on six cores of this machine while a `.ci/run` shared it, because the band codes moved up at ss_1v62, and the `.ci/run` of attempt 0's layout already took 3126 s of the 60 minutes on two cores. It was not committed. Doubling the ratio of stage to diode raised code 0 at ss_1v62 by only 15 %: a smaller diode raises each stage device's current density with its current, and at 1.62 V the source's larger overdrive leaves the switches less headroom. Before attempt 3 the widths were scaled in a copy of the block's R+C netlist (outside sign-off, reach at ss_1v62 only, not committed): code 0 read 138.5 MHz as drawn, 144.7 with the latch inputs halved, 156.5 with both switches doubled, 175.9 with source and sink 1.5 times as wide and 200.6 with both doubled. Wider stage devices carry more current at the same density, so they raise f where a smaller diode does not. Attempt 3 takes the 1.5 times, which the layout then gave to 0.2 MHz (176.1 MHz). It also moves the 140 MHz code at tt from 24 to 36, where the bias is lower, so the supply current falls from 350.0 to 318.8 uA at tt. Its benches took about 1960 s of ngspice CPU, half of attempt 0's, because the bench decks now use ngspice's KLU solver (below).
+
+The long form then showed band_high short at ss_1v62_m40 (R28), so the VCO was re-centred for the slow cold corner: code 0 at `vf` = 0.5 V there must reach at least 168 MHz on sign-off's library and 160 MHz with the bias resistors at -40 C (`ss_1v62_m40_rtemp`), while code 63 at `vf` = 1.3 V stays within 120 MHz at ff_1v98_85 with the resistors at 85 C, and kf_low and band_overlap at sf_1v98 keep their margins. Before any layout, the stage's source, sink and varactor widths were scaled in copies of the block's two netlists and run with `signoff sim` at those corners (not committed). Source and sink 1.25 times as wide raised code 0 at ss_1v62_m40_rtemp from 149.99 to 171.46 MHz but took band_overlap at sf_1v98 from 1.95 to 1.85 MHz. A wider varactor restores it: 1.167 times the source and sink read 1.91 MHz with the 3/0.5 varactor, 2.57 MHz with 3.25/0.5 and 3.18 MHz with 3.5/0.5, while code 0 moved by less than 0.7 %, because at `vf` = 0.5 V the varactor is near its least capacitance. Attempts 4 to 6 were then laid out, and each ran as `signoff sim signoff/vco_pvt.toml BENCH --corner C` on the block's R+C netlist (figures in MHz and MHz/V):
+
+| attempt | what was changed | band_high ss_1v62_m40, rtemp | band_high ss_1v62 | band_low ff_1v98_85, rtemp | kf_low, band_overlap sf_1v98 |
+|---|---|---|---|---|---|
+| 3 | as before this change (12/0.5 source, 6/0.5 sink, 3/0.5 varactor, seven floor units), `make characterise` of commit e39bcfe | 157.76, 149.99 | 176.11 | 83.66, 94.27 | 8.41, 1.95 |
+| 4 | source 14/0.5, sink 7/0.5, varactor 3.5/0.5 | 165.43, 158.58 | 183.21 | 94.84, 106.29 | 10.91, 3.54 |
+| 5, committed | source 15/0.5, sink 7.5/0.5, varactor 3.5/0.5 | 171.88, 165.28 | 189.51 | see the long form, 115.20 | 11.24, 3.47 |
+| 6 | attempt 5 with nine floor units in place of seven | 170.48, 163.67 | 188.63 | not run, 96.83 | not run |
+
+The layout of attempt 4 read 3.3 % below its scaled netlists at ss_1v62_m40_rtemp (158.58 against 163.96 MHz), which moved the choice to attempt 5. Attempt 5 leaves band_low 4.8 MHz under its ceiling at ff_1v98_85_rtemp. Nine floor units (attempt 6) widen that to 23.2 MHz, but take code 63 at ss_1v62_m40_rtemp to 15.9 MHz, next to the 15 MHz down to which the reach window reads a running ring at every start phase, so they were not taken. Eight units were tried first: with an even count both ends of the floor string lie at one end of it, and the bias cell's `vdd` bus across that end shorted `vdd` to `vbn` (Magic's extraction warned of the short and its R+C extraction crashed). `angler/blocks/bias.py` now refuses such a string, with an error that asks for an odd count, rather than draw the short (`tests/test_vco_cells.py`). Routing the far end round the bus was not done in this change. Attempt 5 raises the stage to 712.5 um2 and the block to 8383.8 um2, and moves the 140 MHz code at tt from 36 to 40, where the supply current is 311.4 uA against 318.8 uA.
 
 Every VCO bench deck sets `.options klu`, ngspice's KLU sparse solver, in place of its default one. On the extracted VCO of the change before, `reach` at tt took 18.7 s with it against 35.9 s without, and read the same frequencies to 0.001 MHz (258.91 and 23.00 MHz there; the full sign-off run of that design with KLU read every row within 0.14 MHz/V of the run without it). On one bench of this change the extracted VCO took 1.16 times the schematic's ngspice CPU time: `reach` at tt, 18.0 s against 15.5 s for the same 347 ns (`signoff sim signoff/vco.toml reach --corner tt`, with and without `--schematic`, both with KLU). The schematic runs at 732.0 MHz at code 0 there, against 258.9 MHz extracted, so it takes 2.8 times as many periods in the same time; before KLU the same comparison read 2.58 times (35.9 against 13.9 s).
 
@@ -419,12 +438,12 @@ Each stage variant is one cell, drawn by `angler/blocks/stage.py` from the libra
 
 | cell | size | area | devices | R+C netlist |
 |---|---|---|---|---|
-| `vco_stage` | 11.70 x 58.15 um | 680.3 um2 | 26 | 95 nodes, 342 resistors |
-| `vco_stage_startup` | 11.70 x 58.15 um | 680.3 um2 | 30 | 107 nodes, 356 resistors |
+| `vco_stage` | 11.70 x 60.90 um | 712.5 um2 | 26 | 95 nodes, 342 resistors |
+| `vco_stage_startup` | 11.70 x 60.90 um | 712.5 um2 | 30 | 107 nodes, 356 resistors |
 
-The target was at most 1 000 um2 a stage, and each stage takes 680.3 um2 (sign-off's `vco_stage.area_um2` in the run of this change; 645.2 um2 with the 8/0.5 source and 4/0.5 sink of the change that drew it). The earlier stage, a column of library cells each in its own ring, took 1961.2 um2.
+The target was at most 1 000 um2 a stage, and each stage takes 712.5 um2 (sign-off's `vco_stage.area_um2` in the run of this change; 645.2 um2 with the 8/0.5 source and 4/0.5 sink of the change that drew it, and 680.3 um2 with the 12/0.5 source and 6/0.5 sink). The earlier stage, a column of library cells each in its own ring, took 1961.2 um2.
 
-The cell is one column of rows with side a on the left, each row mirrored about the centre line and tapped by a strip under its body rail, with no ring inside the stage. From the top down it holds the cross-coupled pfets (0.42/1), the pfet switch pair (`diffpair_p_w2_l0p15_f1_ab_d1_st`), the nfet switch pair (`diffpair_n_w1_l0p15_f1_ab_d1_st`), the cross-coupled nfets, the varactor (`varactor_w3_l0p5_n1_d0_st`), the start-up row, the sink pair (`diffpair_n_w6_l0p5_f2_ab_cs_d1_st`) and the source pair (`diffpair_p_w12_l0p5_f2_ab_cs_d1_st`). So the devices on each output (both switch drains, the cross-coupled pair and the varactor half) lie in the top 25 um, next to each other, and the bias devices, which only the inner nets `pa`, `pb`, `na` and `nb` reach, lie below. The cross-coupled rows and the start-up row are drawn by the block with the kit's device generators. The start-up row holds the series pair and its off dummy (four 4/0.15 nfets), and `vco_stage` leaves its place empty, so that both cells have one outline and one set of pins. There is no MIM load: `designs/vco.toml` sets its units to 0, and the stage refuses a design with units.
+The cell is one column of rows with side a on the left, each row mirrored about the centre line and tapped by a strip under its body rail, with no ring inside the stage. From the top down it holds the cross-coupled pfets (0.42/1), the pfet switch pair (`diffpair_p_w2_l0p15_f1_ab_d1_st`), the nfet switch pair (`diffpair_n_w1_l0p15_f1_ab_d1_st`), the cross-coupled nfets, the varactor (`varactor_w3p5_l0p5_n1_d0_st`), the start-up row, the sink pair (`diffpair_n_w7p5_l0p5_f2_ab_cs_d1_st`) and the source pair (`diffpair_p_w15_l0p5_f2_ab_cs_d1_st`). So the devices on each output (both switch drains, the cross-coupled pair and the varactor half) lie in the top 25 um, next to each other, and the bias devices, which only the inner nets `pa`, `pb`, `na` and `nb` reach, lie below. The cross-coupled rows and the start-up row are drawn by the block with the kit's device generators. The start-up row holds the series pair and its off dummy (four 4/0.15 nfets), and `vco_stage` leaves its place empty, so that both cells have one outline and one set of pins. There is no MIM load: `designs/vco.toml` sets its units to 0, and the stage refuses a design with units.
 
 The ring nets run on metal 3 tracks near the centre line: `outa` and `outb` at x = -1.2 and 1.2 um, `ina` and `inb` at -3.0 and 3.0 um, with a `vss` strap at -2.1 and 2.1 um between each output and its input, so that the two, which swing against each other, do not run side by side. The inner nets have tracks of their own further out, and `vdd` straps run down both edges. The buses `vbp`, `vbn` and `vf` cross the cell on metal 2 and reach both edges.
 
@@ -521,7 +540,7 @@ The areas are sign-off's figures and the netlist counts the title lines of `buil
 
 ### Layout of the block
 
-`vco` is drawn by `angler/blocks/vco.py` (class `Block`) from the cells above, each placed once where the schematic puts it, so the layout hierarchy is the schematic's. It takes 65.90 x 124.47 um, 8202.6 um2 (sign-off's `vco.area_um2` in the run of this change, against at most 12 000 um2), and `python -m angler area` prints it with each of its cells.
+`vco` is drawn by `angler/blocks/vco.py` (class `Block`) from the cells above, each placed once where the schematic puts it, so the layout hierarchy is the schematic's. It takes 65.90 x 127.22 um, 8383.8 um2 (sign-off's `vco.area_um2` in the run of this change, against at most 12 000 um2), and `python -m angler area` prints it with each of its cells.
 
 | part | place |
 |---|---|
@@ -530,7 +549,7 @@ The areas are sign-off's figures and the netlist counts the title lines of `buil
 | latch row | a `vco_latch` above stages 1, 2 and 3 as their dummy loads and `vco_buffer` above stage 4, their inputs on the latch's tracks, each above the stage that drives it |
 | bias | `vco_bias` at the left end, beyond a gap of five metal 3 lines (`vbn`, `vbp`, `vf`, `vss`, `vdd`) with metal 2 stubs to the rails and buses at the row's left edge; `vbp` and `vbn` come out of the bias's top edge and over to their lines in the channel's height |
 | supplies | `vdd` and `vss` on the 1 um metal 3 lines of the gap, the stages' `vdd` straps carried up into those of the latch or buffer above, the latch row's rails joined across, and the ring onto `vss` through its bottom and top bands |
-| ring | `guardring_ptap_64p45x123p02_w0p6`, a library size signed off standing alone in `signoff/primitives.toml`, 1 um clear of every cell |
+| ring | `guardring_ptap_64p45x125p77_w0p6`, a library size signed off standing alone in `signoff/primitives.toml`, 1 um clear of every cell |
 | ports | `vdd`, `vss`, `vc`, `vf` and `out` on metal 3 straps, labelled at their top ends, 0.5 um above the buffer's top edge and 1 um inside the ring |
 
 Every stage-to-stage pair spans at most two stage positions: the hops 1 to 2 and 3 to 4 span two, 2 to 3 and the cross-wired 4 to 1 one. Both nets of each pair run on metal 2 slots and metal 3 risers, and the shorter net's slot is drawn on past its last tap until the two are of one centre-line length (risers and slot): 40.2 um for `a1` and `b1`, 26.9 um for `a2` and `b2`, 41.0 um for `a3` and `b3` and 24.5 um for `a4` and `b4`, which `tests/test_vco_top.py` checks on the drawn routes.
@@ -666,8 +685,8 @@ Each fault that the specification names is a patch under `tests/faults/` and a `
 | fault | patch | build | must fail | caught in the last run by |
 |---|---|---|---|---|
 | `poly_res_spacing` | the 8-unit string's pitch cut from 0.84 to 0.54 um in `designs/primitives.toml`, which leaves 0.19 um between units, with the new cell name carried into the sign-off configuration and the `units` bench | `python3 -m angler build` | `drc` | the kit's KLayout deck, poly.2 (0.21 um), at 9 places |
-| `varactor_half_width` | the VCO's varactor 3/0.5 to 1.5/0.5 in `designs/vco.toml`, nothing else re-sized | `python3 -m angler build` (the varactor, the stages, the block and their R+C netlists) | `spec:kf_low` | kf_low: 5.708 MHz/V at ff_1v98, 5.708 to 5.776 MHz/V over the three corners (the design reads 10.19 MHz/V at least) |
-| `vc_mirror_shrunk` | the bias chain's coarse pfet on `vc` 8/0.5 to 1/0.5 in `designs/vco.toml` | `python3 -m angler build` (the bias and the block) | `spec:band_high` | band_high: 111.66 MHz at ss_1v62, 111.66 to 236.95 MHz over the three corners |
+| `varactor_half_width` | the VCO's varactor 3.5/0.5 to 1.75/0.5 in `designs/vco.toml`, nothing else re-sized | `python3 -m angler build` (the varactor, the stages, the block and their R+C netlists) | `spec:kf_low` | kf_low: 6.272 MHz/V at sf_1v98, 6.272 to 6.915 MHz/V over the five corners of that run (the design reads 11.25 MHz/V at least) |
+| `vc_mirror_shrunk` | the bias chain's coarse pfet on `vc` 8/0.5 to 1/0.5 in `designs/vco.toml` | `python3 -m angler build` (the bias and the block) | `spec:band_high` | band_high: 0 MHz at ss_1v62, where the ring did not run, 0 to 271.4 MHz over the five corners of that run |
 | `vf_short` | a metal 3 strap across the gap from the `vf` line to the `vss` line in `angler/blocks/vco.py` | `python3 -m angler layout vco` | `lvs` | lvs of `vco`: "the ports vss and vf are shorted (that net is the substrate's)" |
 | `guard_ring_removed` | the p-tap ring's placement left out of `angler/blocks/vco.py`, while `designs/vco.toml` still declares it | `python3 -m angler layout vco` | `make check-enclosure`, "outside the ptap ring" | the enclosure check, exit 2, with that line |
 

@@ -250,7 +250,7 @@ The VCO had been signed off on its extracted block at tt, ss_1v62 and ff_1v98, s
      - Sign-off's reach deck on the extracted block reads 157.76 MHz at code 0 and ``vf`` = 0.5 V at ss_1v62_m40, against at least 160 MHz, with the resistors at their 27 C value, and less with them at -40 C. The sizing script put this corner at 176.6 MHz. Code 63 there read about 20 MHz, and the reach window held five rising crossings at every start phase only above 18.2 MHz.
      - blocks band_high in the long form
      - The long form judges the three crossings away from 27 C again with the bias resistors at their temperature. The reach window at code 63 reads a running ring down to 15 MHz. The VCO is re-centred so that code 0 reaches at least 168 MHz at ss_1v62_m40 and at least 160 MHz with the resistors at -40 C, and the sizing script is held to sign-off's reach at code 0.
-     - Built in the change that added the long form: ``signoff/vco_pvt.toml`` with the corners ss_1v62_m40_rtemp, ff_1v98_85_rtemp and ff_1v62_85_rtemp, whose ``params`` set the resistor's sheet and head parameters (``tests/test_vco_pvt.py`` reads a floor unit within 0.5 % of the body's ratio at each), and the reach window of 367 ns at code 63 (``tests/test_vco_bench.py`` reads a 15 MHz and a 17 MHz waveform at six start phases). ``make characterise`` of that design (``doc/vco_pvt.md``) read band_high 157.76 MHz at ss_1v62_m40 and 149.99 MHz at ss_1v62_m40_rtemp, which stand on the pending list. The re-centring is the next work item. Since the change that took each side's edge current through its switch, ``tests/test_vco_sizing.py`` holds the sizing script to sign-off's reach at code 0 within 10 % at tt and ff_1v98 (7.0 % high and 0.5 % low), and ss_1v62 stays 12.1 % high, the listed miss ``sizing_code_0_at_ss``. The script now puts ss_1v62_m40 at 159.6 MHz.
+     - Built in the change that added the long form: ``signoff/vco_pvt.toml`` with the corners ss_1v62_m40_rtemp, ff_1v98_85_rtemp and ff_1v62_85_rtemp, whose ``params`` set the resistor's sheet and head parameters (``tests/test_vco_pvt.py`` reads a floor unit within 0.5 % of the body's ratio at each), and the reach window of 367 ns at code 63 (``tests/test_vco_bench.py`` reads a 15 MHz and a 17 MHz waveform at six start phases). ``make characterise`` of that design (commit e39bcfe) read band_high 157.76 MHz at ss_1v62_m40 and 149.99 MHz at ss_1v62_m40_rtemp. The change that re-centred the VCO for the slow cold corner widened the stage source and sink to 15/0.5 and 7.5/0.5 and the varactor to 3.5/0.5 (README, VCO section, Results, attempts 4 to 6), and ``make characterise`` of that design (commit 114781f, ``doc/vco_pvt.md``) read band_high 171.89 MHz at ss_1v62_m40 and 165.28 MHz at ss_1v62_m40_rtemp, with every binding row met at all 23 corners. ``signoff/vco.toml`` runs ss_1v62_m40_rtemp in CI as a corner of the project's own. Since the change that took each side's edge current through its switch, ``tests/test_vco_sizing.py`` holds the sizing script to sign-off's reach at code 0 within 10 %: on the re-centred design it reads 9.2 % high at tt and 1.5 % high at ff_1v98, and ss_1v62 stays 14.2 % high, the listed miss ``sizing_code_0_at_ss``. The script puts ss_1v62_m40 at 182.0 MHz.
    * - R29
      - A model of the planned form, the phase integrated by ``ddt`` on an internal node, compiled with OpenVAF and run with the VCO decks' options (``klu``, ``gear``, ``rshunt`` = 1e10, ``.ic`` without ``uic``), held ``out`` still and read 0 MHz: in the DC solution the shunt carries the whole source current, and the phase node never advances.
      - blocks model_error

@@ -2,7 +2,7 @@
 
 Angler is a layout-primitive library for sky130A and, built from it, the oscillator and coarse-control DAC of a SAW gas-sensor readout. Each primitive is a Python class that draws one cell through a Magic 8.3 Tcl script with the kit's own device generators, renders the cell's SPICE netlist from a Jinja2 template and reports the cell's bounding-box area. One parameter set gives one cell name, so a block that uses a primitive twice places the same cell.
 
-This release holds the current mirror with dummies, the pseudo-differential pair, the varactor pair, the resistor string, the MIM array and the two guard rings, each signed off alone. It also holds the VCO, laid out whole inside one p-tap ring and signed off on its R+C netlist at tt, ss_1v62 and ff_1v98, with its sizing script, its frequency, supply, duty, start-up, pushing and mismatch benches, its four planted faults and its LEF. Not yet built are the VCO's run at all 20 corners, the DAC, the VCO's Verilog-A model and the two datasheets. Each of them stands on the pending list (`signoff/pending`), which `make check` prints.
+This release holds the current mirror with dummies, the pseudo-differential pair, the varactor pair, the resistor string, the MIM array and the two guard rings, each signed off alone. It also holds the VCO, laid out whole inside one p-tap ring and signed off on its R+C netlist at tt, ss_1v62, ff_1v98 and at ss_1v62 and -40 C with its bias resistors at their -40 C value, with its sizing script, its frequency, supply, duty, start-up, pushing and mismatch benches, its four planted faults and its LEF. Its long form, every row at all 20 corners of the specification, is run by `make characterise` outside CI ([the long-form document](doc/vco_pvt.md)). Not yet built are the DAC, the VCO's Verilog-A model and the two datasheets. Each of them stands on the pending list (`signoff/pending`), which `make check` prints.
 
 ## Setting up
 
@@ -276,7 +276,7 @@ n_total: designs/vco.toml holds 128, the sizing proposes 64
 floor_units: designs/vco.toml holds 7, the sizing proposes 5
 ```
 
-The varactor enters as its gate area over the table's one 2/0.5 device (1.75 for the 3.5/0.5 device), since the model's capacitance is close to proportional to the gate area at a fixed L. The design was first centred on the stages' own wiring, with the MIM load at zero units, one 3/0.5 varactor a side and an 8/0.5 source and 4/0.5 sink in two fingers. It was re-centred on the block's wiring by the source and sink alone (12/0.5 and 6/0.5, Results, attempt 3), and for the slow cold corner in this change by the source, the sink and the varactor (15/0.5, 7.5/0.5 and 3.5/0.5, attempt 5). With them the script gives K_F of 8.6 to 23.6 MHz/V over all 18 corners, 9.2 to 18.2 MHz/V at tt_1v80, and 281 uA at the 140 MHz code at tt_1v80 (232 to 377 uA over the 18 corners). The proposal (five floor units, n_total = 64) scores the band margins only and is not taken: the committed span of 128 keeps code 63 at 23.4 MHz and more. The least code-0 frequency is 182.0 MHz at ss_1v62_m40, where the long form's sign-off run reads 171.88 MHz on the extracted block (5.9 % below the script).
+The varactor enters as its gate area over the table's one 2/0.5 device (1.75 for the 3.5/0.5 device), since the model's capacitance is close to proportional to the gate area at a fixed L. The design was first centred on the stages' own wiring, with the MIM load at zero units, one 3/0.5 varactor a side and an 8/0.5 source and 4/0.5 sink in two fingers. It was re-centred on the block's wiring by the source and sink alone (12/0.5 and 6/0.5, Results, attempt 3), and for the slow cold corner in this change by the source, the sink and the varactor (15/0.5, 7.5/0.5 and 3.5/0.5, attempt 5). With them the script gives K_F of 8.6 to 23.6 MHz/V over all 18 corners, 9.2 to 18.2 MHz/V at tt_1v80, and 281 uA at the 140 MHz code at tt_1v80 (232 to 377 uA over the 18 corners). The proposal (five floor units, n_total = 64) scores the band margins only and is not taken: the committed span of 128 keeps code 63 at 23.4 MHz and more. The least code-0 frequency is 182.0 MHz at ss_1v62_m40, where the long form's sign-off run reads 171.89 MHz on the extracted block (5.9 % below the script).
 
 The sizing script takes each ring net's wiring as the two port figures of `[wiring]` and the net's route in the extracted block, `[extracted] route` of `designs/vco.toml`, which `python -m angler.measure.route` prints from `build/rc/vco.spice` and `tests/test_route.py` holds to the built block; the route estimate of `[route]` now feeds only `build/spice/vco_rc_stages.spice`. The edge current of each side is that of a replica of the side, source or sink and its switch held on, driving an output held at mid-rail. Near code 0 the switch leaves the source and sink only a few hundred mV in the ring, out of saturation: in a run of the extracted block with the 12/0.5 source at tt and code 0, the source's drain sat 0.25 V below vdd as its output crossed mid-rail, where the source alone would carry 182 uA and the side replica carries 148 uA. Against `signoff run signoff/vco.toml` of this change on the extracted VCO the script reads:
 
@@ -409,28 +409,30 @@ On the extracted VCO that is about 1960 s of CPU for 27.3 us of transient, again
 
 ### Long form
 
-`make characterise` (outside CI) runs sign-off's long form, `signoff/vco_pvt.toml`: the block on its R+C netlist, the locked limits of `vco_pvt` at their 20 corners, and the CI benches but `kfmc`. It writes [the long-form document](doc/vco_pvt.md), sign-off's table and every row at every corner, with the commit, the start, the time and the cores of the run. The run recorded there, of commit e39bcfe, whose circuits and layouts this change keeps, took 39.5 minutes on six cores of this machine, with 235.7 minutes of CPU time, so about two hours on two cores.
+`make characterise` (outside CI) runs sign-off's long form, `signoff/vco_pvt.toml`: the block on its R+C netlist, the locked limits of `vco_pvt` at their 20 corners, and the CI benches but `kfmc`. It writes [the long-form document](doc/vco_pvt.md), sign-off's table and every row at every corner, with the commit, the start, the time and the cores of the run. The run recorded there, of commit 114781f (the re-centring for the slow cold corner), took 47.9 minutes on six cores of this machine, with 284.9 minutes of CPU time, so about two and a half hours on two cores. The run of commit e39bcfe, before the re-centring, took 39.5 minutes on six cores with 235.7 minutes of CPU time.
 
 The combined library that sign-off loads holds res_xhigh_po at its 27 C value (the listed miss `res_xhigh_po_follows_temperature`). Its model card gives the body a tc1 of -1.47e-3 - 5e-7 rs and a tc2 of 2.7e-6, and the head a tc1 of -4.3e-4 and a tc2 of -1.3e-5 (tnom 25 C). The long form therefore runs each crossing away from 27 C a second time, as a corner of the project's own named with `_rtemp`, whose `params` set the sheet resistance `sw_sky130_fd_pr__res_xhigh_po_rs` and the head factor `sw_poly_head_res` to their values at that temperature (`temperature_params` in `angler/sizing/vco.py`). A plain `.param` after the library's own is left out, because ngspice evaluates the library's definitions, which carry a GAUSS term, after every plain one, so each value keeps that term. This route reaches every resistor of sign-off's netlist. The `units` bench reads one floor unit (0.35 x 2 um) and one degeneration unit (0.35 x 0.8 um) as the netlist draws them. Run with `signoff sim` on this change, at ss_1v62_m40_rtemp the floor unit read 19 727.6 ohm against 16 651.3 ohm at ss_1v62_m40 (1.185 times, the body's ratio 1.188), and at ff_1v98_85_rtemp 10 774 against 12 308 ohm (0.875 times). `tests/test_vco_pvt.py` runs the bench at the three scaled corners and holds the floor unit within 0.5 % of the body's ratio, and runs one unit with a plain `.param` to show that it is left out. Sign-off itself runs the `units` bench only under `signoff sim`, because no row reads it.
 
-In that run every row but band_high held at all 23 corners. The worst corner of each row and its margin:
+In the run of commit 114781f every binding row held at all 23 corners, and sign-off's verdict was OPEN on the `tool:` row of Magic's licon.16 marks alone. The worst corner of each row and its margin, beside the run of commit e39bcfe before the re-centring:
 
-| row | limit | worst | corner | margin |
-|---|---|---|---|---|
-| band_high (MHz) | at least 160 | 149.99 | ss_1v62_m40_rtemp | -10.01, missed |
-| band_high, sign-off's corners only | at least 160 | 157.76 | ss_1v62_m40 | -2.24, missed |
-| band_low (MHz) | 1 to 120 | 17.25 to 94.27 | ss_1v62_m40_rtemp, ff_1v98_85_rtemp | 16.25 and 25.73 |
-| band_overlap (MHz) | at least 0 | 1.95 | sf_1v98 | 1.95 |
-| kf_low (MHz/V) | at least 8 | 8.41 | sf_1v98 | 0.41 |
-| kf_high (MHz/V) | at most 30 | 21.56 | ff_1v62 | 8.44 |
-| idd (uA) | at most 400, tt_1v80 | 318.8 | tt_1v80 | 81.2 |
-| duty_low, duty_high (%) | 45 to 55 | 47.80 to 49.57 | ss_1v62_m40, ff_1v62_85_rtemp | 2.80 |
-| startup (ns) | at most 200 | 20.77 | sf_1v62 | 179.2 |
-| startup_latch (ns) | at most 200 | 17.53 | ss_1v62 | 182.5 |
-| area (um2) | at most 12 000 | 8202.6 | | 3797.4 |
-| pushing (MHz/V), stretch | at most 50 | 351.4 | ff_1v62 | missed |
+| row | limit | worst, 114781f | corner | margin | worst, e39bcfe | corner |
+|---|---|---|---|---|---|---|
+| band_high (MHz) | at least 160 | 165.28 | ss_1v62_m40_rtemp | 5.28 | 149.99, missed | ss_1v62_m40_rtemp |
+| band_high, sign-off's corners only | at least 160 | 171.89 | ss_1v62_m40 | 11.89 | 157.76, missed | ss_1v62_m40 |
+| band_low (MHz) | at least 1 | 20.11 | ss_1v62_m40_rtemp | 19.11 | 17.25 | ss_1v62_m40_rtemp |
+| band_low (MHz) | at most 120 | 115.20 | ff_1v98_85_rtemp | 4.80 | 94.27 | ff_1v98_85_rtemp |
+| band_overlap (MHz) | at least 0 | 3.47 | sf_1v98 | 3.47 | 1.95 | sf_1v98 |
+| kf_low (MHz/V) | at least 8 | 10.23 | ff_passives_high | 2.23 | 8.41 | sf_1v98 |
+| kf_high (MHz/V) | at most 30 | 26.28 | ff_1v62 | 3.72 | 21.56 | ff_1v62 |
+| idd (uA) | at most 400, tt_1v80 | 311.4 | tt_1v80 | 88.6 | 318.8 | tt_1v80 |
+| duty_low (%) | at least 45 | 47.69 | ss_1v62_m40 | 2.69 | 47.80 | ss_1v62_m40 |
+| duty_high (%) | at most 55 | 49.64 | ff_1v62_85_rtemp | 5.36 | 49.57 | ff_1v62_85_rtemp |
+| startup (ns) | at most 200 | 27.09 | ss_1v98 | 172.9 | 20.77 | sf_1v62 |
+| startup_latch (ns) | at most 200 | 24.77 | ss_1v62 | 175.2 | 17.53 | ss_1v62 |
+| area (um2) | at most 12 000 | 8383.8 | | 3616.2 | 8202.6 | |
+| pushing (MHz/V), stretch | at most 50 | 382.2, missed | ff_1v62 | | 351.4, missed | ff_1v62 |
 
-With the resistors at their temperature code 0 at ss_1v62_m40 falls by 4.9 % (157.76 to 149.99 MHz) and code 63 at ff_1v98_85 rises by 12.7 % (83.66 to 94.27 MHz). The code-63 reading of 17.25 MHz at ss_1v62_m40_rtemp lies below the 18.2 MHz that the reach window held at every start phase before this change. The window now holds five crossings at every phase down to 15 MHz, 92 ns more of transient a corner, and `tests/test_vco_bench.py` reads 15 and 17 MHz at six start phases. band_high stands on the pending list with its figures, and the re-centring for the slow cold corner is the next work item.
+kf_low at sf_1v98 rose from 8.41 to 11.25 MHz/V and band_overlap there from 1.95 to 3.47 MHz, so both keep more than their earlier margins. band_low's ceiling is now the tightest margin after band_high: 4.80 MHz at ff_1v98_85_rtemp, where the resistors at 85 C read 0.875 of their 27 C value, against 25.73 MHz before (Results, attempts 5 and 6). With the resistors at their temperature code 0 at ss_1v62_m40 falls by 3.8 % (171.89 to 165.28 MHz) and code 63 at ff_1v98_85 rises by 11.8 % (103.01 to 115.20 MHz). Code 63 at ss_1v62_m40_rtemp reads 20.11 MHz, within the reach window, which holds five crossings at every start phase down to 15 MHz (`tests/test_vco_bench.py` reads 15 and 17 MHz at six start phases). The startup rows and kf_high lost margin with the wider source and varactor. kf_high keeps 3.72 MHz/V and the startup rows more than 170 ns.
 
 ### Layout of the stages
 

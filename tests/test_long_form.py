@@ -79,5 +79,6 @@ def test_corner_the_run_lacks_fails(run):
 def test_corner_list_reads_limits_then_config():
     names = long_form.corner_names()
     print(names)
-    assert len(names) == 23 and names[:3] == ["tt_1v62", "tt_1v80", "tt_1v98"]
-    assert names[-3:] == ["ss_1v62_m40_rtemp", "ff_1v98_85_rtemp", "ff_1v62_85_rtemp"]
+    assert len(names) == 25 and names[:3] == ["tt_1v62", "tt_1v80", "tt_1v98"]
+    assert names[-5:] == ["ss_1v62_m40_rtemp", "ff_1v98_85_rtemp", "ff_1v62_85_rtemp", "ss_1v98_m40_rtemp",
+                          "sf_1v98_m40_rtemp"]

@@ -157,6 +157,27 @@ def test_tune_picks_codes_and_steps(design, monkeypatch, environment):
     assert (lines["code_120mhz"], lines["code_140mhz"], lines["code_160mhz"]) == ("43", "38", "33")
 
 
+@pytest.mark.parametrize("bench", ["tune", "band"])
+def test_first_plateau_of_each_code_settles(design, monkeypatch, environment, bench):
+    """The plateau after a code step waits CODE_SETTLE_NS for the bias chain; a vf step waits a period."""
+    passes = []
+
+    def simulate(steps, design, environment, bench, label, least):
+        passes.append((label, steps))
+        return [ring(step.code, step.vf) for step in steps]
+
+    monkeypatch.setattr(vco_bench, "simulate", simulate)
+    getattr(vco_bench, bench)(design, environment)
+    steps = dict(passes)["full"]
+    firsts = [index for index, step in enumerate(steps) if index == 0 or step.code != steps[index - 1].code]
+    assert len(firsts) >= 3
+    for index, step in enumerate(steps):
+        if index in firsts:
+            assert step.settle >= vco_bench.CODE_SETTLE_NS
+        else:
+            assert step.settle < vco_bench.CODE_SETTLE_NS / 4
+
+
 def test_missing_environment_fails(monkeypatch):
     for name in ENVIRONMENT:
         monkeypatch.delenv(name, raising=False)

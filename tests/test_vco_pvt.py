@@ -44,6 +44,17 @@ def test_scaled_corner_copies_its_crossing(path, name):
     assert corner["params"] == sizing.temperature_params(base)
 
 
+@pytest.mark.parametrize("name", ["ss_1v98_m40_rtemp", "sf_1v98_m40_rtemp"])
+def test_cold_corners_at_the_high_supply_set_their_resistors(name):
+    """The two crossings beyond the limits' hold res_xhigh_po at -40 C, at their process's resistor corner."""
+    corner = next(entry for entry in config()["corner"] if entry["name"] == name)
+    res = corner.get("res", "nom")
+    assert (corner["vdd"], corner["temp"]) == (1.98, -40)
+    assert corner.get("cap", "nom") == res
+    assert corner["params"] == sizing.temperature_params(
+        sizing.Corner(name, corner["process"], corner["vdd"], corner["temp"], res, res))
+
+
 @pytest.mark.parametrize("name", SCALED)
 def test_units_at_their_temperature(name, tmp_path):
     """The floor's 2 um unit at the scaled corner reads its value at the crossing times the card's

@@ -27,6 +27,7 @@ SHORT_LEAST = 2
 SHORT = (3.0, 20.0)     # settle and window of a short-pass step (ns): two crossings down to 100 MHz
 SLOWEST_MHZ = 60.0      # a full window still holds five crossings at this frequency
 RESTART_NS = 30.0       # settle after a code that read 0 in the short pass
+CODE_SETTLE_NS = 40.0   # settle of a code's first plateau after a step of vc, for the bias chain
 RETRY_STEPS_NS = (STEP_NS / 2, STEP_NS / 5)
 RETRY_LOGS = ("deck_first.log", "deck_second.log")
 REACH_SLOWEST_MHZ = 15.0  # the code-63 window holds five crossings down to this at every start phase
@@ -230,7 +231,7 @@ def band(design, environment):
     # the 1.3 V reading was taken from the 0.5 V one
     steps = []
     for code in codes:
-        steps.append(Step(code, VF_LOW, settle(low[code]), full_window(low[code], 0.9)))
+        steps.append(Step(code, VF_LOW, max(settle(low[code]), CODE_SETTLE_NS), full_window(low[code], 0.9)))
         fraction = 0.6 if high[code] is None else 0.9
         steps.append(Step(code, VF_HIGH, settle(short[code][1]), full_window(short[code][1], fraction)))
     readings = simulate(steps, design, environment, "band", "full", LEAST)
@@ -299,17 +300,20 @@ def locate(design, environment, bench):
         return located
 
 
+def tune_steps(codes, located):
+    """The vf sweep at each code, in one transient."""
+    return [Step(code, vf, max(settle(located[code]), CODE_SETTLE_NS if index == 0 else 0.0),
+                 full_window(located[code], 0.85))
+            for code in codes for index, vf in enumerate(TUNE_VF)]
+
+
 def tune(design, environment):
     located = locate(design, environment, "tune")
     chosen = {target: nearest(located, target) for target in TARGETS}
     print("tune: codes nearest " + ", ".join(f"{target:.0f} MHz: {code}" for target, code in chosen.items()))
 
-    # sweep vf at each chosen code
-    steps = []
-    for code in sorted(set(chosen.values())):
-        for vf in TUNE_VF:
-            steps.append(Step(code, vf, settle(located[code]), full_window(located[code], 0.85)))
-    readings = simulate(steps, design, environment, "tune", "full", LEAST)
+    readings = simulate(tune_steps(sorted(set(chosen.values())), located), design, environment,
+                        "tune", "full", LEAST)
     per_code = {}
     for index, code in enumerate(sorted(set(chosen.values()))):
         values = readings[index * len(TUNE_VF):(index + 1) * len(TUNE_VF)]

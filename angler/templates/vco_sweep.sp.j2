@@ -2,12 +2,13 @@
 * Written at run time by python -m angler.measure.vco_bench.
 .include {{ header }}
 .include {{ netlist }}
-* Gear, more Newton steps a time point and 10 GOhm from every node to ground: without
-* them, near code 0 at ff, cap_var_lvt's cosh overflowed and the inner node of the
-* degeneration resistor stopped the transient. The shunt draws under 0.2 nA a node.
+* Gear and more Newton steps a time point keep cap_var_lvt's cosh in range near code 0
+* at ff; a run that still overflows is made again on a shorter step. The shunt is 1 TOhm
+* from every node to ground: 10 GOhm took 0.9 % off each varactor's capacitance under the
+* ring's swing and raised K_F by a fifth at the top of the fine range.
 * KLU solves the R+C network's matrix in half the CPU time of ngspice's default sparse
 * solver and gave the same reach readings to 0.001 MHz at tt.
-.options klu num_threads=1 method=gear itl4=100 rshunt=1e10
+.options klu num_threads=1 method=gear itl4=100 rshunt=1e12
 
 vsupply vdd 0 {{ supply }}
 vcode vc 0 {{ vc }}

@@ -250,7 +250,7 @@ The VCO had been signed off on its extracted block at tt, ss_1v62 and ff_1v98, s
      - Sign-off's reach deck on the extracted block reads 157.76 MHz at code 0 and ``vf`` = 0.5 V at ss_1v62_m40, against at least 160 MHz, with the resistors at their 27 C value, and less with them at -40 C. The sizing script put this corner at 176.6 MHz. Code 63 there read about 20 MHz, and the reach window held five rising crossings at every start phase only above 18.2 MHz.
      - blocks band_high in the long form
      - The long form judges the three crossings away from 27 C again with the bias resistors at their temperature. The reach window at code 63 reads a running ring down to 15 MHz. The VCO is re-centred so that code 0 reaches at least 168 MHz at ss_1v62_m40 and at least 160 MHz with the resistors at -40 C, and the sizing script is held to sign-off's reach at code 0.
-     - Built in the change that added the long form: ``signoff/vco_pvt.toml`` with the corners ss_1v62_m40_rtemp, ff_1v98_85_rtemp and ff_1v62_85_rtemp, whose ``params`` set the resistor's sheet and head parameters (``tests/test_vco_pvt.py`` reads a floor unit within 0.5 % of the body's ratio at each), and the reach window of 367 ns at code 63 (``tests/test_vco_bench.py`` reads a 15 MHz and a 17 MHz waveform at six start phases). ``make characterise`` of that design (commit e39bcfe) read band_high 157.76 MHz at ss_1v62_m40 and 149.99 MHz at ss_1v62_m40_rtemp. The change that re-centred the VCO for the slow cold corner widened the stage source and sink to 15/0.5 and 7.5/0.5 and the varactor to 3.5/0.5 (README, VCO section, Results, attempts 4 to 6), and ``make characterise`` of that design (commit 114781f, ``doc/vco_pvt.md``) read band_high 171.89 MHz at ss_1v62_m40 and 165.28 MHz at ss_1v62_m40_rtemp, with every binding row met at all 23 corners. ``signoff/vco.toml`` runs ss_1v62_m40_rtemp in CI as a corner of the project's own. Since the change that took each side's edge current through its switch, ``tests/test_vco_sizing.py`` holds the sizing script to sign-off's reach at code 0 within 10 %: on the re-centred design it reads 9.2 % high at tt and 1.5 % high at ff_1v98, and ss_1v62 stays 14.2 % high, the listed miss ``sizing_code_0_at_ss``. The script puts ss_1v62_m40 at 182.0 MHz.
+     - Built in the change that added the long form: ``signoff/vco_pvt.toml`` with the corners ss_1v62_m40_rtemp, ff_1v98_85_rtemp and ff_1v62_85_rtemp, whose ``params`` set the resistor's sheet and head parameters (``tests/test_vco_pvt.py`` reads a floor unit within 0.5 % of the body's ratio at each), and the reach window of 367 ns at code 63 (``tests/test_vco_bench.py`` reads a 15 MHz and a 17 MHz waveform at six start phases). ``make characterise`` of that design (commit e39bcfe) read band_high 157.76 MHz at ss_1v62_m40 and 149.99 MHz at ss_1v62_m40_rtemp. The change that re-centred the VCO for the slow cold corner widened the stage source and sink to 15/0.5 and 7.5/0.5 and the varactor to 3.5/0.5 (README, VCO section, Results, attempts 4 to 6), and ``make characterise`` of that design (commit 114781f) read band_high 171.89 MHz at ss_1v62_m40 and 165.28 MHz at ss_1v62_m40_rtemp. With the benches of the change that set the VCO decks' shunt to 1 TOhm (R32), ``make characterise`` of commit cfe32d3 (``doc/vco_pvt.md``) read 171.33 and 164.71 MHz there, with every binding row met at 25 corners, two of them ss and sf at 1.98 V and -40 C, where kf_low keeps 0.23 MHz/V. ``signoff/vco.toml`` runs ss_1v62_m40_rtemp in CI as a corner of the project's own. Since the change that took each side's edge current through its switch, ``tests/test_vco_sizing.py`` holds the sizing script to sign-off's reach at code 0 within 10 %: on the re-centred design, in the sign-off run of the change that set the VCO decks' shunt to 1 TOhm, it reads 2.6 % high at ff_1v98, 10.04 % high at tt and 14.6 % high at ss_1v62, the listed misses ``sizing_code_0_at_tt`` and ``sizing_code_0_at_ss``. The script puts ss_1v62_m40 at 182.0 MHz.
    * - R29
      - A model of the planned form, the phase integrated by ``ddt`` on an internal node, compiled with OpenVAF and run with the VCO decks' options (``klu``, ``gear``, ``rshunt`` = 1e10, ``.ic`` without ``uic``), held ``out`` still and read 0 MHz: in the DC solution the shunt carries the whole source current, and the phase node never advances.
      - blocks model_error
@@ -266,3 +266,21 @@ The VCO had been signed off on its extracted block at tt, ss_1v62 and ff_1v98, s
      - misses the DAC area target by about a third
      - The budget is 3 500 um2 with the string at 128 units and two dummies and an NMOS-only tree drawn as shared-drain pairs; a switch is widened only where the settle time at a corner's highest band code asks for it.
      - Not built yet: the DAC layout's work item, judged by sign-off's ``dac.area_um2`` and the settle figures.
+
+Found after the sixth review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 16 27 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R32
+     - The VCO decks' 10 GOhm shunt took 0.9 % off each varactor, and tune read a code's first plateau one period after its step.
+     - K_F's margin stated three times too large
+     - A 1 TOhm shunt; 40 ns of settle.
+     - ``tests/test_vco_deck_options.py``.

@@ -276,33 +276,33 @@ n_total: designs/vco.toml holds 128, the sizing proposes 64
 floor_units: designs/vco.toml holds 7, the sizing proposes 5
 ```
 
-The varactor enters as its gate area over the table's one 2/0.5 device (1.75 for the 3.5/0.5 device), since the model's capacitance is close to proportional to the gate area at a fixed L. The design was first centred on the stages' own wiring, with the MIM load at zero units, one 3/0.5 varactor a side and an 8/0.5 source and 4/0.5 sink in two fingers. It was re-centred on the block's wiring by the source and sink alone (12/0.5 and 6/0.5, Results, attempt 3), and for the slow cold corner in this change by the source, the sink and the varactor (15/0.5, 7.5/0.5 and 3.5/0.5, attempt 5). With them the script gives K_F of 8.6 to 23.6 MHz/V over all 18 corners, 9.2 to 18.2 MHz/V at tt_1v80, and 281 uA at the 140 MHz code at tt_1v80 (232 to 377 uA over the 18 corners). The proposal (five floor units, n_total = 64) scores the band margins only and is not taken: the committed span of 128 keeps code 63 at 23.4 MHz and more. The least code-0 frequency is 182.0 MHz at ss_1v62_m40, where the long form's sign-off run reads 171.89 MHz on the extracted block (5.9 % below the script).
+The varactor enters as its gate area over the table's one 2/0.5 device (1.75 for the 3.5/0.5 device), since the model's capacitance is close to proportional to the gate area at a fixed L. The design was first centred on the stages' own wiring, with the MIM load at zero units, one 3/0.5 varactor a side and an 8/0.5 source and 4/0.5 sink in two fingers. It was re-centred on the block's wiring by the source and sink alone (12/0.5 and 6/0.5, Results, attempt 3), and for the slow cold corner in this change by the source, the sink and the varactor (15/0.5, 7.5/0.5 and 3.5/0.5, attempt 5). With them the script gives K_F of 8.6 to 23.6 MHz/V over all 18 corners, 9.2 to 18.2 MHz/V at tt_1v80, and 281 uA at the 140 MHz code at tt_1v80 (232 to 377 uA over the 18 corners). The proposal (five floor units, n_total = 64) scores the band margins only and is not taken: the committed span of 128 keeps code 63 at 23.4 MHz and more. The least code-0 frequency is 182.0 MHz at ss_1v62_m40, where the long form's sign-off run reads 171.33 MHz on the extracted block (5.9 % below the script).
 
 The sizing script takes each ring net's wiring as the two port figures of `[wiring]` and the net's route in the extracted block, `[extracted] route` of `designs/vco.toml`, which `python -m angler.measure.route` prints from `build/rc/vco.spice` and `tests/test_route.py` holds to the built block; the route estimate of `[route]` now feeds only `build/spice/vco_rc_stages.spice`. The edge current of each side is that of a replica of the side, source or sink and its switch held on, driving an output held at mid-rail. Near code 0 the switch leaves the source and sink only a few hundred mV in the ring, out of saturation: in a run of the extracted block with the 12/0.5 source at tt and code 0, the source's drain sat 0.25 V below vdd as its output crossed mid-rail, where the source alone would carry 182 uA and the side replica carries 148 uA. Against `signoff run signoff/vco.toml` of this change on the extracted VCO the script reads:
 
 | corner | f, code 0, `vf` = 0.5 V | f, 140 MHz code, 0.9 V | K_F steps from 0.5, 0.9 and 1.2 V at the 140 MHz code |
 |---|---|---|---|
-| tt | 301.2 against 275.7 MHz, +9.2 % | 130.9 against 137.7 MHz at code 40, -4.9 % | 14.83, 14.21 and 10.17 against 17.90, 17.90 and 14.00 MHz/V, 17.2 to 27.4 % low |
-| ss_1v62 | 216.3 against 189.5 MHz, +14.2 % | 146.0 against 138.3 MHz at code 23, +5.6 % | not compared |
-| ff_1v98 | 368.8 against 363.4 MHz, +1.5 % | 121.3 against 142.9 MHz at code 51, -15.1 % | 12.99, 11.93 and 8.76 against 20.20, 19.00 and 13.10 MHz/V, 33.1 to 37.2 % low |
+| tt | 301.2 against 273.7 MHz, +10.04 % | 130.9 against 137.3 MHz at code 40, -4.7 % | 14.83, 14.21 and 10.17 against 16.10, 20.20 and 16.90 MHz/V, 7.9 to 39.8 % low |
+| ss_1v62 | 216.3 against 188.8 MHz, +14.6 % | 150.4 against 141.2 MHz at code 22, +6.5 % | not compared |
+| ff_1v98 | 368.8 against 359.3 MHz, +2.6 % | 114.9 against 135.1 MHz at code 52, -15.0 % | 12.33, 11.32 and 8.28 against 17.60, 20.70 and 16.10 MHz/V, 29.9 to 48.6 % low |
 
-`tests/test_vco_sizing.py` holds f at code 0 to 10 %, and f and the K_F steps at the 140 MHz code to 25 %, against sign-off's own run, which `make check` makes first (R27). Three points miss and stay as listed misses with both figures: code 0 at ss_1v62 (`sizing_code_0_at_ss`), the steps at ff_1v98 (`sizing_kf_at_ff`) and the step from 1.2 V at tt (`sizing_kf_top_step`). With the 12/0.5 source and the source and sink alone as the edge current, code 0 had read 24.2, 31.2 and 17.9 % high at tt, ss_1v62 and ff_1v98. The schematic VCO with each ring net's wiring as one lumped capacitor, run once outside CI on the 12/0.5 source at tt, read 276.2 MHz at code 0 and 131.8 MHz at code 36, within 1 % of the script then, so the rest of the gap at tt lies between that lumped load and the extracted block.
+`tests/test_vco_sizing.py` holds f at code 0 to 10 %, and f and the K_F steps at the 140 MHz code to 25 %, against sign-off's own run, which `make check` makes first (R27). Four groups of points miss and stay as listed misses with both figures: code 0 at ss_1v62 (`sizing_code_0_at_ss`) and at tt (`sizing_code_0_at_tt`, 0.04 points past the bar), the steps at ff_1v98 (`sizing_kf_at_ff`) and the steps from 0.9 and 1.2 V at tt (`sizing_kf_at_tt`). The script's K_F lies below sign-off's at every compared step, most towards the top of the fine range. With the 12/0.5 source and the source and sink alone as the edge current, code 0 had read 24.2, 31.2 and 17.9 % high at tt, ss_1v62 and ff_1v98. The schematic VCO with each ring net's wiring as one lumped capacitor, run once outside CI on the 12/0.5 source at tt, read 276.2 MHz at code 0 and 131.8 MHz at code 36, within 1 % of the script then, so the rest of the gap at tt lies between that lumped load and the extracted block.
 
 ### Benches
 
-The three benches are sign-off commands (`python -m angler.measure.vco_bench reach|band|tune`), because `band` and `tune` choose their second pass from their first. Each pass is one transient in which `vc` and `vf` step (1 ns edges) through a list of codes and levels, starting from a set differential state, with 100 fF on `out`. `vc` is set to the level that the DAC will give at each code. Every frequency is the mean interval between interpolated rising crossings of vdd/2 at `out` in a fixed window, and a window with fewer than five rising crossings reads 0 MHz (R13), which is a measured result, not a failed measure. The window of each step of a full pass holds five periods and a half of margin at the slowest frequency that the step can take, so a ring slower than that reads 0 and fails its row rather than passing it. Any ngspice error fails the pass, except that a run stopped by an overflow of cap_var_lvt's cosh is made once more with the largest time step halved to 0.05 ns. One of 300 mismatch samples at tt needed that (sample 292 of `make mc`), and the second run went through. The decks solve with ngspice's KLU solver (`.options klu`, half the CPU time of the default solver on the extracted VCO, Results), use gear integration, allow 100 Newton iterations a time point (`itl4`) and put 10 GOhm from every node to ground (`rshunt`, under 0.2 nA a node), because at ff, near code 0, the default settings drove the cap_var_lvt model's cosh out of range and the inner node of the degeneration resistor to a timestep too small under sign-off's ngspice settings.
+The three benches are sign-off commands (`python -m angler.measure.vco_bench reach|band|tune`), because `band` and `tune` choose their second pass from their first. Each pass is one transient in which `vc` and `vf` step (1 ns edges) through a list of codes and levels, starting from a set differential state, with 100 fF on `out`. `vc` is set to the level that the DAC will give at each code. Every frequency is the mean interval between interpolated rising crossings of vdd/2 at `out` in a fixed window, and a window with fewer than five rising crossings reads 0 MHz (R13), which is a measured result, not a failed measure. The window of each step of a full pass holds five periods and a half of margin at the slowest frequency that the step can take, so a ring slower than that reads 0 and fails its row rather than passing it. Any ngspice error fails the pass, except that a run stopped by an overflow of cap_var_lvt's cosh is made once more with the largest time step halved to 0.05 ns. One of 300 mismatch samples at tt needed that (sample 292 of `make mc`), and the second run went through. The decks solve with ngspice's KLU solver (`.options klu`, half the CPU time of the default solver on the extracted VCO, Results), use gear integration and allow 100 Newton iterations a time point (`itl4`), because at ff, near code 0, the default settings drove the cap_var_lvt model's cosh out of range. They put 1 TOhm from every node to ground (`rshunt`). A shunt of 10 GOhm reaches the varactor model's inner node: one 3.5/0.5 cap_var_lvt with its gate at 1.3 V and its well swung 0.9 +- 0.6 V at 140 MHz reads 10.87 fF with it against 10.97 fF without, and with 1 TOhm 10.968 fF (`tests/test_vco_deck_options.py`, which also holds every deck of the project at 1 TOhm or more).
 
 | bench | passes | figures |
 |---|---|---|
 | `reach` | code 0 at `vf` = 0.5 V, then code 63 at 1.3 V in a 367 ns window (five crossings at every start phase down to 15 MHz) | `f_high_mhz`, `f_low_mhz` |
-| `band` | a short pass of every code at 0.5 V with windows of two crossings at 100 MHz, 1.3 V on the codes that read between 160 and 220 MHz, then both codes of every adjacent pair whose joint span meets 120 to 160 MHz in full (R14) | `overlap_mhz`, the least f(k+1, 0.5 V) - f(k, 1.3 V) over those pairs |
-| `tune` | the shared locating passes, then 0.5 to 1.3 V in 0.1 V steps at the codes nearest 120, 140 and 160 MHz | `kf_min_mhz_per_v`, `kf_max_mhz_per_v`, `monotonic`, the three codes |
+| `band` | a short pass of every code at 0.5 V with windows of two crossings at 100 MHz, 1.3 V on the codes that read between 160 and 220 MHz, then both codes of every adjacent pair whose joint span meets 120 to 160 MHz in full, 0.5 V read 40 ns after the code step (R14) | `overlap_mhz`, the least f(k+1, 0.5 V) - f(k, 1.3 V) over those pairs |
+| `tune` | the shared locating passes, then 0.5 to 1.3 V in 0.1 V steps at the codes nearest 120, 140 and 160 MHz, the first plateau of each code read 40 ns after the code step and each later one a period after its `vf` step | `kf_min_mhz_per_v`, `kf_max_mhz_per_v`, `monotonic`, the three codes |
 | `supply` | the three band codes at 0.9 V, each for ten periods and a half of margin | `idd_ua` at the 140 MHz code, `duty_min_pct`, `duty_max_pct`, and ngspice's own `meas` reading of the duty of `out` and of `a4` sliced at 0.3 vdd in the 140 MHz window |
 | `startup` | code 0 and the code nearest 120 MHz at `vf` = 1.3 V, each from the all-zero ramp (`uic`, supply, `vc` and `vf` rising together over 20 ns) and from both phases of the latch state (`.ic`), 100 ns each, and 280 ns where the ring did not settle | `t_start_ns`, `t_latch_ns`, the worst code and phase |
 | `pushing` | the 140 MHz code at 0.9 V with the supply at 1.7 V, then 1.9 V, `vc` following it, in windows of five crossings down to 40 MHz | `mhz_per_v`, f at each supply |
 | `kfmc` | one run a mismatch sample: the nominal 140 MHz code (located once with mismatch switched off) at `vf` = 0.5, 0.9 and 1.3 V | `kf_avg_mhz_per_v`, (f(0.5 V) - f(1.3 V)) / 0.8 V, and `duty_min_pct`, `duty_max_pct` over the three windows |
 
-The codes nearest 120, 140 and 160 MHz come from two short passes at `vf` = 0.9 V, every fourth code and then the codes around each target. The first bench of a sign-off run to need them at a corner writes them to `build/signoff/vco/spec/located/`, under a digest of the header, the netlist and the DAC levels, and the others read them, so the passes run once a corner (and once for all the mismatch samples). Each bench's `cpu_s` counts only its own runs.
+The codes nearest 120, 140 and 160 MHz come from two short passes at `vf` = 0.9 V, every fourth code and then the codes around each target. The first bench of a sign-off run to need them at a corner writes them to `build/signoff/vco/spec/located/`, under a digest of the header, the netlist and the DAC levels, and the others read them, so the passes run once a corner (and once for all the mismatch samples). Each bench's `cpu_s` counts only its own runs. One period after a code step the bias chain has not settled, so the first plateau of each code waits 40 ns: at tt, code 40 after code 36, the 0.5 to 0.6 V step reads 16.10 MHz/V in tune's sequence against 16.12 MHz/V with the code settled from start-up (`tests/test_vco_deck_options.py`, within 0.3 MHz/V). The short passes that locate codes and screen the band still read each code 3 ns after its step, so a code that lies within their error of a tie with its neighbour may be chosen in its place.
 
 A start-up time runs from the end of the ramp, or from the start of the run for the latch state, to the first rising crossing of vdd/2 at `out` after which every period lies within 5 % of the settled period, which is the mean of the last four, with at least four periods after it. This is never earlier than the row's own wording (four periods), and a glitch late in the run moves it past the glitch. A ring that has not settled after 280 ns reads 280 ns, above the limit. The duty is the time above vdd/2 over the whole periods of a window, and a stopped output reads 0 or 100 %.
 
@@ -314,34 +314,34 @@ Note that the band bench reads f(1.3 V) from f(0.5 V) at codes outside 160 to 22
 
 ### Results
 
-Sign-off judges `vco` on the block's R+C netlist (above). The table gives each row on the extracted VCO from `signoff run signoff/vco.toml` of this change (the re-centring for the slow cold corner, run on 2026-12-24 under sign-off's ngspice settings, its `.spiceinit`), with sf_1v98 as a fifth corner in that run (it was then left to the long form, below). Beside it are the same rows on the schematic, from `signoff sim signoff/vco.toml BENCH --schematic` of the same design, one bench at a time at tt and ss_1v62. The schematic holds no wiring, so it runs about three times as fast with more than twice the K_F (R26). It is judged by no sign-off item.
+Sign-off judges `vco` on the block's R+C netlist (above). The table gives each row on the extracted VCO from `signoff run signoff/vco.toml` of the change that set the decks' shunt to 1 TOhm and the settle after a code step to 40 ns (commit cfe32d3, run on 2026-12-24 under sign-off's ngspice settings, its `.spiceinit`). sf_1v98 is run by the long form (below). Beside it are the same rows on the schematic, from `signoff sim signoff/vco.toml reach band tune supply startup pushing --schematic` of the same commit, one corner a run. The schematic holds no wiring, so it runs about three times as fast with more than twice the K_F (R26). It is judged by no sign-off item.
 
-| row | limit | extracted tt | ss_1v62 | ff_1v98 | ss_1v62_m40_rtemp | sf_1v98 | schematic tt | ss_1v62 |
-|---|---|---|---|---|---|---|---|---|
-| band_high (MHz) | at least 160 | 275.7 | 189.5 | 363.4 | 165.3 | 326.5 | 813.3 | 560.1 |
-| band_low (MHz) | 1 to 120 | 43.9 | 30.4 | 67.9 | 20.1 | 61.9 | 96.3 | 69.5 |
-| band_overlap (MHz) | at least 0 | 5.74 | 7.13 | 4.83 | 7.35 | 3.47 | 23.75 | 21.75 |
-| kf_low (MHz/V) | at least 8 | 12.05 | 13.18 | 11.54 | 13.21 | 11.25 | 22.14 | 26.82 |
-| kf_high (MHz/V) | at most 30 | 20.94 | 19.39 | 21.85 | 20.17 | 17.72 | 55.06 | 54.74 |
-| idd (uA) | at most 400, tt | 311.4 | | | | | 160.2 | |
-| duty_low (%) | at least 45 | 49.07 | 48.58 | 49.13 | 47.70 | 49.25 | 49.65 | 49.28 |
-| duty_high (%) | at most 55 | 49.30 | 48.74 | 49.42 | 47.99 | 49.45 | 49.88 | 49.39 |
-| startup (ns) | at most 200 | 25.48 | 18.26 | 21.39 | 24.00 | 22.39 | 24.95 | 31.71 |
-| startup_latch (ns) | at most 200 | 11.46 | 24.77 | 10.33 | 16.36 | 10.80 | 10.38 | 280, not settled |
-| area (um2) | at most 12 000 | 8383.8 | | | | | | |
-| pushing (MHz/V), stretch | at most 50 | 343.7 | 305.0 | 265.7 | 334.5 | 250.4 | 387.7 | 775.4 |
-| kf_spread, stretch, 30 samples | at most 5 % | 5.39 % | | | | | not run | |
-| codes nearest 120, 140, 160 MHz | | 43, 40, 36 | 28, 23, 16 | 54, 51, 49 | 14, 9, 0 | 51, 48, 45 | 59, 55, 53 | 45, 43, 41 |
+| row | limit | extracted tt | ss_1v62 | ff_1v98 | ss_1v62_m40_rtemp | schematic tt | ss_1v62 |
+|---|---|---|---|---|---|---|---|
+| band_high (MHz) | at least 160 | 273.7 | 188.8 | 359.3 | 164.7 | 755.1 | 537.0 |
+| band_low (MHz) | 1 to 120 | 43.5 | 30.3 | 67.2 | 20.0 | 92.8 | 67.8 |
+| band_overlap (MHz) | at least 0 | 6.52 | 7.62 | 5.93 | 7.84 | 25.37 | 22.50 |
+| kf_low (MHz/V) | at least 8 | 14.02 | 11.38 | 14.39 | 11.31 | 26.01 | 27.18 |
+| kf_high (MHz/V) | at most 30 | 22.65 | 20.96 | 22.80 | 21.38 | 58.47 | 56.41 |
+| idd (uA) | at most 400, tt | 310.2 | | | | 156.9 | |
+| duty_low (%) | at least 45 | 49.04 | 48.58 | 49.13 | 47.74 | 49.80 | 49.22 |
+| duty_high (%) | at most 55 | 49.32 | 48.76 | 49.42 | 48.03 | 49.93 | 49.46 |
+| startup (ns) | at most 200 | 25.54 | 18.34 | 21.53 | 24.26 | 24.92 | 32.02 |
+| startup_latch (ns) | at most 200 | 11.61 | 24.84 | 10.50 | 16.43 | 10.54 | 280, not settled |
+| area (um2) | at most 12 000 | 8383.8 | | | | | |
+| pushing (MHz/V), stretch | at most 50 | 341.1 | 298.7 | 249.1 | 328.8 | 380.1 | 763.9 |
+| kf_spread, stretch, 30 samples | at most 5 % | 5.67 % | | | | not run | |
+| codes nearest 120, 140, 160 MHz | | 43, 40, 36 | 28, 22, 15 | 54, 52, 49 | 14, 8, 0 | 58, 55, 53 | 45, 42, 41 |
 
-Every binding row of the VCO but model_error is met on the extracted VCO at the five corners of that run. The least margins are band_high 5.3 MHz at ss_1v62_m40_rtemp (3.3 %), band_low 19.1 MHz above its 1 MHz floor there and 52.1 MHz under its ceiling at ff_1v98, band_overlap 3.47 MHz at sf_1v98, kf_low 3.25 MHz/V at sf_1v98, kf_high 8.15 MHz/V at ff_1v98, idd 88.6 uA, duty 2.70 points at ss_1v62_m40_rtemp, and startup and startup_latch more than 170 ns. On the schematic kf_high misses at both corners, which sign-off does not judge, because without wiring the varactor is a larger share of each node. At ss_1v62 the schematic did not leave the common-mode latch state at code 0 within the bench's 280 ns, where the extracted VCO left it in 24.77 ns (17.53 ns with the 12/0.5 source and 6/0.5 sink). So the start-up pair has less margin at that corner than before, on the schematic most. The cause was not looked into, and the start-up pair was not re-sized in this change.
+Every binding row of the VCO but model_error is met on the extracted VCO at the four corners of that run. The least margins are band_high 4.7 MHz at ss_1v62_m40_rtemp (2.9 %), band_low 19.0 MHz above its 1 MHz floor there and 52.8 MHz under its ceiling at ff_1v98, band_overlap 5.93 MHz at ff_1v98, kf_low 3.31 MHz/V at ss_1v62_m40_rtemp, kf_high 7.20 MHz/V at ff_1v98, idd 89.8 uA, duty 2.74 points at ss_1v62_m40_rtemp, and startup and startup_latch more than 170 ns. K_F is least at the 120 MHz code, on the step from 0.5 to 0.6 V at tt, ss_1v62 and ss_1v62_m40_rtemp and on the step from 1.2 to 1.3 V at ff_1v98, and greatest on a step between 0.9 and 1.2 V. On the schematic kf_high misses at both corners, which sign-off does not judge, because without wiring the varactor is a larger share of each node. At ss_1v62 the schematic did not leave the common-mode latch state at code 0 within the bench's 280 ns, where the extracted VCO left it in 24.84 ns, so the start-up pair has less margin at that corner on the schematic. The cause was not looked into, and the start-up pair was not re-sized.
 
-The mismatch samples on the extracted VCO read K_F 17.32 MHz/V on average with sigma 0.934 MHz/V (kf_spread 5.39 %, against 6.35 % before this change), and the duty at `out` 47.13 to 51.00 %. K_F at the 140 MHz code at tt is 17.25 MHz/V from 0.5 to 1.3 V (145.03 to 131.23 MHz at code 40), against 15.20 MHz/V for the step from 0.9 V before this change. The supply current at ss_1v62 and ff_1v98, which the bench prints and sign-off judges only at tt, was 272.1 and 396.0 uA.
+The mismatch samples on the extracted VCO read K_F 18.62 MHz/V on average with sigma 1.055 MHz/V (kf_spread 5.67 %), and the duty at `out` 47.23 to 50.91 %. K_F at the 140 MHz code at tt is 18.40 MHz/V from 0.5 to 1.3 V (144.46 to 129.74 MHz at code 40), above the 15 MHz/V centre of the plan. The supply current at ss_1v62 and ff_1v98, which the bench prints and sign-off judges only at tt, was 277.8 and 376.9 uA.
 
 ![f against vf at the codes nearest 120, 140 and 160 MHz, extracted VCO, three corners](doc/vco_f_vf.png)
 
 ![f against the DAC code at vf = 0.5 and 1.3 V, extracted VCO, three corners](doc/vco_f_code.png)
 
-Both plots are of the extracted VCO in the sign-off run above. The f against `vf` curves are the tune bench's own readings at its three codes a corner. The f against code curves (`make plots`, `python -m angler.measure.vco_curves` on that run's headers and netlists, 32.4 us of transient outside CI) read every code at `vf` = 0.5 and 1.3 V: the band bench's short pass, then codes below 100 MHz again in windows of five crossings down to 0.7 of an estimate from their neighbours and from the reach bench's code 63, then any code that still read 0 in a window down to 10 MHz. `doc/vco_curves.csv` holds the readings, with the line of the run that made them, and `doc/plot_vco.py` draws both plots from it with KLayout. `tests/test_vco_curves.py` holds the curves to the sign-off run that `make check` makes: code 0 at 0.5 V and code 63 at 1.3 V within 1 % of the reach bench (275.71 against 275.71, 190.18 against 189.51 and 362.96 against 363.41 MHz at code 0 at tt, ss_1v62 and ff_1v98), the `vf` curves within 0.2 MHz of the tune bench's readings (three sign-off runs of the same netlist read the same point 0.05 MHz apart: 153.19, 153.17 and 153.14 MHz at ss_1v62, code 8, 1.3 V), and every curve falling with the code. The curves flatten above code 55 at ss_1v62 and tt, where the floor string carries the current.
+Both plots are of the extracted VCO in the sign-off run above, at tt, ss_1v62 and ff_1v98. The f against `vf` curves are the tune bench's own readings at its three codes a corner. The f against code curves (`make plots`, `python -m angler.measure.vco_curves` on that run's headers and netlists, 33.6 us of transient outside CI) read every code at `vf` = 0.5 and 1.3 V: the band bench's short pass, then codes below 100 MHz again in windows of five crossings down to 0.7 of an estimate from their neighbours and from the reach bench's code 63, then any code that still read 0 in a window down to 10 MHz. `doc/vco_curves.csv` holds the readings, with the line of the run that made them, and `doc/plot_vco.py` draws both plots from it with KLayout. `tests/test_vco_curves.py` holds the curves to the sign-off run that `make check` makes: code 0 at 0.5 V and code 63 at 1.3 V within 1 % of the reach bench (273.87 against 273.70, 189.42 against 188.76 and 358.94 against 359.32 MHz at code 0 at tt, ss_1v62 and ff_1v98), the `vf` curves within 0.2 MHz of the tune bench's readings (three sign-off runs of an earlier design read the same point 0.05 MHz apart: 153.19, 153.17 and 153.14 MHz at ss_1v62, code 8, 1.3 V), and every curve falling with the code. The curves flatten above code 55 at ss_1v62 and tt, where the floor string carries the current.
 
 Attempts at band_high on the extracted VCO, each on the block's R+C netlist at the three CI corners (figures in MHz, code 0 and `vf` = 0.5 V, then code 63 and `vf` = 1.3 V):
 
@@ -354,7 +354,7 @@ Attempts at band_high on the extracted VCO, each on the block's R+C netlist at t
 
 Attempt 2 met every other row but model_error at the three corners (band_overlap 3.94, 6.21 and 2.88 MHz, kf_low 10.19, 10.59 and 10.02 MHz/V, kf_high 16.80, 16.15 and 17.08 MHz/V, idd 311.9 uA at tt, startup 11.8, 21.5 and 9.1 ns, startup_latch 11.8, 15.2 and 10.4 ns), and band_low with it, but its benches took 5445 s of ngspice CPU against 4243 s for attempt 0, both on six cores of this machine while a `.ci/run` shared it, because the band codes moved up at ss_1v62, and the `.ci/run` of attempt 0's layout already took 3126 s of the 60 minutes on two cores. It was not committed. Doubling the ratio of stage to diode raised code 0 at ss_1v62 by only 15 %: a smaller diode raises each stage device's current density with its current, and at 1.62 V the source's larger overdrive leaves the switches less headroom. Before attempt 3 the widths were scaled in a copy of the block's R+C netlist (outside sign-off, reach at ss_1v62 only, not committed): code 0 read 138.5 MHz as drawn, 144.7 with the latch inputs halved, 156.5 with both switches doubled, 175.9 with source and sink 1.5 times as wide and 200.6 with both doubled. Wider stage devices carry more current at the same density, so they raise f where a smaller diode does not. Attempt 3 takes the 1.5 times, which the layout then gave to 0.2 MHz (176.1 MHz). It also moves the 140 MHz code at tt from 24 to 36, where the bias is lower, so the supply current falls from 350.0 to 318.8 uA at tt. Its benches took about 1960 s of ngspice CPU, half of attempt 0's, because the bench decks now use ngspice's KLU solver (below).
 
-The long form then showed band_high short at ss_1v62_m40 (R28), so the VCO was re-centred for the slow cold corner: code 0 at `vf` = 0.5 V there must reach at least 168 MHz on sign-off's library and 160 MHz with the bias resistors at -40 C (`ss_1v62_m40_rtemp`), while code 63 at `vf` = 1.3 V stays within 120 MHz at ff_1v98_85 with the resistors at 85 C, and kf_low and band_overlap at sf_1v98 keep their margins. Before any layout, the stage's source, sink and varactor widths were scaled in copies of the block's two netlists and run with `signoff sim` at those corners (not committed). Source and sink 1.25 times as wide raised code 0 at ss_1v62_m40_rtemp from 149.99 to 171.46 MHz but took band_overlap at sf_1v98 from 1.95 to 1.85 MHz. A wider varactor restores it: 1.167 times the source and sink read 1.91 MHz with the 3/0.5 varactor, 2.57 MHz with 3.25/0.5 and 3.18 MHz with 3.5/0.5, while code 0 moved by less than 0.7 %, because at `vf` = 0.5 V the varactor is near its least capacitance. Attempts 4 to 6 were then laid out, and each ran as `signoff sim signoff/vco_pvt.toml BENCH --corner C` on the block's R+C netlist (figures in MHz and MHz/V):
+The long form then showed band_high short at ss_1v62_m40 (R28), so the VCO was re-centred for the slow cold corner: code 0 at `vf` = 0.5 V there must reach at least 168 MHz on sign-off's library and 160 MHz with the bias resistors at -40 C (`ss_1v62_m40_rtemp`), while code 63 at `vf` = 1.3 V stays within 120 MHz at ff_1v98_85 with the resistors at 85 C, and kf_low and band_overlap at sf_1v98 keep their margins. Before any layout, the stage's source, sink and varactor widths were scaled in copies of the block's two netlists and run with `signoff sim` at those corners (not committed). Source and sink 1.25 times as wide raised code 0 at ss_1v62_m40_rtemp from 149.99 to 171.46 MHz but took band_overlap at sf_1v98 from 1.95 to 1.85 MHz. A wider varactor restores it: 1.167 times the source and sink read 1.91 MHz with the 3/0.5 varactor, 2.57 MHz with 3.25/0.5 and 3.18 MHz with 3.5/0.5, while code 0 moved by less than 0.7 %, because at `vf` = 0.5 V the varactor is near its least capacitance. Attempts 4 to 6 were then laid out, and each ran as `signoff sim signoff/vco_pvt.toml BENCH --corner C` on the block's R+C netlist (figures in MHz and MHz/V). Every figure of attempts 3 to 6 was read with the benches of that time, which put 10 GOhm on every node and read a code's first plateau one period after the code step; Results and Long form give the committed design with the present benches.
 
 | attempt | what was changed | band_high ss_1v62_m40, rtemp | band_high ss_1v62 | band_low ff_1v98_85, rtemp | kf_low, band_overlap sf_1v98 |
 |---|---|---|---|---|---|
@@ -363,13 +363,13 @@ The long form then showed band_high short at ss_1v62_m40 (R28), so the VCO was r
 | 5, committed | source 15/0.5, sink 7.5/0.5, varactor 3.5/0.5 | 171.88, 165.28 | 189.51 | see the long form, 115.20 | 11.24, 3.47 |
 | 6 | attempt 5 with nine floor units in place of seven | 170.48, 163.67 | 188.63 | not run, 96.83 | not run |
 
-The layout of attempt 4 read 3.3 % below its scaled netlists at ss_1v62_m40_rtemp (158.58 against 163.96 MHz), which moved the choice to attempt 5. Attempt 5 leaves band_low 4.8 MHz under its ceiling at ff_1v98_85_rtemp. Nine floor units (attempt 6) widen that to 23.2 MHz, but take code 63 at ss_1v62_m40_rtemp to 15.9 MHz, next to the 15 MHz down to which the reach window reads a running ring at every start phase, so they were not taken. Eight units were tried first: with an even count both ends of the floor string lie at one end of it, and the bias cell's `vdd` bus across that end shorted `vdd` to `vbn` (Magic's extraction warned of the short and its R+C extraction crashed). `angler/blocks/bias.py` now refuses such a string, with an error that asks for an odd count, rather than draw the short (`tests/test_vco_cells.py`). Routing the far end round the bus was not done in this change. Attempt 5 raises the stage to 712.5 um2 and the block to 8383.8 um2, and moves the 140 MHz code at tt from 36 to 40, where the supply current is 311.4 uA against 318.8 uA.
+The layout of attempt 4 read 3.3 % below its scaled netlists at ss_1v62_m40_rtemp (158.58 against 163.96 MHz), which moved the choice to attempt 5. Attempt 5 left band_low 4.8 MHz under its ceiling at ff_1v98_85_rtemp in that long form (6.08 MHz with the present benches). Nine floor units (attempt 6) widen that to 23.2 MHz, but take code 63 at ss_1v62_m40_rtemp to 15.9 MHz, next to the 15 MHz down to which the reach window reads a running ring at every start phase, so they were not taken. Eight units were tried first: with an even count both ends of the floor string lie at one end of it, and the bias cell's `vdd` bus across that end shorted `vdd` to `vbn` (Magic's extraction warned of the short and its R+C extraction crashed). `angler/blocks/bias.py` now refuses such a string, with an error that asks for an odd count, rather than draw the short (`tests/test_vco_cells.py`). Routing the far end round the bus was not done in this change. Attempt 5 raises the stage to 712.5 um2 and the block to 8383.8 um2, and moves the 140 MHz code at tt from 36 to 40, where the supply current read 311.4 uA against 318.8 uA (310.2 uA with the present benches).
 
-Every VCO bench deck sets `.options klu`, ngspice's KLU sparse solver, in place of its default one. On the extracted VCO of the change before, `reach` at tt took 18.7 s with it against 35.9 s without, and read the same frequencies to 0.001 MHz (258.91 and 23.00 MHz there; the full sign-off run of that design with KLU read every row within 0.14 MHz/V of the run without it). On one bench of this change the extracted VCO took 1.16 times the schematic's ngspice CPU time: `reach` at tt, 18.0 s against 15.5 s for the same 347 ns (`signoff sim signoff/vco.toml reach --corner tt`, with and without `--schematic`, both with KLU). The schematic runs at 732.0 MHz at code 0 there, against 258.9 MHz extracted, so it takes 2.8 times as many periods in the same time; before KLU the same comparison read 2.58 times (35.9 against 13.9 s).
+Every VCO bench deck sets `.options klu`, ngspice's KLU sparse solver, in place of its default one. On the extracted VCO of the change before, `reach` at tt took 18.7 s with it against 35.9 s without, and read the same frequencies to 0.001 MHz (258.91 and 23.00 MHz there; the full sign-off run of that design with KLU read every row within 0.14 MHz/V of the run without it). On one bench of the change that took up KLU the extracted VCO took 1.16 times the schematic's ngspice CPU time: `reach` at tt, 18.0 s against 15.5 s for the same 347 ns (`signoff sim signoff/vco.toml reach --corner tt`, with and without `--schematic`, both with KLU). The schematic runs at 732.0 MHz at code 0 there, against 258.9 MHz extracted, so it takes 2.8 times as many periods in the same time; before KLU the same comparison read 2.58 times (35.9 against 13.9 s).
 
-The worst start-up on the extracted VCO was from the latch state at ss_1v62 (code 0, phase 0). The pushing windows hold five crossings down to 40 MHz. f moves from 106.3 to 169.7 MHz at tt between 1.7 and 1.9 V, because `vc` follows the supply, so the coarse device's gate drive, vdd (1 - k/128), grows with it. The stretch row is far out of reach with a ratiometric `vc` and a pfet coarse device.
+The worst start-up on the extracted VCO was from the latch state at ss_1v62 (code 0, phase 0). The pushing windows hold five crossings down to 40 MHz. f moves from 103.1 to 171.3 MHz at tt between 1.7 and 1.9 V, because `vc` follows the supply, so the coarse device's gate drive, vdd (1 - k/128), grows with it. The stretch row is far out of reach with a ratiometric `vc` and a pfet coarse device.
 
-Over sign-off's 30 fixed-seed samples at tt on the extracted VCO, kf_spread (sigma/mean of K_F at the nominal 140 MHz code, a stretch row, at most 5 %) read 6.35 % (mean 14.27 MHz/V, sigma 0.906 MHz/V), and the duty at `out` ranged from 47.51 to 50.82 %; with the 8/0.5 source of the change before they read 6.02 % and 48.10 to 50.49 %, and on the VCO with its extracted stages 7.03 % (mean 18.46 MHz/V, sigma 1.297 MHz/V) and 47.56 to 51.35 %. The sizing script's estimate from the varactor's mismatch terms alone is 5.2 %. On the schematic of an earlier change, before the wiring was counted, `make mc SAMPLES=300` had given 8.04 % over 300 samples against 4.71 % over sign-off's 30, so 30 samples can miss the spread by half.
+Over sign-off's 30 fixed-seed samples at tt on the extracted VCO, kf_spread (sigma/mean of K_F at the nominal 140 MHz code, a stretch row, at most 5 %) read 5.67 % (mean 18.62 MHz/V, sigma 1.055 MHz/V), and the duty at `out` ranged from 47.23 to 50.91 % (Results). The sizing script's estimate from the varactor's mismatch terms alone is 5.2 %. On the schematic of an earlier change, before the wiring was counted, `make mc SAMPLES=300` had given 8.04 % over 300 samples against 4.71 % over sign-off's 30, so 30 samples can miss the spread by half.
 
 The buffer-only bench read (% at `out`, `tests/test_vco_buffer.py`):
 
@@ -379,7 +379,7 @@ The buffer-only bench read (% at `out`, `tests/test_vco_buffer.py`):
 | fast rise, slow fall | 49.82 | 49.72 | 50.05 |
 | equal slopes, crossing at mid-rail | 50.08 | 49.97 | 50.19 |
 
-Two figures were read a second way, in `tests/test_vco_sizing.py` against sign-off's own run. The supply current at tt, 318.8 uA at 138.2 MHz (code 36) on the extracted VCO, against 276.0 uA from the sizing run's node charges, the block's wiring included, times f plus its bias branches (13.4 % low, within the test's 20 %). The duty of `out` in the 140 MHz window against ngspice's `meas` of the same run, 49.180 against 49.181 % at tt, and the duty of `a4` sliced at 0.3 vdd, 54.276 against 54.276 %, within the test's 0.05 points.
+Two figures were read a second way, in `tests/test_vco_sizing.py` against sign-off's own run of commit cfe32d3. The supply current at tt, 310.2 uA at 137.3 MHz (code 40) on the extracted VCO, against 268.5 uA from the sizing run's node charges, the block's wiring included, times f plus its bias branches (13.4 % low, within the test's 20 %). The duty of `out` in the 140 MHz window against ngspice's `meas` of the same run, 49.204 against 49.203 % at tt, and the duty of `a4` sliced at 0.3 vdd, 54.059 against 54.058 %, within the test's 0.05 points.
 
 The crossings below were run on the schematic of an earlier design (one 2/0.5 varactor and one MIM unit a side), before sign-off moved to the VCO with its extracted stages, and were not run again on the compact stage. The reach bench was run once outside CI at the long form's crossings (`signoff sim` with the long-form limits), and at three of them also with the kit's ngspice library (`libs.tech/ngspice`), which applies the res_xhigh_po temperature terms that the library loaded by sign-off drops (R15). Figures in MHz:
 
@@ -393,46 +393,48 @@ The crossings below were run on the schematic of an earlier design (one 2/0.5 va
 
 Every figure met band_high and band_low on that design. With n_total = 144, code 63 had read 127.9 MHz at ff, 1.98 V, 85 C with the kit's ngspice library (118.1 MHz with sign-off's), which is why the span was moved.
 
-The ngspice CPU time and the simulated time of each bench at each corner, printed by the benches as `cpu_s` and `simulated_ns` (one thread a run, KLU in every deck). The extracted VCO's figures are from `signoff run signoff/vco.toml` of this change, held to six cores of an eight-core machine; in it the first bench at a corner to need the located codes runs the locating passes and the others read them. The schematic's are from the `signoff sim ... --schematic` runs of the same design, one bench a run on one core each, so each bench there ran its own locating passes. At ff_1v98 the schematic benches but `reach` stopped on the cosh overflow (above).
+The ngspice CPU time and the simulated time of each bench at each corner, printed by the benches as `cpu_s` and `simulated_ns` (one thread a run, KLU in every deck). The extracted VCO's figures are from `signoff run signoff/vco.toml` of commit cfe32d3, held to three cores of an eight-core machine while `make characterise` ran on five others; in it the first bench at a corner to need the located codes runs the locating passes and the others read them. The schematic's are from `signoff sim signoff/vco.toml reach band tune supply startup pushing --schematic` of the same commit, one corner a run on one core, where `tune` ran the locating passes. At ff_1v98 every schematic bench but `reach` stopped on the cosh overflow, the second retry included.
 
 | bench | extracted tt | ss_1v62 | ff_1v98 | schematic tt | ss_1v62 | ff_1v98 |
 |---|---|---|---|---|---|---|
-| `reach` | 18.0 s, 347 ns | 17.3 s, 347 ns | 23.9 s, 347 ns | 15.5 s, 347 ns | 13.4 s, 347 ns | 23.0 s, 347 ns |
-| `band` | 222.2 s, 3171 ns | 265.0 s, 4369 ns | 246.5 s, 2718 ns | 188.8 s, 2686 ns | 124.4 s, 2691 ns | stopped |
-| `tune` | 143.4 s, 2144 ns | 133.1 s, 2258 ns | 166.1 s, 2142 ns | 106.2 s, 2117 ns | 93.1 s, 2111 ns | stopped |
-| `supply` | 23.5 s, 325 ns | 23.6 s, 319 ns | 31.0 s, 324 ns | 72.8 s, 986 ns | 48.3 s, 984 ns | stopped |
-| `startup` | 52.2 s, 640 ns | 45.8 s, 640 ns | 73.2 s, 640 ns | 95.4 s, 1307 ns | 62.6 s, 1307 ns | stopped |
-| `pushing` | 21.4 s, 293 ns | 25.3 s, 293 ns | 20.1 s, 293 ns | 56.8 s, 960 ns | 48.1 s, 960 ns | stopped |
-| `kfmc`, 30 samples | 410.7 s, 5707 ns | | | 272.7 s, 5557 ns | | |
+| `reach` | 25.3 s, 438 ns | 21.9 s, 438 ns | 33.4 s, 438 ns | 24.4 s, 438 ns | 20.8 s, 438 ns | 34.6 s, 438 ns |
+| `band` | 298.3 s, 3525 ns | 339.9 s, 4922 ns | 349.1 s, 3148 ns | 373.6 s, 3649 ns | 194.0 s, 3202 ns | stopped |
+| `tune` | 209.8 s, 2220 ns | 178.3 s, 2293 ns | 221.9 s, 2234 ns | 148.2 s, 2219 ns | 113.2 s, 2147 ns | stopped |
+| `supply` | 26.1 s, 320 ns | 22.1 s, 321 ns | 27.1 s, 323 ns | 16.9 s, 325 ns | 14.6 s, 319 ns | stopped |
+| `startup` | 56.4 s, 640 ns | 45.0 s, 640 ns | 78.5 s, 640 ns | 55.8 s, 640 ns | 40.6 s, 1200 ns | stopped |
+| `pushing` | 23.7 s, 293 ns | 29.3 s, 293 ns | 26.4 s, 294 ns | 14.5 s, 293 ns | 21.2 s, 293 ns | stopped |
+| `kfmc`, 30 samples | 526 s, 5647 ns | | | not run | | |
 
-On the extracted VCO that is about 1960 s of CPU for 27.3 us of transient, against about 4240 s for 28 us on the extracted VCO of the change before, without KLU. The VCO's sign-off spec group took 368 s of wall time on six cores in this change's run, against 796 s. CI's time is given in the closing note of each change; `.ci/run` runs the whole sign-off on two cores.
+On the extracted VCO that is 2539 s of CPU for 29.1 us of transient at the three corners and the samples, and 3152 s with ss_1v62_m40_rtemp. The VCO's sign-off spec group took 1104 s of wall time in that run. CI's time is given in the closing note of each change; `.ci/run` runs the whole sign-off on two cores.
 
 ### Long form
 
-`make characterise` (outside CI) runs sign-off's long form, `signoff/vco_pvt.toml`: the block on its R+C netlist, the locked limits of `vco_pvt` at their 20 corners, and the CI benches but `kfmc`. It writes [the long-form document](doc/vco_pvt.md), sign-off's table and every row at every corner, with the commit, the start, the time and the cores of the run. The run recorded there, of commit 114781f (the re-centring for the slow cold corner), took 47.9 minutes on six cores of this machine, with 284.9 minutes of CPU time, so about two and a half hours on two cores. The run of commit e39bcfe, before the re-centring, took 39.5 minutes on six cores with 235.7 minutes of CPU time.
+`make characterise` (outside CI) runs sign-off's long form, `signoff/vco_pvt.toml`: the block on its R+C netlist, the locked limits of `vco_pvt` at their 20 corners and five of the project's own (below), and the CI benches but `kfmc`. It writes [the long-form document](doc/vco_pvt.md), sign-off's table and every row at every corner, with the commit, the start, the time and the cores of the run. The run recorded there, of commit cfe32d3 (the VCO decks' shunt at 1 TOhm and 40 ns of settle after a code step), took 57.3 minutes on five cores of this machine while a sign-off run of `signoff/vco.toml` held three others, with 284.4 minutes of CPU time, so about two and a half hours on two cores.
 
 The combined library that sign-off loads holds res_xhigh_po at its 27 C value (the listed miss `res_xhigh_po_follows_temperature`). Its model card gives the body a tc1 of -1.47e-3 - 5e-7 rs and a tc2 of 2.7e-6, and the head a tc1 of -4.3e-4 and a tc2 of -1.3e-5 (tnom 25 C). The long form therefore runs each crossing away from 27 C a second time, as a corner of the project's own named with `_rtemp`, whose `params` set the sheet resistance `sw_sky130_fd_pr__res_xhigh_po_rs` and the head factor `sw_poly_head_res` to their values at that temperature (`temperature_params` in `angler/sizing/vco.py`). A plain `.param` after the library's own is left out, because ngspice evaluates the library's definitions, which carry a GAUSS term, after every plain one, so each value keeps that term. This route reaches every resistor of sign-off's netlist. The `units` bench reads one floor unit (0.35 x 2 um) and one degeneration unit (0.35 x 0.8 um) as the netlist draws them. Run with `signoff sim` on this change, at ss_1v62_m40_rtemp the floor unit read 19 727.6 ohm against 16 651.3 ohm at ss_1v62_m40 (1.185 times, the body's ratio 1.188), and at ff_1v98_85_rtemp 10 774 against 12 308 ohm (0.875 times). `tests/test_vco_pvt.py` runs the bench at the three scaled corners and holds the floor unit within 0.5 % of the body's ratio, and runs one unit with a plain `.param` to show that it is left out. Sign-off itself runs the `units` bench only under `signoff sim`, because no row reads it.
 
-In the run of commit 114781f every binding row held at all 23 corners, and sign-off's verdict was OPEN on the `tool:` row of Magic's licon.16 marks alone. The worst corner of each row and its margin, beside the run of commit e39bcfe before the re-centring:
+Two more crossings that the specification's ranges allow, slow and cold with the supply at 1.98 V (`ss_1v98_m40_rtemp` and `sf_1v98_m40_rtemp`, the resistors at -40 C), are corners of the long form, because K_F is least there. The tune bench was also run once at the same two crossings with the library's resistors at their 27 C value (`signoff sim` of `tune` with a copy of the long form's configuration that held `ss_1v98_m40` and `sf_1v98_m40`, not committed): kf_low read 8.52 and 8.40 MHz/V, kf_high 19.52 and 20.06 MHz/V.
 
-| row | limit | worst, 114781f | corner | margin | worst, e39bcfe | corner |
-|---|---|---|---|---|---|---|
-| band_high (MHz) | at least 160 | 165.28 | ss_1v62_m40_rtemp | 5.28 | 149.99, missed | ss_1v62_m40_rtemp |
-| band_high, sign-off's corners only | at least 160 | 171.89 | ss_1v62_m40 | 11.89 | 157.76, missed | ss_1v62_m40 |
-| band_low (MHz) | at least 1 | 20.11 | ss_1v62_m40_rtemp | 19.11 | 17.25 | ss_1v62_m40_rtemp |
-| band_low (MHz) | at most 120 | 115.20 | ff_1v98_85_rtemp | 4.80 | 94.27 | ff_1v98_85_rtemp |
-| band_overlap (MHz) | at least 0 | 3.47 | sf_1v98 | 3.47 | 1.95 | sf_1v98 |
-| kf_low (MHz/V) | at least 8 | 10.23 | ff_passives_high | 2.23 | 8.41 | sf_1v98 |
-| kf_high (MHz/V) | at most 30 | 26.28 | ff_1v62 | 3.72 | 21.56 | ff_1v62 |
-| idd (uA) | at most 400, tt_1v80 | 311.4 | tt_1v80 | 88.6 | 318.8 | tt_1v80 |
-| duty_low (%) | at least 45 | 47.69 | ss_1v62_m40 | 2.69 | 47.80 | ss_1v62_m40 |
-| duty_high (%) | at most 55 | 49.64 | ff_1v62_85_rtemp | 5.36 | 49.57 | ff_1v62_85_rtemp |
-| startup (ns) | at most 200 | 27.09 | ss_1v98 | 172.9 | 20.77 | sf_1v62 |
-| startup_latch (ns) | at most 200 | 24.77 | ss_1v62 | 175.2 | 17.53 | ss_1v62 |
-| area (um2) | at most 12 000 | 8383.8 | | 3616.2 | 8202.6 | |
-| pushing (MHz/V), stretch | at most 50 | 382.2, missed | ff_1v62 | | 351.4, missed | ff_1v62 |
+In the run of commit cfe32d3 every binding row held at all 25 corners, and sign-off's verdict was OPEN on the `tool:` row of Magic's licon.16 marks alone. The worst corner of each row and its margin:
 
-kf_low at sf_1v98 rose from 8.41 to 11.25 MHz/V and band_overlap there from 1.95 to 3.47 MHz, so both keep more than their earlier margins. band_low's ceiling is now the tightest margin after band_high: 4.80 MHz at ff_1v98_85_rtemp, where the resistors at 85 C read 0.875 of their 27 C value, against 25.73 MHz before (Results, attempts 5 and 6). With the resistors at their temperature code 0 at ss_1v62_m40 falls by 3.8 % (171.89 to 165.28 MHz) and code 63 at ff_1v98_85 rises by 11.8 % (103.01 to 115.20 MHz). Code 63 at ss_1v62_m40_rtemp reads 20.11 MHz, within the reach window, which holds five crossings at every start phase down to 15 MHz (`tests/test_vco_bench.py` reads 15 and 17 MHz at six start phases). The startup rows and kf_high lost margin with the wider source and varactor. kf_high keeps 3.72 MHz/V and the startup rows more than 170 ns.
+| row | limit | worst | corner | margin |
+|---|---|---|---|---|
+| band_high (MHz) | at least 160 | 164.71 | ss_1v62_m40_rtemp | 4.71 |
+| band_high, sign-off's corners only | at least 160 | 171.33 | ss_1v62_m40 | 11.33 |
+| band_low (MHz) | at least 1 | 20.05 | ss_1v62_m40_rtemp | 19.05 |
+| band_low (MHz) | at most 120 | 113.92 | ff_1v98_85_rtemp | 6.08 |
+| band_overlap (MHz) | at least 0 | 3.22 | sf_1v98_m40_rtemp | 3.22 |
+| kf_low (MHz/V) | at least 8 | 8.23 | ss_1v98_m40_rtemp | 0.23 |
+| kf_high (MHz/V) | at most 30 | 27.22 | ff_1v62 | 2.78 |
+| idd (uA) | at most 400, tt_1v80 | 310.2 | tt_1v80 | 89.8 |
+| duty_low (%) | at least 45 | 47.70 | ss_1v62_m40 | 2.70 |
+| duty_high (%) | at most 55 | 49.62 | ff_1v62_85 | 5.38 |
+| startup (ns) | at most 200 | 27.16 | ss_1v98 | 172.8 |
+| startup_latch (ns) | at most 200 | 24.84 | ss_1v62 | 175.2 |
+| area (um2) | at most 12 000 | 8383.8 | | 3616.2 |
+| pushing (MHz/V), stretch | at most 50 | 375.1, missed | ff_1v62 | |
+
+kf_low has the least margin of any row: 0.23 MHz/V at ss_1v98_m40_rtemp and 0.47 MHz/V at sf_1v98_m40_rtemp, both on the 0.5 to 0.6 V step of the 120 MHz code, and 1.00 MHz/V at ss_1v98 and sf_1v98 among the 20 corners of the limits. The long form of commit 114781f, whose benches put 10 GOhm on every node and read each code's first plateau one period after the code step, gave 2.23 MHz/V at ff_passives_high; that corner now reads 13.05 MHz/V. kf_high's worst stays at ff_1v62, with 2.78 MHz/V left where that run gave 3.72. band_overlap is least at sf_1v98_m40_rtemp (3.22 MHz) and 3.83 MHz at sf_1v98, where that run gave 3.47 MHz. band_low's ceiling keeps 6.08 MHz at ff_1v98_85_rtemp (4.80 MHz in that run), and band_high 4.71 MHz at ss_1v62_m40_rtemp (5.28 MHz). duty_high's worst moved from ff_1v62_85_rtemp to ff_1v62_85, 0.02 points apart. With the resistors at their temperature code 0 at ss_1v62_m40 falls by 3.9 % (171.33 to 164.71 MHz) and code 63 at ff_1v98_85 rises by 11.7 % (101.99 to 113.92 MHz). Code 63 at ss_1v62_m40_rtemp reads 20.05 MHz, within the reach window, which holds five crossings at every start phase down to 15 MHz (`tests/test_vco_bench.py` reads 15 and 17 MHz at six start phases).
 
 ### Layout of the stages
 
@@ -682,13 +684,13 @@ To try Magic's own R+C extraction again, for example after a Magic update, repla
 
 ## Planted faults
 
-Each fault that the specification names is a patch under `tests/faults/` and a `[[fault]]` entry of the sign-off configuration of the part it tests. Sign-off applies the patch to a copy of the project, runs the entry's build there and requires the named check to fail, and every `signoff run` does this. A spec fault reruns only the benches of its row in the copy. The build commands are the project's incremental build, but in the copy every cell is drawn again, because each Tcl script holds the absolute path of its build folder (about 20 s a fault on six cores). In `signoff run signoff/vco.toml` of this change the four VCO faults took 500 s of wall time on six cores that a `.ci/run` shared. `tests/test_vco_faults.py` applies each VCO patch to a copy of the sources and writes every VCO cell's netlist and Tcl script there without Magic, so that a patch the design refuses shows before sign-off runs; it also checks that each patch says in its first line that it is a deliberate test bug, and that it changes only what it names.
+Each fault that the specification names is a patch under `tests/faults/` and a `[[fault]]` entry of the sign-off configuration of the part it tests. Sign-off applies the patch to a copy of the project, runs the entry's build there and requires the named check to fail, and every `signoff run` does this. A spec fault reruns only the benches of its row in the copy. The build commands are the project's incremental build, but in the copy every cell is drawn again, because each Tcl script holds the absolute path of its build folder (about 20 s a fault on six cores). In `signoff run signoff/vco.toml` of this change the four VCO faults took 824 s of wall time on three cores, while `make characterise` ran on five others. `tests/test_vco_faults.py` applies each VCO patch to a copy of the sources and writes every VCO cell's netlist and Tcl script there without Magic, so that a patch the design refuses shows before sign-off runs; it also checks that each patch says in its first line that it is a deliberate test bug, and that it changes only what it names.
 
 | fault | patch | build | must fail | caught in the last run by |
 |---|---|---|---|---|
 | `poly_res_spacing` | the 8-unit string's pitch cut from 0.84 to 0.54 um in `designs/primitives.toml`, which leaves 0.19 um between units, with the new cell name carried into the sign-off configuration and the `units` bench | `python3 -m angler build` | `drc` | the kit's KLayout deck, poly.2 (0.21 um), at 9 places |
-| `varactor_half_width` | the VCO's varactor 3.5/0.5 to 1.75/0.5 in `designs/vco.toml`, nothing else re-sized | `python3 -m angler build` (the varactor, the stages, the block and their R+C netlists) | `spec:kf_low` | kf_low: 6.272 MHz/V at sf_1v98, 6.272 to 6.915 MHz/V over the five corners of that run (the design reads 11.25 MHz/V at least) |
-| `vc_mirror_shrunk` | the bias chain's coarse pfet on `vc` 8/0.5 to 1/0.5 in `designs/vco.toml` | `python3 -m angler build` (the bias and the block) | `spec:band_high` | band_high: 0 MHz at ss_1v62, where the ring did not run, 0 to 271.4 MHz over the five corners of that run |
+| `varactor_half_width` | the VCO's varactor 3.5/0.5 to 1.75/0.5 in `designs/vco.toml`, nothing else re-sized | `python3 -m angler build` (the varactor, the stages, the block and their R+C netlists) | `spec:kf_low` | kf_low: 5.531 MHz/V at ss_1v62_m40_rtemp, 5.531 to 7.525 MHz/V over the four corners of that run (the design reads 11.31 MHz/V at least) |
+| `vc_mirror_shrunk` | the bias chain's coarse pfet on `vc` 8/0.5 to 1/0.5 in `designs/vco.toml` | `python3 -m angler build` (the bias and the block) | `spec:band_high` | band_high: 0 MHz at ss_1v62, where the ring did not run, 0 to 268.8 MHz over the four corners of that run |
 | `vf_short` | a metal 3 strap across the gap from the `vf` line to the `vss` line in `angler/blocks/vco.py` | `python3 -m angler layout vco` | `lvs` | lvs of `vco`: "the ports vss and vf are shorted (that net is the substrate's)" |
 | `guard_ring_removed` | the p-tap ring's placement left out of `angler/blocks/vco.py`, while `designs/vco.toml` still declares it | `python3 -m angler layout vco` | `make check-enclosure`, "outside the ptap ring" | the enclosure check, exit 2, with that line |
 

@@ -16,10 +16,10 @@ EXTRACTED = Path("build/rc/vco.spice")
 LEAST_SHUNT_OHM = 1e12
 SWING_MHZ = 140.0
 
-# The tune bench's codes at tt and their readings at vf = 0.9 V, from signoff sim of the
-# tune bench at tt on the re-centred block (the locate and refine passes): 36, 40 and 43
-# are the codes nearest 160, 140 and 120 MHz.
-TT_LOCATED = {36: 162.44, 40: 138.53, 43: 120.09}
+# The tune bench's codes at tt and their readings at vf = 0.9 V, from the locate and refine
+# passes of signoff run signoff/vco.toml with the 1 TOhm shunt: 36, 40 and 43 are the codes
+# nearest 160, 140 and 120 MHz.
+TT_LOCATED = {36: 160.86, 40: 140.27, 43: 120.58}
 
 
 def options_line(text):

@@ -5,7 +5,7 @@
 * Gear and more Newton steps a time point keep cap_var_lvt's cosh in range near code 0
 * at ff; a run that still overflows is made again on a shorter step. The shunt is 1 TOhm
 * from every node to ground: 10 GOhm took 0.9 % off each varactor's capacitance under the
-* ring's swing and raised K_F by a fifth at the top of the fine range.
+* ring's swing and lowered K_F on the top step of the fine range by a fifth.
 * KLU solves the R+C network's matrix in half the CPU time of ngspice's default sparse
 * solver and gave the same reach readings to 0.001 MHz at tt.
 .options klu num_threads=1 method=gear itl4=100 rshunt=1e12

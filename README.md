@@ -302,7 +302,7 @@ The three benches are sign-off commands (`python -m angler.measure.vco_bench rea
 | `pushing` | the 140 MHz code at 0.9 V with the supply at 1.7 V, then 1.9 V, `vc` following it, in windows of five crossings down to 40 MHz | `mhz_per_v`, f at each supply |
 | `kfmc` | one run a mismatch sample: the nominal 140 MHz code (located once with mismatch switched off) at `vf` = 0.5, 0.9 and 1.3 V | `kf_avg_mhz_per_v`, (f(0.5 V) - f(1.3 V)) / 0.8 V, and `duty_min_pct`, `duty_max_pct` over the three windows |
 
-The codes nearest 120, 140 and 160 MHz come from two short passes at `vf` = 0.9 V, every fourth code and then the codes around each target. The first bench of a sign-off run to need them at a corner writes them to `build/signoff/vco/spec/located/`, under a digest of the header, the netlist and the DAC levels, and the others read them, so the passes run once a corner (and once for all the mismatch samples). Each bench's `cpu_s` counts only its own runs. One period after a code step the bias chain has not settled, so the first plateau of each code waits 40 ns: at tt, code 40 after code 36, the 0.5 to 0.6 V step reads 16.10 MHz/V in tune's sequence against 16.12 MHz/V with the code settled from start-up (`tests/test_vco_deck_options.py`, within 0.3 MHz/V). The short passes that locate codes and screen the band still read each code 3 ns after its step, so a code that lies within their error of a tie with its neighbour may be chosen in its place.
+The codes nearest 120, 140 and 160 MHz come from two short passes at `vf` = 0.9 V, every fourth code and then the codes around each target. The first bench of a sign-off run to need them at a corner writes them to `build/signoff/vco/spec/located/`, under a digest of the header, the netlist and the DAC levels, and the others read them, so the passes run once a corner (and once for all the mismatch samples). Each bench's `cpu_s` counts only its own runs. One period after a code step the bias chain has not settled, so the first plateau of each code waits 40 ns: at tt, code 40 after code 36, the 0.5 to 0.6 V step reads 16.13 MHz/V in tune's sequence against 16.12 MHz/V with the code settled from start-up (`tests/test_vco_deck_options.py`, within 0.3 MHz/V), and 17.77 MHz/V with one period of settle in place of 40 ns. The short passes that locate codes and screen the band still read each code 3 ns after its step, so a code that lies within their error of a tie with its neighbour may be chosen in its place.
 
 A start-up time runs from the end of the ramp, or from the start of the run for the latch state, to the first rising crossing of vdd/2 at `out` after which every period lies within 5 % of the settled period, which is the mean of the last four, with at least four periods after it. This is never earlier than the row's own wording (four periods), and a glitch late in the run moves it past the glitch. A ring that has not settled after 280 ns reads 280 ns, above the limit. The duty is the time above vdd/2 over the whole periods of a window, and a stopped output reads 0 or 100 %.
 

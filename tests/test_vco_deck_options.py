@@ -39,15 +39,14 @@ def without_shunt(line):
     return re.sub(r"\s+rshunt=\S+", "", line, flags=re.IGNORECASE)
 
 
-def varactor_capacitance(folder, options):
-    """One cap_var_lvt of the stage's size, gate at 1.3 V and well swung 0.9 +- 0.6 V at
-    140 MHz: the capacitance (F) from the current's part in phase with dv/dt over seven periods."""
-    device = Design.load()["stage"]["varactor"]
-    deck = f"""* one stage varactor under a ring node's swing
+def swing_capacitance(folder, element, options=""):
+    """The capacitance (F) of element, from gate to well, with the gate at 1.3 V and the well
+    swung 0.9 +- 0.6 V at 140 MHz: the current's part in phase with dv/dt over seven periods."""
+    deck = f"""* one element under a ring node's swing
 {options}
 vgate gate 0 1.3
 vwell well 0 sin(0.9 0.6 {SWING_MHZ}e6)
-x1 gate well 0 sky130_fd_pr__cap_var_lvt w={device['w']} l={device['l']}
+{element}
 .control
 tran 10p 80n 0 10p
 wrdata out.txt i(vwell)
@@ -68,6 +67,12 @@ wrdata out.txt i(vwell)
     return quadrature / (omega * 0.6)
 
 
+def varactor():
+    """One cap_var_lvt of the stage's size, gate on gate and well on well."""
+    device = Design.load()["stage"]["varactor"]
+    return f"x1 gate well 0 sky130_fd_pr__cap_var_lvt w={device['w']} l={device['l']}"
+
+
 def shunt_values(text):
     values = re.findall(r"rshunt\s*=\s*([^\s}]+)", text, re.IGNORECASE)
     return [float(value) for value in values]
@@ -75,8 +80,8 @@ def shunt_values(text):
 
 def test_varactor_reads_the_same_with_the_decks_options(tmp_path):
     line = options_line(frequency_deck())
-    with_options = varactor_capacitance(tmp_path / "options", line)
-    plain = varactor_capacitance(tmp_path / "plain", without_shunt(line))
+    with_options = swing_capacitance(tmp_path / "options", varactor(), line)
+    plain = swing_capacitance(tmp_path / "plain", varactor(), without_shunt(line))
     print(f"{line}: {with_options * 1e15:.4f} fF; without the shunt {plain * 1e15:.4f} fF")
     # a half-period or swapped reading would give a figure near zero or far from the model's range
     assert 3e-15 < plain < 15e-15
@@ -85,24 +90,8 @@ def test_varactor_reads_the_same_with_the_decks_options(tmp_path):
 
 def test_capacitance_reading_against_a_fixed_capacitor(tmp_path):
     """The same reading of an ideal 10 fF capacitor in place of the varactor reads 10 fF."""
-    deck = f"""* 10 fF under the same swing
-vwell well 0 sin(0.9 0.6 {SWING_MHZ}e6)
-cfixed well 0 10f
-.control
-tran 10p 80n 0 10p
-wrdata out.txt i(vwell)
-.endc
-.end
-"""
-    (tmp_path / "fixed").mkdir()
-    ngspice(deck, tmp_path / "fixed")
-    data = np.loadtxt(tmp_path / "fixed" / "out.txt")
-    omega = 2 * np.pi * SWING_MHZ * 1e6
-    start, stop = 3 / (SWING_MHZ * 1e6), 10 / (SWING_MHZ * 1e6)
-    assert data[-1, 0] >= stop, "the run ends before the last period"
-    kept = (data[:, 0] >= start) & (data[:, 0] <= stop)
-    quadrature = 2 * np.trapezoid(-data[kept, 1] * np.cos(omega * data[kept, 0]), data[kept, 0]) / (stop - start)
-    assert quadrature / (omega * 0.6) == pytest.approx(10e-15, rel=2e-3, abs=0)
+    fixed = swing_capacitance(tmp_path / "fixed", "cfixed gate well 10f")
+    assert fixed == pytest.approx(10e-15, rel=2e-3, abs=0)
 
 
 def test_no_deck_sets_a_shunt_below_a_teraohm():
